@@ -1,0 +1,1 @@
+"""Block-specific benches and measurements (one module per block)."""

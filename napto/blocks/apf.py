@@ -1,0 +1,267 @@
+"""The all-pass section: its benches, its fit, and its spec measurements."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..errors import NaptoError, SimulationError
+from ..measure import crossing, flatness, interp_log, thd
+from ..model import Section
+from ..netlist import chain, fval, read_subckt
+from ..ngspice import Run, compose, num, run_many
+from ..pdk import REPO
+
+BLOCK = REPO / "blocks" / "apf"
+NETLIST = BLOCK / "apf.spice"
+BENCH = BLOCK / "bench"
+SPEC = BLOCK / "spec.yaml"
+
+
+def load_spec() -> dict:
+    from ..spec import load
+    return load(SPEC)
+
+
+@dataclass
+class Design:
+    """What the model needs from the netlist: unit counts and passive cell sizes."""
+    n1: int
+    n2: int
+    ru_l: float
+    cu_w: float
+    cu_l: float
+    cu_mf: int
+    devices: list
+
+    @property
+    def m(self) -> float:
+        return self.n1 / self.n2
+
+
+def read_design(netlist=NETLIST) -> Design:
+    _, devs = read_subckt(netlist, "apf")
+    r1, r2 = chain(devs, "R1"), chain(devs, "R2")
+    caps = [d for d in devs if "cap_mim" in d.model]
+    if not r1 or not r2 or len(caps) != 1:
+        raise NaptoError(f"{netlist}: expected chains XR1_n, XR2_n and one MiM cap")
+    lengths = {fval(d, "l") for d in r1 + r2}
+    if len(lengths) != 1:
+        raise NaptoError(f"{netlist}: R1/R2 units must share one length (found {sorted(lengths)})")
+    c = caps[0]
+    return Design(len(r1), len(r2), lengths.pop(), fval(c, "w"), fval(c, "l"),
+                  int(fval(c, "mf", fval(c, "m", 1.0))), devs)
+
+
+def area_estimate_mm2(design: Design, overhead: float) -> float:
+    """Sum of device footprints (um^2) times a routing/spacing overhead, in mm^2."""
+    a = 0.0
+    for d in design.devices:
+        if "nfet" in d.model:
+            a += fval(d, "w") * (fval(d, "l") + 2 * 0.29 + 0.5) * fval(d, "m", 1.0)
+        elif "res_high_po" in d.model:
+            a += (1.41 + 1.27) * (fval(d, "l") + 2 * 2.2)
+        elif "cap_mim" in d.model:
+            a += (fval(d, "w") + 2) * (fval(d, "l") + 2) * fval(d, "mf", 1.0)
+    return a * overhead * 1e-6
+
+
+# ----------------------------------------------------------------------------------
+# decks
+
+def _deck(bench: str, cond, spec: dict, settings: dict, fixture="tb_apf.spice",
+          extra: dict | None = None) -> str:
+    c = spec["conditions"]
+    params = {"vdd_v": cond.vdd, "vcm": cond.vdd / 2, "cl": c["load_cap"],
+              "vamp": c["thd_amplitude"], "fin": c["thd_frequency"]}
+    params.update(extra or {})
+    return compose(NETLIST, BENCH / f"{bench}.spice", cond.proc, cond.temp, params, settings,
+                   BENCH / fixture)
+
+
+def passives_deck(cond, spec, design: Design) -> str:
+    return _deck("passives", cond, spec, {}, "tb_passives.spice",
+                 {"ru_l": design.ru_l, "cu_w": design.cu_w, "cu_l": design.cu_l})
+
+
+def op_deck(cond, spec, vcs) -> str:
+    return _deck("op", cond, spec, {"vcs": list(vcs)})
+
+
+def ac_deck(cond, spec, vcs) -> str:
+    a = spec["conditions"]["ac"]
+    return _deck("ac", cond, spec, {"vcs": list(vcs), "ppd": a["points_per_decade"],
+                                    "fstart": a["fstart"], "fstop": a["fstop"]})
+
+
+def noise_deck(cond, spec, vcs) -> str:
+    fn = spec["conditions"]["noise_frequency"]
+    return _deck("noise", cond, spec, {"vcs": list(vcs), "f_noise": fn, "f_noise_hi": 10 * fn})
+
+
+def thd_deck(cond, spec, vc, short: bool) -> str:
+    t = spec["conditions"]["thd"]
+    fin = spec["conditions"]["thd_frequency"]
+    n = t["cycles_short"] if short else t["cycles"]
+    tstep = 1.0 / (fin * t["samples_per_cycle"])
+    tstop = (t["settle_cycles"] + n) / fin
+    return _deck("thd", cond, spec, {"vc_thd": vc, "tstep": tstep, "tstop": tstop})
+
+
+# ----------------------------------------------------------------------------------
+# fit: operating point -> small-signal section parameters
+
+@dataclass
+class FitPoint:
+    vc: float
+    section: Section
+    op: dict
+
+    @property
+    def fp(self) -> float:
+        return self.section.fp()
+
+
+def passives_from(run: Run) -> tuple[float, float]:
+    rec = {k: v for r in run.records for k, v in r.items()}
+    return num(rec, "runit", run.name), num(rec, "cunit", run.name)
+
+
+def fit_points(op_run: Run, passives: tuple, design: Design, cl: float) -> list:
+    runit, cunit = passives
+    pts = []
+    if not op_run.records:
+        raise SimulationError(f"{op_run.name}: the op bench reported nothing")
+    for rec in op_run.records:
+        v = {k: num(rec, k, op_run.name) for k in rec}
+        gds3 = v["gds3"]
+        if gds3 <= 0:
+            raise SimulationError(f"{op_run.name}: VCR conductance {gds3} at VC={v['vc']}")
+        RO = 1.0 / (v["gm1"] + v["gds1"] + v["gds2"])
+        sec = Section(
+            C=cunit * design.cu_mf, R2=design.n2 * runit, m=design.m, Rmos=1.0 / gds3,
+            RO=RO, k=v["gm2"] * RO,
+            Cin=(v["cgg2"] + v["cgd2"]) - v["cgd3"],
+            Cyx=-v["cgd2"],
+            Cx=(v["cgg1"] + v["cgd1"]) + v["cbd1"] + v["cbd2"] - v["cgs3"],
+            CL=cl)
+        pts.append(FitPoint(v["vc"], sec, v))
+    return pts
+
+
+def vc_for_fp(points: list, f_target: float) -> float:
+    """VC at which the model's fp equals f_target (log interpolation over the fit)."""
+    vcs = np.array([p.vc for p in points])
+    lf = np.log10([p.fp for p in points])
+    if not (np.all(np.diff(lf) > 0) and lf[0] <= math.log10(f_target) <= lf[-1]):
+        raise SimulationError(f"fp = {f_target / 1e6:g} MHz is not reached over VC "
+                              f"{vcs[0]:g}..{vcs[-1]:g} V (fp {10**lf[0]/1e6:.3g}.."
+                              f"{10**lf[-1]/1e6:.3g} MHz)")
+    return float(np.interp(math.log10(f_target), lf, vcs))
+
+
+def vc_grid(spec: dict, short: bool) -> list:
+    g = spec["conditions"]["vc_sweep"]
+    lo, hi, n = g["from"], g["to"], g["points_short" if short else "points"]
+    return [round(x, 4) for x in np.linspace(lo, hi, n)]
+
+
+# ----------------------------------------------------------------------------------
+# characterisation of one condition -> measured values per spec key
+
+def characterise(conds: list, spec: dict, short: bool, progress=None) -> dict:
+    """Run all benches at each condition; return {label: {key: value or error}}."""
+    design = read_design()
+    vcs = vc_grid(spec, short)
+    cl = spec["conditions"]["load_cap"]
+    jobs = []
+    for c in conds:
+        lab = c.full_label(spec["conditions"]["vdd"])
+        jobs += [(f"apf_passives_{lab}", passives_deck(c, spec, design)),
+                 (f"apf_op_{lab}", op_deck(c, spec, vcs)),
+                 (f"apf_ac_{lab}", ac_deck(c, spec, vcs)),
+                 (f"apf_noise_{lab}", noise_deck(c, spec, vcs))]
+    runs = run_many(jobs, progress=progress)
+    results, fits, thd_jobs = {}, {}, []
+    for i, c in enumerate(conds):
+        lab = c.full_label(spec["conditions"]["vdd"])
+        pas, op, ac, nz = runs[4 * i: 4 * i + 4]
+        res = results.setdefault(lab, {})
+        for r in (pas, op):
+            if isinstance(r, Exception):
+                for k in ("vdd", "idd", "fp_min", "fp_max", "gain_dc", "flat_dev", "phase_err",
+                          "thd", "onoise"):
+                    res[k] = r
+                break
+        else:
+            pts = fit_points(op, passives_from(pas), design, cl)
+            fits[lab] = pts
+            res.update(_from_op(pts))
+            res.update(_from_ac(ac, pts, spec))
+            res["onoise"] = nz if isinstance(nz, Exception) else _from_noise(nz, pts, spec)
+            try:
+                vc = vc_for_fp(pts, spec["conditions"]["thd_frequency"])
+                thd_jobs.append((lab, (f"apf_thd_{lab}", thd_deck(c, spec, vc, short))))
+            except SimulationError as e:
+                res["thd"] = e
+        res["area"] = area_estimate_mm2(design, spec["conditions"]["area_overhead"])
+    if thd_jobs:
+        for (lab, _), r in zip(thd_jobs, run_many([j for _, j in thd_jobs], progress=progress)):
+            results[lab]["thd"] = r if isinstance(r, Exception) else _from_thd(r, spec, short)
+    results["_fits"] = fits
+    return results
+
+
+def _in_range(pts, spec):
+    lo, hi = spec["conditions"]["fp_band"]
+    return [p for p in pts if lo <= p.fp <= hi]
+
+
+def _from_op(pts) -> dict:
+    fps = [p.fp for p in pts]
+    return {"vdd": pts[0].op["vdd"], "idd": max(p.op["idd"] for p in pts) * 1e6,
+            "fp_min": min(fps) / 1e6, "fp_max": max(fps) / 1e6}
+
+
+def _from_ac(ac, pts, spec) -> dict:
+    if isinstance(ac, Exception):
+        return {"gain_dc": ac, "flat_dev": ac, "phase_err": ac}
+    inr = _in_range(pts, spec)
+    if not inr:
+        e = SimulationError("no VC of the sweep puts fp inside the tuning band")
+        return {"gain_dc": e, "flat_dev": e, "phase_err": e}
+    mult = spec["conditions"]["flatness_band"]
+    g0s, devs, perr, curves = [], [], [], {}
+    for p in inr:
+        d = ac.data(f"ac_vc{p.vc:g}")
+        f, gdb, ph = d[:, 0], d[:, 1], d[:, 2]
+        g0, dev = flatness(f, gdb, mult * p.fp)
+        g0s.append(g0)
+        devs.append(dev)
+        perr.append(abs(interp_log(f, ph, p.fp) + 90.0))
+    return {"gain_dc": g0s, "flat_dev": max(devs), "phase_err": max(perr)}
+
+
+def _from_noise(nz, pts, spec) -> float:
+    inr = {round(p.vc, 4) for p in _in_range(pts, spec)} or {round(p.vc, 4) for p in pts}
+    vals = [num(r, "onoise", nz.name) for r in nz.records if round(float(r["vc"]), 4) in inr]
+    if not vals:
+        raise SimulationError(f"{nz.name}: no noise result")
+    return max(vals) * 1e9
+
+
+def _from_thd(run, spec, short) -> float:
+    t = spec["conditions"]["thd"]
+    n = t["cycles_short"] if short else t["cycles"]
+    spc = t["samples_per_cycle"]
+    d = run.data("tran_out")
+    y = d[-(n * spc + 1):-1, 1]
+    ratio, _ = thd(y, n, spc)
+    return ratio * 100.0
+
+
+def measured_fp_crossing(ac: Run, vc: float):
+    """The -90 degree frequency of the transistor AC curve at *vc* (or None)."""
+    d = ac.data(f"ac_vc{vc:g}")
+    return crossing(d[:, 0], d[:, 2], -90.0)

@@ -1,0 +1,57 @@
+"""`napto check`: run a block's benches at the given conditions and judge its spec."""
+from __future__ import annotations
+
+import json
+import time
+
+from .conditions import parse_list
+from .errors import NaptoError
+from .pdk import BUILD, pdk_root
+from .spec import judge, load, table
+
+BLOCKS = ("apf",)
+
+
+def _block_module(block):
+    if block not in BLOCKS:
+        raise NaptoError(f"unknown block '{block}' (known: {', '.join(BLOCKS)})")
+    from .blocks import apf
+    return apf
+
+
+def run_check(block: str, corners: str | None, short: bool, full: bool) -> int:
+    mod = _block_module(block)
+    pdk_root()
+    spec = load(mod.SPEC)
+    c = spec["conditions"]
+    names = corners or ",".join(c["corners_full"] if full else c["corners_ci"])
+    conds = parse_list(names, c["vdd"])
+    labels = [k.full_label(c["vdd"]) for k in conds]
+    t0 = time.time()
+    print(f"napto check {block}: {len(conds)} condition(s), {'short' if short else 'full'} benches")
+    from .ngspice import ngspice_exe
+    ngspice_exe()
+    from .cli import progress
+    results = mod.characterise(conds, spec, short, progress=progress)
+    text, ok = table(spec, results, labels)
+    print(text)
+    print(f"{'PASS' if ok else 'FAIL'}: {block} in {time.time() - t0:.1f} s")
+    _write_report(block, spec, results, labels, short)
+    return 0 if ok else 1
+
+
+def _write_report(block, spec, results, labels, short):
+    rows = []
+    for row in spec["rows"]:
+        per = {}
+        for lab in labels:
+            v = judge(row, results.get(lab, {}).get(row["measure"]))
+            per[lab] = {"value": v.value, "margin": v.margin, "ok": v.ok, "error": v.error}
+        rows.append({"id": row["id"], "brief": row["brief"], "limit": row["limit"],
+                     "unit": row["unit"], "results": per})
+    out = BUILD / "check" / f"{block}{'_short' if short else ''}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(json.dumps({"block": block, "short": short, "conditions": labels, "rows": rows},
+                              indent=1))
+    tmp.replace(out)

@@ -1,0 +1,60 @@
+"""napto command line: check, fit (more commands arrive with their issues)."""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from .errors import NaptoError
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):  # one line, exit 2, no usage dump
+        raise NaptoError(message)
+
+
+def progress(i, n, name):
+    print(f"\r  [{i}/{n}] {name:<40}", end="" if i < n else "\n", file=sys.stderr, flush=True)
+
+
+def cmd_check(a):
+    from .check import run_check
+    return run_check(a.block, a.corners, a.short, a.full)
+
+
+def cmd_fit(a):
+    from .fit import run_fit
+    return run_fit(a.corner, a.vc)
+
+
+def build_parser():
+    p = _Parser(prog="napto", description="SKY130 MOSFET-C all-pass: models, benches, checks")
+    sub = p.add_subparsers(dest="cmd", parser_class=_Parser)
+    c = sub.add_parser("check", help="run a block's benches and judge its spec")
+    c.add_argument("--block", default="apf")
+    c.add_argument("--corners", default=None, help="e.g. tt,ss,ff or ss@-40C@0.855V (default: spec's CI set)")
+    c.add_argument("--short", action="store_true", help="short benches (CI)")
+    c.add_argument("--full", action="store_true", help="the spec's full corner set")
+    c.set_defaults(func=cmd_check)
+    f = sub.add_parser("fit", help="extract Rmos(VC), RO, k and parasitics from ngspice")
+    f.add_argument("--corner", default="tt")
+    f.add_argument("--vc", default="0.45:0.9:10", help="START:STOP:POINTS in volts")
+    f.set_defaults(func=cmd_fit)
+    return p
+
+
+def main(argv=None):
+    try:
+        a = build_parser().parse_args(argv)
+        if not getattr(a, "func", None):
+            raise NaptoError("give a command: check or fit (napto --help)")
+        return a.func(a)
+    except NaptoError as e:
+        print(f"napto: error: {e}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("napto: interrupted", file=sys.stderr)
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,151 @@
+"""Run ngspice decks in batch and read back their results.
+
+One runner for every command: a deck is composed from the trimmed model include,
+the block netlist, a settings block and a bench file, written under build/run/,
+and run as `ngspice -b`.  Benches report scalars as lines
+``RES key=value key=value ...`` and curves with ``wrdata``.  Anything that is
+not a clean run (non-zero exit, an error line, a convergence failure, a
+missing RES line) raises SimulationError: it is never read as a number.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import NaptoError, SimulationError
+from .pdk import BUILD, REPO, trimmed_include
+
+SPICEINIT = REPO / "blocks" / ".spiceinit"
+FATAL = re.compile(r"(no convergence|timestep too small|singular matrix|"
+                   r"simulation\(s\) aborted|fatal error|could not find|unknown subckt|"
+                   r"^error|\berror:)", re.I | re.M)
+HARMLESS = re.compile(r"(warning|error on line 0|Note:)", re.I)
+
+
+@dataclass
+class Run:
+    """One finished simulation: its folder, its RES records and its log."""
+    name: str
+    folder: Path
+    records: list = field(default_factory=list)
+    log: str = ""
+    seconds: float = 0.0
+
+    def data(self, fname: str):
+        """Columns of a wrdata file (with vector names on the first line)."""
+        import numpy as np
+        path = self.folder / fname
+        if not path.is_file():
+            raise SimulationError(f"{self.name}: the bench wrote no {fname}")
+        return np.loadtxt(path, skiprows=1, ndmin=2)
+
+
+def ngspice_exe() -> str:
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise NaptoError("ngspice is not on PATH")
+    return exe
+
+
+def _fmt(v) -> str:
+    if isinstance(v, (list, tuple)):
+        return "( " + " ".join(_fmt(x) for x in v) + " )"
+    if isinstance(v, float):
+        return f"{v:.6g}"
+    return str(v)
+
+
+def compose(block_netlist: Path, bench: Path, corner: str, temp: float,
+            params: dict, settings: dict, fixture: Path | None = None) -> str:
+    """The text of a runnable deck."""
+    lines = [f"* napto: {bench.stem} of {block_netlist.stem}, corner {corner}, {temp} C",
+             f'.include "{trimmed_include(corner)}"',
+             f'.include "{block_netlist}"',
+             f".temp {temp}"]
+    lines += [f".param {k}={_fmt(v)}" for k, v in params.items()]
+    if fixture is not None:
+        lines.append(f'.include "{fixture}"')
+    lines.append(".control")
+    lines += [f"set {k} = {_fmt(v)}" for k, v in settings.items()]
+    lines.append(".endc")
+    lines.append(bench.read_text())
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def _parse_records(log: str) -> list:
+    recs = []
+    for line in log.splitlines():
+        if line.startswith("RES "):
+            rec = {}
+            for tok in line[4:].split():
+                if "=" in tok:
+                    k, v = tok.split("=", 1)
+                    rec[k] = v
+            recs.append(rec)
+    return recs
+
+
+def run_deck(name: str, text: str, timeout: float = 300.0) -> Run:
+    """Write *text* to build/run/<name>/deck.spice, run it, check it, parse it."""
+    folder = BUILD / "run" / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.spice").write_text(text)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    t0 = time.time()
+    try:
+        p = subprocess.run([ngspice_exe(), "-b", "deck.spice"], cwd=folder, capture_output=True,
+                           text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice did not finish within {timeout:.0f} s")
+    log = p.stdout + p.stderr
+    (folder / "ngspice.log").write_text(log)
+    run = Run(name, folder, _parse_records(log), log, time.time() - t0)
+    bad = [ln for ln in log.splitlines() if FATAL.search(ln) and not HARMLESS.search(ln)]
+    if p.returncode != 0 or bad:
+        why = bad[0].strip() if bad else f"exit code {p.returncode}"
+        raise SimulationError(f"{name}: simulation failed ({why}); log in {folder / 'ngspice.log'}")
+    for rec in run.records:
+        for k, v in rec.items():
+            if v == "" or v.lower() in ("nan", "inf", "-inf"):
+                raise SimulationError(f"{name}: measurement '{k}' failed (no value); "
+                                      f"log in {folder / 'ngspice.log'}")
+    return run
+
+
+def run_many(jobs: list, workers: int | None = None, progress=None) -> list:
+    """Run (name, text) pairs in parallel; results in the order given.
+
+    A failed deck is returned as its SimulationError, so the caller reports it
+    against the rows it feeds instead of losing the other corners.
+    """
+    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+
+    def one(job):
+        try:
+            return run_deck(*job)
+        except SimulationError as e:
+            return e
+
+    out = []
+    with ThreadPoolExecutor(workers) as ex:
+        for i, r in enumerate(ex.map(one, jobs)):
+            out.append(r)
+            if progress:
+                progress(i + 1, len(jobs), jobs[i][0])
+    return out
+
+
+def num(rec: dict, key: str, where: str = "") -> float:
+    try:
+        return float(rec[key])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{where}: no numeric '{key}' in the bench output")

@@ -1,0 +1,91 @@
+"""Locate the SKY130 kit and build a trimmed, per-corner model include under build/.
+
+The full ``sky130.lib.spice`` makes ngspice read the legacy includes of every
+section; the trimmed include keeps only what the napto blocks instantiate:
+the corner's parameter files, ``models_global``, the needed FET subcircuits,
+the resistor, capacitor and diode model files, and the fixed-width
+res_high_po wrappers.  It is generated from $PDK_ROOT at run time, never
+committed.
+"""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+from .errors import NaptoError
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh")
+MM_CORNERS = tuple(c + "_mm" for c in CORNERS)
+FETS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt")
+RES_WRAPPERS = ("0p35", "0p69", "1p41", "2p85", "5p73")
+
+REPO = Path(__file__).resolve().parent.parent
+BUILD = REPO / "build"
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NaptoError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    lib = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not lib.is_file():
+        raise NaptoError(f"no sky130A model library under PDK_ROOT={root} (looked for {lib})")
+    return Path(root)
+
+
+def full_library() -> Path:
+    return pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def check_corner(corner: str) -> str:
+    if corner not in CORNERS + MM_CORNERS + ("mc",):
+        raise NaptoError(f"unknown corner '{corner}' (known: {', '.join(CORNERS + MM_CORNERS)})")
+    return corner
+
+
+def _lib_section(text: str, corner: str) -> list[str]:
+    m = re.search(rf"^\.lib {re.escape(corner)}\s*$(.*?)^\.endl {re.escape(corner)}\s*$",
+                  text, re.M | re.S)
+    if not m:
+        raise NaptoError(f"section '{corner}' not found in {full_library()}")
+    return m.group(1).splitlines()
+
+
+def _subckt(text: str, name: str) -> str:
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\s+{re.escape(name)}\s*$",
+                  text, re.M | re.S | re.I)
+    if not m:
+        raise NaptoError(f"subcircuit {name} not found in the kit's models")
+    return m.group(0)
+
+
+def trimmed_include(corner: str) -> Path:
+    """Return the path of the trimmed include for *corner*, generating it if stale."""
+    check_corner(corner)
+    lib = full_library()
+    cont = lib.parent / "continuous"
+    out = BUILD / "models" / f"sky130_{corner}.spice"
+    if out.is_file() and out.stat().st_mtime >= lib.stat().st_mtime:
+        return out
+    lines = [f"* napto trimmed SKY130 model include, corner {corner}, generated from {lib}"]
+    fet_text = (cont / "models_fet.spice").read_text()
+    res_model = (lib.parent / "rescap" / "sky130_fd_pr__model__res.model.spice").read_text()
+    for line in _lib_section(lib.read_text(), corner):
+        s = line.strip()
+        if s.startswith(".param"):
+            lines.append(s)
+        elif s.startswith(".include continuous/"):
+            fname = s.split()[1].split("/", 1)[1]
+            if fname == "models_fet.spice":
+                lines += [_subckt(fet_text, f) for f in FETS]
+            elif fname == "models_bjt.spice":
+                continue
+            else:
+                lines.append(f'.include "{cont / fname}"')
+    lines += [_subckt(res_model, f"sky130_fd_pr__res_high_po_{w}") for w in RES_WRAPPERS]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    tmp.replace(out)
+    return out
