@@ -43,7 +43,7 @@ def fit(cond, vcs):
     for r in (pas, op):
         if isinstance(r, Exception):
             raise r
-    return apf.fit_points(op, apf.passives_from(pas), design, spec["conditions"]["load_cap"])
+    return apf.fit_points(op, apf.passives_from(pas), design, spec)
 
 
 COLUMNS = [("VC", "V", 1, "vc"), ("Rmos", "kohm", 1e-3, "Rmos"), ("RO", "ohm", 1, "RO"),

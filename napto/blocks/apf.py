@@ -86,7 +86,7 @@ def passives_deck(cond, spec, design: Design) -> str:
 
 
 def op_deck(cond, spec, vcs) -> str:
-    return _deck("op", cond, spec, {"vcs": list(vcs)})
+    return _deck("op", cond, spec, {"vcs": list(vcs), "f_probe": spec["conditions"]["f_probe"]})
 
 
 def ac_deck(cond, spec, vcs) -> str:
@@ -125,29 +125,45 @@ class FitPoint:
 
 def passives_from(run: Run) -> tuple[float, float]:
     rec = {k: v for r in run.records for k, v in r.items()}
-    return num(rec, "runit", run.name), num(rec, "cunit", run.name)
+    return num(rec, "runit", run.name), num(rec, "cunit", run.name), num(rec, "crunit", run.name)
 
 
-def fit_points(op_run: Run, passives: tuple, design: Design, cl: float) -> list:
-    runit, cunit = passives
-    pts = []
-    if not op_run.records:
-        raise SimulationError(f"{op_run.name}: the op bench reported nothing")
+def fit_points(op_run: Run, passives: tuple, design: Design, spec: dict) -> list:
+    """Section parameters per VC.
+
+    Rmos = 1/gds(VCR) at Vds = 0; RO = 1/(gm1 + gds1 + gds2) (M1's bulk is its
+    source, so no gmb); k = gm2 RO.  Effective capacitances from KCL at Y and X
+    with the probed AC node voltages at f_probe (unit input at IN):
+      jw Cin vy = jw C (1 - vy) - (vy - vx)/Rmos
+      jw (Cx + CR2/2) vx = (vy - vx)/Rmos + (vout - vx)/R2 - (k vy + vx)/RO
+    The Y-X coupling (Miller) is folded into both, so Cyx = 0 in the model.
+    CR1, CR2: the resistor chains' capacitance to the substrate (unit bench).
+    """
+    runit, cunit, crunit = passives
+    C, R2 = cunit * design.cu_mf, design.n2 * runit
+    w = 2 * math.pi * spec["conditions"]["f_probe"]
+    by_vc = {}
     for rec in op_run.records:
+        by_vc.setdefault(rec.get("vc"), {}).update(rec)
+    if not by_vc:
+        raise SimulationError(f"{op_run.name}: the op bench reported nothing")
+    pts = []
+    for rec in by_vc.values():
         v = {k: num(rec, k, op_run.name) for k in rec}
-        gds3 = v["gds3"]
-        if gds3 <= 0:
-            raise SimulationError(f"{op_run.name}: VCR conductance {gds3} at VC={v['vc']}")
+        if v["gds3"] <= 0:
+            raise SimulationError(f"{op_run.name}: VCR conductance {v['gds3']} at VC={v['vc']}")
+        Rmos = 1.0 / v["gds3"]
         RO = 1.0 / (v["gm1"] + v["gds1"] + v["gds2"])
-        sec = Section(
-            C=cunit * design.cu_mf, R2=design.n2 * runit, m=design.m, Rmos=1.0 / gds3,
-            RO=RO, k=v["gm2"] * RO,
-            Cin=(v["cgg2"] + v["cgd2"]) - v["cgd3"],
-            Cyx=-v["cgd2"],
-            Cx=(v["cgg1"] + v["cgd1"]) + v["cbd1"] + v["cbd2"] - v["cgs3"],
-            CL=cl)
+        k = v["gm2"] * RO
+        vy, vx, vo = complex(v["yr"], v["yi"]), complex(v["xr"], v["xi"]), complex(v["or"], v["oi"])
+        cin = ((1j * w * C * (1 - vy) - (vy - vx) / Rmos) / (1j * w * vy)).real
+        cx = (((vy - vx) / Rmos + (vo - vx) / R2 - (k * vy + vx) / RO) / (1j * w * vx)).real \
+            - design.n2 * crunit / 2
+        sec = Section(C=C, R2=R2, m=design.m, Rmos=Rmos, RO=RO, k=k, Cin=cin, Cx=cx,
+                      CL=spec["conditions"]["load_cap"],
+                      CR1=design.n1 * crunit, CR2=design.n2 * crunit)
         pts.append(FitPoint(v["vc"], sec, v))
-    return pts
+    return sorted(pts, key=lambda p: p.vc)
 
 
 def vc_for_fp(points: list, f_target: float) -> float:
@@ -195,7 +211,7 @@ def characterise(conds: list, spec: dict, short: bool, progress=None) -> dict:
                     res[k] = r
                 break
         else:
-            pts = fit_points(op, passives_from(pas), design, cl)
+            pts = fit_points(op, passives_from(pas), design, spec)
             fits[lab] = pts
             res.update(_from_op(pts))
             res.update(_from_ac(ac, pts, spec))

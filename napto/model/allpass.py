@@ -95,7 +95,9 @@ class Section:
 
     Beyond the paper: Cin (buffer input capacitance at Y, to ground),
     Cyx (capacitance Y-X, e.g. the VCR's and M2's gate-drain overlap),
-    Cx (capacitance at X, sets the buffer pole tau = RO*Cx), CL at OUT.
+    Cx (capacitance at X, sets the buffer pole tau = RO*Cx), CL at OUT,
+    CR1 and CR2: the resistors' own capacitance to the substrate, split as a
+    pi (half at each end; the half at IN is driven by the source).
     """
     C: float
     R2: float
@@ -108,6 +110,8 @@ class Section:
     Cx: float = 0.0
     RL: float = math.inf
     CL: float = 0.0
+    CR1: float = 0.0
+    CR2: float = 0.0
 
     @property
     def R1(self) -> float:

@@ -22,8 +22,8 @@ def _matrices(sec):
                   [-gr + gm, gr + 1.0 / RO + g2, -g2],
                   [0.0, -g2, g2 + g1 + gL]])
     Cm = np.array([[sec.C + sec.Cin + sec.Cyx, -sec.Cyx, 0.0],
-                   [-sec.Cyx, sec.Cyx + sec.Cx, 0.0],
-                   [0.0, 0.0, sec.CL]])
+                   [-sec.Cyx, sec.Cyx + sec.Cx + sec.CR2 / 2, 0.0],
+                   [0.0, 0.0, sec.CL + (sec.CR1 + sec.CR2) / 2]])
     # right-hand side from the unit input: b0 + s*b1
     b0 = np.array([0.0, 0.0, g1])
     b1 = np.array([sec.C, 0.0, 0.0])
