@@ -12,35 +12,41 @@ from .spec import judge, load, table
 BLOCKS = ("apf",)
 
 
-def _block_module(block):
+def block_module(block):
     if block not in BLOCKS:
         raise NaptoError(f"unknown block '{block}' (known: {', '.join(BLOCKS)})")
     from .blocks import apf
     return apf
 
 
-def run_check(block: str, corners: str | None, short: bool, full: bool) -> int:
-    mod = _block_module(block)
+def characterise_block(block: str, corners: str | None, short: bool, full: bool = False):
+    """(module, spec, condition labels, results) for a block at the given conditions."""
+    from .cli import progress
+    from .ngspice import ngspice_exe
+    mod = block_module(block)
     pdk_root()
+    ngspice_exe()
     spec = load(mod.SPEC)
     c = spec["conditions"]
     names = corners or ",".join(c["corners_full"] if full else c["corners_ci"])
     conds = parse_list(names, c["vdd"])
     labels = [k.full_label(c["vdd"]) for k in conds]
-    t0 = time.time()
-    print(f"napto check {block}: {len(conds)} condition(s), {'short' if short else 'full'} benches")
-    from .ngspice import ngspice_exe
-    ngspice_exe()
-    from .cli import progress
+    print(f"napto: {block}, {len(conds)} condition(s), {'short' if short else 'full'} benches")
     results = mod.characterise(conds, spec, short, progress=progress)
+    return mod, spec, conds, labels, results
+
+
+def run_check(block: str, corners: str | None, short: bool, full: bool) -> int:
+    t0 = time.time()
+    _, spec, _, labels, results = characterise_block(block, corners, short, full)
     text, ok = table(spec, results, labels)
     print(text)
     print(f"{'PASS' if ok else 'FAIL'}: {block} in {time.time() - t0:.1f} s")
-    _write_report(block, spec, results, labels, short)
+    write_report(block, spec, results, labels, short)
     return 0 if ok else 1
 
 
-def _write_report(block, spec, results, labels, short):
+def write_report(block, spec, results, labels, short):
     rows = []
     for row in spec["rows"]:
         per = {}
@@ -55,3 +61,4 @@ def _write_report(block, spec, results, labels, short):
     tmp.write_text(json.dumps({"block": block, "short": short, "conditions": labels, "rows": rows},
                               indent=1))
     tmp.replace(out)
+    return out

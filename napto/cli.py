@@ -26,6 +26,11 @@ def cmd_fit(a):
     return run_fit(a.corner, a.vc)
 
 
+def cmd_datasheet(a):
+    from .datasheet import run_datasheet
+    return run_datasheet(a.block, a.corners)
+
+
 def build_parser():
     p = _Parser(prog="napto", description="SKY130 MOSFET-C all-pass: models, benches, checks")
     sub = p.add_subparsers(dest="cmd", parser_class=_Parser)
@@ -39,6 +44,10 @@ def build_parser():
     f.add_argument("--corner", default="tt")
     f.add_argument("--vc", default="0.45:0.9:10", help="START:STOP:POINTS in volts")
     f.set_defaults(func=cmd_fit)
+    d = sub.add_parser("datasheet", help="characterise a block and write docs/datasheet/<block>.md")
+    d.add_argument("--block", default="apf")
+    d.add_argument("--corners", default=None)
+    d.set_defaults(func=cmd_datasheet)
     return p
 
 
@@ -46,7 +55,7 @@ def main(argv=None):
     try:
         a = build_parser().parse_args(argv)
         if not getattr(a, "func", None):
-            raise NaptoError("give a command: check or fit (napto --help)")
+            raise NaptoError("give a command: check, fit or datasheet (napto --help)")
         return a.func(a)
     except NaptoError as e:
         print(f"napto: error: {e}", file=sys.stderr)

@@ -34,11 +34,15 @@ def wp_ideal(C, Rmos):
 
 
 def t_single_pole(s, C, Rmos, tau):
-    """Eq. (10): R1 = 2 R2, IVB beta(s) = 1/(1 + s tau) (beta0 = 1)."""
+    """Eq. (10): R1 = 2 R2, IVB beta(s) = 1/(1 + s tau) (beta0 = 1).
+
+    As printed, (10) is not dimensionally consistent (C Rmos tau/(C Rmos - tau)
+    is a time, used as a frequency).  This is the exact form of the same circuit:
+      T = (1/3) (s^2 C Rmos tau + s (tau - C Rmos) + 2) / (s^2 C Rmos tau + s (tau + C Rmos) + 2)
+    Its extra pole/zero pair sits near 1/tau, as the paper states.
+    """
     CR = C * Rmos
-    num = (2 / (CR - tau) - s) * (CR * tau / (CR - tau) + s)
-    den = (2 / (CR + tau) + s) * (CR * tau / (CR + tau) + s)
-    return num / den / 3
+    return (s * s * CR * tau + s * (tau - CR) + 2) / (s * s * CR * tau + s * (tau + CR) + 2) / 3
 
 
 def t_load(s, C, R1, R2, Rmos, RO, RL):

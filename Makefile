@@ -1,0 +1,50 @@
+# napto: make targets a designer can guess.
+#   make all        set up .venv, characterise apf at tt/ss/ff, write docs/datasheet/apf.md
+#   make test       the test suite (what CI runs)
+#   make check      spec table at tt, ss, ff (full benches)   CORNERS=... to change
+#   make check-full the full corner set (process, temperature, supply)
+#   make fit        napto fit at CORNER (default tt)
+#   make netlist    regenerate blocks/apf/apf.spice from the xschem schematic
+#   make clean      remove build/
+PY      ?= python3
+VENV    := .venv
+NAPTO   := $(VENV)/bin/napto
+CORNER  ?= tt
+CORNERS ?= tt,ss,ff
+STAMP   := $(VENV)/.installed
+
+.PHONY: all setup test check check-short check-full fit datasheet netlist clean
+
+all: setup datasheet
+
+$(STAMP): pyproject.toml
+	$(PY) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+setup: $(STAMP)
+
+test: setup
+	$(VENV)/bin/python -m pytest -q
+
+check: setup
+	$(NAPTO) check --block apf --corners $(CORNERS)
+
+check-short: setup
+	$(NAPTO) check --block apf --corners $(CORNERS) --short
+
+check-full: setup
+	$(NAPTO) check --block apf --full
+
+fit: setup
+	$(NAPTO) fit --corner $(CORNER) --vc 0.45:0.9:19
+
+datasheet: setup
+	$(NAPTO) datasheet --block apf --corners $(CORNERS)
+
+netlist:
+	$(MAKE) -C blocks/apf netlist
+
+clean:
+	rm -rf build

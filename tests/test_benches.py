@@ -1,0 +1,121 @@
+"""Bench sanity: the short benches at tt give physical numbers that agree with independent checks."""
+import json
+import math
+
+import numpy as np
+import pytest
+
+from conftest import needs_ngspice
+from napto.blocks import apf
+from napto.conditions import parse
+from napto.errors import SimulationError
+from napto.measure import thd
+from napto.ngspice import run_deck
+from napto.spec import judge, table
+
+K_B = 1.380649e-23
+
+
+@pytest.fixture(scope="module")
+def tt():
+    spec = apf.load_spec()
+    res = apf.characterise([parse("tt", 0.9)], spec, short=True)
+    return spec, res["tt"], res["_fits"]["tt"]
+
+
+@needs_ngspice
+def test_every_row_measured(tt):
+    spec, res, _ = tt
+    for row in spec["rows"]:
+        v = judge(row, res.get(row["measure"]))
+        assert not v.error, (row["id"], v.error)
+        assert math.isfinite(v.value)
+
+
+@needs_ngspice
+def test_dc_gain_matches_resistor_divider(tt):
+    # at DC, C blocks and the gate draws nothing, so the VCR ties Y to X: the buffer then
+    # holds X with the feedback resistance RO/(1+k), and gain = R2'/(R1 + R2'), R2' = R2 + RO/(1+k)
+    _, res, pts = tt
+    s = pts[0].section
+    r2 = s.R2 + s.RO / (1 + s.k)
+    expect = 20 * math.log10(r2 / (s.R1 + r2))
+    assert res["gain_dc"][0] == pytest.approx(expect, abs=0.05)
+
+
+@needs_ngspice
+def test_fit_is_physical(tt):
+    _, _, pts = tt
+    rmos = [p.section.Rmos for p in pts]
+    assert all(a > b for a, b in zip(rmos, rmos[1:])), "Rmos must fall as VC rises"
+    fps = [p.fp for p in pts]
+    assert all(a < b for a, b in zip(fps, fps[1:]))
+    for p in pts:
+        s = p.section
+        assert 50 < s.RO < 5e3 and 0.8 < s.k < 1.1
+        assert 0.1e-12 < s.Cin < 10e-12 and 0.1e-12 < s.Cx < 10e-12
+        assert p.op["vx"] == pytest.approx(0.45, abs=0.05)
+
+
+@needs_ngspice
+def test_model_phase_tracks_transistor(tt):
+    # the fitted model and the transistor AC agree on the -90 degree frequency within 10 %
+    from napto.blocks.apf import measured_fp_crossing
+    from napto.ngspice import Run
+    from napto.pdk import BUILD
+    _, _, pts = tt
+    run = Run("apf_ac_tt", BUILD / "run" / "apf_ac_tt")
+    for p in pts:
+        if not 2e6 <= p.fp <= 20e6:
+            continue
+        f = np.logspace(3, 9, 601)
+        t = p.section.transfer(f)
+        from napto.measure import crossing
+        f90_model = crossing(f, np.degrees(np.unwrap(np.angle(t))), -90)
+        f90_sim = measured_fp_crossing(run, p.vc)
+        assert f90_sim == pytest.approx(f90_model, rel=0.10)
+
+
+@needs_ngspice
+def test_noise_above_resistor_floor(tt):
+    _, res, pts = tt
+    s = pts[0].section
+    floor = math.sqrt(4 * K_B * 300 * (s.R1 * s.R2 / (s.R1 + s.R2))) * 1e9
+    assert floor < res["onoise"] < 3 * floor
+
+
+def test_thd_of_known_signal():
+    n, spc = 13, 64
+    t = np.arange(n * spc) / spc
+    y = np.sin(2 * np.pi * t) + 0.01 * np.sin(3 * 2 * np.pi * t) + 0.005 * np.cos(2 * 2 * np.pi * t)
+    ratio, _ = thd(y, n, spc)
+    assert ratio == pytest.approx(math.hypot(0.01, 0.005), rel=1e-9)
+    with pytest.raises(SimulationError):
+        thd(y[:-1], n, spc)
+
+
+@needs_ngspice
+def test_failed_simulation_is_an_error_not_a_number():
+    bad = "* bad\nV1 a 0 1\nX1 a 0 no_such_subckt\n.control\nop\necho \"RES v=$&v(a)\"\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        run_deck("bad_deck", bad)
+    empty = "* empty measure\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"RES v=\"\n.endc\n.end\n"
+    with pytest.raises(SimulationError, match="failed"):
+        run_deck("empty_measure", empty)
+
+
+def test_failed_row_prints_failed_not_a_value():
+    spec = {"rows": [{"id": "x", "name": "x", "brief": "b", "measure": "m", "unit": "u",
+                      "limit": {"max": 1.0}}], "conditions": {}}
+    text, ok = table(spec, {"tt": {"m": SimulationError("did not converge")}}, ["tt"])
+    assert not ok and "FAILED" in text and "did not converge" in text
+
+
+@needs_ngspice
+def test_fit_writes_table_json_and_png():
+    from napto.fit import run_fit
+    from napto.pdk import BUILD
+    assert run_fit("tt", "0.5:0.9:5") == 0
+    data = json.loads((BUILD / "fit" / "apf_tt.json").read_text())
+    assert [p["vc"] for p in data["points"]] == [0.5, 0.6, 0.7, 0.8, 0.9]
+    assert (BUILD / "fit" / "apf_tt.png").stat().st_size > 1000

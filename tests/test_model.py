@@ -1,0 +1,99 @@
+"""The paper's closed forms (eqs. 5-21) against an independent nodal solve of the same circuit."""
+import math
+
+import numpy as np
+import pytest
+
+from napto.model import allpass as ap
+from napto.model.allpass import Section
+from napto.model.nodal import node_voltages
+
+F = np.logspace(3, 9, 61)
+S = 2j * np.pi * F
+C, R2, RMOS = 2e-12, 20e3, 10e3
+
+
+def close(a, b, tol=1e-9):
+    return np.max(np.abs(np.asarray(a) - np.asarray(b)) / np.maximum(np.abs(b), 1e-12)) < tol
+
+
+@pytest.mark.parametrize("m", [1.5, 2.0, 2.5])
+def test_eq5_general_ratio(m):
+    sec = Section(C=C, R2=R2, m=m, Rmos=RMOS)
+    assert close(sec.transfer(F), ap.t_general(S, C, m * R2, R2, RMOS))
+
+
+def test_eq6_to_8_matched_all_pass():
+    sec = Section(C=C, R2=R2, m=2, Rmos=RMOS)
+    t = sec.transfer(F)
+    assert close(t, ap.t_matched(S, C, RMOS))
+    assert np.allclose(np.abs(t), 1 / 3, rtol=1e-9)
+    assert np.allclose(np.unwrap(np.angle(t)), ap.phase_matched(2 * np.pi * F, C, RMOS), atol=1e-9)
+    assert sec.fp() == pytest.approx(ap.wp_ideal(C, RMOS) / (2 * math.pi), rel=1e-9)
+    wp = ap.wp_ideal(C, RMOS)
+    assert np.angle(sec.transfer([wp / (2 * math.pi)])[0]) == pytest.approx(-math.pi / 2, abs=1e-9)
+
+
+def test_eq10_single_pole_buffer():
+    tau = 0.2e-9
+    ro = 1e-3  # a near-ideal source: the pole is the buffer's own, RO*Cx = tau
+    sec = Section(C=C, R2=R2, m=2, Rmos=RMOS, RO=ro, Cx=tau / ro)
+    assert close(sec.transfer(F), ap.t_single_pole(S, C, RMOS, tau), tol=1e-5)
+
+
+@pytest.mark.parametrize("RO,RL", [(150.0, math.inf), (150.0, 50e3), (800.0, 5e3)])
+def test_eq11_output_resistance_and_load(RO, RL):
+    sec = Section(C=C, R2=R2, m=2.3, Rmos=RMOS, RO=RO, RL=RL)
+    assert close(sec.transfer(F), ap.t_load(S, C, 2.3 * R2, R2, RMOS, RO, RL))
+
+
+def test_eq12_load_sets_level_not_pole():
+    RL = 30e3
+    sec = Section(C=C, R2=R2, m=2, Rmos=RMOS, RL=RL)
+    assert close(sec.transfer(F), ap.t_load_approx(S, C, 2 * R2, RMOS, RL))
+    assert sec.fp() == pytest.approx(ap.wp_ideal(C, RMOS) / (2 * math.pi), rel=1e-9)
+
+
+@pytest.mark.parametrize("k", [0.9, 1.0, 1.08])
+def test_eq13_gain_compensation(k):
+    sec = Section(C=C, R2=R2, m=2, Rmos=RMOS, RO=300.0, k=k)
+    assert close(sec.transfer(F), ap.t_kcomp(S, C, R2, RMOS, 300.0, k))
+
+
+@pytest.mark.parametrize("RO,R2v,Rm", [(145.74, 20e3, 10e3), (300.0, 1e3, 5e3), (50.0, 20e3, 40e3)])
+def test_eq14_flat_k_makes_all_pass(RO, R2v, Rm):
+    k = ap.k_flat(R2v, Rm, RO)
+    g = np.abs(Section(C=C, R2=R2v, m=2, Rmos=Rm, RO=RO, k=k).transfer(F))
+    assert np.ptp(g) / g.mean() < 1e-9
+    g0 = np.abs(Section(C=C, R2=R2v, m=2, Rmos=Rm, RO=RO).transfer(F))
+    assert np.ptp(g0) / g0.mean() > 1e-4  # and without it the gain is not flat
+
+
+@pytest.mark.parametrize("m", [2.0, 2.185, 3.0])
+def test_eq15_ratio_compensation(m):
+    sec = Section(C=C, R2=R2, m=m, Rmos=RMOS, RO=145.74)
+    assert close(sec.transfer(F), ap.t_mcomp(S, C, R2, RMOS, 145.74, m))
+
+
+@pytest.mark.parametrize("RO,R2v,Rm", [(145.74, 20e3, 10e3), (300.0, 1e3, 5e3), (50.0, 20e3, 40e3)])
+def test_eq16_flat_m_makes_all_pass(RO, R2v, Rm):
+    m = ap.m_flat(R2v, Rm, RO)
+    g = np.abs(Section(C=C, R2=R2v, m=m, Rmos=Rm, RO=RO).transfer(F))
+    assert np.ptp(g) / g.mean() < 1e-9
+
+
+def test_eq21_input_limit_keeps_vy_at_vm():
+    Vm = 0.2
+    sec = Section(C=C, R2=R2, m=2, Rmos=RMOS)
+    vy = node_voltages(sec, F)[:, 0]
+    vin_max = ap.vin_limit(2 * np.pi * F, C, RMOS, Vm)
+    assert np.allclose(np.abs(vy) * vin_max, Vm, rtol=1e-9)
+
+
+def test_input_capacitance_moves_pole_and_divides_hf_gain():
+    cin = 0.5e-12
+    sec = Section(C=C, R2=R2, m=2, Rmos=RMOS, Cin=cin)
+    # pole (1 + k) / (Rmos (C + Cin)); HF gain (R2 - k R1 C/(C + Cin)) / (R1 + R2)
+    assert sec.fp() == pytest.approx(2 / (RMOS * (C + cin)) / (2 * math.pi), rel=1e-9)
+    hf = sec.transfer([1e12])[0].real
+    assert hf == pytest.approx((1 - 2 * C / (C + cin)) / 3, rel=1e-6)

@@ -1,0 +1,41 @@
+"""The committed netlist is what xschem makes of the schematic, and holds only kit devices."""
+import shutil
+import subprocess
+
+import pytest
+
+from napto.blocks import apf
+from napto.netlist import read_subckt
+
+KIT = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt",
+       "sky130_fd_pr__res_high_po_1p41", "sky130_fd_pr__cap_mim_m3_1")
+
+
+@pytest.mark.skipif(not shutil.which("xschem"), reason="xschem is needed")
+def test_netlist_is_xschem_output(tmp_path):
+    subprocess.run(["make", "-s", "-C", str(apf.BLOCK), "-B", "netlist",
+                    f"OUT={tmp_path}", "--no-print-directory"], check=True, capture_output=True)
+    # make -B rewrote apf.spice in place: git must see no change
+    diff = subprocess.run(["git", "diff", "--exit-code", "--", str(apf.NETLIST)],
+                          cwd=apf.BLOCK, capture_output=True, text=True)
+    assert diff.returncode == 0, diff.stdout
+
+
+def test_only_real_kit_devices():
+    ports, devs = read_subckt(apf.NETLIST, "apf")
+    assert ports == ["VDD", "VSS", "IN", "VC", "OUT"]
+    assert all(d.name.upper().startswith("X") and d.model in KIT for d in devs)
+    kinds = {d.model for d in devs}
+    assert kinds == set(KIT)
+
+
+def test_topology():
+    _, devs = read_subckt(apf.NETLIST, "apf")
+    by = {d.name: d for d in devs}
+    assert by["XM1"].nodes == ["VDD", "VDD", "X", "X"]  # load: bulk tied to its source X
+    assert by["XM2"].nodes == ["X", "Y", "VSS", "VSS"]
+    assert by["XM3"].nodes[1] == "VC" and set(by["XM3"].nodes[::2]) == {"Y", "X"}
+    d = apf.read_design()
+    assert d.m == d.n1 / d.n2 and d.n2 >= 2
+    dummies = [x for x in devs if x.name.startswith("XRD")]
+    assert dummies and all(set(x.nodes) == {"VSS"} for x in dummies)
