@@ -7,6 +7,7 @@
 #   make netlist    regenerate blocks/apf/apf.spice from the xschem schematic
 #   make clean      remove build/
 PY      ?= python3
+export PDK_ROOT ?= /opt/pdk
 VENV    := .venv
 NAPTO   := $(VENV)/bin/napto
 CORNER  ?= tt

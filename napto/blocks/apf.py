@@ -167,14 +167,18 @@ def fit_points(op_run: Run, passives: tuple, design: Design, spec: dict) -> list
 
 
 def vc_for_fp(points: list, f_target: float) -> float:
-    """VC at which the model's fp equals f_target (log interpolation over the fit)."""
-    vcs = np.array([p.vc for p in points])
-    lf = np.log10([p.fp for p in points])
-    if not (np.all(np.diff(lf) > 0) and lf[0] <= math.log10(f_target) <= lf[-1]):
-        raise SimulationError(f"fp = {f_target / 1e6:g} MHz is not reached over VC "
-                              f"{vcs[0]:g}..{vcs[-1]:g} V (fp {10**lf[0]/1e6:.3g}.."
-                              f"{10**lf[-1]/1e6:.3g} MHz)")
-    return float(np.interp(math.log10(f_target), lf, vcs))
+    """VC at which the model's fp equals f_target (log interpolation between the two
+    sweep points that bracket it, searching down from the top of the sweep)."""
+    vcs = [p.vc for p in points]
+    fps = [p.fp for p in points]
+    for i in range(len(points) - 1, 0, -1):
+        lo, hi = fps[i - 1], fps[i]
+        if lo <= f_target <= hi and lo < hi:
+            x = (math.log(f_target) - math.log(lo)) / (math.log(hi) - math.log(lo))
+            return vcs[i - 1] + x * (vcs[i] - vcs[i - 1])
+    raise SimulationError(f"fp = {f_target / 1e6:g} MHz is not reached over VC "
+                          f"{vcs[0]:g}..{vcs[-1]:g} V (fp {min(fps) / 1e6:.3g}.."
+                          f"{max(fps) / 1e6:.3g} MHz)")
 
 
 def vc_grid(spec: dict, short: bool) -> list:

@@ -1,0 +1,66 @@
+# napto
+
+A tunable MOSFET-C first-order all-pass section (phase shifter) on the open SKY130 process at a
+0.9 V supply, and `napto`, the Python tool that keeps its behavioural model and its transistor
+netlist honest with each other. Theory: Metin, Herencsar, Cicekoglu, *A Low-Voltage
+Electronically Tunable MOSFET-C Voltage-Mode First-Order All-Pass Filter Design*.
+
+## Set-up on a fresh machine (two commands)
+
+    make all     # makes .venv (pinned numpy, scipy, matplotlib, PyYAML, optuna, pymoo, pytest),
+                 # characterises the apf section at tt, ss, ff against its spec and
+                 # writes docs/datasheet/apf.md
+    make test    # the test suite; .ci/run calls exactly this
+
+Needs what the machine already has: python3 (3.11+), ngspice, xschem, and the sky130A kit under
+`$PDK_ROOT` (default `/opt/pdk`). Nothing of the kit is copied into the repository: a trimmed
+per-corner model include is generated under `build/models/` at run time.
+
+## Where things are
+
+| what | where |
+|---|---|
+| the section's specification (one file, judged by `napto check`) | `blocks/apf/spec.yaml` |
+| schematic (xschem, kit symbols) | `blocks/apf/apf.sch` |
+| netlist used by simulation (and LVS later), made from the schematic | `blocks/apf/apf.spice` (`make netlist`) |
+| benches: ngspice control scripts, fixtures | `blocks/apf/bench/` (`op`, `ac`, `noise`, `thd`, `passives`) |
+| datasheet (generated) | `docs/datasheet/apf.md` |
+| hand analysis, first milestone, reasons for every revised limit | `docs/hand-analysis.md` |
+| behavioural model: paper eqs. (5)-(21) and a nodal solve | `napto/model/allpass.py`, `napto/model/nodal.py` |
+| runner (one for every command), trimmed models | `napto/ngspice.py`, `napto/pdk.py` |
+| block benches and measurements | `napto/blocks/apf.py`, `napto/measure.py` |
+| tests, test inputs the project writes, files from elsewhere | `tests/`, `tests/cases/`, `tests/fixtures/` |
+
+## Commands
+
+    napto check --block apf [--corners tt,ss,ff] [--short] [--full]
+    napto fit --corner tt --vc 0.45:0.9:10
+    napto datasheet --block apf [--corners ...]
+
+- `check` runs the benches at each condition (in parallel, one ngspice process per deck) and
+  prints the spec table: row, brief figure, project limit, the measured value per corner,
+  the worst margin and pass/fail; it exits 1 if any row fails, 2 on an error. A failed or
+  non-converged simulation is printed as `FAILED*` with its reason, never as a number.
+  Conditions are `proc[@TEMPC][@VDDV]`, e.g. `ss@-40C@0.855V`; `--full` runs the spec's
+  full set (process, R/C corners, -40/27/85 C, supply ±5 %).
+- `fit` extracts Rmos(VC) (VCR gds at Vds = 0), RO and k (operating point of the buffer), and
+  the effective capacitances at Y and X (an AC probe of the internal nodes), prints the
+  table, writes `build/fit/apf_<corner>.json` and a PNG of Rmos(VC) and fp(VC).
+- `datasheet` is `check` at full length plus the datasheet page with Bode plots, fp(VC) and
+  the output spectrum (small PNGs in `docs/datasheet/img/`).
+
+Make targets: `make check`, `make check-short`, `make check-full`, `make fit CORNER=ss`,
+`make datasheet`, `make netlist`, `make clean`.
+
+## State of the design
+
+See `docs/datasheet/apf.md` for the measured table. In short: the tuning range, THD, noise,
+current and area rows pass at tt, ss and ff; gain flatness up to 3 fp and the phase at fp do
+not hold over the whole 2-20 MHz band. `docs/hand-analysis.md` shows why: at 0.9 V the two
+stacked lvt devices run in weak inversion, and the buffer's input capacitance and output
+resistance bound the flatness at the top of the band for any sizing.
+
+## Notes on packages
+
+- Batch ngspice (`ngspice -b`, one process per deck, run in parallel) is the simulation engine;
+  the trimmed include makes one deck load in well under a second.

@@ -1,0 +1,166 @@
+# APF section at 0.9 V: hand analysis (first milestone)
+
+This page sizes the all-pass section by hand, shows which design levers were tried and what
+each gives, and confirms or revises each row of `blocks/apf/spec.yaml` **once**. After this
+milestone the limits are fixed. Figures marked *(sim)* were read from ngspice runs of the
+committed netlist (`napto fit`, `napto check`); the rest is hand arithmetic on them.
+Theory: Metin, Herencsar, Cicekoglu (reference 000), eqs. (1)-(21).
+
+Circuit (`blocks/apf/apf.sch`): C1 from IN to Y; M3 (VCR, nfet_03v3_nvt) between Y and X,
+gate VC; the IVB is M2 (nfet_01v8_lvt, common source, gate Y, drain X) and M1 (nfet_01v8_lvt,
+gate and drain at VDD, source X) in series between the rails; R2 from X to OUT and R1 = m R2
+from IN to OUT, both chains of res_high_po_1p41 units.
+
+## 1. Bias point and current density
+
+Y has no DC path but the VCR, so V(Y) = V(X) at DC: the IVB biases itself at its trip point.
+With M1's bulk tied to its source (section 2) M1 and M2 carry the same current at the same
+Vgs, so V(X) = V(Y) = VDD/2 = 0.45 V at every corner *(sim: 0.4500 V at tt, ss, ff)*. The input
+is biased at VDD/2 too, so R1 and R2 carry no DC current.
+
+Vgs = 0.45 V is below the lvt threshold (vth = 0.53 V at L = 0.35 um, tt): **the buffer works
+in weak inversion**, gm/Id = 24 /V. The current density at this fixed Vgs is set by the
+process, not by the designer:
+
+| L [um] | Id per um of W at Vgs = Vds = 0.45 V, tt [uA/um] | Cgg per um [fF/um] | gm/Cgg (fT) [MHz] | ss / ff current vs tt |
+|---|---|---|---|---|
+| 0.15 | 0.091 | 0.53 | 620 | 0.33 / 3.9 (W=1280: 39 / 464 uA) |
+| 0.35 | 0.143 | 1.36 | 400 (intrinsic) | 0.52 / 1.87 |
+| 0.5  | 0.150 | 1.98 | 290 | 0.55 / 1.79 |
+| 1.0  | 0.149 | 4.32 | 130 | 0.60 / 1.64 |
+
+(reverse short-channel effect: L = 0.35-1 um carries more current per square than L = 0.15.)
+Chosen: **M1 = M2 = 800/0.35 um, nf = 16**: Id = 116 uA at tt *(sim)*, 62 uA at ss, 213 uA at
+ff; gm = 2.8 mS; RO = 1/(gm1 + gds1 + gds2) = 344 ohm (tt), 628 ohm (ss), 193 ohm (ff).
+Temperature moves it much more: 20 uA at -40 C and 301 uA at 85 C (tt) *(sim)*: a
+self-biased weak-inversion stack has no current reference.
+
+## 2. Bulk of the load device M1: tied to its source (isolated p-well in deep n-well)
+
+If M1's bulk sits on the substrate (VSS), the conductance looking into its source is
+gm1 + gmb1 = n gm1, so in weak inversion k = gm2/(gm1 + gmb1) = 1/n, and M1's threshold rises
+by the body effect. Simulated at the design size (W = 800, L = 0.35, tt): **k = 0.816 with the
+bulk on VSS, 0.962 with the bulk on X**; the trip point moves from 0.450 V to 0.416 V (so the
+VDD/2 input bias would push DC current through R1/R2). With the bulk tied, M1 and M2 follow
+the same exponential law, Vx = VDD - Vy for matched devices: the buffer is linear to first
+order whatever the inversion level (this is why THD stays below 1 % at tt), and k does not
+depend on n, which moves with corner and temperature (ss/ff: 0.811/0.821 against
+0.963/0.962). The remaining k < 1 is gds1 + gds2.
+
+Cost: M1 sits in an isolated p-well inside deep n-well (DNW to VDD, n-well ring, spacing
+dnwell.2 = 6.3 um), and the p-well/DNW junction adds capacitance from X to VDD that the
+schematic model does not carry; the layout issue must check it in PEX (it adds to Cx).
+**Decision: tie M1's bulk to X.** M2's bulk is its source (VSS) anyway.
+
+## 3. Gain k, RO and the buffer's capacitances
+
+From `napto fit` (operating point for Rmos, RO, k; one AC probe at 20 MHz for the effective
+capacitances at Y and X, overlap and Miller included; tt, VC = 0.9 V) *(sim)*:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| k = gm2 RO | 0.962 | 0.963 | 0.962 |
+| RO [ohm] | 344 | 628 | 193 |
+| Cin at Y [pF] | 1.68 | 1.60 | 1.76 |
+| Cx at X [pF] | 2.27 | 2.31 | 2.24 |
+| effective fT = gm2/(2 pi Cin) [MHz] | 265 | 152 | 450 |
+| buffer pole 1/(2 pi RO Cx) [MHz] | 204 | 110 | 368 |
+
+Note: the BSIM operating-point capacitances (cgg = 1.09 pF) leave out the gate overlaps; the
+input capacitance seen at Y is 1.70 pF because the gate-drain overlap is Miller-multiplied by
+(1 + k). The fit therefore measures Cin and Cx by AC, not from `cgg`.
+
+## 4. What the buffer does to the all-pass, and the limit on flatness
+
+With the input capacitance Cin at Y and R1 = m R2 (node equations as in `napto/model/nodal.py`):
+
+    Vy/Vin = s C Rmos / ((1 + k) + s (C + Cin) Rmos)
+    T(s)   = [R2 (1 + k) + s Rmos (R2 (C + Cin) - k R1 C)] / [(R1 + R2)((1 + k) + s (C + Cin) Rmos)]
+
+so the pole is wp = (1 + k)/(Rmos (C + Cin)) and the section is an all-pass only if
+**k m x = 2 with x = C/(C + Cin)**. The DC gain is 1/(1 + m), so
+
+    level = -20 log10(1 + 2/(k x))   (-9.54 dB only when x = 1, k = 1)
+
+RO adds an error that is not constant over the tuning range: at high frequency the current
+2 Vy/Rmos flows through RO, and the high-frequency gain falls by about 4 RO/Rmos relative to
+DC. Rmos spans 10:1 over 2-20 MHz, so one m cannot hold both ends. Writing
+wT = gm2/Cin = k/(RO Cin) and a = Cin/C:
+
+    RO/Rmos(fp) = (wp/wT) * k (1 + 1/a)/(1 + k)
+
+At the top of the band, fp = 20 MHz and fT = 265 MHz (tt): RO/Rmos = 0.037 (1 + 1/a). The
+spread of the HF gain error across the band is about 0.9 x 4 RO/Rmos_min = 0.13 (1 + 1/a):
+at least **13 %, about 1.1 dB, for any C** (a -> infinity), against a ±0.5 dB window
+(12 % peak to peak) that must also hold the frequency shape between DC and 3 fp. At ss
+(fT = 152 MHz) the floor doubles. In addition the buffer's own pole (204 MHz tt, 110 MHz
+ss) sits within a decade of 3 fp = 60 MHz: the k term loses 4 % (tt) to 13 % (ss) in
+magnitude there, another 0.3-1 dB. **No choice of W, L, C or m in this topology holds
+±0.5 dB up to 3 fp at fp = 20 MHz across tt, ss, ff.** A model sweep over W (0.5-1.1 x the
+design, bounded by the ff current), C (0.5-3 pF) and m (2.2-9) confirms it: the best
+worst-corner flatness over 2-20 MHz is 2.3 dB, and the designs that keep the phase at fp
+within ±5° are worse (about 7 dB).
+
+Why the paper does not see this: its 90 nm buffer biases at Vgs = 0.45 V with vth = 0.26 V
+(strong inversion): RO = 146 ohm and a 5.7 GHz buffer bandwidth, 20-30x SKY130's here.
+
+## 5. Design levers tried
+
+| lever | what it gives here | kept? |
+|---|---|---|
+| bulk tie of M1 (isolated p-well) | k 0.816 -> 0.962, trip point at VDD/2 at every corner, linear IVB | yes |
+| channel length | L = 0.15: fT x1.6 but k = 0.87 (gds) and ff current 3.9x tt (464 uA); L = 0.5/1.0: fT x0.7/0.3 | L = 0.35 |
+| current density | fixed by Vgs = VDD/2 in a two-device stack; W scales gm and Cin together, so fT, and the bound of section 4, do not depend on W | W set by the ff current (213 uA) |
+| body bias | forward body bias of M2 (bulk to Y, DTMOS) would give k = n > 1, a real gain compensation, and remove cgb from Cin; but the p-well/source junction of M2 is then forward biased 0.45 V from the high-impedance node Y, fed only through Rmos (up to 0.5 Mohm): tens of mV offset at 27 C, hundreds at 85 C | no |
+| k compensation (eq. 13-14, W2 > W1) | in weak inversion gm2/gm1 = Id2/Id1 = 1 whatever W2/W1: the ratio only shifts the trip point by n Vt ln(W2/W1) | no lever here |
+| m compensation (eq. 15-16) | compensates both RO and x: m = 6 (24/4 units), flat at mid band | yes |
+| a compensation that tracks VC | the HF error 4 RO/Rmos follows Rmos; an m or k that tracks VC needs a second tuned element, outside the brief's topology | not in this release |
+| R values | R2 = 4 x 2.58 kohm: RO/R2 = 3 %; the R chains' own substrate capacitance (43 fF on R1) made a distributed RC at 18 MHz with 20 um units, so units are 10 um | R2 = 10.3 kohm |
+| C | C = 1.02 pF (one MiM cell 22.4 x 22.4 um): a = 1.7, m = 6; a larger C lowers m (level up) but raises RO/Rmos (flatness down), section 4 | 1 pF |
+
+## 6. VCR: Rmos range per corner
+
+nfet_03v3_nvt, W/L = 2.2/0.8 um, source and drain at 0.45 V (vth 0.11 V with that body bias,
+tt) *(sim, `napto fit`)*:
+
+| VC [V] | Rmos tt [kohm] | Rmos ss | Rmos ff | fp tt (model) [MHz] |
+|---|---|---|---|---|
+| 0.6 | 25.9 | 41.0 | 17.5 | 4.4 |
+| 0.9 | 4.50 | 5.18 | 3.94 | 25.3 |
+
+The band 2-20 MHz needs Rmos from about 45 kohm to 5 kohm: VC = 0.55-0.85 V at tt, and the
+top end at ss is 22.6 MHz at VC = 0.9 V. The input limit (21) with Vm = VC - VTh - 0.45 V is
+about 0.3 V at the top and 0.1 V near 2 MHz: 60 mV input amplitude is inside it.
+
+## 7. Noise, THD, area (estimates)
+
+- Noise at 1 MHz: R1 || R2 = 8.85 kohm gives 12.1 nV/rtHz at OUT; the VCR adds
+  sqrt(4kT Rmos) k R1/((1 + k)(R1 + R2)) below fp; the buffer's own 2 kT n/gm is under
+  3 nV/rtHz. Estimate about 15 nV/rtHz; limit 40: confirmed. *(sim: 15.7 nV/rtHz at tt)*
+- THD at 60 mV, 5 MHz: the IVB is linear to first order (section 2); the VCR sees a balanced
+  2 Vy, so even orders cancel and the third order scales with (Vy/Vov)^2: at fp, Vy = 0.7 Vin
+  = 42 mV against Vov = 0.2 V gives about 1 %. *(sim: 0.94 % tt, 1.9 % ss)* Confirmed.
+- Supply current: 116 uA tt, 213 uA ff (27 C) against 250 uA: confirmed. At 85 C the
+  weak-inversion current reaches 300-500 uA (section 1): the full corner set shows it.
+- Area: FETs 2 x 800 x (0.35 + 0.58 + 0.5) um^2 = 2300 um^2, MiM 580 um^2, 30 resistor units
+  of 2.7 x 14.4 um = 1170 um^2; x3 for routing, guard rings and the DNW ring: 0.012 mm^2
+  against 0.02 mm^2: confirmed (measured from the layout once it exists).
+
+## 8. The rows, confirmed or revised (once, here)
+
+| row | brief | decision | limit |
+|---|---|---|---|
+| supply | 0.9 V | confirmed; the full set runs ±5 % | 0.855 .. 0.945 V (the brief's 0.9 V ± the issue's 5 %) |
+| fp_low, fp_high | 2 to 20 MHz | confirmed | fp_min <= 2, fp_max >= 20 MHz |
+| gain_level | -9.5 dB ±0.5 dB | **revised** (section 4): the level is -20 log10(1 + m) and m = 2/(k x) is forced by the buffer's input capacitance; -9.5 dB needs x = 1, i.e. Cin << C, which the fT bound of section 4 forbids at 0.9 V in SKY130 (x <= 0.4 for any C that keeps RO/Rmos below the flatness floor). The design sets m = 6 (C = 1 pF): level -20 log10(7) = -16.9 dB; the brief's ±0.5 dB tolerance is kept around it, so the row still catches ratio mismatch, corner shifts and loading | -17.4 .. -16.4 dB |
+| gain_flatness | ±0.5 dB up to 3 fp | confirmed as written: section 4 shows the top of the band cannot meet it at ss and at low temperature, and the row stays and reports it | <= 0.5 dB |
+| phase_fp | -90° ±5° | confirmed | <= 5° |
+| thd | <= 3 % at 60 mV, 5 MHz | confirmed (at VC giving fp = 5 MHz) | <= 3 % |
+| noise | <= 40 nV/rtHz at 1 MHz | confirmed (worst VC in band) | <= 40 |
+| idd | <= 250 uA | confirmed | <= 250 uA |
+| area | <= 0.02 mm² | confirmed (estimate until the layout) | <= 0.02 mm² |
+
+The gain-flatness and phase rows are expected to fail at some corners: that is the honest
+state of this topology at 0.9 V in SKY130, measured and reported by `napto check`, not hidden
+by a moved limit. `napto size` (next issue) searches the space for the best compromise and
+reports, with numbers, which rows no design in the space meets.
