@@ -8,7 +8,7 @@ import yaml
 
 from .errors import NaptoError
 
-REQUIRED = ("id", "name", "brief", "measure", "unit", "limit")
+REQUIRED = ("id", "name", "brief", "measure", "unit", "limit", "bench", "corners")
 
 
 def load(path: Path) -> dict:

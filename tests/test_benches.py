@@ -106,7 +106,7 @@ def test_failed_simulation_is_an_error_not_a_number():
 
 def test_failed_row_prints_failed_not_a_value():
     spec = {"rows": [{"id": "x", "name": "x", "brief": "b", "measure": "m", "unit": "u",
-                      "limit": {"max": 1.0}}], "conditions": {}}
+                      "limit": {"max": 1.0}, "bench": "b", "corners": "all"}], "conditions": {}}
     text, ok = table(spec, {"tt": {"m": SimulationError("did not converge")}}, ["tt"])
     assert not ok and "FAILED" in text and "did not converge" in text
 

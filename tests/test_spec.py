@@ -46,7 +46,7 @@ def test_judge_takes_worst_of_a_list():
 def test_spec_with_missing_field_is_refused(tmp_path):
     p = tmp_path / "spec.yaml"
     p.write_text("conditions: {}\nrows:\n  - id: x\n    name: x\n    brief: b\n    measure: m\n")
-    with pytest.raises(NaptoError, match="lacks unit, limit"):
+    with pytest.raises(NaptoError, match="lacks unit, limit, bench, corners"):
         load(p)
     p.write_text("rows: [\n")
     with pytest.raises(NaptoError, match="not valid YAML"):
