@@ -19,7 +19,8 @@ def block_module(block):
     return apf
 
 
-def characterise_block(block: str, corners: str | None, short: bool, full: bool = False):
+def characterise_block(block: str, corners: str | None, short: bool, full: bool = False,
+                       params_file=None):
     """(module, spec, condition labels, results) for a block at the given conditions."""
     from .cli import progress
     from .ngspice import ngspice_exe
@@ -32,13 +33,13 @@ def characterise_block(block: str, corners: str | None, short: bool, full: bool 
     conds = parse_list(names, c["vdd"])
     labels = [k.full_label(c["vdd"]) for k in conds]
     print(f"napto: {block}, {len(conds)} condition(s), {'short' if short else 'full'} benches")
-    results = mod.characterise(conds, spec, short, progress=progress)
+    results = mod.characterise(conds, spec, short, progress=progress, params_file=params_file)
     return mod, spec, conds, labels, results
 
 
-def run_check(block: str, corners: str | None, short: bool, full: bool) -> int:
+def run_check(block: str, corners: str | None, short: bool, full: bool, params_file=None) -> int:
     t0 = time.time()
-    _, spec, _, labels, results = characterise_block(block, corners, short, full)
+    _, spec, _, labels, results = characterise_block(block, corners, short, full, params_file)
     text, ok = table(spec, results, labels)
     print(text)
     print(f"{'PASS' if ok else 'FAIL'}: {block} in {time.time() - t0:.1f} s")

@@ -18,7 +18,7 @@ def progress(i, n, name):
 
 def cmd_check(a):
     from .check import run_check
-    return run_check(a.block, a.corners, a.short, a.full)
+    return run_check(a.block, a.corners, a.short, a.full, a.params)
 
 
 def cmd_fit(a):
@@ -39,6 +39,7 @@ def build_parser():
     c.add_argument("--corners", default=None, help="e.g. tt,ss,ff or ss@-40C@0.855V (default: spec's CI set)")
     c.add_argument("--short", action="store_true", help="short benches (CI)")
     c.add_argument("--full", action="store_true", help="the spec's full corner set")
+    c.add_argument("--params", default=None, help="size parameter file (default: the block's)")
     c.set_defaults(func=cmd_check)
     f = sub.add_parser("fit", help="extract Rmos(VC), RO, k and parasitics from ngspice")
     f.add_argument("--corner", default="tt")

@@ -39,7 +39,7 @@ def fit(cond, vcs):
     design = apf.read_design()
     lab = cond.full_label(spec["conditions"]["vdd"])
     pas, op = run_many([(f"fit_passives_{lab}", apf.passives_deck(cond, spec, design)),
-                        (f"fit_op_{lab}", apf.op_deck(cond, spec, vcs))])
+                        (f"fit_op_{lab}", apf.op_deck(cond, spec, vcs, design))])
     for r in (pas, op):
         if isinstance(r, Exception):
             raise r

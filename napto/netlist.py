@@ -35,7 +35,9 @@ def read_subckt(path: Path, name: str) -> tuple[list, list]:
         line = line.strip()
         if not line or line[0] in "*.":
             continue
-        line = re.sub(r"'[^']*'", "0", line)  # expressions (ad/as/...) are not needed here
+        # a quoted lone parameter name is kept (resolved by fval); other expressions are not needed
+        line = re.sub(r"'([^']*)'", lambda m: m.group(0) if re.fullmatch(r"\w+", m.group(1)) else "0",
+                      line)
         toks = line.split()
         params = {}
         rest = []
@@ -49,13 +51,20 @@ def read_subckt(path: Path, name: str) -> tuple[list, list]:
     return ports, devices
 
 
-def fval(dev: Device, key: str, default: float | None = None) -> float:
-    try:
-        return float(dev.params[key])
-    except (KeyError, ValueError):
-        if default is not None:
-            return default
-        raise NaptoError(f"device {dev.name} has no numeric {key}")
+def fval(dev: Device, key: str, default: float | None = None, params: dict | None = None) -> float:
+    """A numeric instance value; a quoted parameter name ('apf_wb') is looked up in *params*."""
+    raw = dev.params.get(key)
+    if raw is not None:
+        name = raw.strip("'{}").lower()
+        if params and name in params:
+            return float(params[name])
+        try:
+            return float(raw)
+        except ValueError:
+            pass
+    if default is not None:
+        return default
+    raise NaptoError(f"device {dev.name} has no numeric {key} ({raw})")
 
 
 def chain(devices: list, prefix: str) -> list:

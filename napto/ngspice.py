@@ -61,14 +61,23 @@ def _fmt(v) -> str:
     return str(v)
 
 
-def compose(block_netlist: Path, bench: Path, corner: str, temp: float,
-            params: dict, settings: dict, fixture: Path | None = None) -> str:
-    """The text of a runnable deck."""
-    lines = [f"* napto: {bench.stem} of {block_netlist.stem}, corner {corner}, {temp} C",
-             f'.include "{trimmed_include(corner)}"',
-             f'.include "{block_netlist}"',
-             f".temp {temp}"]
+def header(block_netlist: Path, title: str, corner: str, temp: float, params: dict,
+           sizes: Path | None = None) -> list:
+    """Title, models, block sizes and netlist, temperature and bench parameters."""
+    lines = [f"* napto: {title}, corner {corner}, {temp} C",
+             f'.include "{trimmed_include(corner)}"']
+    if sizes is not None:
+        lines.append(f'.include "{sizes}"')
+    lines += [f'.include "{block_netlist}"', f".temp {temp}"]
     lines += [f".param {k}={_fmt(v)}" for k, v in params.items()]
+    return lines
+
+
+def compose(block_netlist: Path, bench: Path, corner: str, temp: float,
+            params: dict, settings: dict, fixture: Path | None = None,
+            sizes: Path | None = None) -> str:
+    """The text of a runnable deck."""
+    lines = header(block_netlist, f"{bench.stem} of {block_netlist.stem}", corner, temp, params, sizes)
     if fixture is not None:
         lines.append(f'.include "{fixture}"')
     lines.append(".control")

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -11,12 +12,14 @@ from ..measure import crossing, flatness, interp_log, thd
 from ..model import Section
 from ..netlist import chain, fval, read_subckt
 from ..ngspice import Run, compose, num, run_many
+from ..params import read as read_params
 from ..pdk import REPO
 
 BLOCK = REPO / "blocks" / "apf"
 NETLIST = BLOCK / "apf.spice"
 BENCH = BLOCK / "bench"
 SPEC = BLOCK / "spec.yaml"
+PARAMS = BLOCK / "apf_params.spice"
 
 
 def load_spec() -> dict:
@@ -34,36 +37,40 @@ class Design:
     cu_l: float
     cu_mf: int
     devices: list
+    params: dict
+    params_file: Path
 
     @property
     def m(self) -> float:
         return self.n1 / self.n2
 
 
-def read_design(netlist=NETLIST) -> Design:
+def read_design(params_file=None, netlist=NETLIST) -> Design:
+    params_file = Path(params_file or PARAMS)
+    prm = read_params(params_file)
     _, devs = read_subckt(netlist, "apf")
     r1, r2 = chain(devs, "R1"), chain(devs, "R2")
     caps = [d for d in devs if "cap_mim" in d.model]
     if not r1 or not r2 or len(caps) != 1:
         raise NaptoError(f"{netlist}: expected chains XR1_n, XR2_n and one MiM cap")
-    lengths = {fval(d, "l") for d in r1 + r2}
+    lengths = {fval(d, "l", params=prm) for d in r1 + r2}
     if len(lengths) != 1:
         raise NaptoError(f"{netlist}: R1/R2 units must share one length (found {sorted(lengths)})")
     c = caps[0]
-    return Design(len(r1), len(r2), lengths.pop(), fval(c, "w"), fval(c, "l"),
-                  int(fval(c, "mf", fval(c, "m", 1.0))), devs)
+    return Design(len(r1), len(r2), lengths.pop(), fval(c, "w", params=prm), fval(c, "l", params=prm),
+                  int(fval(c, "mf", fval(c, "m", 1.0))), devs, prm, params_file)
 
 
 def area_estimate_mm2(design: Design, overhead: float) -> float:
     """Sum of device footprints (um^2) times a routing/spacing overhead, in mm^2."""
-    a = 0.0
+    a, p = 0.0, design.params
     for d in design.devices:
         if "nfet" in d.model:
-            a += fval(d, "w") * (fval(d, "l") + 2 * 0.29 + 0.5) * fval(d, "m", 1.0)
+            a += fval(d, "w", params=p) * (fval(d, "l", params=p) + 2 * 0.29 + 0.5) * fval(d, "m", 1.0)
         elif "res_high_po" in d.model:
-            a += (1.41 + 1.27) * (fval(d, "l") + 2 * 2.2)
+            a += (1.41 + 1.27) * (fval(d, "l", params=p) + 2 * 2.2)
         elif "cap_mim" in d.model:
-            a += (fval(d, "w") + 2) * (fval(d, "l") + 2) * fval(d, "mf", 1.0)
+            a += (fval(d, "w", params=p) + 2) * (fval(d, "l", params=p) + 2) * fval(d, "mf", 1.0)
     return a * overhead * 1e-6
 
 
@@ -71,42 +78,55 @@ def area_estimate_mm2(design: Design, overhead: float) -> float:
 # decks
 
 def _deck(bench: str, cond, spec: dict, settings: dict, fixture="tb_apf.spice",
-          extra: dict | None = None) -> str:
+          extra: dict | None = None, params_file=None) -> str:
     c = spec["conditions"]
     params = {"vdd_v": cond.vdd, "vcm": cond.vdd / 2, "cl": c["load_cap"],
               "vamp": c["thd_amplitude"], "fin": c["thd_frequency"]}
     params.update(extra or {})
     return compose(NETLIST, BENCH / f"{bench}.spice", cond.proc, cond.temp, params, settings,
-                   BENCH / fixture)
+                   BENCH / fixture, Path(params_file or PARAMS))
 
 
 def passives_deck(cond, spec, design: Design) -> str:
     return _deck("passives", cond, spec, {}, "tb_passives.spice",
-                 {"ru_l": design.ru_l, "cu_w": design.cu_w, "cu_l": design.cu_l})
+                 {"ru_l": design.ru_l, "cu_w": design.cu_w, "cu_l": design.cu_l},
+                 design.params_file)
 
 
-def op_deck(cond, spec, vcs) -> str:
-    return _deck("op", cond, spec, {"vcs": list(vcs), "f_probe": spec["conditions"]["f_probe"]})
+def op_settings(spec, vcs) -> dict:
+    return {"vcs": list(vcs), "f_probe": spec["conditions"]["f_probe"]}
 
 
-def ac_deck(cond, spec, vcs) -> str:
+def ac_settings(spec, vcs) -> dict:
     a = spec["conditions"]["ac"]
-    return _deck("ac", cond, spec, {"vcs": list(vcs), "ppd": a["points_per_decade"],
-                                    "fstart": a["fstart"], "fstop": a["fstop"]})
+    return {"vcs": list(vcs), "ppd": a["points_per_decade"], "fstart": a["fstart"], "fstop": a["fstop"]}
 
 
-def noise_deck(cond, spec, vcs) -> str:
+def noise_settings(spec, vcs) -> dict:
     fn = spec["conditions"]["noise_frequency"]
-    return _deck("noise", cond, spec, {"vcs": list(vcs), "f_noise": fn, "f_noise_hi": 10 * fn})
+    return {"vcs": list(vcs), "f_noise": fn, "f_noise_hi": 10 * fn}
 
 
-def thd_deck(cond, spec, vc, short: bool) -> str:
+def op_deck(cond, spec, vcs, design: Design) -> str:
+    return _deck("op", cond, spec, op_settings(spec, vcs), params_file=design.params_file)
+
+
+def ac_deck(cond, spec, vcs, design: Design) -> str:
+    return _deck("ac", cond, spec, ac_settings(spec, vcs), params_file=design.params_file)
+
+
+def noise_deck(cond, spec, vcs, design: Design) -> str:
+    return _deck("noise", cond, spec, noise_settings(spec, vcs), params_file=design.params_file)
+
+
+def thd_deck(cond, spec, vc, short: bool, design: Design) -> str:
     t = spec["conditions"]["thd"]
     fin = spec["conditions"]["thd_frequency"]
     n = t["cycles_short"] if short else t["cycles"]
     tstep = 1.0 / (fin * t["samples_per_cycle"])
     tstop = (t["settle_cycles"] + n) / fin
-    return _deck("thd", cond, spec, {"vc_thd": vc, "tstep": tstep, "tstop": tstop})
+    return _deck("thd", cond, spec, {"vc_thd": vc, "tstep": tstep, "tstop": tstop},
+                 params_file=design.params_file)
 
 
 # ----------------------------------------------------------------------------------
@@ -190,18 +210,18 @@ def vc_grid(spec: dict, short: bool) -> list:
 # ----------------------------------------------------------------------------------
 # characterisation of one condition -> measured values per spec key
 
-def characterise(conds: list, spec: dict, short: bool, progress=None) -> dict:
+def characterise(conds: list, spec: dict, short: bool, progress=None, params_file=None) -> dict:
     """Run all benches at each condition; return {label: {key: value or error}}."""
-    design = read_design()
+    design = read_design(params_file)
     vcs = vc_grid(spec, short)
     cl = spec["conditions"]["load_cap"]
     jobs = []
     for c in conds:
         lab = c.full_label(spec["conditions"]["vdd"])
         jobs += [(f"apf_passives_{lab}", passives_deck(c, spec, design)),
-                 (f"apf_op_{lab}", op_deck(c, spec, vcs)),
-                 (f"apf_ac_{lab}", ac_deck(c, spec, vcs)),
-                 (f"apf_noise_{lab}", noise_deck(c, spec, vcs))]
+                 (f"apf_op_{lab}", op_deck(c, spec, vcs, design)),
+                 (f"apf_ac_{lab}", ac_deck(c, spec, vcs, design)),
+                 (f"apf_noise_{lab}", noise_deck(c, spec, vcs, design))]
     runs = run_many(jobs, progress=progress)
     results, fits, thd_jobs = {}, {}, []
     for i, c in enumerate(conds):
@@ -222,7 +242,7 @@ def characterise(conds: list, spec: dict, short: bool, progress=None) -> dict:
             res["onoise"] = nz if isinstance(nz, Exception) else _from_noise(nz, pts, spec)
             try:
                 vc = vc_for_fp(pts, spec["conditions"]["thd_frequency"])
-                thd_jobs.append((lab, (f"apf_thd_{lab}", thd_deck(c, spec, vc, short))))
+                thd_jobs.append((lab, (f"apf_thd_{lab}", thd_deck(c, spec, vc, short, design))))
             except SimulationError as e:
                 res["thd"] = e
         res["area"] = area_estimate_mm2(design, spec["conditions"]["area_overhead"])

@@ -1,0 +1,34 @@
+"""A block's size parameters: a SPICE file of `.param name=value` lines."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from .errors import NaptoError
+
+
+def read(path: Path) -> dict:
+    if not Path(path).is_file():
+        raise NaptoError(f"parameter file {path} not found")
+    out = {}
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for k, v in re.findall(r"(\w+)\s*=\s*([^\s]+)", line[6:]):
+                try:
+                    out[k.lower()] = float(v)
+                except ValueError:
+                    raise NaptoError(f"{path}: parameter {k} = {v} is not a number")
+    if not out:
+        raise NaptoError(f"{path}: no .param lines")
+    return out
+
+
+def write(path: Path, values: dict, header: str) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {ln}" for ln in header.splitlines()]
+    lines += [f".param {k}={v:.6g}" for k, v in values.items()]
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    tmp.replace(path)
+    return path
