@@ -17,7 +17,8 @@ PROBES = ["v(xdut.x)", "v(xdut.y)", "i(vdd)",
 
 def deck(models_line, corner):
     fixture = (apf.BENCH / "tb_apf.spice").read_text()
-    lines = [f"* trimmed vs full, {corner}", models_line, f'.include "{apf.NETLIST}"',
+    lines = [f"* trimmed vs full, {corner}", models_line, f'.include "{apf.PARAMS}"',
+             f'.include "{apf.NETLIST}"',
              ".param vdd_v=0.9 vcm=0.45 cl=50f vamp=0.06 fin=5e6", fixture,
              "VR rr 0 1", "XR rr 0 0 sky130_fd_pr__res_high_po_1p41 L=10",
              ".control", "set numdgt=12", "alter vc dc=0.8", "op"]
