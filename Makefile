@@ -49,3 +49,10 @@ netlist:
 
 clean:
 	rm -rf build
+
+.PHONY: bench-engine size
+bench-engine: setup
+	$(VENV)/bin/python -m napto.benchmark
+
+size: setup
+	$(NAPTO) size --trials 60 --seed 3

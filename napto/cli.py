@@ -31,6 +31,11 @@ def cmd_datasheet(a):
     return run_datasheet(a.block, a.corners)
 
 
+def cmd_size(a):
+    from .size import run_size
+    return run_size(a.trials, a.seed, a.jobs, a.moo, a.spec)
+
+
 def build_parser():
     p = _Parser(prog="napto", description="SKY130 MOSFET-C all-pass: models, benches, checks")
     sub = p.add_subparsers(dest="cmd", parser_class=_Parser)
@@ -45,6 +50,13 @@ def build_parser():
     f.add_argument("--corner", default="tt")
     f.add_argument("--vc", default="0.45:0.9:10", help="START:STOP:POINTS in volts")
     f.set_defaults(func=cmd_fit)
+    z = sub.add_parser("size", help="size the section (Optuna; pymoo NSGA-II with --moo)")
+    z.add_argument("--trials", type=int, default=60)
+    z.add_argument("--seed", type=int, default=0)
+    z.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
+    z.add_argument("--moo", action="store_true", help="multi-objective (flatness, current, area)")
+    z.add_argument("--spec", default=None, help="spec file (default: the block's spec.yaml)")
+    z.set_defaults(func=cmd_size)
     d = sub.add_parser("datasheet", help="characterise a block and write docs/datasheet/<block>.md")
     d.add_argument("--block", default="apf")
     d.add_argument("--corners", default=None)
@@ -56,7 +68,7 @@ def main(argv=None):
     try:
         a = build_parser().parse_args(argv)
         if not getattr(a, "func", None):
-            raise NaptoError("give a command: check, fit or datasheet (napto --help)")
+            raise NaptoError("give a command: check, fit, size or datasheet (napto --help)")
         return a.func(a)
     except NaptoError as e:
         print(f"napto: error: {e}", file=sys.stderr)

@@ -62,10 +62,14 @@ def _fmt(v) -> str:
 
 
 def header(block_netlist: Path, title: str, corner: str, temp: float, params: dict,
-           sizes: Path | None = None) -> list:
-    """Title, models, block sizes and netlist, temperature and bench parameters."""
-    lines = [f"* napto: {title}, corner {corner}, {temp} C",
-             f'.include "{trimmed_include(corner)}"']
+           sizes: Path | None = None, full_library: bool = False) -> list:
+    """Title, models, block sizes and netlist, temperature and bench parameters.
+
+    full_library: load the kit's whole sky130.lib.spice section instead of the
+    trimmed include (the slow, naive way; used by the engine benchmark)."""
+    from .pdk import full_library as _full
+    models = f'.lib "{_full()}" {corner}' if full_library else f'.include "{trimmed_include(corner)}"'
+    lines = [f"* napto: {title}, corner {corner}, {temp} C", models]
     if sizes is not None:
         lines.append(f'.include "{sizes}"')
     lines += [f'.include "{block_netlist}"', f".temp {temp}"]

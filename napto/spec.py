@@ -11,7 +11,8 @@ from .errors import NaptoError
 REQUIRED = ("id", "name", "brief", "measure", "unit", "limit", "bench", "corners")
 
 
-def load(path: Path) -> dict:
+def load(path) -> dict:
+    path = Path(path)
     if not path.is_file():
         raise NaptoError(f"spec file {path} not found")
     try:

@@ -1,6 +1,10 @@
 * apf sizes, read by apf.spice through its parameters (and by the layout script).
-* `napto size` writes a file of this form; `napto check --params FILE` uses another one.
-.param apf_wb=800 apf_lb=0.35 apf_nfb=16
-.param apf_wr=2.2 apf_lr=0.8
-.param apf_cw=22.4
-.param apf_ru=10
+* Chosen by `napto size --trials 240 --seed 3` (Optuna TPE, full VC grid, tt/ss/ff);
+* `napto check --params FILE` checks another file of this form.
+.param apf_wb=900
+.param apf_lb=0.35
+.param apf_nfb=18
+.param apf_wr=3.25
+.param apf_lr=0.9
+.param apf_cw=24.2
+.param apf_ru=8.5

@@ -11,7 +11,8 @@ from ..errors import NaptoError, SimulationError
 from ..measure import crossing, flatness, interp_log, thd
 from ..model import Section
 from ..netlist import chain, fval, read_subckt
-from ..ngspice import Run, compose, num, run_many
+from ..engine import control_body
+from ..ngspice import Run, compose, header, num, run_many
 from ..params import read as read_params
 from ..pdk import REPO
 
@@ -45,9 +46,15 @@ class Design:
         return self.n1 / self.n2
 
 
-def read_design(params_file=None, netlist=NETLIST) -> Design:
-    params_file = Path(params_file or PARAMS)
+def read_design(params_file=None, overrides: dict | None = None, netlist=NETLIST) -> Design:
+    """Unit counts and cell sizes from the netlist, sizes from the parameter file
+    (with *overrides*, e.g. a sizing candidate, on top)."""
+    params_file = Path(params_file or PARAMS).resolve()
     prm = read_params(params_file)
+    for k, v in (overrides or {}).items():
+        if k not in prm:
+            raise NaptoError(f"unknown size parameter {k} (known: {', '.join(prm)})")
+        prm[k] = v
     _, devs = read_subckt(netlist, "apf")
     r1, r2 = chain(devs, "R1"), chain(devs, "R2")
     caps = [d for d in devs if "cap_mim" in d.model]
@@ -214,7 +221,6 @@ def characterise(conds: list, spec: dict, short: bool, progress=None, params_fil
     """Run all benches at each condition; return {label: {key: value or error}}."""
     design = read_design(params_file)
     vcs = vc_grid(spec, short)
-    cl = spec["conditions"]["load_cap"]
     jobs = []
     for c in conds:
         lab = c.full_label(spec["conditions"]["vdd"])
@@ -226,31 +232,43 @@ def characterise(conds: list, spec: dict, short: bool, progress=None, params_fil
     results, fits, thd_jobs = {}, {}, []
     for i, c in enumerate(conds):
         lab = c.full_label(spec["conditions"]["vdd"])
-        pas, op, ac, nz = runs[4 * i: 4 * i + 4]
-        res = results.setdefault(lab, {})
-        for r in (pas, op):
-            if isinstance(r, Exception):
-                for k in ("vdd", "idd", "fp_min", "fp_max", "gain_dc", "flat_dev", "phase_err",
-                          "thd", "onoise"):
-                    res[k] = r
-                break
-        else:
-            pts = fit_points(op, passives_from(pas), design, spec)
+        res, pts = condition_results(*runs[4 * i: 4 * i + 4], design, spec)
+        results[lab] = res
+        if pts:
             fits[lab] = pts
-            res.update(_from_op(pts))
-            res.update(_from_ac(ac, pts, spec))
-            res["onoise"] = nz if isinstance(nz, Exception) else _from_noise(nz, pts, spec)
             try:
                 vc = vc_for_fp(pts, spec["conditions"]["thd_frequency"])
                 thd_jobs.append((lab, (f"apf_thd_{lab}", thd_deck(c, spec, vc, short, design))))
             except SimulationError as e:
                 res["thd"] = e
-        res["area"] = area_estimate_mm2(design, spec["conditions"]["area_overhead"])
     if thd_jobs:
         for (lab, _), r in zip(thd_jobs, run_many([j for _, j in thd_jobs], progress=progress)):
             results[lab]["thd"] = r if isinstance(r, Exception) else _from_thd(r, spec, short)
     results["_fits"] = fits
     return results
+
+
+MEASURES = ("vdd", "idd", "fp_min", "fp_max", "gain_dc", "flat_dev", "phase_err", "onoise")
+
+
+def condition_results(pas, op, ac, nz, design: Design, spec: dict):
+    """Measured values at one condition from its passives, op, ac and noise runs
+    (each a Run, or the SimulationError it failed with; nz may be None)."""
+    res = {"area": area_estimate_mm2(design, spec["conditions"]["area_overhead"])}
+    for r in (pas, op):
+        if isinstance(r, Exception):
+            res.update({k: r for k in MEASURES + ("thd",)})
+            return res, None
+    try:
+        pts = fit_points(op, passives_from(pas), design, spec)
+    except SimulationError as e:
+        res.update({k: e for k in MEASURES + ("thd",)})
+        return res, None
+    res.update(_from_op(pts))
+    res.update(_from_ac(ac, pts, spec))
+    if nz is not None:
+        res["onoise"] = nz if isinstance(nz, Exception) else _from_noise(nz, pts, spec)
+    return res, pts
 
 
 def _in_range(pts, spec):
@@ -305,3 +323,39 @@ def measured_fp_crossing(ac: Run, vc: float):
     """The -90 degree frequency of the transistor AC curve at *vc* (or None)."""
     d = ac.data(f"ac_vc{vc:g}")
     return crossing(d[:, 0], d[:, 2], -90.0)
+
+
+# ----------------------------------------------------------------------------------
+# the same benches through the persistent engine (sizing, benchmarks)
+
+def engine_deck(cond, spec: dict, params_file=None, full_library: bool = False) -> str:
+    """One deck holding the section's fixture and the unit passives, for `ngspice -p`."""
+    c = spec["conditions"]
+    lines = header(NETLIST, "apf engine deck", cond.proc, cond.temp,
+                   {"vdd_v": cond.vdd, "vcm": cond.vdd / 2, "cl": c["load_cap"],
+                    "vamp": c["thd_amplitude"], "fin": c["thd_frequency"]},
+                   Path(params_file or PARAMS), full_library)
+    lines += [".param ru_l='apf_ru' cu_w='apf_cw' cu_l='apf_cw'",
+              (BENCH / "tb_apf.spice").read_text(), (BENCH / "tb_passives.spice").read_text(), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def engine_commands(spec: dict, vcs, noise: bool = False) -> str:
+    settings = {**op_settings(spec, vcs), **ac_settings(spec, vcs)}
+    if noise:
+        settings.update(noise_settings(spec, vcs))
+    from ..ngspice import _fmt
+    cmds = [f"set {k} = {_fmt(v)}" for k, v in settings.items()]
+    benches = ["passives", "op", "ac"] + (["noise"] if noise else [])
+    return "\n".join(cmds) + "\n" + "\n".join(control_body(BENCH / f"{b}.spice") for b in benches)
+
+
+def split_engine_run(run: Run):
+    """The passives, op, ac and noise views of one engine run."""
+    def part(pred):
+        return Run(run.name, run.folder, [r for r in run.records if pred(r)], run.log)
+    pas = part(lambda r: "runit" in r or "cunit" in r)
+    op = part(lambda r: "idd" in r or "yr" in r)
+    ac = part(lambda r: "file" in r)
+    nz = part(lambda r: "onoise" in r)
+    return pas, op, ac, (nz if nz.records else None)

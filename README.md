@@ -36,6 +36,7 @@ per-corner model include is generated under `build/models/` at run time.
     napto check --block apf [--corners tt,ss,ff] [--short] [--full]
     napto fit --corner tt --vc 0.45:0.9:10
     napto datasheet --block apf [--corners ...]
+    napto size --trials 60 --seed 3 [--moo] [--jobs N]
 
 - `check` runs the benches at each condition (in parallel, one ngspice process per deck) and
   prints the spec table: row, brief figure, project limit, the measured value per corner,
@@ -49,8 +50,18 @@ per-corner model include is generated under `build/models/` at run time.
 - `datasheet` is `check` at full length plus the datasheet page with Bode plots, fp(VC) and
   the output spectrum (small PNGs in `docs/datasheet/img/`).
 
+- `size` searches the sizes in `blocks/apf/size.yaml` (buffer W/L, VCR W/L, MiM cell, resistor
+  unit) with Optuna TPE, or pymoo NSGA-II with `--moo` (worst flatness, current and area as
+  objectives, the other rows as constraints). The objective is the spec itself: each row's
+  violation, normalised by its limit and weighted by its `weight` in `spec.yaml`. The search
+  starts from the committed sizes and from the model's flat-gain point (C from k m C/(C + Cin) = 2,
+  VCR width from the model's fp at VC = 0.9 V, ss). It writes `build/size/apf_params.spice`
+  (check it with `napto check --params build/size/apf_params.spice`), `build/size/size.json`
+  and a PNG of the history or the Pareto front, and names the rows no candidate met.
+  The same `--seed` gives the same design with any `--jobs`.
+
 Make targets: `make check`, `make check-short`, `make check-full`, `make fit CORNER=ss`,
-`make datasheet`, `make netlist`, `make clean`.
+`make size`, `make bench-engine`, `make datasheet`, `make netlist`, `make clean`.
 
 ## State of the design
 
@@ -62,5 +73,9 @@ resistance bound the flatness at the top of the band for any sizing.
 
 ## Notes on packages
 
-- Batch ngspice (`ngspice -b`, one process per deck, run in parallel) is the simulation engine;
-  the trimmed include makes one deck load in well under a second.
+- The simulation engine is ngspice itself: `napto check` runs `ngspice -b` decks in parallel;
+  `napto size` keeps persistent `ngspice -p` (pipe mode) workers that loop `alterparam` +
+  `reset` + the bench control scripts (`napto/engine.py`). InSpice's shared-library ngspice
+  was not used: the version pip picks on this machine's Python 3.11 does not import (it needs
+  Python 3.12), and the pipe-mode workers give the same persistence with the stock ngspice.
+  `docs/engine-benchmark.md` has the measured speed-up.
