@@ -27,7 +27,7 @@ def napto(*args, env=None):
     (["check", "--block", "nope"], "unknown block"),
     (["check", "--corners", "tt,zz"], "unknown corner"),
     (["check", "--frobnicate"], "unrecognized arguments"),
-    (["size"], "invalid choice"),
+    (["frobnicate"], "invalid choice"),
     ([], "give a command"),
 ])
 def test_bad_input_one_line(args, words):
