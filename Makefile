@@ -56,3 +56,7 @@ bench-engine: setup
 
 size: setup
 	$(NAPTO) size --trials 60 --seed 3
+
+.PHONY: agree
+agree: setup
+	$(NAPTO) agree --corners $(CORNERS) --view sch

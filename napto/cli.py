@@ -36,6 +36,11 @@ def cmd_size(a):
     return run_size(a.trials, a.seed, a.jobs, a.moo, a.spec)
 
 
+def cmd_agree(a):
+    from .agree import run_agree
+    return run_agree(a.corners, a.view, a.short)
+
+
 def build_parser():
     p = _Parser(prog="napto", description="SKY130 MOSFET-C all-pass: models, benches, checks")
     sub = p.add_subparsers(dest="cmd", parser_class=_Parser)
@@ -57,6 +62,11 @@ def build_parser():
     z.add_argument("--moo", action="store_true", help="multi-objective (flatness, current, area)")
     z.add_argument("--spec", default=None, help="spec file (default: the block's spec.yaml)")
     z.set_defaults(func=cmd_size)
+    g = sub.add_parser("agree", help="model and Verilog-A view against the transistor view")
+    g.add_argument("--corners", default="tt,ss,ff")
+    g.add_argument("--view", default="sch", help="sch or pex")
+    g.add_argument("--short", action="store_true", help="short VC grid (CI)")
+    g.set_defaults(func=cmd_agree)
     d = sub.add_parser("datasheet", help="characterise a block and write docs/datasheet/<block>.md")
     d.add_argument("--block", default="apf")
     d.add_argument("--corners", default=None)
@@ -68,7 +78,7 @@ def main(argv=None):
     try:
         a = build_parser().parse_args(argv)
         if not getattr(a, "func", None):
-            raise NaptoError("give a command: check, fit, size or datasheet (napto --help)")
+            raise NaptoError("give a command: check, fit, size, agree or datasheet (napto --help)")
         return a.func(a)
     except NaptoError as e:
         print(f"napto: error: {e}", file=sys.stderr)

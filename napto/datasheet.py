@@ -37,7 +37,13 @@ def run_datasheet(block: str, corners: str | None) -> int:
     write_report(block, spec, results, labels, False)
     img = DOCS / "img"
     figs = _figures(mod, spec, labels, results, img)
+    from .agree import run_agree
+    agree_ok = run_agree(",".join(c.label for c in conds), "sch", short=False, quiet=True) == 0
+    agree_text = (BUILD / "agree" / "apf.txt").read_text()
     md = _markdown(block, spec, labels, results, text, ok, figs)
+    md += ("\n## Agreement: model and Verilog-A view against the schematic netlist\n\n"
+           "From `napto agree --view sch` (limits in `blocks/apf/agree.yaml`); verdict: **"
+           + ("PASS" if agree_ok else "FAIL") + "**.\n\n```\n" + agree_text + "```\n")
     DOCS.mkdir(parents=True, exist_ok=True)
     out = DOCS / f"{block}.md"
     tmp = out.with_suffix(".tmp")

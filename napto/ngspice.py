@@ -79,12 +79,13 @@ def header(block_netlist: Path, title: str, corner: str, temp: float, params: di
 
 def compose(block_netlist: Path, bench: Path, corner: str, temp: float,
             params: dict, settings: dict, fixture: Path | None = None,
-            sizes: Path | None = None) -> str:
-    """The text of a runnable deck."""
+            sizes: Path | None = None, pre: list | None = None) -> str:
+    """The text of a runnable deck (*pre*: control commands run first, e.g. pre_osdi)."""
     lines = header(block_netlist, f"{bench.stem} of {block_netlist.stem}", corner, temp, params, sizes)
     if fixture is not None:
         lines.append(f'.include "{fixture}"')
     lines.append(".control")
+    lines += list(pre or [])
     lines += [f"set {k} = {_fmt(v)}" for k, v in settings.items()]
     lines.append(".endc")
     lines.append(bench.read_text())

@@ -97,3 +97,19 @@ def test_input_capacitance_moves_pole_and_divides_hf_gain():
     assert sec.fp() == pytest.approx(2 / (RMOS * (C + cin)) / (2 * math.pi), rel=1e-9)
     hf = sec.transfer([1e12])[0].real
     assert hf == pytest.approx((1 - 2 * C / (C + cin)) / 3, rel=1e-6)
+
+
+def test_one_unit_ladder_is_the_pi():
+    base = Section(C=C, R2=R2, m=3, Rmos=RMOS, RO=200.0, Cin=0.3e-12, Cx=0.5e-12,
+                   CR1=60e-15, CR2=20e-15)
+    assert close(base.with_(n1=1, n2=1).transfer(F), base.transfer(F), tol=1e-9)
+
+
+def test_long_ladder_approaches_the_distributed_line():
+    from napto.model.nodal import ladder_y
+    R, Cl, s = 50e3, 40e-15, 2j * np.pi * 80e6
+    gamma = np.sqrt(s * R * Cl)  # RC line, length 1: y11 = coth(g)/Z0 ...
+    y11_line = gamma / (R * np.tanh(gamma))
+    y11, y12, _ = ladder_y(R, Cl, 400, s)
+    assert abs(y11 / y11_line - 1) < 1e-4
+    assert abs(y12 / (-gamma / (R * np.sinh(gamma))) - 1) < 1e-4

@@ -188,7 +188,7 @@ def fit_points(op_run: Run, passives: tuple, design: Design, spec: dict) -> list
             - design.n2 * crunit / 2
         sec = Section(C=C, R2=R2, m=design.m, Rmos=Rmos, RO=RO, k=k, Cin=cin, Cx=cx,
                       CL=spec["conditions"]["load_cap"],
-                      CR1=design.n1 * crunit, CR2=design.n2 * crunit)
+                      CR1=design.n1 * crunit, CR2=design.n2 * crunit, n1=design.n1, n2=design.n2)
         pts.append(FitPoint(v["vc"], sec, v))
     return sorted(pts, key=lambda p: p.vc)
 
@@ -359,3 +359,34 @@ def split_engine_run(run: Run):
     ac = part(lambda r: "file" in r)
     nz = part(lambda r: "onoise" in r)
     return pas, op, ac, (nz if nz.records else None)
+
+
+# ----------------------------------------------------------------------------------
+# parameters of the Verilog-A view, from a fit
+
+def vcr_law(points: list) -> dict:
+    """kp, vt, nut, alpha of g(VC) = kp ln(1 + exp((VC - vt)/(2 nut)))^alpha, fitted to 1/Rmos
+    (log error) over the points given (the tuning band)."""
+    from scipy.optimize import least_squares
+    vc = np.array([p.vc for p in points])
+    g = np.array([1.0 / p.section.Rmos for p in points])
+
+    def model(q, v):
+        kp, vt, nut, alpha = math.exp(q[0]), q[1], math.exp(q[2]), q[3]
+        return kp * np.log1p(np.exp(np.clip((v - vt) / (2 * nut), -60, 60))) ** alpha
+
+    q0 = [math.log(g[-1] / 4), float(vc[0]) - 0.1, math.log(0.04), 2.0]
+    sol = least_squares(lambda q: np.log(model(q, vc)) - np.log(g), q0)
+    return {"kp": math.exp(sol.x[0]), "vt": float(sol.x[1]), "nut": math.exp(sol.x[2]),
+            "alpha": float(sol.x[3]),
+            "max_log_error": float(np.max(np.abs(np.log(model(sol.x, vc)) - np.log(g))))}
+
+
+def va_parameters(points: list) -> dict:
+    """The .model parameters of apf_va for one corner: medians of the fitted values."""
+    s = [p.section for p in points]
+    med = lambda f: float(np.median([f(x) for x in s]))  # noqa: E731
+    law = vcr_law(points)
+    return {"c": s[0].C, "r2": s[0].R2, "m": s[0].m, "ro": med(lambda x: x.RO), "k": med(lambda x: x.k),
+            "cin": med(lambda x: x.Cin), "cx": med(lambda x: x.Cx), "cr1": s[0].CR1, "cr2": s[0].CR2,
+            "kp": law["kp"], "vt": law["vt"], "nut": law["nut"], "alpha": law["alpha"]}

@@ -100,8 +100,10 @@ class Section:
     Beyond the paper: Cin (buffer input capacitance at Y, to ground),
     Cyx (capacitance Y-X, e.g. the VCR's and M2's gate-drain overlap),
     Cx (capacitance at X, sets the buffer pole tau = RO*Cx), CL at OUT,
-    CR1 and CR2: the resistors' own capacitance to the substrate, split as a
-    pi (half at each end; the half at IN is driven by the source).
+    CR1 and CR2: the resistors' own capacitance to the substrate.  With n1, n2 = 0
+    they are split as one pi (half at each end); with n1, n2 > 0 (the unit counts)
+    transfer() treats each resistor as the ladder of its units, each a pi, as the
+    kit's res_high_po model is.  Poles (fp) always use the one-pi form.
     """
     C: float
     R2: float
@@ -116,6 +118,8 @@ class Section:
     CL: float = 0.0
     CR1: float = 0.0
     CR2: float = 0.0
+    n1: int = 0
+    n2: int = 0
 
     @property
     def R1(self) -> float:

@@ -30,13 +30,34 @@ def _matrices(sec):
     return G, Cm, b0, b1
 
 
+def ladder_y(R, Ctot, n, s):
+    """Y-parameters (y11, y12, y22) of n series units R/n, each a pi with Ctot/(2n) at each end."""
+    Y, Z = s * Ctot / (2 * n), R / n
+    unit = np.array([[1, 0], [Y, 1]]) @ np.array([[1, Z], [0, 1]]) @ np.array([[1, 0], [Y, 1]])
+    A, B, _, D = np.linalg.matrix_power(unit, n).ravel()
+    return D / B, -1 / B, A / B
+
+
 def node_voltages(sec, f):
     """Complex v(Y), v(X), v(OUT) per frequency (rows) for a unit input."""
     G, Cm, b0, b1 = _matrices(sec)
+    ladders = sec.n1 > 0 and sec.n2 > 0
+    if ladders:  # take the resistors (and their pi capacitances) out; add the ladders per frequency
+        G = G.copy(); Cm = Cm.copy(); b0 = b0.copy()
+        g2, g1 = 1.0 / sec.R2, 1.0 / sec.R1
+        G[1, 1] -= g2; G[1, 2] += g2; G[2, 1] += g2; G[2, 2] -= g2 + g1; b0[2] -= g1
+        Cm[1, 1] -= sec.CR2 / 2; Cm[2, 2] -= (sec.CR1 + sec.CR2) / 2
     out = []
     for fi in np.atleast_1d(f):
         s = 2j * math.pi * fi
-        out.append(np.linalg.solve(G + s * Cm, b0 + s * b1))
+        A, b = G + s * Cm, b0 + s * b1
+        if ladders:
+            A = A.astype(complex); b = b.astype(complex)
+            y11, y12, y22 = ladder_y(sec.R2, sec.CR2, sec.n2, s)   # X (port 1) - OUT (port 2)
+            A[1, 1] += y11; A[1, 2] += y12; A[2, 1] += y12; A[2, 2] += y22
+            z11, z12, z22 = ladder_y(sec.R1, sec.CR1, sec.n1, s)   # IN (port 1) - OUT (port 2)
+            A[2, 2] += z22; b[2] -= z12
+        out.append(np.linalg.solve(A, b))
     return np.array(out)
 
 

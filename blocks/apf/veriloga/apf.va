@@ -1,0 +1,62 @@
+// apf: behavioural view of the MOSFET-C first-order all-pass section (napto).
+// Small-signal structure of blocks/apf/apf.spice around its bias point:
+//   C from IN to Y; input capacitance Cin at Y; VCR conductance g(VC) between Y and X;
+//   inverting buffer X - vcm = -k (Y - vcm) behind RO, with Cx at X;
+//   R2 from X to OUT, R1 = m R2 from IN to OUT, each a ladder (R1: 4 sections, R2: 2)
+//   carrying the chains' substrate capacitance CR1, CR2 (the layout's units are pi
+//   sections; 4 and 2 sections reproduce the unit ladder within 0.05 dB up to 3 fp).
+//   vcm = V(vdd, vss)/2 (the self-biased trip point).
+// VCR law (EKV-style interpolation, fitted by napto fit per corner):
+//   g(VC) = kp * ln(1 + exp((V(vc, vss) - vt) / (2 nut)))^alpha
+// No laplace_nd (see docs): internal nodes and ddt() only.
+`include "disciplines.vams"
+
+module apf_va(vdd, vss, in, out, vc);
+  inout vdd, vss, in, out, vc;
+  electrical vdd, vss, in, out, vc, y, x;
+  electrical r1a, r1b, r1c, r2a;
+
+  parameter real c    = 1.0e-12 from (0:inf);
+  parameter real r2   = 10.0e3  from (0:inf);
+  parameter real m    = 6.0     from (0:inf);
+  parameter real ro   = 350.0   from (0:inf);
+  parameter real k    = 0.96    from (0:inf);
+  parameter real cin  = 1.7e-12 from [0:inf);
+  parameter real cx   = 2.2e-12 from [0:inf);
+  parameter real cr1  = 0.0     from [0:inf);
+  parameter real cr2  = 0.0     from [0:inf);
+  parameter real kp   = 1.0e-4  from (0:inf);
+  parameter real vt   = 0.56;
+  parameter real nut  = 0.035   from (0:inf);
+  parameter real alpha = 2.0    from (0:inf);
+
+  real vcm, g, u;
+
+  analog begin
+    vcm = V(vdd, vss) / 2;
+    u = (V(vc, vss) - vt) / (2 * nut);
+    g = kp * pow(ln(1 + limexp(u)), alpha) + 1e-12;
+
+    I(in, y)   <+ c * ddt(V(in, y));
+    I(y, vss)  <+ cin * ddt(V(y, vss));
+    I(y, x)    <+ g * V(y, x);
+    // buffer: Norton form of x - vcm = -k (y - vcm) behind ro
+    I(x, vss)  <+ (V(x, vss) - vcm + k * (V(y, vss) - vcm)) / ro;
+    I(x, vss)  <+ cx * ddt(V(x, vss));
+    // R2: two pi sections X - r2a - OUT
+    I(x, r2a)   <+ V(x, r2a) / (r2 / 2);
+    I(r2a, out) <+ V(r2a, out) / (r2 / 2);
+    I(x, vss)   <+ cr2 / 4 * ddt(V(x, vss));
+    I(r2a, vss) <+ cr2 / 2 * ddt(V(r2a, vss));
+    // R1: four pi sections IN - r1a - r1b - r1c - OUT
+    I(in, r1a)  <+ V(in, r1a) / (m * r2 / 4);
+    I(r1a, r1b) <+ V(r1a, r1b) / (m * r2 / 4);
+    I(r1b, r1c) <+ V(r1b, r1c) / (m * r2 / 4);
+    I(r1c, out) <+ V(r1c, out) / (m * r2 / 4);
+    I(in, vss)  <+ cr1 / 8 * ddt(V(in, vss));
+    I(r1a, vss) <+ cr1 / 4 * ddt(V(r1a, vss));
+    I(r1b, vss) <+ cr1 / 4 * ddt(V(r1b, vss));
+    I(r1c, vss) <+ cr1 / 4 * ddt(V(r1c, vss));
+    I(out, vss) <+ (cr1 / 8 + cr2 / 4) * ddt(V(out, vss));
+  end
+endmodule

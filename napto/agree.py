@@ -1,0 +1,213 @@
+"""`napto agree`: the behavioural model, the Verilog-A view and a transistor view
+(schematic netlist or extracted layout) held against each other over corners."""
+from __future__ import annotations
+
+import json
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from .conditions import parse_list
+from .errors import NaptoError, SimulationError
+from .measure import crossing
+from .ngspice import Run, compose, run_many
+from .pdk import BUILD, pdk_root
+from .veriloga import compile_va, wrapper
+
+VIEWS = ("sch", "pex")
+PEX_NETLIST = BUILD / "pex" / "apf_pex.spice"
+
+
+def load_limits(block_dir: Path) -> dict:
+    path = block_dir / "agree.yaml"
+    try:
+        spec = yaml.safe_load(path.read_text())
+        assert isinstance(spec["limits"], dict)
+    except Exception:
+        raise NaptoError(f"{path}: not a valid agreement spec")
+    return spec
+
+
+def transistor_netlist(view: str) -> Path:
+    from .blocks import apf
+    if view not in VIEWS:
+        raise NaptoError(f"unknown view '{view}' (known: {', '.join(VIEWS)})")
+    if view == "sch":
+        return apf.NETLIST
+    if not PEX_NETLIST.is_file():
+        raise NaptoError(f"no extracted netlist at {PEX_NETLIST}: run `make pex` first "
+                         "(the layout must exist)")
+    return PEX_NETLIST
+
+
+def curves(run: Run, vcs) -> dict:
+    out = {}
+    for v in vcs:
+        d = run.data(f"ac_vc{v:g}")
+        out[v] = (d[:, 0], d[:, 1], d[:, 2])
+    return out
+
+
+def compare_corner(cond, spec, lim, netlist, short, model_scale=None, va_scale=None):
+    """Per-VC agreement rows at one condition."""
+    from .blocks import apf
+    design = apf.read_design()
+    vcs = apf.vc_grid(spec, short)
+    lab = cond.label
+    ac_settings = apf.ac_settings(spec, vcs)
+    decks = [(f"agree_passives_{lab}", apf.passives_deck(cond, spec, design)),
+             (f"agree_op_{lab}", apf.op_deck(cond, spec, vcs, design)),
+             (f"agree_ac_{lab}", compose(netlist, apf.BENCH / "ac.spice", cond.proc, cond.temp,
+                                         _bench_params(cond, spec), ac_settings,
+                                         apf.BENCH / "tb_apf.spice", design.params_file))]
+    pas, op, ac = run_many(decks)
+    for r in (pas, op, ac):
+        if isinstance(r, Exception):
+            raise r
+    pts = apf.fit_points(op, apf.passives_from(pas), design, spec)
+    tr = curves(ac, vcs)
+    lo, hi = spec["conditions"]["fp_band"]
+    f90_tr = {v: crossing(*tr[v][::2], -90.0) for v in vcs}
+    band = [p for p in pts if f90_tr[p.vc] and lo <= f90_tr[p.vc] <= hi]
+    if len(band) < 2:
+        raise SimulationError(f"{lab}: fewer than two VC points with the transistor fp in the band")
+    # behavioural model (optionally with a deliberately wrong parameter)
+    for p in band:
+        if model_scale:
+            p.section = p.section.with_(**{k: getattr(p.section, k) * f for k, f in model_scale.items()})
+    # Verilog-A view, parameters from the fit over the band
+    vap = apf.va_parameters(band)
+    for k, f in (va_scale or {}).items():
+        vap[k] *= f
+    osdi = compile_va(apf.BLOCK / "veriloga" / "apf.va")
+    wrap = wrapper("apf", [["VDD", "VSS", "IN", "VC", "OUT"], ["VDD", "VSS", "IN", "OUT", "VC"]],
+                   "apf_va", vap, BUILD / "veriloga" / f"apf_va_{lab}.spice")
+    va_run = run_many([(f"agree_va_{lab}", compose(wrap, apf.BENCH / "ac.spice", cond.proc, cond.temp,
+                                                    _bench_params(cond, spec),
+                                                    {**ac_settings, "vcs": [p.vc for p in band]},
+                                                    apf.BENCH / "tb_apf.spice", None,
+                                                    pre=[f"pre_osdi {osdi}"]))])[0]
+    if isinstance(va_run, Exception):
+        raise va_run
+    va = curves(va_run, [p.vc for p in band])
+    rows = []
+    for p in band:
+        f, g_t, ph_t = tr[p.vc]
+        f90 = f90_tr[p.vc]
+        t_m = p.section.transfer(f)
+        ph_m = np.degrees(np.unwrap(np.angle(t_m)))
+        f90_m = crossing(f, ph_m, -90.0)
+        _, g_v, ph_v = va[p.vc]
+        sel = (f >= lim["band_low"] * f90) & (f <= lim["band_high"] * f90)
+        rows.append({"vc": p.vc, "fp_tr": f90, "fp_model": f90_m,
+                     "fp_model_error": abs(f90_m / f90 - 1) * 100 if f90_m else float("inf"),
+                     "fp_va": crossing(f, ph_v, -90.0),
+                     "va_gain_error": float(np.max(np.abs(g_v[sel] - g_t[sel]))),
+                     "va_phase_error": float(np.max(np.abs(ph_v[sel] - ph_t[sel]))),
+                     "curves": (f, g_t, ph_t, 20 * np.log10(np.abs(t_m)), ph_m, g_v, ph_v)})
+    return rows, vap
+
+
+def _bench_params(cond, spec):
+    c = spec["conditions"]
+    return {"vdd_v": cond.vdd, "vcm": cond.vdd / 2, "cl": c["load_cap"],
+            "vamp": c["thd_amplitude"], "fin": c["thd_frequency"]}
+
+
+def judge(lim, rows_by_corner):
+    """{quantity: {corner: (worst, ok or None when only reported)}} and overall ok."""
+    out, ok_all = {}, True
+    for q in ("fp_model_error", "va_gain_error", "va_phase_error"):
+        L = lim["limits"][q]
+        for lab, rows in rows_by_corner.items():
+            worst = max(r[q] for r in rows)
+            judged = L["corners"] == "all" or lab in L["corners"]
+            ok = worst <= L["max"] if judged else None
+            out.setdefault(q, {})[lab] = (worst, ok)
+            if ok is False:
+                ok_all = False
+    return out, ok_all
+
+
+def run_agree(corners: str, view: str, short: bool, model_scale=None, va_scale=None,
+              quiet=False) -> int:
+    from .blocks import apf
+    netlist = transistor_netlist(view)
+    pdk_root()
+    spec = apf.load_spec()
+    lim = load_limits(apf.BLOCK)
+    conds = parse_list(corners, spec["conditions"]["vdd"])
+    t0 = time.time()
+    per, vaps = {}, {}
+    for c in conds:
+        print(f"  agree {c.label} ...", file=sys.stderr, flush=True)
+        per[c.label], vaps[c.label] = compare_corner(c, spec, lim, netlist, short, model_scale, va_scale)
+    verdict, ok = judge(lim, per)
+    text = table(per, verdict, lim, view)
+    if not quiet:
+        print(text)
+        print(f"{'PASS' if ok else 'FAIL'}: model and Verilog-A against the {view} view "
+              f"in {time.time() - t0:.1f} s")
+    write_outputs(per, vaps, verdict, ok, view, text)
+    return 0 if ok else 1
+
+
+def table(per, verdict, lim, view) -> str:
+    L = [f"view: {view}; fp = -90 degree frequency of each view; VA errors over "
+         f"{lim['band_low']:g} fp .. {lim['band_high']:g} fp"]
+    for lab, rows in per.items():
+        L.append(f"\n{lab}:")
+        L.append(f"  {'VC':>6} {'fp ' + view:>10} {'fp model':>10} {'err %':>7} {'fp VA':>10} "
+                 f"{'VA dB':>7} {'VA deg':>7}")
+        for r in rows:
+            fva = f"{r['fp_va'] / 1e6:10.4g}" if r["fp_va"] else f"{'-':>10}"
+            L.append(f"  {r['vc']:6.3f} {r['fp_tr'] / 1e6:10.4g} {r['fp_model'] / 1e6:10.4g} "
+                     f"{r['fp_model_error']:7.2f} {fva} {r['va_gain_error']:7.3f} {r['va_phase_error']:7.2f}")
+    L.append("\nsummary (worst over the band):")
+    for q, per_c in verdict.items():
+        Lq = lim["limits"][q]
+        cells = "  ".join(f"{lab} {w:.3g}{'' if ok is None else (' ok' if ok else ' FAIL')}"
+                          for lab, (w, ok) in per_c.items())
+        L.append(f"  {q:16s} limit {Lq['max']:g} {Lq['unit']:4s} {cells}")
+    return "\n".join(L)
+
+
+def write_outputs(per, vaps, verdict, ok, view, text):
+    out = BUILD / "agree"
+    out.mkdir(parents=True, exist_ok=True)
+    data = {"view": view, "ok": ok, "va_parameters": vaps,
+            "verdict": {q: {lab: {"worst": w, "ok": o} for lab, (w, o) in d.items()} for q, d in verdict.items()},
+            "rows": {lab: [{k: v for k, v in r.items() if k != "curves"} for r in rows]
+                     for lab, rows in per.items()}}
+    tmp = out / "apf.json.tmp"
+    tmp.write_text(json.dumps(data, indent=1))
+    tmp.replace(out / "apf.json")
+    (out / "apf.txt").write_text(text + "\n")
+    for lab, rows in per.items():
+        _plot(rows, lab, view, out / f"apf_{lab}.png")
+
+
+def _plot(rows, lab, view, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    pick = rows[:: max(1, len(rows) // 3)][:3]
+    for r in pick:
+        f, g_t, ph_t, g_m, ph_m, g_v, ph_v = r["curves"]
+        l, = a1.semilogx(f, g_t, label=f"{view} VC={r['vc']:g}")
+        a1.semilogx(f, g_v, "--", color=l.get_color(), label="Verilog-A")
+        a1.semilogx(f, g_m, ":", color=l.get_color(), label="model")
+        a2.semilogx(f, ph_t, color=l.get_color())
+        a2.semilogx(f, ph_v, "--", color=l.get_color())
+        a2.semilogx(f, ph_m, ":", color=l.get_color())
+    a1.set_ylabel("gain [dB]"); a1.legend(fontsize=6, ncol=3); a1.grid(True, which="both", alpha=.3)
+    a2.set_ylabel("phase [deg]"); a2.set_xlabel("f [Hz]"); a2.grid(True, which="both", alpha=.3)
+    a1.set_xlim(1e5, 1e9)
+    fig.suptitle(f"apf @ {lab}: {view} (solid), Verilog-A (dashed), model (dotted)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)

@@ -37,6 +37,7 @@ per-corner model include is generated under `build/models/` at run time.
     napto fit --corner tt --vc 0.45:0.9:10
     napto datasheet --block apf [--corners ...]
     napto size --trials 60 --seed 3 [--moo] [--jobs N]
+    napto agree --corners tt,ss,ff --view sch|pex [--short]
 
 - `check` runs the benches at each condition (in parallel, one ngspice process per deck) and
   prints the spec table: row, brief figure, project limit, the measured value per corner,
@@ -59,6 +60,13 @@ per-corner model include is generated under `build/models/` at run time.
   (check it with `napto check --params build/size/apf_params.spice`), `build/size/size.json`
   and a PNG of the history or the Pareto front, and names the rows no candidate met.
   The same `--seed` gives the same design with any `--jobs`.
+
+- `agree` holds the behavioural model (fitted at each corner) and the Verilog-A view
+  (`blocks/apf/veriloga/apf.va`, compiled with OpenVAF, its parameters from the fit) against
+  the transistor view: the schematic netlist (`sch`) or the extracted layout (`pex`, once
+  `make pex` has made it). It compares the -90 degree frequency of the model with the
+  transistor's at every VC in the band, and the Verilog-A gain and phase from fp/10 to 3 fp;
+  limits in `blocks/apf/agree.yaml`; table, JSON and overlay PNGs under `build/agree/`.
 
 Make targets: `make check`, `make check-short`, `make check-full`, `make fit CORNER=ss`,
 `make size`, `make bench-engine`, `make datasheet`, `make netlist`, `make clean`.
