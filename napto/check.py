@@ -9,14 +9,14 @@ from .errors import NaptoError
 from .pdk import BUILD, pdk_root
 from .spec import judge, load, table
 
-BLOCKS = ("apf",)
+BLOCKS = ("apf", "osc")
 
 
 def block_module(block):
     if block not in BLOCKS:
         raise NaptoError(f"unknown block '{block}' (known: {', '.join(BLOCKS)})")
-    from .blocks import apf
-    return apf
+    import importlib
+    return importlib.import_module(f".blocks.{block}", __package__)
 
 
 def characterise_block(block: str, corners: str | None, short: bool, full: bool = False,

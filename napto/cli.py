@@ -41,6 +41,11 @@ def cmd_agree(a):
     return run_agree(a.corners, a.view, a.short)
 
 
+def cmd_osc(a):
+    from .oscillator import run_osc
+    return run_osc(a.vc, a.cycles, a.corner)
+
+
 def build_parser():
     p = _Parser(prog="napto", description="SKY130 MOSFET-C all-pass: models, benches, checks")
     sub = p.add_subparsers(dest="cmd", parser_class=_Parser)
@@ -67,6 +72,11 @@ def build_parser():
     g.add_argument("--view", default="sch", help="sch or pex")
     g.add_argument("--short", action="store_true", help="short VC grid (CI)")
     g.set_defaults(func=cmd_agree)
+    o = sub.add_parser("osc", help="run the transistor-level quadrature oscillator at one VC")
+    o.add_argument("--vc", type=float, default=0.7)
+    o.add_argument("--cycles", type=int, default=40)
+    o.add_argument("--corner", default="tt")
+    o.set_defaults(func=cmd_osc)
     d = sub.add_parser("datasheet", help="characterise a block and write docs/datasheet/<block>.md")
     d.add_argument("--block", default="apf")
     d.add_argument("--corners", default=None)
@@ -78,7 +88,7 @@ def main(argv=None):
     try:
         a = build_parser().parse_args(argv)
         if not getattr(a, "func", None):
-            raise NaptoError("give a command: check, fit, size, agree or datasheet (napto --help)")
+            raise NaptoError("give a command: check, fit, size, agree, osc or datasheet (napto --help)")
         return a.func(a)
     except NaptoError as e:
         print(f"napto: error: {e}", file=sys.stderr)

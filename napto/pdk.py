@@ -17,7 +17,7 @@ from .errors import NaptoError
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh")
 MM_CORNERS = tuple(c + "_mm" for c in CORNERS)
-FETS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt")
+FETS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt", "sky130_fd_pr__pfet_01v8_lvt")
 RES_WRAPPERS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 
 REPO = Path(__file__).resolve().parent.parent
@@ -84,6 +84,7 @@ def trimmed_include(corner: str) -> Path:
             else:
                 lines.append(f'.include "{cont / fname}"')
     lines += [_subckt(res_model, f"sky130_fd_pr__res_high_po_{w}") for w in RES_WRAPPERS]
+    lines += [_subckt(res_model, f"sky130_fd_pr__res_xhigh_po_{w}") for w in RES_WRAPPERS]
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp")
     tmp.write_text("\n".join(lines) + "\n")

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 -80 50 80 50 {}
+L 4 -80 -50 -80 50 {}
+L 4 80 -50 80 50 {}
+T {@symname} -30 -6 0 0 0.3 0.3 {}
+T {@name} 85 -62 0 0 0.2 0.2 {}
+B 5 -2.5 -72.5 2.5 -67.5 {name=VDD dir=inout}
+L 4 0 -70 0 -50 {}
+T {VDD} 4 -48 0 0 0.2 0.2 {}
+B 5 -2.5 67.5 2.5 72.5 {name=VSS dir=inout}
+L 4 0 50 0 70 {}
+T {VSS} 4 36 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=IN dir=in}
+L 4 -100 -20 -80 -20 {}
+T {IN} -75 -24 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VC dir=in}
+L 4 -100 20 -80 20 {}
+T {VC} -75 16 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=out}
+L 4 80 0 100 0 {}
+T {OUT} 75 -4 0 1 0.2 0.2 {}

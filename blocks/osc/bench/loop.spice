@@ -1,0 +1,16 @@
+* AC transfer of the buffer and of the gain path, and their input capacitances.
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec $ppd $fstart $fstop
+let hb = v(ob)/v(ib)
+let hg = v(og)/v(ig)
+let hbr = real(hb)
+let hbi = imag(hb)
+let hgr = real(hg)
+let hgi = imag(hg)
+let cinb = -imag(i(vb))/(2*pi*frequency)
+let cing = -imag(i(vg))/(2*pi*frequency)
+wrdata loop_ac hbr hbi hgr hgi cinb cing
+echo "RES file=loop_ac"
+.endc

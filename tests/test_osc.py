@@ -1,0 +1,55 @@
+"""The oscillator: `napto osc` runs and reports, bad input is refused, the check prints every row."""
+import subprocess
+import sys
+
+import pytest
+
+from conftest import needs_ngspice
+from napto.blocks import osc
+from napto.pdk import BUILD, REPO
+
+
+def napto(*args):
+    return subprocess.run([sys.executable, "-m", "napto", *args], capture_output=True, text=True,
+                          cwd=REPO, timeout=900)
+
+
+@needs_ngspice
+def test_osc_runs_and_model_is_close():
+    p = napto("osc", "--vc", "0.7", "--cycles", "20")
+    assert p.returncode == 0, p.stderr
+    assert "frequency" in p.stdout and "quadrature error" in p.stdout
+    f = float(p.stdout.split("frequency")[1].split("MHz")[0])
+    model = float(p.stdout.split("model predicts")[1].split("MHz")[0])
+    assert 1.0 < f < 20.0
+    assert abs(model / f - 1) < 0.15  # the small-signal model misses the limiter's delay: within 15 %
+    assert (BUILD / "osc" / "osc_tt_vc0.7.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("args,words", [
+    (["--vc", "2.5"], "outside 0..1.8"),
+    (["--cycles", "0"], "--cycles must be at least 1"),
+    (["--vc", "abc"], "invalid float value"),
+])
+def test_bad_input(args, words):
+    p = napto("osc", *args)
+    assert p.returncode == 2 and words in p.stderr and "Traceback" not in p.stderr
+
+
+def test_no_start_is_reported_not_measured(tmp_path):
+    import numpy as np
+    from napto.errors import SimulationError
+    from napto.ngspice import Run
+    t = np.arange(0, 5e-6, 1e-9)
+    quiet = 0.45 + 1e-6 * np.sin(2 * np.pi * 5e6 * t)  # microvolts: noise, not an oscillation
+    np.savetxt(tmp_path / "osc_tran", np.c_[t, quiet, quiet, -1e-4 + 0 * t], header="t i q idd")
+    with pytest.raises(SimulationError, match="did not start"):
+        osc.measure(Run("quiet", tmp_path), osc.load_spec(), 5)
+
+
+@needs_ngspice
+def test_check_prints_every_row_at_three_corners():
+    p = napto("check", "--block", "osc", "--corners", "tt,ss,ff", "--short")
+    assert p.returncode in (0, 1), p.stderr
+    for row in osc.load_spec()["rows"]:
+        assert any(ln.startswith(row["id"] + " ") for ln in p.stdout.splitlines()), row["id"]
