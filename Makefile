@@ -60,3 +60,8 @@ size: setup
 .PHONY: agree
 agree: setup
 	$(NAPTO) agree --corners $(CORNERS) --view sch
+
+.PHONY: mc
+N ?= 500
+mc: setup
+	$(NAPTO) mc --runs $(N) --seed 1

@@ -46,6 +46,11 @@ def cmd_osc(a):
     return run_osc(a.vc, a.cycles, a.corner)
 
 
+def cmd_mc(a):
+    from .montecarlo import print_table, run_mc
+    return 0 if print_table(run_mc(a.runs, a.seed, a.corner, a.jobs)) else 1
+
+
 def build_parser():
     p = _Parser(prog="napto", description="SKY130 MOSFET-C all-pass: models, benches, checks")
     sub = p.add_subparsers(dest="cmd", parser_class=_Parser)
@@ -77,6 +82,12 @@ def build_parser():
     o.add_argument("--cycles", type=int, default=40)
     o.add_argument("--corner", default="tt")
     o.set_defaults(func=cmd_osc)
+    m = sub.add_parser("mc", help="local-mismatch Monte Carlo of the apf section")
+    m.add_argument("--runs", type=int, default=30)
+    m.add_argument("--seed", type=int, default=1)
+    m.add_argument("--corner", default="tt_mm")
+    m.add_argument("--jobs", type=int, default=None)
+    m.set_defaults(func=cmd_mc)
     d = sub.add_parser("datasheet", help="characterise a block and write docs/datasheet/<block>.md")
     d.add_argument("--block", default="apf")
     d.add_argument("--corners", default=None)
@@ -88,7 +99,7 @@ def main(argv=None):
     try:
         a = build_parser().parse_args(argv)
         if not getattr(a, "func", None):
-            raise NaptoError("give a command: check, fit, size, agree, osc or datasheet (napto --help)")
+            raise NaptoError("give a command: check, fit, size, agree, osc, mc or datasheet (napto --help)")
         return a.func(a)
     except NaptoError as e:
         print(f"napto: error: {e}", file=sys.stderr)

@@ -1,0 +1,132 @@
+"""`napto mc`: local-mismatch Monte Carlo of the all-pass section (kit's `_mm` models).
+
+Run r uses `setseed SEED + r` then `mc_source` in a persistent worker, so each run's
+sample depends only on (seed, r): the same seed gives the same numbers with any --jobs.
+Each run is characterised like `napto check` (operating point, fit, AC over the VC
+sweep); the passives for the model's fp come from the nominal corner (the MiM's local
+mismatch moves fp by far less than the rows' resolution).
+"""
+from __future__ import annotations
+
+import json
+import math
+import sys
+import time
+
+import numpy as np
+
+from .conditions import parse
+from .engine import Pool
+from .errors import NaptoError
+from .pdk import BUILD, pdk_root
+from .spec import judge
+
+MC_ROWS = ("gain_level", "gain_flatness", "phase_fp")
+
+
+def run_mc(runs: int, seed: int, corner: str, jobs: int | None, quiet=False) -> dict:
+    from .blocks import apf
+    if runs < 2:
+        raise NaptoError("--runs must be at least 2")
+    if seed < 0:
+        raise NaptoError("--seed must not be negative")
+    if not corner.split("@")[0].endswith("_mm"):
+        raise NaptoError(f"corner '{corner}' has no local mismatch: use a _mm corner, e.g. tt_mm")
+    pdk_root()
+    spec = apf.load_spec()
+    cond = parse(corner, spec["conditions"]["vdd"])
+    nominal = parse(corner.replace("_mm", ""), spec["conditions"]["vdd"])
+    design = apf.read_design()
+    vcs = apf.vc_grid(spec, True)
+    cmds = apf.engine_commands(spec, vcs)
+    rows = [r for r in spec["rows"] if r["id"] in MC_ROWS]
+    pool = Pool(lambda key: apf.engine_deck(cond if key == "mc" else nominal, spec), jobs)
+    t0 = time.time()
+    try:
+        nom = pool.map([("nom", {}, cmds, lambda r: apf.split_engine_run(r)[0], "nominal passives")])[0]
+        if isinstance(nom, Exception):
+            raise nom
+
+        def parse_run(run):
+            _, op, ac, _ = apf.split_engine_run(run)
+            return apf.condition_results(nom, op, ac, None, design, spec)[0]
+
+        def progress(i, n):
+            if not quiet:
+                print(f"\r  mc runs {i}/{n}  {i / max(time.time() - t0, 1e-9):.1f} runs/s", end="",
+                      file=sys.stderr, flush=True)
+        tasks = [("mc", {}, f"setseed {seed + r}\nmc_source\n" + cmds, parse_run, f"mc run {r}")
+                 for r in range(runs)]
+        results = pool.map(tasks, progress)
+    finally:
+        pool.close()
+    if not quiet:
+        print(file=sys.stderr)
+    stats = {}
+    for row in rows:
+        vals, fails, errors = [], 0, 0
+        for res in results:
+            v = judge(row, res if isinstance(res, Exception) else res.get(row["measure"]))
+            if v.error:
+                errors += 1
+                fails += 1
+                continue
+            vals.append(v.value)
+            fails += 0 if v.ok else 1
+        a = np.array(vals)
+        stats[row["id"]] = {"unit": row["unit"], "limit": row["limit"], "n": runs, "errors": errors,
+                            "mean": float(a.mean()) if len(a) else math.nan,
+                            "sigma": float(a.std(ddof=1)) if len(a) > 1 else math.nan,
+                            "worst": float(_worst(row, a)) if len(a) else math.nan,
+                            "yield": (runs - fails) / runs, "values": vals}
+    out = {"corner": corner, "runs": runs, "seed": seed, "seconds": time.time() - t0, "rows": stats}
+    _write(out)
+    return out
+
+
+def _worst(row, a):
+    lim = row["limit"]
+    if "min" in lim and "max" in lim:
+        return a[np.argmax(np.abs(a - (lim["min"] + lim["max"]) / 2))]
+    return a.max() if "max" in lim else a.min()
+
+
+def _write(out):
+    folder = BUILD / "mc"
+    folder.mkdir(parents=True, exist_ok=True)
+    tmp = folder / "apf_mc.json.tmp"
+    tmp.write_text(json.dumps(out, indent=1))
+    tmp.replace(folder / "apf_mc.json")
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    for rid, s in out["rows"].items():
+        fig, a = plt.subplots(figsize=(4.6, 3.0))
+        if s["values"]:
+            a.hist(s["values"], bins=max(5, min(30, len(s["values"]) // 3)), color="tab:blue", alpha=.8)
+        for k, v in s["limit"].items():
+            a.axvline(v, color="r", lw=1)
+        a.set_xlabel(f"{rid} [{s['unit']}]")
+        a.set_ylabel("runs")
+        a.set_title(f"{out['corner']}, {out['runs']} runs, seed {out['seed']}: yield {s['yield'] * 100:.0f} %",
+                    fontsize=8)
+        fig.tight_layout()
+        fig.savefig(folder / f"apf_mc_{rid}.png", dpi=80)
+        plt.close(fig)
+
+
+def print_table(out) -> bool:
+    print(f"napto mc apf @ {out['corner']}: {out['runs']} runs, seed {out['seed']}, "
+          f"{out['seconds']:.1f} s")
+    print(f"  {'row':14s} {'limit':>14s} {'mean':>9s} {'sigma':>9s} {'worst':>9s} {'yield':>7s}")
+    ok = True
+    for rid, s in out["rows"].items():
+        lim = s["limit"]
+        lt = f"{lim.get('min', '')}..{lim.get('max', '')}" if len(lim) == 2 else \
+            (f">= {lim['min']}" if "min" in lim else f"<= {lim['max']}")
+        print(f"  {rid:14s} {lt:>14s} {s['mean']:9.4g} {s['sigma']:9.3g} {s['worst']:9.4g} "
+              f"{s['yield'] * 100:6.1f}%  {s['unit']}" + (f"  ({s['errors']} failed runs)" if s["errors"] else ""))
+        ok &= s["yield"] == 1.0
+    print(f"{'PASS' if ok else 'FAIL'}: every run inside the limits" if ok else
+          "FAIL: some runs outside the limits")
+    return ok
