@@ -65,3 +65,7 @@ agree: setup
 N ?= 500
 mc: setup
 	$(NAPTO) mc --runs $(N) --seed 1
+
+.PHONY: faults
+faults: setup
+	$(NAPTO) faults --block apf

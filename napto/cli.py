@@ -51,6 +51,12 @@ def cmd_mc(a):
     return 0 if print_table(run_mc(a.runs, a.seed, a.corner, a.jobs)) else 1
 
 
+def cmd_faults(a):
+    from .faults import run_faults
+    from .pdk import REPO
+    return run_faults(a.block, REPO / "docs" / "faults.md")
+
+
 def build_parser():
     p = _Parser(prog="napto", description="SKY130 MOSFET-C all-pass: models, benches, checks")
     sub = p.add_subparsers(dest="cmd", parser_class=_Parser)
@@ -88,6 +94,9 @@ def build_parser():
     m.add_argument("--corner", default="tt_mm")
     m.add_argument("--jobs", type=int, default=None)
     m.set_defaults(func=cmd_mc)
+    fa = sub.add_parser("faults", help="build the planted faults and show each is caught")
+    fa.add_argument("--block", default="apf")
+    fa.set_defaults(func=cmd_faults)
     d = sub.add_parser("datasheet", help="characterise a block and write docs/datasheet/<block>.md")
     d.add_argument("--block", default="apf")
     d.add_argument("--corners", default=None)
@@ -99,7 +108,7 @@ def main(argv=None):
     try:
         a = build_parser().parse_args(argv)
         if not getattr(a, "func", None):
-            raise NaptoError("give a command: check, fit, size, agree, osc, mc or datasheet (napto --help)")
+            raise NaptoError("give a command: check, fit, size, agree, osc, mc, faults or datasheet (napto --help)")
         return a.func(a)
     except NaptoError as e:
         print(f"napto: error: {e}", file=sys.stderr)

@@ -40,6 +40,7 @@ class Design:
     devices: list
     params: dict
     params_file: Path
+    netlist: Path = NETLIST
 
     @property
     def m(self) -> float:
@@ -65,7 +66,7 @@ def read_design(params_file=None, overrides: dict | None = None, netlist=NETLIST
         raise NaptoError(f"{netlist}: R1/R2 units must share one length (found {sorted(lengths)})")
     c = caps[0]
     return Design(len(r1), len(r2), lengths.pop(), fval(c, "w", params=prm), fval(c, "l", params=prm),
-                  int(fval(c, "mf", fval(c, "m", 1.0))), devs, prm, params_file)
+                  int(fval(c, "mf", fval(c, "m", 1.0))), devs, prm, params_file, Path(netlist))
 
 
 def area_estimate_mm2(design: Design, overhead: float) -> float:
@@ -84,20 +85,19 @@ def area_estimate_mm2(design: Design, overhead: float) -> float:
 # ----------------------------------------------------------------------------------
 # decks
 
-def _deck(bench: str, cond, spec: dict, settings: dict, fixture="tb_apf.spice",
-          extra: dict | None = None, params_file=None) -> str:
+def _deck(bench: str, cond, spec: dict, settings: dict, design: "Design", fixture="tb_apf.spice",
+          extra: dict | None = None) -> str:
     c = spec["conditions"]
     params = {"vdd_v": cond.vdd, "vcm": cond.vdd / 2, "cl": c["load_cap"],
               "vamp": c["thd_amplitude"], "fin": c["thd_frequency"]}
     params.update(extra or {})
-    return compose(NETLIST, BENCH / f"{bench}.spice", cond.proc, cond.temp, params, settings,
-                   BENCH / fixture, Path(params_file or PARAMS))
+    return compose(design.netlist, BENCH / f"{bench}.spice", cond.proc, cond.temp, params, settings,
+                   BENCH / fixture, design.params_file)
 
 
 def passives_deck(cond, spec, design: Design) -> str:
-    return _deck("passives", cond, spec, {}, "tb_passives.spice",
-                 {"ru_l": design.ru_l, "cu_w": design.cu_w, "cu_l": design.cu_l},
-                 design.params_file)
+    return _deck("passives", cond, spec, {}, design, "tb_passives.spice",
+                 {"ru_l": design.ru_l, "cu_w": design.cu_w, "cu_l": design.cu_l})
 
 
 def op_settings(spec, vcs) -> dict:
@@ -115,15 +115,15 @@ def noise_settings(spec, vcs) -> dict:
 
 
 def op_deck(cond, spec, vcs, design: Design) -> str:
-    return _deck("op", cond, spec, op_settings(spec, vcs), params_file=design.params_file)
+    return _deck("op", cond, spec, op_settings(spec, vcs), design)
 
 
 def ac_deck(cond, spec, vcs, design: Design) -> str:
-    return _deck("ac", cond, spec, ac_settings(spec, vcs), params_file=design.params_file)
+    return _deck("ac", cond, spec, ac_settings(spec, vcs), design)
 
 
 def noise_deck(cond, spec, vcs, design: Design) -> str:
-    return _deck("noise", cond, spec, noise_settings(spec, vcs), params_file=design.params_file)
+    return _deck("noise", cond, spec, noise_settings(spec, vcs), design)
 
 
 def thd_deck(cond, spec, vc, short: bool, design: Design) -> str:
@@ -132,8 +132,7 @@ def thd_deck(cond, spec, vc, short: bool, design: Design) -> str:
     n = t["cycles_short"] if short else t["cycles"]
     tstep = 1.0 / (fin * t["samples_per_cycle"])
     tstop = (t["settle_cycles"] + n) / fin
-    return _deck("thd", cond, spec, {"vc_thd": vc, "tstep": tstep, "tstop": tstop},
-                 params_file=design.params_file)
+    return _deck("thd", cond, spec, {"vc_thd": vc, "tstep": tstep, "tstop": tstop}, design)
 
 
 # ----------------------------------------------------------------------------------
@@ -217,9 +216,10 @@ def vc_grid(spec: dict, short: bool) -> list:
 # ----------------------------------------------------------------------------------
 # characterisation of one condition -> measured values per spec key
 
-def characterise(conds: list, spec: dict, short: bool, progress=None, params_file=None) -> dict:
+def characterise(conds: list, spec: dict, short: bool, progress=None, params_file=None,
+                 netlist=None) -> dict:
     """Run all benches at each condition; return {label: {key: value or error}}."""
-    design = read_design(params_file)
+    design = read_design(params_file, netlist=netlist or NETLIST)
     vcs = vc_grid(spec, short)
     jobs = []
     for c in conds:

@@ -1,0 +1,24 @@
+"""Every planted fault is caught by the row named for it, and a wrong edit is refused."""
+import pytest
+import yaml
+
+from conftest import needs_ngspice
+from napto.blocks import apf
+from napto.errors import NaptoError
+from napto.faults import run_faults
+from napto.pdk import BUILD
+
+
+@needs_ngspice
+def test_every_fault_caught(tmp_path):
+    report = tmp_path / "faults.md"
+    assert run_faults("apf", report) == 0
+    text = report.read_text()
+    n = len(yaml.safe_load((apf.BLOCK / "faults.yaml").read_text())["faults"])
+    assert text.count("| caught |") == n and "MISSED" not in text
+    assert (BUILD / "faults" / "apf_m2_width_halved.spice").is_file()
+
+
+def test_unknown_block():
+    with pytest.raises(NaptoError, match="no planted faults"):
+        run_faults("osc")
