@@ -26,6 +26,9 @@ per-corner model include is generated under `build/models/` at run time.
 | benches: ngspice control scripts, fixtures | `blocks/apf/bench/` (`op`, `ac`, `noise`, `thd`, `passives`) |
 | datasheet (generated) | `docs/datasheet/apf.md` |
 | hand analysis, first milestone, reasons for every revised limit | `docs/hand-analysis.md` |
+| oscillator: schematic, spec, benches | `blocks/osc/` (`osc.sch`, `osc_buf.sch`, `osc_gain.sch`, `spec.yaml`, `bench/`) |
+| Verilog-A view, agreement limits | `blocks/apf/veriloga/apf.va`, `blocks/apf/agree.yaml` |
+| sizing space, planted faults | `blocks/apf/size.yaml`, `blocks/apf/faults.yaml` |
 | behavioural model: paper eqs. (5)-(21) and a nodal solve | `napto/model/allpass.py`, `napto/model/nodal.py` |
 | runner (one for every command), trimmed models | `napto/ngspice.py`, `napto/pdk.py` |
 | block benches and measurements | `napto/blocks/apf.py`, `napto/measure.py` |
@@ -38,6 +41,10 @@ per-corner model include is generated under `build/models/` at run time.
     napto datasheet --block apf [--corners ...]
     napto size --trials 60 --seed 3 [--moo] [--jobs N]
     napto agree --corners tt,ss,ff --view sch|pex [--short]
+    napto osc --vc 0.7 --cycles 40 [--corner tt]
+    napto check --block osc --corners tt,ss,ff [--short]
+    napto mc --runs 30 --seed 1 [--corner tt_mm]
+    napto faults --block apf
 
 - `check` runs the benches at each condition (in parallel, one ngspice process per deck) and
   prints the spec table: row, brief figure, project limit, the measured value per corner,
@@ -68,8 +75,30 @@ per-corner model include is generated under `build/models/` at run time.
   transistor's at every VC in the band, and the Verilog-A gain and phase from fp/10 to 3 fp;
   limits in `blocks/apf/agree.yaml`; table, JSON and overlay PNGs under `build/agree/`.
 
+- `osc` runs the transistor-level quadrature oscillator (`blocks/osc/`: two apf cells, an IVB
+  buffer between them, an AC-coupled inverter-chain limiter and an IVB driver) from a supply
+  ramp, and prints frequency, amplitude, quadrature error, start-up time, current and THD beside
+  the model's predicted frequency (sections from the apf fit, buffer and gain path from their
+  AC bench); PNG of I/Q and the Lissajous figure under `build/osc/`.
+- `mc` is a fixed-seed local-mismatch Monte Carlo (`tt_mm`) of the rows where matching matters
+  (gain level, flatness, phase at fp): mean, sigma, worst, yield, histograms under `build/mc/`.
+  Run r uses seed + r, so the numbers do not depend on `--jobs`.
+- `faults` builds the planted faults of `blocks/apf/faults.yaml` under `build/faults/` and shows
+  each is caught by its row, for the right reason; report in `docs/faults.md`.
+
 Make targets: `make check`, `make check-short`, `make check-full`, `make fit CORNER=ss`,
-`make size`, `make bench-engine`, `make datasheet`, `make netlist`, `make clean`.
+`make size`, `make bench-engine`, `make agree`, `make mc N=500`, `make faults`, `make datasheet`,
+`make netlist`, `make clean`. The layout targets (`gds drc lvs pex`) are not there yet.
+
+## CI
+
+`.ci/run` prints a one-screen status (apf and osc spec tables at tt/ss/ff, the 30-run Monte
+Carlo, the agreement at tt, the planted faults) and then runs `make test`, which is the gate.
+The status is printed, not gated: rows the design does not meet (see below) would otherwise
+block every landing. The tests do gate on what must hold: the model against the nodal solve,
+the trimmed models against the full library, bench sanity, agreement at tt, every planted
+fault caught, Monte-Carlo reproducibility and the gain level in every run, sizing determinism
+and worker failure handling, and one-line errors for bad input.
 
 ## State of the design
 
@@ -78,6 +107,9 @@ current and area rows pass at tt, ss and ff; gain flatness up to 3 fp and the ph
 not hold over the whole 2-20 MHz band. `docs/hand-analysis.md` shows why: at 0.9 V the two
 stacked lvt devices run in weak inversion, and the buffer's input capacitance and output
 resistance bound the flatness at the top of the band for any sizing.
+The oscillator runs over about 2 to 8.5 MHz (tt) with a quadrature error growing from a few
+degrees at the low end to about 40 degrees at the top: the limiter chain's lag, not the
+sections, sets it (`napto check --block osc`).
 
 ## Notes on packages
 
