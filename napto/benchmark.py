@@ -14,6 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from .blocks import apf
 from .conditions import parse
 from .engine import Pool, control_body
+from .engine import cores as engine_cores
 from .ngspice import run_deck
 from .params import write
 from .pdk import BUILD, REPO
@@ -112,7 +113,7 @@ def main():
     spec = apf.load_spec()
     space = load_space(apf.BLOCK / "size.yaml")
     cmds = apf.engine_commands(spec, apf.vc_grid(spec, False), noise=True)
-    cores = os.cpu_count() or 1
+    cores = engine_cores()
     n_naive1, n_naivep = 3, 2 * cores
     cands = candidates(space, max(n_naivep, 64))
     print(f"benchmark on {cores} cores: naive x{n_naive1} (1 job) ...", flush=True)

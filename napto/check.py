@@ -53,7 +53,9 @@ def write_report(block, spec, results, labels, short):
         per = {}
         for lab in labels:
             v = judge(row, results.get(lab, {}).get(row["measure"]))
-            per[lab] = {"value": v.value, "margin": v.margin, "ok": v.ok, "error": v.error}
+            per[lab] = {"value": None if v.value is None else float(v.value),
+                        "margin": None if v.margin is None else float(v.margin),
+                        "ok": bool(v.ok), "error": v.error}
         rows.append({"id": row["id"], "brief": row["brief"], "limit": row["limit"],
                      "unit": row["unit"], "results": per})
     out = BUILD / "check" / f"{block}{'_short' if short else ''}.json"

@@ -35,6 +35,14 @@ def control_body(bench: Path) -> str:
         raise NaptoError(f"{bench}: no .control section")
 
 
+def cores() -> int:
+    """Cores this process may use (respects taskset / CPU affinity)."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 class Worker:
     def __init__(self, name: str, deck: str, timeout: float):
         self.name, self.deck, self.timeout = name, deck, timeout
@@ -118,7 +126,7 @@ class Pool:
         if jobs is not None and jobs < 1:
             raise NaptoError("--jobs must be at least 1")
         self.deck_for, self.timeout = deck_for, timeout
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or cores()
         self.workers: list = [None] * self.jobs
         self.keys: list = [None] * self.jobs
         self.restarts = 0
@@ -136,7 +144,7 @@ class Pool:
         for attempt in (1, 2):
             try:
                 w = self._worker(slot, key)
-                return parse(w.run(params, commands, what))
+                run = w.run(params, commands, what)
             except SimulationError as e:
                 if self.workers[slot] is not None and self.workers[slot].proc is not None \
                         and self.workers[slot].proc.poll() is None and "hung" not in str(e) \
@@ -148,6 +156,13 @@ class Pool:
                 self.workers[slot] = None
                 if attempt == 2:
                     return SimulationError(f"{what}: failed twice ({e})")
+                continue
+            try:
+                return parse(run)
+            except SimulationError as e:
+                return e
+            except Exception as e:  # a result the bench did not deliver in the expected form
+                return SimulationError(f"{what}: could not read the result ({type(e).__name__}: {e})")
 
     def map(self, tasks: list, progress=None) -> list:
         """Results in task order (a failed task gives its SimulationError)."""
@@ -164,7 +179,10 @@ class Pool:
                     i = todo.get_nowait()
                 except queue.Empty:
                     return
-                results[i] = self._one(slot, tasks[i])
+                try:
+                    results[i] = self._one(slot, tasks[i])
+                except Exception as e:  # never leave a hole: a task that broke is a failed task
+                    results[i] = SimulationError(f"{tasks[i][4]}: {type(e).__name__}: {e}")
                 with lock:
                     done[0] += 1
                     if progress:

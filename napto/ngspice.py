@@ -141,7 +141,8 @@ def run_many(jobs: list, workers: int | None = None, progress=None) -> list:
     A failed deck is returned as its SimulationError, so the caller reports it
     against the rows it feeds instead of losing the other corners.
     """
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    from .engine import cores
+    workers = workers or max(1, min(len(jobs), cores()))
 
     def one(job):
         try:

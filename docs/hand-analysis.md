@@ -164,3 +164,13 @@ The gain-flatness and phase rows are expected to fail at some corners: that is t
 state of this topology at 0.9 V in SKY130, measured and reported by `napto check`, not hidden
 by a moved limit. `napto size` (next issue) searches the space for the best compromise and
 reports, with numbers, which rows no design in the space meets.
+
+## After the milestone (no limit moved)
+
+`napto size --trials 240 --seed 3` (issue 3) moved the sizes within the same topology and
+unit counts (m = 6 stays): buffer 900/0.35 um (nf 18), VCR 3.25/0.9 um, MiM cell 24.2 um
+(1.19 pF), resistor unit 8.5 um (R2 = 8.9 kohm). At tt, ss, ff the worst flatness went from
+3.37 dB to 2.73 dB and the phase error at fp from 10.5 deg to 10.4 deg, with the current at
+ff 240 uA; the search reports that no candidate in `blocks/apf/size.yaml` met the
+flatness row at every corner (best worst-corner margin -1.2 dB), as section 4 predicts. The
+level window (-17.4 .. -16.4 dB) was set from m, which the sizing does not move.
