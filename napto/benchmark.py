@@ -5,7 +5,6 @@ Run with `make bench-engine`; writes docs/engine-benchmark.md.
 """
 from __future__ import annotations
 
-import os
 import platform
 import random
 import time

@@ -1,7 +1,6 @@
 """`napto datasheet`: characterise a block and write docs/datasheet/<block>.md with figures."""
 from __future__ import annotations
 
-import math
 import time
 
 import numpy as np

@@ -7,7 +7,7 @@ import math
 import numpy as np
 
 from .conditions import parse
-from .errors import NaptoError, SimulationError
+from .errors import NaptoError
 from .pdk import BUILD, pdk_root
 
 VC_MIN, VC_MAX = 0.0, 1.8

@@ -9,7 +9,6 @@ missing RES line) raises SimulationError: it is never read as a number.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess

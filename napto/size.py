@@ -134,7 +134,6 @@ def seed_candidates(ev, space) -> list:
     From a tt fit of the committed design: C for k m C/(C + Cin) = 2 at mid band, and
     the VCR width that puts the model's fp at VC = 0.9 V, ss, at 1.1 x the band top.
     """
-    from .model import Section
     from scipy.optimize import brentq
     apf, spec = ev.apf, ev.spec
     base = {k: apf.read_design().params[k] for k in space["variables"]}
@@ -334,7 +333,7 @@ def _plot(history, moo, path):
         fl = [h["objectives"]["gain_flatness"] for h in history]
         idd = [h["objectives"]["idd"] for h in history]
         ok = [h["constraint"] <= 0 for h in history]
-        sc = a.scatter(fl, idd, c=["tab:green" if o else "tab:gray" for o in ok], s=12)
+        a.scatter(fl, idd, c=["tab:green" if o else "tab:gray" for o in ok], s=12)
         a.set_xlabel("worst gain flatness [dB]"); a.set_ylabel("worst supply current [uA]")
         a.set_title("NSGA-II candidates (green: other rows met)", fontsize=9)
         a.set_xscale("log")

@@ -290,7 +290,7 @@ def _from_ac(ac, pts, spec) -> dict:
         e = SimulationError("no VC of the sweep puts fp inside the tuning band")
         return {"gain_dc": e, "flat_dev": e, "phase_err": e}
     mult = spec["conditions"]["flatness_band"]
-    g0s, devs, perr, curves = [], [], [], {}
+    g0s, devs, perr = [], [], []
     for p in inr:
         d = ac.data(f"ac_vc{p.vc:g}")
         f, gdb, ph = d[:, 0], d[:, 1], d[:, 2]
