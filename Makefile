@@ -5,6 +5,10 @@
 #   make check-full the full corner set (process, temperature, supply)
 #   make fit        napto fit at CORNER (default tt)
 #   make netlist    regenerate blocks/apf/apf.spice from the xschem schematic
+#   make gds        the apf layout (Magic script blocks/apf/layout/apf.tcl) -> build/layout/apf/apf.gds
+#   make drc        Magic drc(full) and KLayout sky130A_mr.drc (FEOL, BEOL, off-grid): counts per rule
+#   make lvs        netgen (kit setup): extracted layout against the schematic netlist
+#   make pex        extracted R+C netlist, then `napto check --view pex` at tt, ss, ff
 #   make clean      remove build/
 PY      ?= python3
 export PDK_ROOT ?= /opt/pdk
@@ -16,7 +20,7 @@ STAMP   := $(VENV)/.installed
 
 .PHONY: all setup test check check-short check-full fit datasheet netlist clean
 
-all: setup datasheet
+all: setup gds drc lvs pex datasheet
 
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -69,3 +73,19 @@ mc: setup
 .PHONY: faults
 faults: setup
 	$(NAPTO) faults --block apf
+
+.PHONY: gds drc lvs pex
+gds: setup
+	$(NAPTO) layout gds
+
+drc: gds
+	$(NAPTO) layout drc
+
+lvs: gds
+	$(NAPTO) layout lvs
+
+# the spec table after extraction is printed; a failing row is shown (and in the
+# datasheet), it does not stop `make all` from writing the datasheet
+pex: gds
+	$(NAPTO) layout pex
+	-$(NAPTO) check --block apf --corners $(CORNERS) --view pex

@@ -18,7 +18,6 @@ from .pdk import BUILD, pdk_root
 from .veriloga import compile_va, wrapper
 
 VIEWS = ("sch", "pex")
-PEX_NETLIST = BUILD / "pex" / "apf_pex.spice"
 
 
 def load_limits(block_dir: Path) -> dict:
@@ -31,16 +30,16 @@ def load_limits(block_dir: Path) -> dict:
     return spec
 
 
-def transistor_netlist(view: str) -> Path:
+def transistor_design(view: str):
+    """The section's design pointed at the chosen transistor view (the fit, and so
+    the model and the Verilog-A parameters, come from that same view)."""
     from .blocks import apf
     if view not in VIEWS:
         raise NaptoError(f"unknown view '{view}' (known: {', '.join(VIEWS)})")
-    if view == "sch":
-        return apf.NETLIST
-    if not PEX_NETLIST.is_file():
-        raise NaptoError(f"no extracted netlist at {PEX_NETLIST}: run `make pex` first "
-                         "(the layout must exist)")
-    return PEX_NETLIST
+    design = apf.read_design()
+    if view == "pex":
+        apf.use_extracted(design)
+    return design
 
 
 def curves(run: Run, vcs) -> dict:
@@ -51,18 +50,15 @@ def curves(run: Run, vcs) -> dict:
     return out
 
 
-def compare_corner(cond, spec, lim, netlist, short, model_scale=None, va_scale=None):
+def compare_corner(cond, spec, lim, design, short, model_scale=None, va_scale=None):
     """Per-VC agreement rows at one condition."""
     from .blocks import apf
-    design = apf.read_design()
     vcs = apf.vc_grid(spec, short)
     lab = cond.label
     ac_settings = apf.ac_settings(spec, vcs)
     decks = [(f"agree_passives_{lab}", apf.passives_deck(cond, spec, design)),
              (f"agree_op_{lab}", apf.op_deck(cond, spec, vcs, design)),
-             (f"agree_ac_{lab}", compose(netlist, apf.BENCH / "ac.spice", cond.proc, cond.temp,
-                                         _bench_params(cond, spec), ac_settings,
-                                         apf.BENCH / "tb_apf.spice", design.params_file))]
+             (f"agree_ac_{lab}", apf.ac_deck(cond, spec, vcs, design))]
     pas, op, ac = run_many(decks)
     for r in (pas, op, ac):
         if isinstance(r, Exception):
@@ -135,7 +131,7 @@ def judge(lim, rows_by_corner):
 def run_agree(corners: str, view: str, short: bool, model_scale=None, va_scale=None,
               quiet=False) -> int:
     from .blocks import apf
-    netlist = transistor_netlist(view)
+    design = transistor_design(view)
     pdk_root()
     spec = apf.load_spec()
     lim = load_limits(apf.BLOCK)
@@ -144,7 +140,7 @@ def run_agree(corners: str, view: str, short: bool, model_scale=None, va_scale=N
     per, vaps = {}, {}
     for c in conds:
         print(f"  agree {c.label} ...", file=sys.stderr, flush=True)
-        per[c.label], vaps[c.label] = compare_corner(c, spec, lim, netlist, short, model_scale, va_scale)
+        per[c.label], vaps[c.label] = compare_corner(c, spec, lim, design, short, model_scale, va_scale)
     verdict, ok = judge(lim, per)
     text = table(per, verdict, lim, view)
     if not quiet:

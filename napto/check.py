@@ -20,7 +20,7 @@ def block_module(block):
 
 
 def characterise_block(block: str, corners: str | None, short: bool, full: bool = False,
-                       params_file=None):
+                       params_file=None, view: str = "sch"):
     """(module, spec, condition labels, results) for a block at the given conditions."""
     from .cli import progress
     from .ngspice import ngspice_exe
@@ -32,22 +32,28 @@ def characterise_block(block: str, corners: str | None, short: bool, full: bool 
     names = corners or ",".join(c["corners_full"] if full else c["corners_ci"])
     conds = parse_list(names, c["vdd"])
     labels = [k.full_label(c["vdd"]) for k in conds]
-    print(f"napto: {block}, {len(conds)} condition(s), {'short' if short else 'full'} benches")
-    results = mod.characterise(conds, spec, short, progress=progress, params_file=params_file)
+    print(f"napto: {block} ({view}), {len(conds)} condition(s), {'short' if short else 'full'} benches")
+    kw = {"view": view} if view != "sch" else {}
+    if kw and block != "apf":
+        raise NaptoError(f"block {block} has no {view} view (only apf is laid out)")
+    results = mod.characterise(conds, spec, short, progress=progress, params_file=params_file, **kw)
     return mod, spec, conds, labels, results
 
 
-def run_check(block: str, corners: str | None, short: bool, full: bool, params_file=None) -> int:
+def run_check(block: str, corners: str | None, short: bool, full: bool, params_file=None,
+              view: str = "sch") -> int:
     t0 = time.time()
-    _, spec, _, labels, results = characterise_block(block, corners, short, full, params_file)
+    if view not in ("sch", "pex"):
+        raise NaptoError(f"unknown view '{view}' (sch or pex)")
+    _, spec, _, labels, results = characterise_block(block, corners, short, full, params_file, view)
     text, ok = table(spec, results, labels)
     print(text)
-    print(f"{'PASS' if ok else 'FAIL'}: {block} in {time.time() - t0:.1f} s")
-    write_report(block, spec, results, labels, short)
+    print(f"{'PASS' if ok else 'FAIL'}: {block} ({view}) in {time.time() - t0:.1f} s")
+    write_report(block, spec, results, labels, short, view)
     return 0 if ok else 1
 
 
-def write_report(block, spec, results, labels, short):
+def write_report(block, spec, results, labels, short, view="sch"):
     rows = []
     for row in spec["rows"]:
         per = {}
@@ -58,10 +64,10 @@ def write_report(block, spec, results, labels, short):
                         "ok": bool(v.ok), "error": v.error}
         rows.append({"id": row["id"], "brief": row["brief"], "limit": row["limit"],
                      "unit": row["unit"], "results": per})
-    out = BUILD / "check" / f"{block}{'_short' if short else ''}.json"
+    out = BUILD / "check" / f"{block}{'_' + view if view != 'sch' else ''}{'_short' if short else ''}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp")
-    tmp.write_text(json.dumps({"block": block, "short": short, "conditions": labels, "rows": rows},
+    tmp.write_text(json.dumps({"block": block, "view": view, "short": short, "conditions": labels, "rows": rows},
                               indent=1))
     tmp.replace(out)
     return out

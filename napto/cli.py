@@ -18,7 +18,7 @@ def progress(i, n, name):
 
 def cmd_check(a):
     from .check import run_check
-    return run_check(a.block, a.corners, a.short, a.full, a.params)
+    return run_check(a.block, a.corners, a.short, a.full, a.params, a.view)
 
 
 def cmd_fit(a):
@@ -51,6 +51,11 @@ def cmd_mc(a):
     return 0 if print_table(run_mc(a.runs, a.seed, a.corner, a.jobs)) else 1
 
 
+def cmd_layout(a):
+    from .layout import run_layout
+    return run_layout(a.step)
+
+
 def cmd_faults(a):
     from .faults import run_faults
     from .pdk import REPO
@@ -66,6 +71,7 @@ def build_parser():
     c.add_argument("--short", action="store_true", help="short benches (CI)")
     c.add_argument("--full", action="store_true", help="the spec's full corner set")
     c.add_argument("--params", default=None, help="size parameter file (default: the block's)")
+    c.add_argument("--view", default="sch", help="sch (schematic netlist) or pex (extracted layout)")
     c.set_defaults(func=cmd_check)
     f = sub.add_parser("fit", help="extract Rmos(VC), RO, k and parasitics from ngspice")
     f.add_argument("--corner", default="tt")
@@ -94,6 +100,9 @@ def build_parser():
     m.add_argument("--corner", default="tt_mm")
     m.add_argument("--jobs", type=int, default=None)
     m.set_defaults(func=cmd_mc)
+    ly = sub.add_parser("layout", help="apf layout: gds, drc, lvs or pex (products in build/layout/apf)")
+    ly.add_argument("step", choices=["gds", "drc", "lvs", "pex"])
+    ly.set_defaults(func=cmd_layout)
     fa = sub.add_parser("faults", help="build the planted faults and show each is caught")
     fa.add_argument("--block", default="apf")
     fa.set_defaults(func=cmd_faults)
@@ -108,7 +117,7 @@ def main(argv=None):
     try:
         a = build_parser().parse_args(argv)
         if not getattr(a, "func", None):
-            raise NaptoError("give a command: check, fit, size, agree, osc, mc, faults or datasheet (napto --help)")
+            raise NaptoError("give a command: check, fit, size, agree, osc, mc, layout, faults or datasheet (napto --help)")
         return a.func(a)
     except NaptoError as e:
         print(f"napto: error: {e}", file=sys.stderr)

@@ -37,12 +37,28 @@ def run_datasheet(block: str, corners: str | None) -> int:
     img = DOCS / "img"
     figs = _figures(mod, spec, labels, results, img)
     from .agree import run_agree
-    agree_ok = run_agree(",".join(c.label for c in conds), "sch", short=False, quiet=True) == 0
-    agree_text = (BUILD / "agree" / "apf.txt").read_text()
-    md = _markdown(block, spec, labels, results, text, ok, figs)
-    md += ("\n## Agreement: model and Verilog-A view against the schematic netlist\n\n"
-           "From `napto agree --view sch` (limits in `blocks/apf/agree.yaml`); verdict: **"
-           + ("PASS" if agree_ok else "FAIL") + "**.\n\n```\n" + agree_text + "```\n")
+    from .layout import workdir
+    extracted = (workdir() / "pex.json").is_file()
+    pex_results = pex_text = None
+    if extracted:
+        pex_results = characterise_block(block, corners, short=False, view="pex")[4]
+        pex_text, pex_ok = table(spec, pex_results, labels)
+        print(pex_text)
+        write_report(block, spec, pex_results, labels, False, "pex")
+    md = _markdown(block, spec, labels, results, text, ok, figs, pex_results, pex_text)
+    md += _layout_section(img)
+    if extracted:
+        md += _budget_section()
+    for view in ("sch", "pex") if extracted else ("sch",):
+        try:
+            agree_ok = run_agree(",".join(c.label for c in conds), view, short=False, quiet=True) == 0
+            agree_text = (BUILD / "agree" / "apf.txt").read_text()
+        except Exception as e:  # reported in the datasheet, never a silent gap
+            agree_ok, agree_text = False, f"agreement could not be run: {e}\n"
+        name = "the schematic netlist" if view == "sch" else "the extracted layout"
+        md += (f"\n## Agreement: model and Verilog-A view against {name}\n\n"
+               f"From `napto agree --view {view}` (limits in `blocks/apf/agree.yaml`); verdict: **"
+               + ("PASS" if agree_ok else "FAIL") + "**.\n\n```\n" + agree_text + "```\n")
     DOCS.mkdir(parents=True, exist_ok=True)
     out = DOCS / f"{block}.md"
     tmp = out.with_suffix(".tmp")
@@ -86,12 +102,92 @@ def _figures(mod, spec, labels, results, img):
     return figs
 
 
-def _markdown(block, spec, labels, results, text, ok, figs):
+def _side_by_side(spec, labels, sch, pex) -> list:
+    """Markdown rows: each spec row with the schematic and extracted figures per corner,
+    the brief's figure and the 90 nm paper's (comparison only)."""
+    from .spec import judge
+
+    def cell(row, res, lab):
+        if res is None:
+            return "-"
+        v = judge(row, res.get(lab, {}).get(row["measure"]))
+        if v.error:
+            return "failed"
+        return f"{v.value:.4g}" + ("" if v.ok else " **FAIL**")
+    head = ["row", "brief", "limit"] + [f"sch {lab}" for lab in labels] + \
+        [f"pex {lab}" for lab in labels] + ["90 nm paper"]
+    L = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for row in spec["rows"]:
+        lim = row["limit"]
+        limit = (f"{lim['min']:g} .. {lim['max']:g}" if "min" in lim and "max" in lim else
+                 f">= {lim['min']:g}" if "min" in lim else f"<= {lim['max']:g}")
+        if row.get("revised"):
+            limit += " *"
+        cells = [row["id"], row["brief"], f"{limit} {row['unit']}"]
+        cells += [cell(row, sch, lab) for lab in labels] + [cell(row, pex, lab) for lab in labels]
+        cells.append(PAPER.get(row["id"], "-"))
+        L.append("| " + " | ".join(cells) + " |")
+    return L
+
+
+def _budget_section() -> str:
+    from .layout import parasitic_budget
+    rows = parasitic_budget()
+    L = ["", "## Where the extraction's loss comes from (tt, short VC grid)", "",
+         "The extracted netlist re-simulated with one class of parasitic taken out at a time "
+         "(`napto.layout.parasitic_budget`); worst value over the tuning band.", "",
+         "| netlist | gain flatness [dB] | phase error at fp [deg] |", "|---|---|---|"]
+    for name, v in rows:
+        f = lambda x: "failed" if x is None else f"{x:.3g}"  # noqa: E731
+        L.append(f"| {name} | {f(v['gain_flatness'])} | {f(v['phase_fp'])} |")
+    return "\n".join(L + [""])
+
+
+def _layout_section(img) -> str:
+    import json
+    from .layout import render, workdir
+    w = workdir()
+    L = ["", "## Layout", ""]
+    info = w / "layout.json"
+    if not info.is_file():
+        return "\n".join(L + ["Not drawn in this run (`make gds`).", ""])
+    data = json.loads(info.read_text())
+    x1, y1, x2, y2 = data["bbox_um"]
+    pic = render(w, img / "apf_layout.png", width=560)
+    L += [f"Drawn by `blocks/apf/layout/apf.tcl` (Magic, the kit's device generators) from "
+          f"`apf_params.spice` and the netlist's unit counts. Bounding box {x2 - x1:.2f} x {y2 - y1:.2f} um "
+          f"= **{data['area_mm2']:.5f} mm2** (the area row after extraction). Isolated p-well of M1: "
+          f"{data['pwell_area_um2']:.0f} um2 over deep n-well.", "",
+          f"![apf layout](img/{pic.name})", ""]
+    for name, title in (("drc.json", "DRC"), ("lvs.json", "LVS")):
+        f = w / name
+        if not f.is_file():
+            L.append(f"- {title}: not run in this build (`make {name[:3]}`)")
+            continue
+        r = json.loads(f.read_text())
+        if name == "drc.json":
+            L.append(f"- DRC: Magic drc(full) {r['magic_total']} error(s), KLayout sky130A_mr.drc "
+                     f"(FEOL, BEOL, off-grid) {r['klayout_total']} error(s): "
+                     f"**{'clean' if r['clean'] else 'NOT clean'}**")
+        else:
+            L.append(f"- LVS (netgen, kit setup, against `apf.spice`): "
+                     f"**{'match, no property errors' if r['clean'] else 'FAIL'}**")
+    pexf = w / "pex.json"
+    if pexf.is_file():
+        r = json.loads(pexf.read_text())
+        L.append(f"- Extraction (Magic, R and C): {r['parasitic_r']} resistors, {r['parasitic_c']} "
+                 "capacitors; the MiM cell is one device (its plates are not extracted again as "
+                 "coupling); the p-well / deep n-well junction is added from the layout's well area "
+                 "and perimeter with the kit's pw2dn junction law.")
+    return "\n".join(L + [""])
+
+
+def _markdown(block, spec, labels, results, text, ok, figs, pex=None, pex_text=None):
     c = spec["conditions"]
     L = [f"# {block}: datasheet",
          "",
          "Generated by `make datasheet` (`napto datasheet --block apf`) from the schematic netlist "
-         "`blocks/apf/apf.spice`; do not edit by hand. Post-extraction columns arrive with the layout.",
+         "`blocks/apf/apf.spice` and, where `make pex` has run, the extracted layout; do not edit by hand.",
          "",
          f"Conditions: VDD = {c['vdd']} V, input bias VDD/2, load {c['load_cap'] * 1e15:g} fF, "
          f"VC swept {c['vc_sweep']['from']}..{c['vc_sweep']['to']} V ({c['vc_sweep']['points']} points). "
@@ -107,15 +203,14 @@ def _markdown(block, spec, labels, results, text, ok, figs):
          "brief's figure at the first milestone; the reason is in "
          "[docs/hand-analysis.md](../hand-analysis.md) and beside the row in `blocks/apf/spec.yaml`.",
          "",
-         "## Against the 90 nm paper (comparison only, never a pass mark)",
+         "## Schematic and extracted layout side by side",
          "",
-         "| row | brief | 90 nm paper (Metin et al.) | this section, " + labels[0] + " |",
-         "|---|---|---|---|"]
-    from .spec import judge
-    for row in spec["rows"]:
-        v = judge(row, results.get(labels[0], {}).get(row["measure"]))
-        val = "failed: " + v.error if v.error else f"{v.value:.4g} {row['unit']}"
-        L.append(f"| {row['id']} | {row['brief']} | {PAPER.get(row['id'], '-')} | {val} |")
+         "Per corner; the brief's figure and the 90 nm paper's (Metin et al., PTM 90 nm) are printed "
+         "for comparison only, never as a pass mark. `-`: the extraction was not run in this build.",
+         ""]
+    L += _side_by_side(spec, labels, results, pex)
+    if pex_text:
+        L += ["", "## Specification (extracted layout)", "", "```", pex_text, "```"]
     L += ["", "## Fitted small-signal parameters", ""]
     fits = results.get("_fits", {})
     for lab, pts in fits.items():
@@ -133,6 +228,4 @@ def _markdown(block, spec, labels, results, text, ok, figs):
                        ("fft", "Output spectrum for THD")):
         if key in figs:
             L += [f"### {title}", "", f"![{title}](img/{figs[key].name})", ""]
-    L += ["## Layout", "", "Not yet drawn: DRC/LVS status and the area from the layout arrive with the "
-          "layout issue. The area row is an estimate from device footprints until then.", ""]
     return "\n".join(L)

@@ -6,13 +6,80 @@ import time
 import yaml
 
 from .conditions import parse_list
-from .errors import NaptoError
+from .errors import NaptoError, SimulationError
 from .pdk import BUILD, pdk_root
 from .spec import judge
 
 
+def _row_check(row, good, bad_res, worse_by):
+    """(caught, figure) of one spec row: the fault fails it, because of the fault."""
+    g, b = judge(row, good.get(row["measure"])), judge(row, bad_res.get(row["measure"]))
+    if b.error:
+        return True, f"{row['id']}: simulation failed ({b.error})"
+    if g.error:
+        return False, f"{row['id']}: the good design could not be measured ({g.error})"
+    caught = (not b.ok) and (g.ok or b.margin < g.margin - worse_by)
+    return caught, (f"{row['id']} = {b.value:.4g} {row['unit']} (good {g.value:.4g}, "
+                    f"limit {row['limit']})")
+
+
+def _netlist_fault(f, text, conds, spec, rows, nominal):
+    from .blocks import apf
+    faulty = text
+    for find, replace in f["edits"]:
+        if faulty.count(find) != 1:
+            raise NaptoError(f"fault {f['id']}: the edit '{find}' does not match apf.spice exactly once")
+        faulty = faulty.replace(find, replace)
+    path = BUILD / "faults" / f"apf_{f['id']}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(faulty)
+    res = apf.characterise(conds, spec, short=True, netlist=path)["tt"]
+    return [_row_check(rows[f["caught_by"]], nominal, res, f["worse_by"])]
+
+
+def _layout_fault(f, conds, spec, rows, nominal_pex):
+    """Draw the fault over the layout in its own folder and run each named check."""
+    import re
+    from . import layout
+    from .blocks import apf
+    work = BUILD / "faults" / f["id"]
+    work.mkdir(parents=True, exist_ok=True)
+    tcl = work / "fault.tcl"
+    tcl.write_text(f["tcl"])
+    layout.gds(work, fault_tcl=tcl)
+    out, pex_res = [], None
+    checks = list(f["caught_by"])
+    if f.get("lvs_expected") == "pass":
+        res = layout.lvs(work)
+        out.append((res["clean"], "LVS clean, as stated: the substrate joins the nets, only the "
+                    "extracted netlist sees the fault" if res["clean"] else "LVS failed, unexpectedly"))
+    for chk in checks:
+        if chk.startswith("drc:"):
+            res = layout.drc(work)
+            pat = re.compile(chk[4:])
+            hits = {k: v for deck in ("magic", "klayout") for k, v in res[deck].items() if pat.search(k)}
+            out.append((bool(hits), "DRC: " + (", ".join(f"{k} ({v})" for k, v in sorted(hits.items()))
+                                               or f"no rule matching {chk[4:]}")))
+        elif chk == "lvs":
+            res = layout.lvs(work)
+            why = ("property errors" if res["property_errors"] else
+                   "netlists do not match" if not res["match"] or res["mismatch"] else "pins")
+            out.append((not res["clean"], "LVS: clean (missed)" if res["clean"] else f"LVS: {why}"))
+        else:
+            if pex_res is None:
+                try:
+                    layout.pex(work)
+                    pex_res = apf.characterise(conds, spec, short=True, view="pex", layout_work=work)["tt"]
+                except (NaptoError, SimulationError) as e:
+                    pex_res = {rows[chk]["measure"]: SimulationError(f"extraction: {e}")}
+            c, fig = _row_check(rows[chk], nominal_pex, pex_res, f.get("worse_by", 0.0))
+            out.append((c, "extracted: " + fig))
+    return out
+
+
 def run_faults(block: str = "apf", report=None) -> int:
     from .blocks import apf
+    from . import layout
     if block != "apf":
         raise NaptoError(f"no planted faults for block '{block}'")
     pdk_root()
@@ -22,37 +89,41 @@ def run_faults(block: str = "apf", report=None) -> int:
     conds = parse_list("tt", spec["conditions"]["vdd"])
     t0 = time.time()
     nominal = apf.characterise(conds, spec, short=True)["tt"]
+    nominal_pex = None
+    if any(f["kind"] == "layout" for f in faults):
+        good = BUILD / "faults" / "layout_good"
+        layout.gds(good)
+        layout.pex(good)
+        nominal_pex = apf.characterise(conds, spec, short=True, view="pex", layout_work=good)["tt"]
     text = apf.NETLIST.read_text()
     lines, all_caught = [], True
-    for f in faults:
-        if f["kind"] != "netlist":
-            raise NaptoError(f"fault {f['id']}: unknown kind {f['kind']}")
-        faulty = text
-        for find, replace in f["edits"]:
-            if faulty.count(find) != 1:
-                raise NaptoError(f"fault {f['id']}: the edit '{find}' does not match apf.spice exactly once")
-            faulty = faulty.replace(find, replace)
-        path = BUILD / "faults" / f"apf_{f['id']}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(faulty)
-        res = apf.characterise(conds, spec, short=True, netlist=path)["tt"]
-        row = rows[f["caught_by"]]
-        good, bad = judge(row, nominal.get(row["measure"])), judge(row, res.get(row["measure"]))
-        if bad.error:
-            caught, figure = True, f"simulation failed: {bad.error}"
+    for i, f in enumerate(faults, 1):
+        print(f"  [{i}/{len(faults)}] {f['id']} ...", flush=True)
+        if f["kind"] == "netlist":
+            results = _netlist_fault(f, text, conds, spec, rows, nominal)
+        elif f["kind"] == "layout":
+            results = _layout_fault(f, conds, spec, rows, nominal_pex)
         else:
-            caught = (not bad.ok) and (good.ok or bad.margin < good.margin - f["worse_by"])
-            figure = (f"{row['measure']} = {bad.value:.4g} {row['unit']} (good design "
-                      f"{good.value:.4g}, limit {row['limit']})")
+            raise NaptoError(f"fault {f['id']}: unknown kind {f['kind']}")
+        caught = all(c for c, _ in results)
         all_caught &= caught
-        lines.append(f"| {f['id']} | {f['what']} | {row['id']} | {'caught' if caught else 'MISSED'} | {figure} |")
-        print(f"  {f['id']:22s} {'caught' if caught else 'MISSED':7s} by {row['id']}: {figure}")
+        figure = "; ".join(fig for _, fig in results)
+        by = ", ".join(f["caught_by"]) if isinstance(f["caught_by"], list) else f["caught_by"]
+        lines.append(f"| {f['id']} | {f['kind']} | {f['what']} | {by} | {'caught' if caught else 'MISSED'} "
+                     f"| {figure} |")
+        print(f"  {f['id']:28s} {'caught' if caught else 'MISSED':7s} {figure}")
     md = ["# Planted faults (apf)", "",
-          "Generated by `make faults` (`napto faults`): each fault is built under build/faults/ and "
-          "checked with `napto check` short benches at tt. Definitions: `blocks/apf/faults.yaml`.", "",
-          "| fault | what | caught by | result | figure |", "|---|---|---|---|---|"] + lines + [
+          "Generated by `make faults` (`napto faults`): each fault is built under build/faults/ "
+          "(netlist faults: the schematic netlist edited; layout faults: Magic Tcl drawn over the "
+          "layout, then DRC, LVS and extraction as named) and checked with `napto check` short "
+          "benches at tt (layout faults: on their extracted netlist, against the good layout's). "
+          "Definitions: `blocks/apf/faults.yaml`.", "",
+          "| fault | kind | what | caught by | result | figure |", "|---|---|---|---|---|---|"] + lines + [
           "", f"{'All faults caught' if all_caught else 'SOME FAULTS MISSED'} ({time.time() - t0:.1f} s).", ""]
     if report:
-        report.write_text("\n".join(md))
-    print(f"{'PASS' if all_caught else 'FAIL'}: {sum('caught |' in ln for ln in lines)}/{len(lines)} faults caught")
+        tmp = report.with_suffix(".tmp")
+        tmp.write_text("\n".join(md))
+        tmp.replace(report)
+    n = sum("| caught |" in ln for ln in lines)
+    print(f"{'PASS' if all_caught else 'FAIL'}: {n}/{len(lines)} faults caught")
     return 0 if all_caught else 1

@@ -78,7 +78,7 @@ def header(block_netlist: Path, title: str, corner: str, temp: float, params: di
 
 def compose(block_netlist: Path, bench: Path, corner: str, temp: float,
             params: dict, settings: dict, fixture: Path | None = None,
-            sizes: Path | None = None, pre: list | None = None) -> str:
+            sizes: Path | None = None, pre: list | None = None, bench_edit=None) -> str:
     """The text of a runnable deck (*pre*: control commands run first, e.g. pre_osdi)."""
     lines = header(block_netlist, f"{bench.stem} of {block_netlist.stem}", corner, temp, params, sizes)
     if fixture is not None:
@@ -87,7 +87,8 @@ def compose(block_netlist: Path, bench: Path, corner: str, temp: float,
     lines += list(pre or [])
     lines += [f"set {k} = {_fmt(v)}" for k, v in settings.items()]
     lines.append(".endc")
-    lines.append(bench.read_text())
+    text = bench.read_text()
+    lines.append(bench_edit(text) if bench_edit else text)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

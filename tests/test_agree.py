@@ -38,11 +38,8 @@ def test_openvaf_error_is_one_line(tmp_path):
 @pytest.mark.parametrize("args,words", [
     (["--view", "layout"], "unknown view"),
     (["--corners", "qq"], "unknown corner"),
-    (["--view", "pex"], "no extracted netlist"),
 ])
 def test_bad_input(args, words):
-    if "pex" in args and (BUILD / "pex" / "apf_pex.spice").exists():
-        pytest.skip("an extraction exists")
     p = subprocess.run([sys.executable, "-m", "napto", "agree", *args], capture_output=True,
                        text=True, cwd=REPO, timeout=120)
     assert p.returncode == 2 and words in p.stderr and "Traceback" not in p.stderr

@@ -22,3 +22,14 @@ def test_every_fault_caught(tmp_path):
 def test_unknown_block():
     with pytest.raises(NaptoError, match="no planted faults"):
         run_faults("osc")
+
+
+@needs_ngspice
+def test_a_harmless_layout_edit_is_not_reported_caught():
+    """The layout fault frame must not call a clean layout caught: an edit that changes
+    nothing passes DRC and LVS, so both checks report 'missed'."""
+    from napto.faults import _layout_fault
+    spec = apf.load_spec()
+    f = {"id": "harmless_edit", "tcl": "# nothing drawn\n", "caught_by": ["lvs", "drc:.*"]}
+    results = _layout_fault(f, None, spec, {r["id"]: r for r in spec["rows"]}, None)
+    assert [c for c, _ in results] == [False, False]

@@ -41,6 +41,8 @@ class Design:
     params: dict
     params_file: Path
     netlist: Path = NETLIST
+    probes: dict | None = None          # extracted view: device probes -> finger instances
+    area_layout: float | None = None    # extracted view: area of the layout's bounding box
 
     @property
     def m(self) -> float:
@@ -91,8 +93,12 @@ def _deck(bench: str, cond, spec: dict, settings: dict, design: "Design", fixtur
     params = {"vdd_v": cond.vdd, "vcm": cond.vdd / 2, "cl": c["load_cap"],
               "vamp": c["thd_amplitude"], "fin": c["thd_frequency"]}
     params.update(extra or {})
+    edit = None
+    if design.probes:
+        from ..layout import retarget_probes
+        edit = lambda text: retarget_probes(text, design.probes)  # noqa: E731
     return compose(design.netlist, BENCH / f"{bench}.spice", cond.proc, cond.temp, params, settings,
-                   BENCH / fixture, design.params_file)
+                   BENCH / fixture, design.params_file, bench_edit=edit)
 
 
 def passives_deck(cond, spec, design: Design) -> str:
@@ -216,10 +222,23 @@ def vc_grid(spec: dict, short: bool) -> list:
 # ----------------------------------------------------------------------------------
 # characterisation of one condition -> measured values per spec key
 
+def use_extracted(design: Design, work=None) -> Design:
+    """Point *design* at the extracted layout netlist (unit counts stay the schematic's)."""
+    from ..layout import extracted_view
+    path, probes, area = extracted_view(work)
+    design.netlist, design.probes, design.area_layout = path, probes, area
+    return design
+
+
 def characterise(conds: list, spec: dict, short: bool, progress=None, params_file=None,
-                 netlist=None) -> dict:
-    """Run all benches at each condition; return {label: {key: value or error}}."""
+                 netlist=None, view: str = "sch", layout_work=None) -> dict:
+    """Run all benches at each condition; return {label: {key: value or error}}.
+    view: "sch" (the schematic netlist) or "pex" (the extracted layout)."""
     design = read_design(params_file, netlist=netlist or NETLIST)
+    if view == "pex":
+        use_extracted(design, layout_work)
+    elif view != "sch":
+        raise NaptoError(f"unknown view '{view}' (sch or pex)")
     vcs = vc_grid(spec, short)
     jobs = []
     for c in conds:
@@ -254,7 +273,8 @@ MEASURES = ("vdd", "idd", "fp_min", "fp_max", "gain_dc", "flat_dev", "phase_err"
 def condition_results(pas, op, ac, nz, design: Design, spec: dict):
     """Measured values at one condition from its passives, op, ac and noise runs
     (each a Run, or the SimulationError it failed with; nz may be None)."""
-    res = {"area": area_estimate_mm2(design, spec["conditions"]["area_overhead"])}
+    res = {"area": design.area_layout if design.area_layout is not None
+           else area_estimate_mm2(design, spec["conditions"]["area_overhead"])}
     for r in (pas, op):
         if isinstance(r, Exception):
             res.update({k: r for k in MEASURES + ("thd",)})

@@ -1,0 +1,382 @@
+"""Layout glue for the apf block: GDS (Magic), DRC (Magic full + KLayout deck),
+LVS (Magic extraction + netgen), parasitic extraction for the benches.
+
+Every product goes under build/layout/<block>/ (or a fault's own folder): GDS,
+.mag, extraction, reports.  Each step writes a small JSON summary beside them.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from collections import Counter
+from pathlib import Path
+
+from .errors import NaptoError
+from .pdk import BUILD, REPO, pdk_root
+
+SRC = REPO / "blocks" / "apf" / "layout"
+NETLIST = REPO / "blocks" / "apf" / "apf.spice"
+PARAMS = REPO / "blocks" / "apf" / "apf_params.spice"
+PORTS = ["VDD", "VSS", "IN", "VC", "OUT"]
+
+
+def workdir(name: str = "apf") -> Path:
+    return BUILD / "layout" / name
+
+
+def _tool(exe: str) -> str:
+    path = shutil.which(exe)
+    if not path:
+        raise NaptoError(f"{exe} not found on PATH")
+    return path
+
+
+def _magic(script: Path, work: Path, env: dict, marker: str, log: str, timeout=900) -> str:
+    rc = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    cmd = [_tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(script)]
+    try:
+        p = subprocess.run(cmd, cwd=work, env={**os.environ, **env}, capture_output=True, text=True,
+                           timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise NaptoError(f"magic {script.name} timed out after {timeout} s")
+    out = p.stdout + p.stderr
+    (work / log).write_text(out)
+    if marker not in out:
+        last = [ln for ln in out.splitlines() if ln.strip()][-1:] or ["no output"]
+        raise NaptoError(f"magic {script.name} failed ({work / log}): {last[0]}")
+    return out
+
+
+def _write_json(path: Path, data: dict):
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1))
+    tmp.replace(path)
+
+
+# ---------------------------------------------------------------------- gds
+
+def gds(work: Path | None = None, fault_tcl: Path | None = None, params: Path = PARAMS,
+        netlist: Path = NETLIST) -> dict:
+    """Draw the layout; returns {gds, bbox, area_mm2, pwell_area, pwell_perim}."""
+    work = work or workdir()
+    work.mkdir(parents=True, exist_ok=True)
+    for f in work.glob("*.mag"):
+        f.unlink()
+    env = {"APF_PARAMS": str(params), "APF_NETLIST": str(netlist), "APF_OUT": "apf",
+           "APF_FAULT": str(fault_tcl or "")}
+    out = _magic(SRC / "apf.tcl", work, env, "APF_LAYOUT_OK", "gds.log")
+    bb = re.search(r"APF_BBOX (\S+) (\S+) (\S+) (\S+)", out)
+    pw = re.search(r"APF_PWELL (\S+) (\S+)", out)
+    x1, y1, x2, y2 = (float(v) for v in bb.groups())
+    info = {"gds": str(work / "apf.gds"), "bbox_um": [x1, y1, x2, y2],
+            "area_mm2": (x2 - x1) * (y2 - y1) * 1e-6,
+            "pwell_area_um2": float(pw.group(1)), "pwell_perim_um": float(pw.group(2))}
+    _write_json(work / "layout.json", info)
+    return info
+
+
+def layout_info(work: Path | None = None) -> dict:
+    f = (work or workdir()) / "layout.json"
+    if not f.is_file():
+        raise NaptoError(f"no layout in {f.parent}: run `make gds` first")
+    return json.loads(f.read_text())
+
+
+def render(work: Path | None = None, png: Path | None = None, width: int = 900) -> Path:
+    work = work or workdir()
+    png = png or work / "apf.png"
+    p = subprocess.run([_tool("klayout"), "-zz", "-rd", f"gds={work / 'apf.gds'}", "-rd", f"png={png}",
+                        "-rd", f"width={width}", "-r", str(SRC / "render.py")],
+                       capture_output=True, text=True, timeout=300)
+    if p.returncode != 0 or not png.is_file():
+        raise NaptoError(f"klayout could not render {work / 'apf.gds'}")
+    return png
+
+
+# ---------------------------------------------------------------------- drc
+
+def drc(work: Path | None = None) -> dict:
+    """Magic drc(full) and the KLayout deck (FEOL, BEOL, off-grid): counts per rule."""
+    work = work or workdir()
+    layout_info(work)
+    out = _magic(SRC / "drc.tcl", work, {}, "DRC_TOTAL", "drc_magic.log")
+    magic = {}
+    for m in re.finditer(r"^DRC (\d+) (.+)$", out, re.M):
+        magic[m.group(2).strip()] = magic.get(m.group(2).strip(), 0) + int(m.group(1))
+    deck = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    rep = work / "drc_klayout.lyrdb"
+    if rep.exists():
+        rep.unlink()
+    cmd = [_tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={work / 'apf.gds'}",
+           "-rd", "top_cell=apf", "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1",
+           "-rd", "offgrid=1"]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=1800)
+    (work / "drc_klayout.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or not rep.is_file():
+        raise NaptoError(f"KLayout DRC failed (see {work / 'drc_klayout.log'})")
+    root = ET.parse(rep).getroot()
+    kl = dict(Counter((i.findtext("category") or "?").strip("'") for i in root.iter("item")))
+    res = {"magic": magic, "klayout": kl, "magic_total": sum(magic.values()),
+           "klayout_total": sum(kl.values())}
+    res["clean"] = res["magic_total"] == 0 and res["klayout_total"] == 0
+    _write_json(work / "drc.json", res)
+    return res
+
+
+def print_drc(res: dict):
+    for deck in ("magic", "klayout"):
+        print(f"  {deck:8s} {res[deck + '_total']} error(s)")
+        for rule, n in sorted(res[deck].items()):
+            print(f"    {n:6d}  {rule}")
+
+
+# ---------------------------------------------------------------------- lvs
+
+def reference_netlist(out: Path, netlist: Path = NETLIST, params: Path = PARAMS) -> Path:
+    """The schematic netlist with its size parameters resolved to numbers (netgen
+    compares numbers) and the simulation-only geometry parameters dropped."""
+    from .params import read as read_params
+    prm = read_params(params)
+    text = netlist.read_text()
+    for k, v in sorted(prm.items(), key=lambda kv: -len(kv[0])):
+        text = re.sub(rf"'{k}'", f"{v:g}", text, flags=re.I)
+    text = re.sub(r"\s(ad|as|pd|ps|nrd|nrs)='[^']*'", "", text)
+    text = re.sub(r"\s(sa|sb|sd|mult)=\S+", "", text)
+    if "'" in text.split(".subckt", 1)[-1]:
+        raise NaptoError(f"{netlist}: unresolved parameter expression left for LVS")
+    out.write_text(text)
+    return out
+
+
+def lvs(work: Path | None = None, netlist: Path = NETLIST, params: Path = PARAMS) -> dict:
+    work = work or workdir()
+    layout_info(work)
+    (work / "ext_lvs").mkdir(exist_ok=True)
+    _magic(SRC / "extract.tcl", work, {"APF_EXTRACT": "lvs"}, "APF_EXTRACT_OK", "extract_lvs.log")
+    ref = reference_netlist(work / "apf.ref.spice", netlist, params)
+    setup = pdk_root() / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    rpt = work / "lvs.rpt"
+    p = subprocess.run([_tool("netgen"), "-batch", "lvs", f"{work / 'apf.lvs.spice'} apf", f"{ref} apf",
+                        str(setup), str(rpt)], capture_output=True, text=True, timeout=600, cwd=work)
+    log = p.stdout + p.stderr
+    (work / "netgen.log").write_text(log)
+    report = rpt.read_text() if rpt.is_file() else ""
+    return judge_lvs(log, report, work)
+
+
+def judge_lvs(log: str, report: str, work: Path | None = None) -> dict:
+    """LVS passes only on a unique match with no property errors, equal pins and
+    no black box other than the kit's own devices."""
+    text = log + "\n" + report
+    boxes = set(re.findall(r"cell (\S+) is a placeholder", text))
+    own_boxes = sorted(b for b in boxes if not b.startswith("sky130_fd_pr__"))
+    res = {"match": "Circuits match uniquely" in log or "Circuits match uniquely" in report,
+           "property_errors": "Property errors were found" in text or "with property errors" in text,
+           "pin_mismatch": bool(re.search(r"pin.*(mismatch|matching failed)|Cell pin lists .*altered", text,
+                                          re.I)),
+           "black_boxes": own_boxes,
+           "mismatch": "Netlists do not match" in text or "Circuits do not match" in text}
+    res["clean"] = (res["match"] and not res["property_errors"] and not res["pin_mismatch"]
+                    and not res["black_boxes"] and not res["mismatch"])
+    if not res["clean"]:
+        lines = [ln for ln in text.splitlines()
+                 if re.search(r"mismatch|do not match|property|circuit1:|Net:|Instance:", ln, re.I)]
+        res["detail"] = lines[:12]
+    if work is not None:
+        _write_json(work / "lvs.json", res)
+    return res
+
+
+def print_lvs(res: dict):
+    state = "clean" if res["clean"] else "FAIL"
+    print(f"  LVS {state}: match={res['match']} property_errors={res['property_errors']} "
+          f"pin_mismatch={res['pin_mismatch']} black_boxes={res['black_boxes'] or 'none'}")
+    for ln in res.get("detail", []):
+        print(f"    {ln.strip()}")
+
+
+# ---------------------------------------------------------------------- pex
+
+def pex(work: Path | None = None) -> dict:
+    """Extract R and C; write apf.pex.sim.spice: subcircuit `apf` with the
+    schematic's port order, plus the isolated p-well / deep n-well junction
+    (kit diode model pw2dn, area and perimeter from the layout)."""
+    work = work or workdir()
+    info = layout_info(work)
+    (work / "ext_pex").mkdir(exist_ok=True)
+    _magic(SRC / "extract.tcl", work, {"APF_EXTRACT": "pex"}, "APF_EXTRACT_OK", "extract_pex.log")
+    raw = (work / "apf.pex.spice").read_text()
+    text, probes, stats = simulation_netlist(raw, info)
+    out = work / "apf.pex.sim.spice"
+    out.write_text(text)
+    res = {"netlist": str(out), "probes": probes, **stats}
+    _write_json(work / "pex.json", res)
+    return res
+
+
+def simulation_netlist(raw: str, info: dict) -> tuple[str, dict, dict]:
+    body = re.sub(r"\n\+", " ", raw)
+    m = re.search(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends", body, re.M | re.S)
+    if not m:
+        raise NaptoError("extraction wrote no subcircuit")
+    ports = m.group(2).split()
+    if sorted(ports) != sorted(PORTS):
+        raise NaptoError(f"extracted ports {ports} differ from the schematic's {PORTS}")
+    lines = [ln for ln in m.group(3).splitlines() if ln.strip()]
+    devs = [ln.split() for ln in lines if ln.startswith("X")]
+    nets = {t.split(".")[0] for d in devs for t in d[1:-1] if "=" not in t}
+    for need in ("X", "Y"):
+        if need not in nets and not any(t == need for ln in lines for t in ln.split()):
+            raise NaptoError(f"net {need} is not in the extraction (merged into another net, or its label lost)")
+    # fingers alternate source and drain: orient each so its drain is the node at
+    # the higher potential (M1: VDD over X; M2: X over VSS), as in the schematic,
+    # so the operating-point probes (gm, gds) read the same quantity per finger
+    for k, ln in enumerate(lines):
+        t = ln.split()
+        if ln.startswith("X") and "sky130_fd_pr__nfet_01v8_lvt" in t:
+            if (t[1].split(".")[0], t[3].split(".")[0]) in (("X", "VDD"), ("VSS", "X")):
+                t[1], t[3] = t[3], t[1]
+                lines[k] = " ".join(t)
+    devs = [ln.split() for ln in lines if ln.startswith("X")]
+    m1, m2, m3 = [], [], []
+    caps = res = 0
+    for d in devs:
+        model = next(t for t in d if t.startswith("sky130_fd_pr__"))
+        if model == "sky130_fd_pr__nfet_01v8_lvt":
+            (m1 if d[2].split(".")[0] == "VDD" else m2).append(d[0].lower())
+        elif model == "sky130_fd_pr__nfet_03v3_nvt":
+            m3.append(d[0].lower())
+        elif model.startswith("sky130_fd_pr__cap_mim"):
+            caps += 1
+    res = sum(1 for ln in lines if ln.startswith("R"))
+    ncap = sum(1 for ln in lines if ln.startswith("C"))
+    if not m1 or not m2 or len(m3) != 1 or caps != 1:
+        raise NaptoError(f"extracted devices not as drawn: {len(m1)} M1, {len(m2)} M2 fingers, "
+                         f"{len(m3)} VCR, {caps} MiM")
+    cj = pw2dn_capacitance(info["pwell_area_um2"], info["pwell_perim_um"])
+    diode = f"CDPW X VDD {cj:.4g}"
+    out = ["* apf extracted from the layout (Magic: R and C), for the benches",
+           f".subckt apf {' '.join(PORTS)}"] + lines + [
+           "* isolated p-well (M1 bulk, X) to deep n-well (VDD) junction: area and perimeter",
+           "* from the layout, the kit's pw2dn junction parameters at 0.45 V reverse bias", diode,
+           ".ends apf", ""]
+    probes = {"M1": m1, "M2": m2, "M3": m3}
+    return "\n".join(out), probes, {"parasitic_r": res, "parasitic_c": ncap,
+                                     "fingers_m1": len(m1), "fingers_m2": len(m2)}
+
+
+# the kit's p-well / deep n-well junction (continuous/models_diodes.spice, pw2dn)
+PW2DN = {"cj": 3.824e-4, "mj": 0.33982, "pb": 0.58758, "cjsw": 3.743e-10, "mjsw": 0.23357,
+         "php": 0.5348}
+
+
+def pw2dn_capacitance(area_um2: float, perim_um: float, vr: float = 0.45) -> float:
+    """Small-signal capacitance (F) of the p-well / deep n-well junction at reverse bias vr.
+
+    The kit's diode model (ngspice level 3) is not used as a device: in this
+    ngspice it draws tens of microamps from its anode to ground at reverse bias
+    (a model artefact; the junction's reverse current is picoamps), which would
+    shift the buffer's bias.  Its capacitance law is used instead."""
+    p = PW2DN
+    return (area_um2 * 1e-12 * p["cj"] / (1 + vr / p["pb"]) ** p["mj"]
+            + perim_um * 1e-6 * p["cjsw"] / (1 + vr / p["php"]) ** p["mjsw"])
+
+
+ADDITIVE = {"gm", "gds", "gmbs", "id", "cgg", "cgs", "cgd"}
+
+
+def retarget_probes(bench: str, probes: dict) -> str:
+    """Rewrite the schematic's device probes (@m.xdut.xm1.<model>[gm]) as sums over
+    the extracted fingers, so the same bench reads the extracted netlist."""
+    def sub(mo):
+        dev, model, par = mo.group(1).upper(), mo.group(2), mo.group(3)
+        names = probes.get(dev)
+        if not names:
+            raise NaptoError(f"bench probes {dev}, which the extraction does not name")
+        if par.lower() not in ADDITIVE:
+            names = names[:1]
+        return "(" + " + ".join(f"@m.xdut.{n}.m{model}[{par}]" for n in names) + ")"
+    return re.sub(r"@m\.xdut\.x(m\d)\.m(sky130_fd_pr__\w+)\[(\w+)\]", sub, bench, flags=re.I)
+
+
+def extracted_view(work: Path | None = None) -> tuple[Path, dict, float]:
+    """(netlist, probes, layout area in mm2) of the extracted view, or a clear error."""
+    work = work or workdir()
+    f = work / "pex.json"
+    if not f.is_file():
+        raise NaptoError(f"no extracted netlist in {work}: run `make pex` (layout not extracted yet)")
+    data = json.loads(f.read_text())
+    path = Path(data["netlist"])
+    if not path.is_file():
+        raise NaptoError(f"{path} is missing: run `make pex` again")
+    return path, data["probes"], layout_info(work)["area_mm2"]
+
+
+def run_layout(step: str, work: Path | None = None) -> int:
+    """`napto layout STEP`: one step, its summary printed, non-zero exit on a failure."""
+    work = work or workdir()
+    if step == "gds":
+        info = gds(work)
+        png = render(work)
+        x1, y1, x2, y2 = info["bbox_um"]
+        print(f"apf layout: {info['gds']}  {x2 - x1:.2f} x {y2 - y1:.2f} um = {info['area_mm2']:.5f} mm2"
+              f"  (picture {png})")
+        return 0
+    if step == "drc":
+        res = drc(work)
+        print(f"apf DRC ({'clean' if res['clean'] else 'ERRORS'}):")
+        print_drc(res)
+        return 0 if res["clean"] else 1
+    if step == "lvs":
+        res = lvs(work)
+        print_lvs(res)
+        print(f"  report: {work / 'lvs.rpt'}")
+        return 0 if res["clean"] else 1
+    res = pex(work)
+    print(f"apf extracted: {res['netlist']}  ({res['parasitic_r']} R, {res['parasitic_c']} C, "
+          f"M1 {res['fingers_m1']} and M2 {res['fingers_m2']} fingers)")
+    return 0
+
+
+# ---------------------------------------------------------------------- where the loss comes from
+
+BUDGET_VARIANTS = (
+    ("as extracted", lambda ln: ln),
+    ("without the p-well / deep n-well junction", lambda ln: "" if ln.startswith("CDPW") else ln),
+    ("without parasitic R (wires at 0.01 ohm)",
+     lambda ln: " ".join(ln.split()[:3] + ["0.01"]) if ln.startswith("R") else ln),
+    ("without parasitic C (junction kept)",
+     lambda ln: "" if ln.startswith("C") and not ln.startswith("CDPW") else ln),
+)
+
+
+def parasitic_budget(rows=("gain_flatness", "phase_fp"), corner: str = "tt", work: Path | None = None):
+    """The extracted view re-simulated with one class of parasitic removed at a time
+    (short benches): which parasitic costs what.  Returns [(variant, {row: value})]."""
+    from .blocks import apf
+    from .conditions import parse_list
+    from .spec import judge
+    work = work or workdir()
+    path, _, _ = extracted_view(work)
+    spec = apf.load_spec()
+    by_id = {r["id"]: r for r in spec["rows"]}
+    conds = parse_list(corner, spec["conditions"]["vdd"])
+    out = []
+    sch = apf.characterise(conds, spec, short=True)[conds[0].label]
+    out.append(("schematic netlist", {r: judge(by_id[r], sch.get(by_id[r]["measure"])).value for r in rows}))
+    for name, edit in BUDGET_VARIANTS:
+        vdir = BUILD / "layout" / "budget" / re.sub(r"\W+", "_", name).strip("_")
+        vdir.mkdir(parents=True, exist_ok=True)
+        text = "\n".join(edit(ln) for ln in path.read_text().splitlines()) + "\n"
+        (vdir / "apf.pex.sim.spice").write_text(text)
+        data = json.loads((work / "pex.json").read_text())
+        data["netlist"] = str(vdir / "apf.pex.sim.spice")
+        _write_json(vdir / "pex.json", data)
+        shutil.copy(work / "layout.json", vdir / "layout.json")
+        res = apf.characterise(conds, spec, short=True, view="pex", layout_work=vdir)[conds[0].label]
+        out.append((name, {r: judge(by_id[r], res.get(by_id[r]["measure"])).value for r in rows}))
+    return out

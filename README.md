@@ -8,11 +8,12 @@ Electronically Tunable MOSFET-C Voltage-Mode First-Order All-Pass Filter Design*
 ## Set-up on a fresh machine (two commands)
 
     make all     # makes .venv (pinned numpy, scipy, matplotlib, PyYAML, optuna, pymoo, pytest),
-                 # characterises the apf section at tt, ss, ff against its spec and
-                 # writes docs/datasheet/apf.md
+                 # draws the apf layout, runs DRC, LVS and extraction, characterises the
+                 # section (schematic and extracted) at tt, ss, ff and writes docs/datasheet/apf.md
     make test    # the test suite; .ci/run calls exactly this
 
-Needs what the machine already has: python3 (3.11+), ngspice, xschem, and the sky130A kit under
+Needs what the machine already has: python3 (3.11+), ngspice, xschem, Magic, netgen, KLayout,
+OpenVAF, and the sky130A kit under
 `$PDK_ROOT` (default `/opt/pdk`). Nothing of the kit is copied into the repository: a trimmed
 per-corner model include is generated under `build/models/` at run time.
 
@@ -22,7 +23,9 @@ per-corner model include is generated under `build/models/` at run time.
 |---|---|
 | the section's specification (one file, judged by `napto check`) | `blocks/apf/spec.yaml` |
 | schematic (xschem, kit symbols) | `blocks/apf/apf.sch` |
-| netlist used by simulation (and LVS later), made from the schematic | `blocks/apf/apf.spice` (`make netlist`) |
+| netlist used by simulation and LVS, made from the schematic | `blocks/apf/apf.spice` (`make netlist`) |
+| layout script (Magic Tcl, reads `apf_params.spice` and the netlist's unit counts) | `blocks/apf/layout/apf.tcl`, `geometry.tcl` |
+| DRC, extraction scripts; layout picture | `blocks/apf/layout/drc.tcl`, `extract.tcl`; `docs/datasheet/img/apf_layout.png` |
 | benches: ngspice control scripts, fixtures | `blocks/apf/bench/` (`op`, `ac`, `noise`, `thd`, `passives`) |
 | datasheet (generated) | `docs/datasheet/apf.md` |
 | hand analysis, first milestone, reasons for every revised limit | `docs/hand-analysis.md` |
@@ -31,12 +34,14 @@ per-corner model include is generated under `build/models/` at run time.
 | sizing space, planted faults | `blocks/apf/size.yaml`, `blocks/apf/faults.yaml` |
 | behavioural model: paper eqs. (5)-(21) and a nodal solve | `napto/model/allpass.py`, `napto/model/nodal.py` |
 | runner (one for every command), trimmed models | `napto/ngspice.py`, `napto/pdk.py` |
+| layout glue: GDS, DRC counts, LVS verdict, extracted view for the benches | `napto/layout.py` |
 | block benches and measurements | `napto/blocks/apf.py`, `napto/measure.py` |
 | tests, test inputs the project writes, files from elsewhere | `tests/`, `tests/cases/`, `tests/fixtures/` |
 
 ## Commands
 
-    napto check --block apf [--corners tt,ss,ff] [--short] [--full]
+    napto check --block apf [--corners tt,ss,ff] [--short] [--full] [--view sch|pex]
+    napto layout gds|drc|lvs|pex
     napto fit --corner tt --vc 0.45:0.9:10
     napto datasheet --block apf [--corners ...]
     napto size --trials 60 --seed 3 [--moo] [--jobs N]
@@ -83,19 +88,35 @@ per-corner model include is generated under `build/models/` at run time.
 - `mc` is a fixed-seed local-mismatch Monte Carlo (`tt_mm`) of the rows where matching matters
   (gain level, flatness, phase at fp): mean, sigma, worst, yield, histograms under `build/mc/`.
   Run r uses seed + r, so the numbers do not depend on `--jobs`.
+- `layout` draws the section (`gds`: Magic, the kit's device generators, every wire drawn by
+  the script: buffer pair as 18-finger devices, M1 in an isolated p-well in deep n-well with
+  its n-well ring, the native VCR, R1/R2 as 28 interleaved res_high_po units between two
+  dummies, the MiM cell, one met3 bus track per net), checks it (`drc`: Magic `drc(full)` and
+  KLayout `sky130A_mr.drc` with FEOL, BEOL and off-grid, counts per rule, non-zero exit on any;
+  `lvs`: netgen with the kit's setup, failing on a mismatch, a property error or a black box of
+  our own) and extracts it (`pex`: R and C; the netlist gets the schematic's port order, the
+  fingers are oriented like the schematic's devices, and the p-well / deep n-well junction is
+  added from the layout's well area with the kit's pw2dn law). `napto check --view pex` runs the
+  same benches on it; the area row is then the layout's bounding box. Products in
+  `build/layout/apf/`.
 - `faults` builds the planted faults of `blocks/apf/faults.yaml` under `build/faults/` and shows
-  each is caught by its row, for the right reason; report in `docs/faults.md`.
+  each is caught by the check named for it (a spec row, LVS, or a DRC rule), for the right
+  reason; netlist faults and layout faults (R1 unit shorted, VCR gate open, MiM spacing cut,
+  M2's source drop open, deep n-well left out); report in `docs/faults.md`.
 
 Make targets: `make check`, `make check-short`, `make check-full`, `make fit CORNER=ss`,
 `make size`, `make bench-engine`, `make agree`, `make mc N=500`, `make faults`, `make datasheet`,
-`make netlist`, `make clean`. The layout targets (`gds drc lvs pex`) are not there yet.
+`make netlist`, `make gds`, `make drc`, `make lvs`, `make pex` (extraction, then the spec table
+after extraction; a failing row is printed and does not stop `make all`), `make clean`.
 
 ## CI
 
-`.ci/run` prints a one-screen status (apf and osc spec tables at tt/ss/ff, the 30-run Monte
-Carlo, the agreement at tt, the planted faults) and then runs `make test`, which is the gate.
-The status is printed, not gated: rows the design does not meet (see below) would otherwise
-block every landing. The tests do gate on what must hold: the model against the nodal solve,
+`.ci/run` prints the design's status (apf spec tables of the schematic and of the extracted
+layout at tt/ss/ff, the osc table, the 30-run Monte Carlo, the agreement of both views at tt),
+then runs the gates: DRC clean on both decks, LVS clean, every planted fault caught, and
+`make test`; it ends with a one-screen summary and the test log. The spec rows are printed,
+not gated: rows the design does not meet (see below) would otherwise block every landing.
+The tests gate on what must hold: the model against the nodal solve,
 the trimmed models against the full library, bench sanity, agreement at tt, every planted
 fault caught, Monte-Carlo reproducibility and the gain level in every run, sizing determinism
 and worker failure handling, and one-line errors for bad input.
@@ -107,6 +128,9 @@ current and area rows pass at tt, ss and ff; gain flatness up to 3 fp and the ph
 not hold over the whole 2-20 MHz band. `docs/hand-analysis.md` shows why: at 0.9 V the two
 stacked lvt devices run in weak inversion, and the buffer's input capacitance and output
 resistance bound the flatness at the top of the band for any sizing.
+After extraction the same rows pass and the same two fail, by more (tt: flatness 2.2 dB, phase
+17.6 deg); the datasheet's budget table shows what each class of parasitic costs (the
+capacitance of the routing and of M1's well most).
 The oscillator runs over about 2 to 8.5 MHz (tt) with a quadrature error growing from a few
 degrees at the low end to about 40 degrees at the top: the limiter chain's lag, not the
 sections, sets it (`napto check --block osc`).
