@@ -218,6 +218,14 @@ def pex(work: Path | None = None) -> dict:
     return res
 
 
+def _spice_number(tok: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", tok)
+    if not m:
+        raise NaptoError(f"not a number in the extraction: {tok}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "k": 1e3}
+    return float(m.group(1)) * scale[m.group(2).lower()[:1]]
+
+
 def simulation_netlist(raw: str, info: dict) -> tuple[str, dict, dict]:
     body = re.sub(r"\n\+", " ", raw)
     m = re.search(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends", body, re.M | re.S)
@@ -253,6 +261,13 @@ def simulation_netlist(raw: str, info: dict) -> tuple[str, dict, dict]:
         elif model.startswith("sky130_fd_pr__cap_mim"):
             caps += 1
     res = sum(1 for ln in lines if ln.startswith("R"))
+    # wiring capacitance between IN and Y: in parallel with the MiM cell, part of the
+    # section's C (the model's pole 2/(C Rmos) must see it)
+    c_in_y = 0.0
+    for ln in lines:
+        t = ln.split()
+        if ln.startswith("C") and len(t) >= 4 and {t[1].split(".")[0], t[2].split(".")[0]} == {"IN", "Y"}:
+            c_in_y += _spice_number(t[3])
     ncap = sum(1 for ln in lines if ln.startswith("C"))
     if not m1 or not m2 or len(m3) != 1 or caps != 1:
         raise NaptoError(f"extracted devices not as drawn: {len(m1)} M1, {len(m2)} M2 fingers, "
@@ -265,7 +280,7 @@ def simulation_netlist(raw: str, info: dict) -> tuple[str, dict, dict]:
            "* from the layout, the kit's pw2dn junction parameters at 0.45 V reverse bias", diode,
            ".ends apf", ""]
     probes = {"M1": m1, "M2": m2, "M3": m3}
-    return "\n".join(out), probes, {"parasitic_r": res, "parasitic_c": ncap,
+    return "\n".join(out), probes, {"parasitic_r": res, "parasitic_c": ncap, "c_in_y": c_in_y,
                                      "fingers_m1": len(m1), "fingers_m2": len(m2)}
 
 
@@ -303,8 +318,9 @@ def retarget_probes(bench: str, probes: dict) -> str:
     return re.sub(r"@m\.xdut\.x(m\d)\.m(sky130_fd_pr__\w+)\[(\w+)\]", sub, bench, flags=re.I)
 
 
-def extracted_view(work: Path | None = None) -> tuple[Path, dict, float]:
-    """(netlist, probes, layout area in mm2) of the extracted view, or a clear error."""
+def extracted_view(work: Path | None = None) -> tuple[Path, dict, float, float]:
+    """(netlist, probes, layout area in mm2, IN-Y wiring capacitance) of the extracted view,
+    or a clear error."""
     work = work or workdir()
     f = work / "pex.json"
     if not f.is_file():
@@ -313,7 +329,7 @@ def extracted_view(work: Path | None = None) -> tuple[Path, dict, float]:
     path = Path(data["netlist"])
     if not path.is_file():
         raise NaptoError(f"{path} is missing: run `make pex` again")
-    return path, data["probes"], layout_info(work)["area_mm2"]
+    return path, data["probes"], layout_info(work)["area_mm2"], data.get("c_in_y", 0.0)
 
 
 def run_layout(step: str, work: Path | None = None) -> int:
@@ -361,7 +377,7 @@ def parasitic_budget(rows=("gain_flatness", "phase_fp"), corner: str = "tt", wor
     from .conditions import parse_list
     from .spec import judge
     work = work or workdir()
-    path, _, _ = extracted_view(work)
+    path = extracted_view(work)[0]
     spec = apf.load_spec()
     by_id = {r["id"]: r for r in spec["rows"]}
     conds = parse_list(corner, spec["conditions"]["vdd"])

@@ -72,6 +72,7 @@ def test_layout_drc_lvs_clean_and_extracts(tmp_path):
     text = (tmp_path / "apf.pex.sim.spice").read_text()
     assert ".subckt apf VDD VSS IN VC OUT" in text and "CDPW X VDD" in text
     assert pex["fingers_m1"] == 18 and pex["fingers_m2"] == 18 and pex["parasitic_r"] > 100
+    assert 1e-15 < pex["c_in_y"] < 0.1 * 1.2e-12     # wiring beside the MiM: small, not a second MiM
     # one MiM device: its plates are not extracted again as a plate-sized coupling
     assert text.count("sky130_fd_pr__cap_mim_m3_1") == 1
 

@@ -43,6 +43,7 @@ class Design:
     netlist: Path = NETLIST
     probes: dict | None = None          # extracted view: device probes -> finger instances
     area_layout: float | None = None    # extracted view: area of the layout's bounding box
+    c_wiring: float = 0.0               # extracted view: IN-Y wiring capacitance beside the MiM cell
 
     @property
     def m(self) -> float:
@@ -172,7 +173,7 @@ def fit_points(op_run: Run, passives: tuple, design: Design, spec: dict) -> list
     CR1, CR2: the resistor chains' capacitance to the substrate (unit bench).
     """
     runit, cunit, crunit = passives
-    C, R2 = cunit * design.cu_mf, design.n2 * runit
+    C, R2 = cunit * design.cu_mf + design.c_wiring, design.n2 * runit
     w = 2 * math.pi * spec["conditions"]["f_probe"]
     by_vc = {}
     for rec in op_run.records:
@@ -225,8 +226,8 @@ def vc_grid(spec: dict, short: bool) -> list:
 def use_extracted(design: Design, work=None) -> Design:
     """Point *design* at the extracted layout netlist (unit counts stay the schematic's)."""
     from ..layout import extracted_view
-    path, probes, area = extracted_view(work)
-    design.netlist, design.probes, design.area_layout = path, probes, area
+    path, probes, area, c_in_y = extracted_view(work)
+    design.netlist, design.probes, design.area_layout, design.c_wiring = path, probes, area, c_in_y
     return design
 
 

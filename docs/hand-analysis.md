@@ -174,3 +174,36 @@ unit counts (m = 6 stays): buffer 900/0.35 um (nf 18), VCR 3.25/0.9 um, MiM cell
 ff 240 uA; the search reports that no candidate in `blocks/apf/size.yaml` met the
 flatness row at every corner (best worst-corner margin -1.2 dB), as section 4 predicts. The
 level window (-17.4 .. -16.4 dB) was set from m, which the sizing does not move.
+
+## After extraction (layout, no limit moved)
+
+The layout (`blocks/apf/layout/apf.tcl`, 79.7 x 81.8 um = 0.0065 mm2) is DRC clean on both
+decks and LVS clean. Its extracted netlist keeps every row that passed (tuning range, level,
+THD, noise, current, area) and worsens the two that already failed; `make datasheet` prints
+the figures per corner and a budget of the loss by parasitic class. What the extraction taught:
+
+- **Metal, not the substrate, must carry the return current.** A first draft left M2's source
+  trunk short of its bus drop. LVS still matched (the p-taps join every VSS through the
+  substrate), but the sources reached VSS through about 1 kohm of well and ring: flatness went
+  to 8.5 dB. It is now a planted fault (`m2_source_drop_open_layout`) that only the extracted
+  check catches.
+- **The isolated p-well must be tied along the device, and its junction counted.** The
+  p-well / deep n-well junction (770 um2, 0.29 pF at 0.45 V reverse bias, kit pw2dn law) sits
+  on X; the well's own resistance (Magic: about 4.4 kohm/sq) lets M1's body lag X at high
+  frequency, which is the "bulk on VSS" failure again (k = 0.82). M1's guard ring now carries
+  metal on both long sides and the gate is tied to the drain strips inside the ring, so no gate
+  wire has to cross the ring. The kit's diode model is not instantiated: in this ngspice its
+  level-3 model draws about 60 uA from its anode to ground at 0.45 V reverse bias (34 uA of the
+  buffer's current vanished into it); its capacitance law is used instead, and a test holds the
+  law to the model's AC capacitance within 1 %.
+- **What is left.** At tt the flatness goes from 0.86 to 1.9 dB and the phase error at fp from
+  8.9 to 16 deg (short grid). Removing the extracted wiring capacitance alone brings them to
+  1.0 dB and 11.6 deg; removing the wiring resistance alone to 1.6 dB and 13.5 deg; the
+  junction alone costs about 0.1 dB and 1 deg. Doubling the finger count (shorter gates) did not
+  help (2.0 dB, 16.4 deg), so poly gate resistance is not the lever. The remaining levers are a
+  tighter floor plan around X and Y (their tracks already span only their own drops), and a
+  sizing run on the extracted view.
+- **The MiM is counted once.** The cap is one device; the extraction adds 53 fF between IN and
+  Y (the met4 tab and the top plate's fringe over the bottom plate), of which the kit's
+  perimeter term covers about 18 fF. The fit adds this wiring capacitance to C, so the model's
+  pole 2/(C Rmos) sees the C the layout has (model fp error at tt: 8.3 % without, 4.4 % with).
