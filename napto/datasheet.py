@@ -159,11 +159,12 @@ def _layout_section(img) -> str:
           f"= **{data['area_mm2']:.5f} mm2** (the area row after extraction). Isolated p-well of M1: "
           f"{data['pwell_area_um2']:.0f} um2 over deep n-well.", "",
           f"![apf layout](img/{pic.name})", ""]
-    for name, title in (("drc.json", "DRC"), ("lvs.json", "LVS")):
+    from . import layout
+    gds_time = (w / "apf.gds").stat().st_mtime
+    for name, run in (("drc.json", layout.drc), ("lvs.json", layout.lvs)):
         f = w / name
-        if not f.is_file():
-            L.append(f"- {title}: not run in this build (`make {name[:3]}`)")
-            continue
+        if not f.is_file() or f.stat().st_mtime < gds_time:   # the status shown is this layout's
+            run(w)
         r = json.loads(f.read_text())
         if name == "drc.json":
             L.append(f"- DRC: Magic drc(full) {r['magic_total']} error(s), KLayout sky130A_mr.drc "

@@ -178,7 +178,11 @@ level window (-17.4 .. -16.4 dB) was set from m, which the sizing does not move.
 ## After extraction (layout, no limit moved)
 
 The layout (`blocks/apf/layout/apf.tcl`, 79.7 x 81.8 um = 0.0065 mm2) is DRC clean on both
-decks and LVS clean. Its extracted netlist keeps every row that passed (tuning range, level,
+decks and LVS clean. Matching: the ratio m = R1/R2 sets the level, so the 24 R1 and 4 R2 units
+are interleaved in one row with the R2 units at positions 4, 11, 18 and 25 of 1..28 (their
+centroid is the row's centre) between two dummies. M1 and M2 set k; they cannot share a well
+(M1's p-well is isolated, M2's is the substrate), so they are not interdigitated: they are the
+same 18-finger device, side by side, in the same orientation, 11 um apart. Its extracted netlist keeps every row that passed (tuning range, level,
 THD, noise, current, area) and worsens the two that already failed; `make datasheet` prints
 the figures per corner and a budget of the loss by parasitic class. What the extraction taught:
 
