@@ -135,7 +135,10 @@ def _budget_section() -> str:
     rows = parasitic_budget()
     L = ["", "## Where the extraction's loss comes from (tt, short VC grid)", "",
          "The extracted netlist re-simulated with one class of parasitic taken out at a time "
-         "(`napto.layout.parasitic_budget`); worst value over the tuning band.", "",
+         "(`napto.layout.parasitic_budget`); worst value over the tuning band. Why each class costs "
+         "what it does, and what was changed in the layout because of it: "
+         "[docs/hand-analysis.md, after extraction](../hand-analysis.md#after-extraction-layout-no-limit-moved).",
+         "",
          "| netlist | gain flatness [dB] | phase error at fp [deg] |", "|---|---|---|"]
     for name, v in rows:
         f = lambda x: "failed" if x is None else f"{x:.3g}"  # noqa: E731

@@ -138,7 +138,7 @@ Drawn by `blocks/apf/layout/apf.tcl` (Magic, the kit's device generators) from `
 
 ## Where the extraction's loss comes from (tt, short VC grid)
 
-The extracted netlist re-simulated with one class of parasitic taken out at a time (`napto.layout.parasitic_budget`); worst value over the tuning band.
+The extracted netlist re-simulated with one class of parasitic taken out at a time (`napto.layout.parasitic_budget`); worst value over the tuning band. Why each class costs what it does, and what was changed in the layout because of it: [docs/hand-analysis.md, after extraction](../hand-analysis.md#after-extraction-layout-no-limit-moved).
 
 | netlist | gain flatness [dB] | phase error at fp [deg] |
 |---|---|---|
