@@ -236,9 +236,9 @@ def simulation_netlist(raw: str, info: dict) -> tuple[str, dict, dict]:
         raise NaptoError(f"extracted ports {ports} differ from the schematic's {PORTS}")
     lines = [ln for ln in m.group(3).splitlines() if ln.strip()]
     devs = [ln.split() for ln in lines if ln.startswith("X")]
-    nets = {t.split(".")[0] for d in devs for t in d[1:-1] if "=" not in t}
+    nets = {t.split(".")[0] for ln in lines for t in ln.split()[1:3]}
     for need in ("X", "Y"):
-        if need not in nets and not any(t == need for ln in lines for t in ln.split()):
+        if need not in nets:
             raise NaptoError(f"net {need} is not in the extraction (merged into another net, or its label lost)")
     # fingers alternate source and drain: orient each so its drain is the node at
     # the higher potential (M1: VDD over X; M2: X over VSS), as in the schematic,
