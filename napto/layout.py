@@ -235,7 +235,6 @@ def simulation_netlist(raw: str, info: dict) -> tuple[str, dict, dict]:
     if sorted(ports) != sorted(PORTS):
         raise NaptoError(f"extracted ports {ports} differ from the schematic's {PORTS}")
     lines = [ln for ln in m.group(3).splitlines() if ln.strip()]
-    devs = [ln.split() for ln in lines if ln.startswith("X")]
     nets = {t.split(".")[0] for ln in lines for t in ln.split()[1:3]}
     for need in ("X", "Y"):
         if need not in nets:
@@ -251,7 +250,7 @@ def simulation_netlist(raw: str, info: dict) -> tuple[str, dict, dict]:
                 lines[k] = " ".join(t)
     devs = [ln.split() for ln in lines if ln.startswith("X")]
     m1, m2, m3 = [], [], []
-    caps = res = 0
+    caps = 0
     for d in devs:
         model = next(t for t in d if t.startswith("sky130_fd_pr__"))
         if model == "sky130_fd_pr__nfet_01v8_lvt":
