@@ -12,8 +12,9 @@ from .pdk import BUILD, pdk_root
 def run_osc(vc: float, cycles: int, corner: str = "tt") -> int:
     from .blocks import osc
     osc.check_vc(vc)
-    if cycles < 1:
-        raise NaptoError("--cycles must be at least 1")
+    if cycles < 5:
+        raise NaptoError(f"--cycles {cycles}: at least 5 settled cycles are needed to measure "
+                         "frequency, quadrature and THD")
     pdk_root()
     spec = osc.load_spec()
     cond = parse(corner, spec["conditions"]["vdd"])

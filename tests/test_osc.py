@@ -22,13 +22,16 @@ def test_osc_runs_and_model_is_close():
     f = float(p.stdout.split("frequency")[1].split("MHz")[0])
     model = float(p.stdout.split("model predicts")[1].split("MHz")[0])
     assert 1.0 < f < 20.0
-    assert abs(model / f - 1) < 0.15  # the small-signal model misses the limiter's delay: within 15 %
+    assert abs(model / f - 1) < 0.05  # issue 6: the model within 5 % (at VC 0.7; see the spec's model row)
+    q = float(p.stdout.split("quadrature error")[1].split("deg")[0])
+    assert q < 3.0  # B and G are one cell driven at opposite inputs: their excess phases cancel
     assert (BUILD / "osc" / "osc_tt_vc0.7.png").stat().st_size > 1000
 
 
 @pytest.mark.parametrize("args,words", [
     (["--vc", "2.5"], "outside 0..1.8"),
-    (["--cycles", "0"], "--cycles must be at least 1"),
+    (["--cycles", "0"], "at least 5 settled cycles"),
+    (["--cycles", "3"], "at least 5 settled cycles"),
     (["--vc", "abc"], "invalid float value"),
 ])
 def test_bad_input(args, words):
@@ -53,3 +56,19 @@ def test_check_prints_every_row_at_three_corners():
     assert p.returncode in (0, 1), p.stderr
     for row in osc.load_spec()["rows"]:
         assert any(ln.startswith(row["id"] + " ") for ln in p.stdout.splitlines()), row["id"]
+
+
+def test_startup_ignores_the_power_up_transient(tmp_path):
+    """A large supply-ramp transient that dies away must not count as the oscillation's start."""
+    import numpy as np
+    from napto.ngspice import Run
+    spec = osc.load_spec()
+    f = 10e6
+    t = np.arange(0, 6e-6, 1 / (f * 100))
+    env = np.where(t < 0.3e-6, 50e-3 * np.exp(-t / 0.1e-6), 0) + 5e-3 / (1 + np.exp(-(t - 3e-6) / 0.2e-6))
+    vi = 0.4 + env * np.sin(2 * np.pi * f * t)
+    vq = 0.4 + env * np.sin(2 * np.pi * f * t - np.pi / 2)
+    np.savetxt(tmp_path / "osc_tran", np.c_[t, vi, vq, -4e-4 + 0 * t], header="t i q idd")
+    m = osc.measure(Run("bump", tmp_path), spec, 10)
+    assert 2.8e-6 < m["t_start"] + spec["conditions"]["supply_ramp"] < 3.6e-6
+    assert abs(m["qerr"]) < 0.5 and abs(m["f0"] / f - 1) < 1e-3

@@ -6,9 +6,9 @@
 *.opin OUTI
 *.opin OUTQ
 XS1 VDD VSS A1 VC OUTI apf
-XB1 VDD VSS OUTI B1 osc_buf
+XB VDD VSS OUTI RB B1 RB osc_amp
 XS2 VDD VSS B1 VC OUTQ apf
-XG VDD VSS OUTQ A1 osc_gain
+XG VDD VSS RG OUTQ A1 RG osc_amp
 .ends
 
 * expanding   symbol:  apf/apf.sym # of pins=5
@@ -60,57 +60,77 @@ XRD_2 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
 .ends
 
 
-* expanding   symbol:  osc/osc_buf.sym # of pins=4
-** sym_path: /work/main/blocks/osc/osc_buf.sym
+* expanding   symbol:  osc/osc_amp.sym # of pins=6
+** sym_path: /work/main/blocks/osc/osc_amp.sym
 ** generated from osc.sch by `make netlist` (xschem): do not edit
-.subckt osc_buf VDD VSS IN OUT
+.subckt osc_amp VDD VSS INP INN OUT REF
 *.iopin VDD
 *.iopin VSS
-*.ipin IN
+*.ipin INP
+*.ipin INN
 *.opin OUT
-XM1L VDD VDD OUT OUT sky130_fd_pr__nfet_01v8_lvt L=0.35 W=150 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+*.opin REF
+XBIAS VDD VSS NB VB osc_bias
+XRM1 REF VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=24 mult=1 m=1
+XRM2 VSS REF VSS sky130_fd_pr__res_xhigh_po_0p35 L=20 mult=1 m=1
+XCM REF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XCCA INP GA sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XCCB INN GB sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XRGA GA VB VSS sky130_fd_pr__res_xhigh_po_0p35 L=150 mult=1 m=1
+XRGB GB VB VSS sky130_fd_pr__res_xhigh_po_0p35 L=150 mult=1 m=1
+XRL1A D1A VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=4.33 mult=1 m=1
+XRL1B D1B VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=4.33 mult=1 m=1
+XM1A D1A GA T1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM1B D1B GB T1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMT1 T1 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=3 m=3
+XRL2A D2A VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=4.33 mult=1 m=1
+XRL2B D2B VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=4.33 mult=1 m=1
+XM2A D2A D1A T2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM1D OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=150 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XM2B D2B D1B T2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMT2 T2 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=3 m=3
+XRL3A D3A VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.33 mult=1 m=1
+XRL3B D3B VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.33 mult=1 m=1
+XM3A D3A D2B T3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM3B D3B D2A T3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMT3 T3 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=3 m=3
+XRLLA DLA VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.4 mult=1 m=1
+XRLLB DLB VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.4 mult=1 m=1
+XMLA DLA D3A TL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMLB DLB D3B TL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTL TL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMF VDD DLB OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMFS OUT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=4 m=4
 .ends
 
 
-* expanding   symbol:  osc/osc_gain.sym # of pins=4
-** sym_path: /work/main/blocks/osc/osc_gain.sym
+* expanding   symbol:  osc/osc_bias.sym # of pins=4
+** sym_path: /work/main/blocks/osc/osc_bias.sym
 ** generated from osc.sch by `make netlist` (xschem): do not edit
-.subckt osc_gain VDD VSS IN OUT
+.subckt osc_bias VDD VSS NB VB
 *.iopin VDD
 *.iopin VSS
-*.ipin IN
-*.opin OUT
-XCC1 IN G1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XRB1 VT G1 VSS sky130_fd_pr__res_high_po_1p41 L=400 mult=1 m=1
-XMREFP VDD VT VT VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=4 m=4
-XMREFN VT VT VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=4 m=4
-XMI1P VDD G1 G2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=4 m=4
-XMI1N G2 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=4 m=4
-XMI2P VDD G2 G3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=4 m=4
-XMI2N G3 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=4 m=4
-XMI3P VDD G3 G4 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=8 m=8
-XMI3N G4 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=8 m=8
-XCC2 G4 H1 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCS2 H1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
-XRB2 VM H1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=70 mult=1 m=1
-XMBRL VDD VDD VM VM sky130_fd_pr__nfet_01v8_lvt L=0.35 W=300 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMBRD VM VM VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=300 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB2L VDD VDD OUT OUT sky130_fd_pr__nfet_01v8_lvt L=0.35 W=300 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB2D OUT H1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=300 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+*.opin NB
+*.opin VB
+XRREF NB VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=8 mult=1 m=1
+XMREF NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XRV1 VB VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=12 mult=1 m=1
+XRV2 VSS VB VSS sky130_fd_pr__res_xhigh_po_0p35 L=28 mult=1 m=1
+XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 .ends
 

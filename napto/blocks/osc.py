@@ -109,7 +109,11 @@ def measure(run: Run, spec: dict, cycles: int | None = None) -> dict:
     # per-cycle amplitude envelope and start-up (90 % of the final amplitude)
     amps = np.array([np.ptp(vi[(t >= a) & (t < b)]) / 2 for a, b in zip(tc[:-1], tc[1:])])
     final = float(np.mean(amps[-max(3, len(amps) // 4):]))
-    above = np.nonzero(amps >= 0.9 * final)[0]
+    # start-up: the first cycle from which every later cycle holds 90 % of the final amplitude
+    # (the supply ramp's own transient can be large, so the first 90 % crossing is not it)
+    low = np.nonzero(amps < 0.9 * final)[0]
+    first_ok = int(low[-1]) + 1 if len(low) else 0
+    above = np.arange(first_ok, len(amps))
     t_start = float(tc[above[0]] - c["supply_ramp"]) if len(above) else float("nan")
     # settled window: the last n full cycles after start-up + settle
     first = above[0] + c["settle_cycles"] if len(above) else len(tc)

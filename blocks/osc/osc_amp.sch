@@ -1,0 +1,145 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {osc_amp: AC-coupled lvt differential amplifier, three gain stages, a small-swing limiter pair and an nfet follower. Driven at INP it is non-inverting (B), at INN inverting (G): one cell for both, so their excess phases cancel in the quadrature. REF: a divider at the section-output DC for the unused input, so both gates step alike at power-up} 0 -900 0 0 0.3 0.3 {}
+C {osc/osc_bias.sym} 0 -700 0 0 {name=XBIAS}
+C {lab_pin.sym} 0 -780 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 -620 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 -730 0 0 {name=l3 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 100 -700 0 0 {name=l4 sig_type=std_logic lab=VB}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 -700 0 0 {name=RM1 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 -730 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2300 -670 0 0 {name=l6 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 2280 -700 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 -550 0 0 {name=RM2 L=20 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 -580 0 0 {name=l8 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 2300 -520 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 -550 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -700 0 0 {name=CM model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -730 0 0 {name=l11 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 2400 -670 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=CCA model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -430 0 0 {name=l13 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 0 -370 0 0 {name=l14 sig_type=std_logic lab=GA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=CCB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -280 0 0 {name=l15 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 0 -220 0 0 {name=l16 sig_type=std_logic lab=GB}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -400 0 0 {name=RGA L=150 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 -430 0 0 {name=l17 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 100 -370 0 0 {name=l18 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 80 -400 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -250 0 0 {name=RGB L=150 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 -280 0 0 {name=l20 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 100 -220 0 0 {name=l21 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 80 -250 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 250 -550 0 0 {name=RL1A L=4.33 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 250 -580 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 250 -520 0 0 {name=l24 sig_type=std_logic lab=D1A}
+C {lab_pin.sym} 230 -550 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -550 0 0 {name=RL1B L=4.33 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 -580 0 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 -520 0 0 {name=l27 sig_type=std_logic lab=D1B}
+C {lab_pin.sym} 380 -550 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 -400 0 0 {name=M1A W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 270 -430 0 0 {name=l29 sig_type=std_logic lab=D1A}
+C {lab_pin.sym} 230 -400 0 0 {name=l30 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 270 -370 0 0 {name=l31 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 270 -400 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=M1B W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 0 {name=l33 sig_type=std_logic lab=D1B}
+C {lab_pin.sym} 380 -400 0 0 {name=l34 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 420 -370 0 0 {name=l35 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 420 -400 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 325 -250 0 0 {name=MT1 W=4 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 345 -280 0 0 {name=l37 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 305 -250 0 0 {name=l38 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 345 -220 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 345 -250 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -550 0 0 {name=RL2A L=4.33 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -580 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 -520 0 0 {name=l42 sig_type=std_logic lab=D2A}
+C {lab_pin.sym} 580 -550 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 750 -550 0 0 {name=RL2B L=4.33 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 750 -580 0 0 {name=l44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 750 -520 0 0 {name=l45 sig_type=std_logic lab=D2B}
+C {lab_pin.sym} 730 -550 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -400 0 0 {name=M2A W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 0 {name=l47 sig_type=std_logic lab=D2A}
+C {lab_pin.sym} 580 -400 0 0 {name=l48 sig_type=std_logic lab=D1A}
+C {lab_pin.sym} 620 -370 0 0 {name=l49 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 620 -400 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 -400 0 0 {name=M2B W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 770 -430 0 0 {name=l51 sig_type=std_logic lab=D2B}
+C {lab_pin.sym} 730 -400 0 0 {name=l52 sig_type=std_logic lab=D1B}
+C {lab_pin.sym} 770 -370 0 0 {name=l53 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 770 -400 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 675 -250 0 0 {name=MT2 W=4 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 695 -280 0 0 {name=l55 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 655 -250 0 0 {name=l56 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 695 -220 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 695 -250 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 950 -550 0 0 {name=RL3A L=2.33 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 950 -580 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 950 -520 0 0 {name=l60 sig_type=std_logic lab=D3A}
+C {lab_pin.sym} 930 -550 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -550 0 0 {name=RL3B L=2.33 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 -580 0 0 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1100 -520 0 0 {name=l63 sig_type=std_logic lab=D3B}
+C {lab_pin.sym} 1080 -550 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 -400 0 0 {name=M3A W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 970 -430 0 0 {name=l65 sig_type=std_logic lab=D3A}
+C {lab_pin.sym} 930 -400 0 0 {name=l66 sig_type=std_logic lab=D2B}
+C {lab_pin.sym} 970 -370 0 0 {name=l67 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 970 -400 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -400 0 0 {name=M3B W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 -430 0 0 {name=l69 sig_type=std_logic lab=D3B}
+C {lab_pin.sym} 1080 -400 0 0 {name=l70 sig_type=std_logic lab=D2A}
+C {lab_pin.sym} 1120 -370 0 0 {name=l71 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 1120 -400 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1025 -250 0 0 {name=MT3 W=4 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1045 -280 0 0 {name=l73 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 1005 -250 0 0 {name=l74 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1045 -220 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1045 -250 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -550 0 0 {name=RLLA L=2.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 -580 0 0 {name=l77 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1300 -520 0 0 {name=l78 sig_type=std_logic lab=DLA}
+C {lab_pin.sym} 1280 -550 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1450 -550 0 0 {name=RLLB L=2.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1450 -580 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1450 -520 0 0 {name=l81 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 1430 -550 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -400 0 0 {name=MLA W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 -430 0 0 {name=l83 sig_type=std_logic lab=DLA}
+C {lab_pin.sym} 1280 -400 0 0 {name=l84 sig_type=std_logic lab=D3A}
+C {lab_pin.sym} 1320 -370 0 0 {name=l85 sig_type=std_logic lab=TL}
+C {lab_pin.sym} 1320 -400 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1450 -400 0 0 {name=MLB W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1470 -430 0 0 {name=l87 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 1430 -400 0 0 {name=l88 sig_type=std_logic lab=D3B}
+C {lab_pin.sym} 1470 -370 0 0 {name=l89 sig_type=std_logic lab=TL}
+C {lab_pin.sym} 1470 -400 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1375 -250 0 0 {name=MTL W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1395 -280 0 0 {name=l91 sig_type=std_logic lab=TL}
+C {lab_pin.sym} 1355 -250 0 0 {name=l92 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1395 -220 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1395 -250 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1650 -400 0 0 {name=MF W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1670 -430 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1630 -400 0 0 {name=l96 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 1670 -370 0 0 {name=l97 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1670 -400 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1650 -250 0 0 {name=MFS W=4 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1670 -280 0 0 {name=l99 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1630 -250 0 0 {name=l100 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1670 -220 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1670 -250 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {iopin.sym} -300 -850 0 0 {name=p103 lab=VDD}
+C {iopin.sym} -300 -810 0 0 {name=p104 lab=VSS}
+C {ipin.sym} -300 -770 0 0 {name=p105 lab=INP}
+C {ipin.sym} -300 -730 0 0 {name=p106 lab=INN}
+C {opin.sym} -300 -690 0 0 {name=p107 lab=OUT}
+C {opin.sym} -300 -650 0 0 {name=p108 lab=REF}
