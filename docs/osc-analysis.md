@@ -1,0 +1,65 @@
+# Quadrature oscillator: hand analysis and measured state
+
+Schematic `blocks/osc/osc.sch`; amplifier `osc_amp.sch`, its bias `osc_bias.sch`; spec `blocks/osc/spec.yaml`.
+
+## 1. Why the quadrature depends only on the two amplifiers' phase difference
+
+Each section gives T = |T| e^{-jθ(f)} with θ going 0 -> 180 deg (θ = 90 deg at fp). The loop is
+S1 -> B -> S2 -> G -> S1. Let B be non-inverting with excess phase lag φB, and G inverting with excess
+lag φG (beyond its 180 deg). Identical sections with identical loads have the same θ, and the loop
+phase is zero where
+
+    -2θ - φB - φG + 180 = 0   ->   θ = 90 - (φB + φG)/2
+
+The phase of Q (S2 out) against I (S1 out) is -θ - φB, so
+
+    Q - I = -90 - (φB - φG)/2
+
+The amplifiers' own lag moves the frequency (θ below 90 deg) but not the quadrature, as long as
+B and G lag alike. The first loop (an nfet buffer as B, a three-inverter limiter and buffer as G)
+had φB and φG tens of degrees apart: 4-43 deg quadrature error.
+
+## 2. One cell for both: `osc_amp`
+
+A differential pair's differential current is gm (v_INP - v_INN) whatever the tail does, so one
+cell driven at INP (B) and at INN (G) gives outputs of opposite sign with the same phase. The cell:
+
+- AC coupling: 100 fF MiM into each gate, 0.86 Mohm (xhigh-po 150 um) to VB = 0.63 V; the unused
+  input is tied to REF, a divider at the section-output DC (0.41 V), so both gates step alike at
+  power-up (otherwise the step saturates the pair for several RC and the start-up took 2.8 us).
+- Three resistor-loaded lvt pairs (W 20 um, L 0.15 um, about 7 uA per side, 0.25-0.3 V drop: gain
+  15 x drop per stage), a small-swing pair as limiter (about 0.1 V full steering: the tanh that sets
+  the amplitude), an nfet follower (40 uA) that drives the next section's input (about 10 kohm at
+  the top of the band) with ~1.7 kohm.
+- Its own bias (`osc_bias`: resistor-defined reference, VB divider, both bypassed). With one bias
+  shared by B and G the tail nodes of the two amplifiers couple through NB and VB: 3.1 deg
+  quadrature error at 16 MHz, 0.24 deg with a bias per amplifier (measured, tt, VC 0.9).
+
+## 3. Amplitude and the model
+
+The section's phase moves with its input amplitude where the VCR is near threshold (VC 0.5 V,
+1.7 MHz, tt, measured with a sine into one section): 2.4 deg at 30 mV, 4.6 deg at 60 mV, 7.5 deg
+at 100 mV. The small-signal model cannot see that; at VC 0.5 it predicts the frequency 7.6 % low
+(1.30 vs 1.40 MHz), at VC 0.7 and 0.9 within 3 %. The limiter is set for about 35 mV at a
+section input (5 mV at I and Q).
+
+## 4. State (short benches, VC 0.5 / 0.7 / 0.9, schematic)
+
+| | tt | ss | ff |
+|---|---|---|---|
+| frequency (MHz) | 1.40 / 9.10 / 15.47 | 0.90 / 7.60 / 14.45 | 2.12 / 10.53 / 16.75 |
+| quadrature error (deg, worst) | 0.13 | 0.10 | 0.16 |
+| start-up (us, worst) | 1.64 | 3.60 (VC 0.5) | 1.58 |
+| amplitude at Q (mV, smallest) | 4.96 | 3.15 | 4.71 |
+| supply current (uA, worst) | 430 | 289 | 664 |
+| THD of I (%, worst) | 12.3 | 8.2 | 8.3 |
+| slave fp / f_osc | 0.64 / 1.22 / 1.57 | 0.51 / 1.16 / 1.54 | 0.77 / 1.29 / 1.59 |
+
+Not met: the frequency range at ss (14.45 MHz top) and ff (2.12 MHz bottom); start-up at ss, VC 0.5;
+THD at tt; master-slave tracking at VC 0.5 (-20 % ss, +21 % ff; at VC 0.7 -4.7 / +5.9 %, at VC 0.9
+-1.7 / +1.5 %). The cause of the last is the AC coupling's corner (about 1.7 MHz) near the bottom of
+the band: the amplifiers' lead then sets the frequency as much as the sections do, and the two
+change differently with corner. A lower corner (Cc 14 um, 1.7 Mohm) moved the bottom 1.40 -> 1.12 MHz
+but slowed start-up to 2.6 us and raised THD to 15 %; not kept. Below VC 0.5 the loop oscillates
+in a second mode near 45 MHz (the sections at -180 deg each, the amplifiers at -90 deg each), so the
+VC range stays 0.5-0.9 V.
