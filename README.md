@@ -30,6 +30,7 @@ per-corner model include is generated under `build/models/` at run time.
 | datasheet (generated) | `docs/datasheet/apf.md` |
 | hand analysis, first milestone, reasons for every revised limit | `docs/hand-analysis.md` |
 | oscillator: schematic, spec, benches | `blocks/osc/` (`osc.sch`, `osc_amp.sch`, `osc_bias.sch`, `spec.yaml`, `bench/`) |
+| oscillator: hand analysis, measured state | `docs/osc-analysis.md` |
 | Verilog-A view, agreement limits | `blocks/apf/veriloga/apf.va`, `blocks/apf/agree.yaml` |
 | sizing space, planted faults | `blocks/apf/size.yaml`, `blocks/apf/faults.yaml` |
 | behavioural model: paper eqs. (5)-(21) and a nodal solve | `napto/model/allpass.py`, `napto/model/nodal.py` |
