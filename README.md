@@ -81,10 +81,11 @@ per-corner model include is generated under `build/models/` at run time.
   transistor's at every VC in the band, and the Verilog-A gain and phase from fp/10 to 3 fp;
   limits in `blocks/apf/agree.yaml`; table, JSON and overlay PNGs under `build/agree/`.
 
-- `osc` runs the transistor-level quadrature oscillator (`blocks/osc/`: two apf cells, an IVB
-  buffer between them, an AC-coupled inverter-chain limiter and an IVB driver) from a supply
+- `osc` runs the transistor-level quadrature oscillator (`blocks/osc/`: two apf cells and two
+  copies of one AC-coupled differential amplifier `osc_amp`, driven at INP between S1 and S2
+  and at INN between S2 and S1, so their excess phases cancel in the quadrature) from a supply
   ramp, and prints frequency, amplitude, quadrature error, start-up time, current and THD beside
-  the model's predicted frequency (sections from the apf fit, buffer and gain path from their
+  the model's predicted frequency (sections from the apf fit, the two amplifiers from their
   AC bench); PNG of I/Q and the Lissajous figure under `build/osc/`.
 - `mc` is a fixed-seed local-mismatch Monte Carlo (`tt_mm`) of the rows where matching matters
   (gain level, flatness, phase at fp): mean, sigma, worst, yield, histograms under `build/mc/`.
@@ -132,9 +133,10 @@ resistance bound the flatness at the top of the band for any sizing.
 After extraction the same rows pass and the same two fail, by more (tt: flatness 2.2 dB, phase
 17.6 deg); the datasheet's budget table shows what each class of parasitic costs (the
 capacitance of the routing and of M1's well most).
-The oscillator runs over about 2 to 8.5 MHz (tt) with a quadrature error growing from a few
-degrees at the low end to about 40 degrees at the top: the limiter chain's lag, not the
-sections, sets it (`napto check --block osc`).
+The oscillator runs from 1.4 to 15.5 MHz at tt (VC 0.5 to 0.9 V) with a quadrature error below
+0.2 deg at tt, ss and ff; the frequency range at ss and ff, start-up at ss, THD at tt and the
+master-slave tracking at the bottom of the band do not meet their rows yet
+(`docs/osc-analysis.md`, `napto check --block osc`).
 
 ## Notes on packages
 
