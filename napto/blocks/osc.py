@@ -112,11 +112,10 @@ def measure(run: Run, spec: dict, cycles: int | None = None) -> dict:
     # start-up: the first cycle from which every later cycle holds 90 % of the final amplitude
     # (the supply ramp's own transient can be large, so the first 90 % crossing is not it)
     low = np.nonzero(amps < 0.9 * final)[0]
-    first_ok = int(low[-1]) + 1 if len(low) else 0
-    above = np.arange(first_ok, len(amps))
-    t_start = float(tc[above[0]] - c["supply_ramp"]) if len(above) else float("nan")
+    start = int(low[-1]) + 1 if len(low) else 0
+    t_start = float(tc[start] - c["supply_ramp"]) if start < len(amps) else float("nan")
     # settled window: the last n full cycles after start-up + settle
-    first = above[0] + c["settle_cycles"] if len(above) else len(tc)
+    first = start + c["settle_cycles"] if start < len(amps) else len(tc)
     n_avail = len(tc) - 1 - first
     n = min(cycles or n_avail, n_avail)
     if n < 5 or (cycles and n < cycles):
