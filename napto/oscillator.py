@@ -12,8 +12,8 @@ from .pdk import BUILD, pdk_root
 def run_osc(vc: float, cycles: int, corner: str = "tt") -> int:
     from .blocks import osc
     osc.check_vc(vc)
-    if cycles < 5:
-        raise NaptoError(f"--cycles {cycles}: at least 5 settled cycles are needed to measure "
+    if cycles < osc.MIN_CYCLES:
+        raise NaptoError(f"--cycles {cycles}: at least {osc.MIN_CYCLES} settled cycles are needed to measure "
                          "frequency, quadrature and THD")
     pdk_root()
     spec = osc.load_spec()

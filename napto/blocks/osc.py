@@ -15,6 +15,7 @@ BLOCK = REPO / "blocks" / "osc"
 NETLIST = BLOCK / "osc.spice"
 BENCH = BLOCK / "bench"
 SPEC = BLOCK / "spec.yaml"
+MIN_CYCLES = 5  # settled cycles needed for frequency, quadrature and THD
 
 
 def load_spec() -> dict:
@@ -41,12 +42,12 @@ def loop_deck(cond, spec, vc) -> str:
 
 
 # ----------------------------------------------------------------------------------
-# the model: the sections from the apf fit, the buffer and gain path from their AC bench
+# the model: the sections from the apf fit, the two osc_amp copies (B, G) from their AC bench
 
 def predict(section, loop_run: Run) -> dict:
     """Oscillation frequency where the loop phase is 0 (mod 360 deg), and the loop gain there.
 
-    Loop = T(S1, loaded by the buffer) * H(buffer) * T(S2, loaded by the gain path) * H(gain).
+    Loop = T(S1, loaded by B) * H(B) * T(S2, loaded by G) * H(G).
     """
     d = loop_run.data("loop_ac")
     f = d[:, 0]
@@ -118,7 +119,7 @@ def measure(run: Run, spec: dict, cycles: int | None = None) -> dict:
     first = start + c["settle_cycles"] if start < len(amps) else len(tc)
     n_avail = len(tc) - 1 - first
     n = min(cycles or n_avail, n_avail)
-    if n < 5 or (cycles and n < cycles):
+    if n < MIN_CYCLES or (cycles and n < cycles):
         raise SimulationError(f"{run.name}: {max(n, 0)} settled cycles in the record"
                               + (f", fewer than the {cycles} asked" if cycles else ""))
     ta, tb = tc[-1 - n], tc[-1]

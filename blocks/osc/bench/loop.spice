@@ -1,4 +1,4 @@
-* AC transfer of the buffer and of the gain path, and their input capacitances.
+* AC transfer of the amplifier as B and as G, and their input capacitances.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,6 @@
 * Small-signal pieces of the loop for the model: the amplifier as B (driven at INP) and as G
-* (driven at INN), each driving what it drives in the oscillator (an apf section input) and
-* loaded at its input like a section output would be; AC source at the section output's DC.
+* (driven at INN), each driving what it drives in the oscillator (an apf section input), from
+* an AC source at the section output's DC; the unused input tied to the cell's own REF.
 VDD vdd 0 {vdd_v}
 VSS vss 0 0
 VC vc 0 {vc_v}
