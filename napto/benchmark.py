@@ -124,7 +124,7 @@ def main():
     enp, t_enp = engine(cands[:64], spec, cmds, cores)
     diff = max(same(en1[:n_naive1], nv1), same(enp[:n_naivep], nvp))
     r = {"naive1": n_naive1 / t_nv1, "naivep": n_naivep / t_nvp, "eng1": 32 / t_en1, "engp": 64 / t_enp}
-    cl = "set vcs = ( 0.9 )\nset f_probe = 2e7\n" + control_body(apf.BENCH / "op.spice")
+    cl = "set vcs = ( 0.9 )\nset f_probes = ( 2e6 2e7 6e7 )\n" + control_body(apf.BENCH / "op.spice")
     print("light candidates ...", flush=True)
     ln1, t_ln1 = light(cl, spec, cands[:3], 1, True)
     lnp, t_lnp = light(cl, spec, cands[:n_naivep], cores, True)

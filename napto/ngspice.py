@@ -22,7 +22,7 @@ from .pdk import BUILD, REPO, trimmed_include
 
 SPICEINIT = REPO / "blocks" / ".spiceinit"
 FATAL = re.compile(r"(no convergence|timestep too small|singular matrix|"
-                   r"simulation\(s\) aborted|fatal error|could not find|unknown subckt|"
+                   r"simulation\(s\) aborted|fatal error|out of bounds|could not find|unknown subckt|"
                    r"^error|\berror:)", re.I | re.M)
 HARMLESS = re.compile(r"(warning|error on line 0|Note:)", re.I)
 

@@ -1,6 +1,7 @@
 """Compile a block's Verilog-A view with OpenVAF and wrap it as the block's subcircuit."""
 from __future__ import annotations
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -23,7 +24,8 @@ def compile_va(source: Path) -> Path:
     tmp = out.with_suffix(".tmp.osdi")
     p = subprocess.run([exe, str(source), "-o", str(tmp)], capture_output=True, text=True)
     if p.returncode != 0 or not tmp.is_file():
-        msg = [ln for ln in (p.stderr + p.stdout).splitlines() if "error" in ln.lower()]
+        text = re.sub(r"\x1b\[[0-9;]*m", "", p.stderr + p.stdout)   # no colour codes
+        msg = [ln for ln in text.splitlines() if "error" in ln.lower()]
         raise NaptoError(f"OpenVAF could not compile {source.name}: "
                          f"{msg[0].strip() if msg else 'exit ' + str(p.returncode)}")
     tmp.replace(out)

@@ -41,6 +41,39 @@ def test_eq10_single_pole_buffer():
     assert close(sec.transfer(F), ap.t_single_pole(S, C, RMOS, tau), tol=1e-5)
 
 
+def test_eq10_buffer_delay_tau():
+    """The buffer's own delay (Section.tau, k/(1 + s tau)) is eq. (10)'s beta(s) too."""
+    tau = 0.3e-9
+    sec = Section(C=C, R2=R2, m=2, Rmos=RMOS, RO=1e-3, tau=tau)
+    assert close(sec.transfer(F), ap.t_single_pole(S, C, RMOS, tau), tol=1e-5)
+
+
+def test_gate_resistance_is_cin_behind_rg():
+    """Cin behind Rg: Y sees the admittance s Cin/(1 + s Rg Cin); checked by KCL at Y
+    from the solved node voltages."""
+    cin, rg = 1.5e-12, 120.0
+    sec = Section(C=C, R2=R2, m=3, Rmos=RMOS, RO=250.0, k=0.96, Cin=cin, Rg=rg, Cx=1e-12)
+    v = node_voltages(sec, F)
+    vy, vx = v[:, 0], v[:, 1]
+    lhs = S * C * (1 - vy) - (vy - vx) / RMOS
+    assert close(lhs, S * cin / (1 + S * rg * cin) * vy, tol=1e-6)
+    # a vanishing Rg is the plain Cin at Y
+    a = Section(C=C, R2=R2, m=3, Rmos=RMOS, RO=250.0, Cin=cin, Rg=1e-3).transfer(F)
+    b = Section(C=C, R2=R2, m=3, Rmos=RMOS, RO=250.0, Cin=cin).transfer(F)
+    assert close(a, b, tol=1e-4)   # w Rg Cin = 1e-5 at 1 GHz
+
+
+def test_output_wiring():
+    """Cout adds to the load; Cio is a capacitor from IN to OUT: at low frequency its
+    effect on T grows as s (one decade of f, ten times the change)."""
+    base = Section(C=C, R2=R2, m=3, Rmos=RMOS, RO=250.0, CL=50e-15)
+    assert close(base.with_(Cout=20e-15).transfer(F), base.with_(CL=70e-15).transfer(F))
+    t0, t1 = base.transfer(F), base.with_(Cio=5e-15).transfer(F)
+    assert np.max(np.abs(t1 - t0)) > 1e-4
+    d = np.abs(t1 - t0)
+    assert d[10] / d[0] == pytest.approx(10.0, rel=0.01)
+
+
 @pytest.mark.parametrize("RO,RL", [(150.0, math.inf), (150.0, 50e3), (800.0, 5e3)])
 def test_eq11_output_resistance_and_load(RO, RL):
     sec = Section(C=C, R2=R2, m=2.3, Rmos=RMOS, RO=RO, RL=RL)

@@ -108,7 +108,7 @@ def passives_deck(cond, spec, design: Design) -> str:
 
 
 def op_settings(spec, vcs) -> dict:
-    return {"vcs": list(vcs), "f_probe": spec["conditions"]["f_probe"]}
+    return {"vcs": list(vcs), "f_probes": list(spec["conditions"]["f_probes"])}
 
 
 def ac_settings(spec, vcs) -> dict:
@@ -165,38 +165,91 @@ def fit_points(op_run: Run, passives: tuple, design: Design, spec: dict) -> list
     """Section parameters per VC.
 
     Rmos = 1/gds(VCR) at Vds = 0; RO = 1/(gm1 + gds1 + gds2) (M1's bulk is its
-    source, so no gmb); k = gm2 RO.  Effective capacitances from KCL at Y and X
-    with the probed AC node voltages at f_probe (unit input at IN):
-      jw Cin vy = jw C (1 - vy) - (vy - vx)/Rmos
-      jw (Cx + CR2/2) vx = (vy - vx)/Rmos + (vout - vx)/R2 - (k vy + vx)/RO
-    The Y-X coupling (Miller) is folded into both, so Cyx = 0 in the model.
-    CR1, CR2: the resistor chains' capacitance to the substrate (unit bench).
+    source, so no gmb); k = gm2 RO.  Cin, Cyx, Cx and the buffer's delay tau from KCL
+    at Y and X with the probed AC node voltages (unit input at IN), least squares over
+    the probe frequencies and VCs (real and imaginary parts):
+      (jw Cin + w^2 Rg Cin^2) vy + jw Cyx (vy - vx) = jw C (1 - vy) - (vy - vx)/Rmos
+      jw (Cx + CR2/2) vx - jw Cyx (vy - vx) - jw tau (k/RO) vy
+          = (vy - vx)/Rmos + (vout - vx)/R2 - (k vy + vx)/RO
+    (the buffer as k/(1 + s tau) and Cin behind the gates' resistance Rg, each to first
+    order; Cyx: M2's gate-drain and the Y-X wiring, the Miller coupling).
+    CR1, CR2: the resistor chains' capacitance to the substrate (unit bench).  Cout and
+    Cio (OUT's wiring) from KCL at OUT (_out_wiring).
     """
     runit, cunit, crunit = passives
     C, R2 = cunit * design.cu_mf + design.c_wiring, design.n2 * runit
-    w = 2 * math.pi * spec["conditions"]["f_probe"]
-    by_vc = {}
+    ops, probes = {}, {}
     for rec in op_run.records:
-        by_vc.setdefault(rec.get("vc"), {}).update(rec)
-    if not by_vc:
+        if "f" in rec:
+            probes.setdefault(rec.get("vc"), []).append(rec)
+        else:
+            ops[rec.get("vc")] = rec
+    if not ops:
         raise SimulationError(f"{op_run.name}: the op bench reported nothing")
-    pts = []
-    for rec in by_vc.values():
+    # one least-squares problem over every VC: Cyx shared (M2's gate-drain and the
+    # Y-X wiring do not move with VC; alone per VC it trades against Cin and tau),
+    # Cin, Cx, tau and u = Rg Cin^2 per VC
+    base, rows, rhs = [], [], []
+    n = len(ops)
+    for i, (key, rec) in enumerate(ops.items()):
         v = {k: num(rec, k, op_run.name) for k in rec}
         if v["gds3"] <= 0:
             raise SimulationError(f"{op_run.name}: VCR conductance {v['gds3']} at VC={v['vc']}")
+        if len(probes.get(key, [])) < 2:
+            raise SimulationError(f"{op_run.name}: fewer than two AC probes at VC={v['vc']}")
         Rmos = 1.0 / v["gds3"]
         RO = 1.0 / (v["gm1"] + v["gds1"] + v["gds2"])
         k = v["gm2"] * RO
-        vy, vx, vo = complex(v["yr"], v["yi"]), complex(v["xr"], v["xi"]), complex(v["or"], v["oi"])
-        cin = ((1j * w * C * (1 - vy) - (vy - vx) / Rmos) / (1j * w * vy)).real
-        cx = (((vy - vx) / Rmos + (vo - vx) / R2 - (k * vy + vx) / RO) / (1j * w * vx)).real \
-            - design.n2 * crunit / 2
-        sec = Section(C=C, R2=R2, m=design.m, Rmos=Rmos, RO=RO, k=k, Cin=cin, Cx=cx,
-                      CL=spec["conditions"]["load_cap"],
+        base.append((v, Rmos, RO, k))
+        for pr in probes[key]:
+            q = {nm: num(pr, nm, op_run.name) for nm in pr}
+            w = 2 * math.pi * q["f"]
+            vy, vx, vo = complex(q["yr"], q["yi"]), complex(q["xr"], q["xi"]), complex(q["or"], q["oi"])
+            ry, rx = np.zeros(1 + 4 * n, complex), np.zeros(1 + 4 * n, complex)
+            ry[0], ry[1 + 4 * i], ry[4 + 4 * i] = 1j * w * (vy - vx), 1j * w * vy, w * w * vy
+            rx[0], rx[2 + 4 * i], rx[3 + 4 * i] = -1j * w * (vy - vx), 1j * w * vx, -1j * w * k / RO * vy
+            rows += [ry, rx]
+            rhs += [1j * w * C * (1 - vy) - (vy - vx) / Rmos,
+                    (vy - vx) / Rmos + (vo - vx) / R2 - (k * vy + vx) / RO
+                    - 1j * w * design.n2 * crunit / 2 * vx]
+    x = _lstsq_real(np.array(rows), np.array(rhs))
+    cout, cio = _out_wiring(probes, C, R2, design, crunit, spec["conditions"]["load_cap"], op_run.name)
+    pts = []
+    for i, (v, Rmos, RO, k) in enumerate(base):
+        cin, cx, tau, u = x[1 + 4 * i: 5 + 4 * i]
+        sec = Section(C=C, R2=R2, m=design.m, Rmos=Rmos, RO=RO, k=k, Cin=cin, Rg=max(u, 0.0) / cin**2,
+                      Cyx=x[0], Cx=cx,
+                      tau=max(tau, 0.0), CL=spec["conditions"]["load_cap"], Cout=cout, Cio=cio,
                       CR1=design.n1 * crunit, CR2=design.n2 * crunit, n1=design.n1, n2=design.n2)
         pts.append(FitPoint(v["vc"], sec, v))
     return sorted(pts, key=lambda p: p.vc)
+
+
+def _out_wiring(probes: dict, C, R2, design, crunit, CL, name) -> tuple:
+    """OUT's wiring capacitance to ground and to IN (the extracted view's; ~0 in the
+    schematic), from KCL at OUT over every probe, the resistors as their unit ladders:
+      jw Cout vo + jw Cio (vo - 1) = -(y12 vx + y22 vo)_R2 - (y12 + y22 vo)_R1 - jw CL vo"""
+    from ..model.nodal import ladder_y
+    rows, rhs = [], []
+    for recs in probes.values():
+        for pr in recs:
+            q = {nm: num(pr, nm, name) for nm in pr}
+            s = 2j * math.pi * q["f"]
+            vx, vo = complex(q["xr"], q["xi"]), complex(q["or"], q["oi"])
+            _, a12, a22 = ladder_y(R2, design.n2 * crunit, design.n2, s)
+            _, b12, b22 = ladder_y(design.m * R2, design.n1 * crunit, design.n1, s)
+            rows.append((s * vo, s * (vo - 1)))
+            rhs.append(-(a12 * vx + a22 * vo) - (b12 + b22 * vo) - s * CL * vo)
+    return tuple(_lstsq_real(np.array(rows), np.array(rhs)))
+
+
+def _lstsq_real(a, b):
+    """Real x minimising |a x - b| for complex a (rows x unknowns) and b (columns scaled
+    to unit size first: the unknowns span pF to ps)."""
+    A = np.vstack([a.real, a.imag])
+    B = np.concatenate([b.real, b.imag])
+    scale = np.abs(A).max(axis=0)
+    return [float(x) for x in np.linalg.lstsq(A / scale, B, rcond=None)[0] / scale]
 
 
 def vc_for_fp(points: list, f_target: float) -> float:
@@ -409,5 +462,7 @@ def va_parameters(points: list) -> dict:
     med = lambda f: float(np.median([f(x) for x in s]))  # noqa: E731
     law = vcr_law(points)
     return {"c": s[0].C, "r2": s[0].R2, "m": s[0].m, "ro": med(lambda x: x.RO), "k": med(lambda x: x.k),
-            "cin": med(lambda x: x.Cin), "cx": med(lambda x: x.Cx), "cr1": s[0].CR1, "cr2": s[0].CR2,
+            "cin": med(lambda x: x.Cin), "rg": max(med(lambda x: x.Rg), 1e-3), "cyx": med(lambda x: x.Cyx), "cx": med(lambda x: x.Cx), "tau": med(lambda x: x.tau),
+            "cout": s[0].Cout, "cio": s[0].Cio,
+            "cr1": s[0].CR1, "cr2": s[0].CR2,
             "kp": law["kp"], "vt": law["vt"], "nut": law["nut"], "alpha": law["alpha"]}

@@ -97,9 +97,13 @@ def vin_limit(w, C, Rmos, Vm):
 class Section:
     """Small-signal parameters of one all-pass section.
 
-    Beyond the paper: Cin (buffer input capacitance at Y, to ground),
+    Beyond the paper: Cin (buffer input capacitance at Y, to ground, behind Rg: the
+    gates' poly resistance),
     Cyx (capacitance Y-X, e.g. the VCR's and M2's gate-drain overlap),
-    Cx (capacitance at X, sets the buffer pole tau = RO*Cx), CL at OUT,
+    Cx (capacitance at X, the buffer's output pole RO*Cx), tau (the buffer's own
+    delay, as the beta(s) = 1/(1 + s tau) of eq. (10): its gain is k/(1 + s tau);
+    the weak-inversion stack's transit time), CL at OUT (the load), Cout (OUT's own
+    wiring to ground) and Cio (IN-OUT coupling of the wiring),
     CR1 and CR2: the resistors' own capacitance to the substrate.  With n1, n2 = 0
     they are split as one pi (half at each end); with n1, n2 > 0 (the unit counts)
     transfer() treats each resistor as the ladder of its units, each a pi, as the
@@ -112,10 +116,14 @@ class Section:
     RO: float = 0.0
     k: float = 1.0
     Cin: float = 0.0
+    Rg: float = 0.0
     Cyx: float = 0.0
     Cx: float = 0.0
+    tau: float = 0.0
     RL: float = math.inf
     CL: float = 0.0
+    Cout: float = 0.0
+    Cio: float = 0.0
     CR1: float = 0.0
     CR2: float = 0.0
     n1: int = 0

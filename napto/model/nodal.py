@@ -1,9 +1,11 @@
 """Nodal (MNA) solve of the all-pass section's small-signal circuit.
 
 Independent of the closed forms in allpass.py: the tests hold each closed form
-against this solve with the same simplifications.  Unknowns: v(Y), v(X), v(OUT);
-the input is a unit source at IN.  The IVB is a Norton source (k/RO)*v(Y)
-into X with conductance 1/RO (RO = 0 is taken as 1 micro-ohm).
+against this solve with the same simplifications.  Unknowns: v(Y), v(X), v(OUT),
+v(Z), the buffer's delayed copy of v(Y): v(Z) (1 + s tau) = v(Y), and v(G), the far
+side of the gates' resistance Rg where Cin sits; the input is
+a unit source at IN.  The IVB is a Norton source (k/RO)*v(Z) into X with
+conductance 1/RO (RO = 0 is taken as 1 micro-ohm).
 """
 from __future__ import annotations
 
@@ -17,16 +19,28 @@ def _matrices(sec):
     RO = max(sec.RO, 1e-6)
     gL = 0.0 if math.isinf(sec.RL) else 1.0 / sec.RL
     gm, g2, g1, gr = sec.k / RO, 1.0 / sec.R2, 1.0 / sec.R1, 1.0 / sec.Rmos
-    # rows: KCL at Y, X, OUT; columns: v(Y), v(X), v(OUT)
-    G = np.array([[gr, -gr, 0.0],
-                  [-gr + gm, gr + 1.0 / RO + g2, -g2],
-                  [0.0, -g2, g2 + g1 + gL]])
-    Cm = np.array([[sec.C + sec.Cin + sec.Cyx, -sec.Cyx, 0.0],
-                   [-sec.Cyx, sec.Cyx + sec.Cx + sec.CR2 / 2, 0.0],
-                   [0.0, 0.0, sec.CL + (sec.CR1 + sec.CR2) / 2]])
+    # rows: KCL at Y, X, OUT, the delay of Z, the gate node G (Cin behind Rg);
+    # columns: v(Y), v(X), v(OUT), v(Z), v(G).  With Rg = 0, G is Y and Cin sits at Y.
+    G = np.array([[gr, -gr, 0.0, 0.0, 0.0],
+                  [-gr, gr + 1.0 / RO + g2, -g2, gm, 0.0],
+                  [0.0, -g2, g2 + g1 + gL, 0.0, 0.0],
+                  [-1.0, 0.0, 0.0, 1.0, 0.0],
+                  [-1.0, 0.0, 0.0, 0.0, 1.0]])
+    Cm = np.array([[sec.C + sec.Cyx, -sec.Cyx, 0.0, 0.0, 0.0],
+                   [-sec.Cyx, sec.Cyx + sec.Cx + sec.CR2 / 2, 0.0, 0.0, 0.0],
+                   [0.0, 0.0, sec.CL + sec.Cout + sec.Cio + (sec.CR1 + sec.CR2) / 2, 0.0, 0.0],
+                   [0.0, 0.0, 0.0, sec.tau, 0.0],
+                   [0.0, 0.0, 0.0, 0.0, 0.0]])
+    if sec.Rg > 0:
+        gg = 1.0 / sec.Rg
+        G[0, 0] += gg; G[0, 4] -= gg
+        G[4] = [-gg, 0.0, 0.0, 0.0, gg]
+        Cm[4, 4] = sec.Cin
+    else:
+        Cm[0, 0] += sec.Cin
     # right-hand side from the unit input: b0 + s*b1
-    b0 = np.array([0.0, 0.0, g1])
-    b1 = np.array([sec.C, 0.0, 0.0])
+    b0 = np.array([0.0, 0.0, g1, 0.0, 0.0])
+    b1 = np.array([sec.C, 0.0, sec.Cio, 0.0, 0.0])
     return G, Cm, b0, b1
 
 
@@ -39,7 +53,7 @@ def ladder_y(R, Ctot, n, s):
 
 
 def node_voltages(sec, f):
-    """Complex v(Y), v(X), v(OUT) per frequency (rows) for a unit input."""
+    """Complex v(Y), v(X), v(OUT), v(Z) per frequency (rows) for a unit input."""
     G, Cm, b0, b1 = _matrices(sec)
     ladders = sec.n1 > 0 and sec.n2 > 0
     if ladders:  # take the resistors (and their pi capacitances) out; add the ladders per frequency

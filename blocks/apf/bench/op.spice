@@ -1,8 +1,9 @@
 * Operating point per VC: supply current, node voltages, and the small-signal
-* values `napto fit` turns into Rmos, RO and k; then one AC point at f_probe
+* values `napto fit` turns into Rmos, RO and k; then AC points at f_probes
 * with the internal nodes Y and X probed, from which napto solves the nodal
-* equations for the effective capacitances at Y and X (overlap and Miller
-* included: the BSIM operating-point capacitances leave the overlaps out).
+* equations (least squares over the probes) for the effective capacitances at
+* Y and X and the buffer's own delay (overlap and Miller included: the BSIM
+* operating-point capacitances leave the overlaps out).
 .control
 foreach v $vcs
   alter vc dc=$v
@@ -20,14 +21,16 @@ foreach v $vcs
   let gds2 = @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
   let vth2 = @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vth]
   echo "RES vc=$v idd=$&idd vdd=$&vsup vx=$&vx vy=$&vy vout=$&vo gds3=$&gds3 vth3=$&vth3 gm1=$&gm1 gds1=$&gds1 gm2=$&gm2 gds2=$&gds2 vth2=$&vth2"
-  ac lin 1 $f_probe $f_probe
+  foreach fq $f_probes
+  ac lin 1 $fq $fq
   let yr = real(v(xdut.y))
   let yi = imag(v(xdut.y))
   let xr = real(v(xdut.x))
   let xi = imag(v(xdut.x))
   let or = real(v(out))
   let oi = imag(v(out))
-  echo "RES vc=$v yr=$&yr yi=$&yi xr=$&xr xi=$&xi or=$&or oi=$&oi"
+  echo "RES vc=$v f=$fq yr=$&yr yi=$&yi xr=$&xr xi=$&xi or=$&or oi=$&oi"
+  end
   destroy all
 end
 .endc

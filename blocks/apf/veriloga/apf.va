@@ -1,10 +1,13 @@
 // apf: behavioural view of the MOSFET-C first-order all-pass section (napto).
 // Small-signal structure of blocks/apf/apf.spice around its bias point:
-//   C from IN to Y; input capacitance Cin at Y; VCR conductance g(VC) between Y and X;
-//   inverting buffer X - vcm = -k (Y - vcm) behind RO, with Cx at X;
+//   C from IN to Y; input capacitance Cin at YG, behind the gates' resistance Rg from Y; VCR conductance g(VC) and the Miller
+//   capacitance Cyx between Y and X;
+//   inverting buffer X - vcm = -k (Z - vcm) behind RO, with Cx at X, where Z is Y
+//   delayed by the buffer's own tau (Z + tau dZ/dt = Y: the beta(s) of the paper's eq. 10);
 //   R2 from X to OUT, R1 = m R2 from IN to OUT, each a ladder (R1: 4 sections, R2: 2)
 //   carrying the chains' substrate capacitance CR1, CR2 (the layout's units are pi
 //   sections; 4 and 2 sections reproduce the unit ladder within 0.05 dB up to 3 fp).
+//   Cout and Cio: OUT's wiring capacitance to ground and to IN.
 //   vcm = V(vdd, vss)/2 (the self-biased trip point).
 // VCR law (EKV-style interpolation, fitted by napto fit per corner):
 //   g(VC) = kp * ln(1 + exp((V(vc, vss) - vt) / (2 nut)))^alpha
@@ -13,7 +16,7 @@
 
 module apf_va(vdd, vss, in, out, vc);
   inout vdd, vss, in, out, vc;
-  electrical vdd, vss, in, out, vc, y, x;
+  electrical vdd, vss, in, out, vc, y, x, z, yg;
   electrical r1a, r1b, r1c, r2a;
 
   parameter real c    = 1.0e-12 from (0:inf);
@@ -22,7 +25,12 @@ module apf_va(vdd, vss, in, out, vc);
   parameter real ro   = 350.0   from (0:inf);
   parameter real k    = 0.96    from (0:inf);
   parameter real cin  = 1.7e-12 from [0:inf);
+  parameter real rg   = 1.0e-3  from (0:inf);
+  parameter real cyx  = 0.0     from [0:inf);
   parameter real cx   = 2.2e-12 from [0:inf);
+  parameter real tau  = 0.0     from [0:inf);
+  parameter real cout = 0.0;
+  parameter real cio  = 0.0;
   parameter real cr1  = 0.0     from [0:inf);
   parameter real cr2  = 0.0     from [0:inf);
   parameter real kp   = 1.0e-4  from (0:inf);
@@ -38,10 +46,15 @@ module apf_va(vdd, vss, in, out, vc);
     g = kp * pow(ln(1 + limexp(u)), alpha) + 1e-12;
 
     I(in, y)   <+ c * ddt(V(in, y));
-    I(y, vss)  <+ cin * ddt(V(y, vss));
+    I(y, yg)   <+ V(y, yg) / rg;
+    I(yg, vss) <+ cin * ddt(V(yg, vss));
     I(y, x)    <+ g * V(y, x);
-    // buffer: Norton form of x - vcm = -k (y - vcm) behind ro
-    I(x, vss)  <+ (V(x, vss) - vcm + k * (V(y, vss) - vcm)) / ro;
+    I(y, x)    <+ cyx * ddt(V(y, x));
+    // buffer delay: z follows y through a first-order lag (a 1 S node)
+    I(z, vss)  <+ V(z, vss) - V(y, vss);
+    I(z, vss)  <+ tau * ddt(V(z, vss));
+    // buffer: Norton form of x - vcm = -k (z - vcm) behind ro
+    I(x, vss)  <+ (V(x, vss) - vcm + k * (V(z, vss) - vcm)) / ro;
     I(x, vss)  <+ cx * ddt(V(x, vss));
     // R2: two pi sections X - r2a - OUT
     I(x, r2a)   <+ V(x, r2a) / (r2 / 2);
@@ -58,5 +71,9 @@ module apf_va(vdd, vss, in, out, vc);
     I(r1b, vss) <+ cr1 / 4 * ddt(V(r1b, vss));
     I(r1c, vss) <+ cr1 / 4 * ddt(V(r1c, vss));
     I(out, vss) <+ (cr1 / 8 + cr2 / 4) * ddt(V(out, vss));
+    // OUT's wiring: to ground and to IN (fitted; may come out slightly negative, as an
+    // effective value, when the extracted view has none)
+    I(out, vss) <+ cout * ddt(V(out, vss));
+    I(in, out)  <+ cio * ddt(V(in, out));
   end
 endmodule
