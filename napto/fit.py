@@ -39,11 +39,11 @@ def fit(cond, vcs):
     design = apf.read_design()
     lab = cond.full_label(spec["conditions"]["vdd"])
     pas, op = run_many([(f"fit_passives_{lab}", apf.passives_deck(cond, spec, design)),
-                        (f"fit_op_{lab}", apf.op_deck(cond, spec, vcs, design))])
+                        (f"fit_op_{lab}", apf.op_deck(cond, spec, apf.fit_vcs(spec, vcs), design))])
     for r in (pas, op):
         if isinstance(r, Exception):
             raise r
-    return apf.fit_points(op, apf.passives_from(pas), design, spec)
+    return apf.points_at(apf.fit_points(op, apf.passives_from(pas), design, spec), vcs)
 
 
 COLUMNS = [("VC", "V", 1, "vc"), ("Rmos", "kohm", 1e-3, "Rmos"), ("RO", "ohm", 1, "RO"),

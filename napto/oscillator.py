@@ -22,6 +22,9 @@ def run_osc(vc: float, cycles: int, corner: str = "tt") -> int:
     pred, _ = osc.model_run(cond, spec, vc)
     print(f"napto osc @ {cond.label}, VC = {vc:g} V: model predicts {pred['f0'] / 1e6:.4g} MHz, "
           f"small-signal loop gain {pred['loop_gain']:.3g} there ({'starts' if pred['starts'] else 'does NOT start'})")
+    for par in pred["parasitic"]:
+        print(f"  note: the model's loop also reaches 360 deg at {par['f0'] / 1e6:.4g} MHz with loop gain "
+              f"{par['loop_gain']:.3g} (a possible parasitic mode)")
     run = osc.simulate(cond, spec, vc, cycles, pred["f0"])
     m = osc.measure(run, spec, cycles)
     err = (pred["f0"] / m["f0"] - 1) * 100

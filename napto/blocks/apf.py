@@ -267,6 +267,17 @@ def vc_for_fp(points: list, f_target: float) -> float:
                           f"{max(fps) / 1e6:.3g} MHz)")
 
 
+def fit_vcs(spec: dict, vcs) -> list:
+    """The VCs to run the op bench at for a fit of *vcs*: with the short grid added, as the
+    shared Cyx needs a spread of Rmos (pick the asked points with `points_at`)."""
+    return sorted({round(float(v), 4) for v in vcs} | set(vc_grid(spec, True)))
+
+
+def points_at(points: list, vcs) -> list:
+    want = {round(float(v), 4) for v in vcs}
+    return [p for p in points if round(p.vc, 4) in want]
+
+
 def vc_grid(spec: dict, short: bool) -> list:
     g = spec["conditions"]["vc_sweep"]
     lo, hi, n = g["from"], g["to"], g["points_short" if short else "points"]

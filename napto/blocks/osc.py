@@ -65,8 +65,13 @@ def predict(section, loop_run: Run) -> dict:
         x = ph[i] / (ph[i] - ph[i + 1])
         f0 = 10 ** (math.log10(f[i]) + x * (math.log10(f[i + 1]) - math.log10(f[i])))
         cands.append((float(np.interp(math.log10(f0), np.log10(f), np.abs(loop))), f0))
-    gain, f0 = max(cands)  # the crossing with the most loop gain is the one that grows first
-    return {"f0": f0, "loop_gain": gain, "starts": gain > 1.0}
+    # the intended mode is the crossing nearest the sections' fp (each near -90 deg); another
+    # crossing with loop gain above one is a possible parasitic mode, reported beside it
+    fp = section.fp()
+    gain, f0 = min(cands, key=lambda c: abs(math.log(c[1] / fp)))
+    others = [(g, f) for g, f in cands if f != f0 and g > 1.0]
+    return {"f0": f0, "loop_gain": gain, "starts": gain > 1.0,
+            "parasitic": [{"f0": f, "loop_gain": g} for g, f in others]}
 
 
 def model_run(cond, spec, vc, short=True):
@@ -75,12 +80,12 @@ def model_run(cond, spec, vc, short=True):
     aspec = apf.load_spec()
     pas, op, loop = run_many([
         (f"osc_passives_{cond.label}", apf.passives_deck(cond, aspec, design)),
-        (f"osc_fitop_{cond.label}_{vc:g}", apf.op_deck(cond, aspec, [vc], design)),
+        (f"osc_fitop_{cond.label}_{vc:g}", apf.op_deck(cond, aspec, apf.fit_vcs(aspec, [vc]), design)),
         (f"osc_loop_{cond.label}_{vc:g}", loop_deck(cond, spec, vc))])
     for r in (pas, op, loop):
         if isinstance(r, Exception):
             raise r
-    sec = apf.fit_points(op, apf.passives_from(pas), design, aspec)[0].section
+    sec = apf.points_at(apf.fit_points(op, apf.passives_from(pas), design, aspec), [vc])[0].section
     return predict(sec, loop), sec
 
 
@@ -168,7 +173,7 @@ def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
         lab = cond.label
         index[lab] = len(jobs)
         jobs += [(f"osc_passives_{lab}", apf.passives_deck(cond, aspec, design)),
-                 (f"osc_fitop_{lab}", apf.op_deck(cond, aspec, vcs, design)),
+                 (f"osc_fitop_{lab}", apf.op_deck(cond, aspec, apf.fit_vcs(aspec, vcs), design)),
                  (f"osc_slave_{lab}", apf.ac_deck(cond, aspec, vcs, design))]
         jobs += [(f"osc_loop_{lab}_{v:g}", loop_deck(cond, spec, v)) for v in vcs]
     runs = run_many(jobs, progress=progress)
