@@ -52,9 +52,11 @@ def predict(section, loop_run: Run) -> dict:
     d = loop_run.data("loop_ac")
     f = d[:, 0]
     hb, hg = d[:, 1] + 1j * d[:, 2], d[:, 3] + 1j * d[:, 4]
-    cinb, cing = float(np.median(d[:, 5])), float(np.median(d[:, 6]))
-    t1 = section.with_(CL=cinb).transfer(f)
-    t2 = section.with_(CL=cing).transfer(f)
+    # each section is loaded by its amplifier's input: the effective capacitance at each
+    # frequency (the coupling capacitor at low frequency, the pair's gates above its corner)
+    cinb, cing = d[:, 5], d[:, 6]
+    t1 = np.array([section.with_(CL=float(c)).transfer([fi])[0] for fi, c in zip(f, cinb)])
+    t2 = np.array([section.with_(CL=float(c)).transfer([fi])[0] for fi, c in zip(f, cing)])
     loop = t1 * hb * t2 * hg
     ph = np.angle(loop)  # wrapped to (-pi, pi]: the loop phase is 0 mod 360 where it crosses 0
     cross = np.nonzero((np.sign(ph[:-1]) != np.sign(ph[1:])) & (np.abs(ph[:-1]) < math.pi / 2))[0]

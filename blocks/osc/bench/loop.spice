@@ -9,8 +9,8 @@ let hbr = real(hb)
 let hbi = imag(hb)
 let hgr = real(hg)
 let hgi = imag(hg)
-let cinb = -imag(i(vb))/(2*pi*frequency)
-let cing = -imag(i(vg))/(2*pi*frequency)
+let cinb = -imag(i(vb))/(2*pi*real(frequency))
+let cing = -imag(i(vg))/(2*pi*real(frequency))
 wrdata loop_ac hbr hbi hgr hgi cinb cing
 echo "RES file=loop_ac"
 .endc
