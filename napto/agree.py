@@ -16,6 +16,7 @@ from .measure import crossing
 from .ngspice import Run, compose, run_many
 from .pdk import BUILD, pdk_root
 from .veriloga import compile_va, wrapper
+from . import osc_agree
 
 VIEWS = ("sch", "pex")
 
@@ -58,9 +59,10 @@ def compare_corner(cond, spec, lim, design, short, model_scale=None, va_scale=No
     ac_settings = apf.ac_settings(spec, vcs)
     decks = [(f"agree_passives_{lab}", apf.passives_deck(cond, spec, design)),
              (f"agree_op_{lab}", apf.op_deck(cond, spec, vcs, design)),
-             (f"agree_ac_{lab}", apf.ac_deck(cond, spec, vcs, design))]
-    pas, op, ac = run_many(decks)
-    for r in (pas, op, ac):
+             (f"agree_ac_{lab}", apf.ac_deck(cond, spec, vcs, design)),
+             (f"agree_vcr_{lab}", apf.vcr_deck(cond, spec, vcs, design))]
+    pas, op, ac, vcr = run_many(decks)
+    for r in (pas, op, ac, vcr):
         if isinstance(r, Exception):
             raise r
     pts = apf.fit_points(op, apf.passives_from(pas), design, spec)
@@ -75,7 +77,7 @@ def compare_corner(cond, spec, lim, design, short, model_scale=None, va_scale=No
         if model_scale:
             p.section = p.section.with_(**{k: getattr(p.section, k) * f for k, f in model_scale.items()})
     # Verilog-A view, parameters from the fit over the band
-    vap = apf.va_parameters(band)
+    vap = apf.va_parameters(band, cond.temp, apf.vcr_dibl(vcr, apf.vcr_law(band, cond.temp), cond.temp))
     for k, f in (va_scale or {}).items():
         vap[k] *= f
     osdi = compile_va(apf.BLOCK / "veriloga" / "apf.va")
@@ -129,7 +131,7 @@ def judge(lim, rows_by_corner):
 
 
 def run_agree(corners: str, view: str, short: bool, model_scale=None, va_scale=None,
-              quiet=False) -> int:
+              quiet=False, with_osc=True) -> int:
     from .blocks import apf
     design = transistor_design(view)
     pdk_root()
@@ -143,11 +145,19 @@ def run_agree(corners: str, view: str, short: bool, model_scale=None, va_scale=N
         per[c.label], vaps[c.label] = compare_corner(c, spec, lim, design, short, model_scale, va_scale)
     verdict, ok = judge(lim, per)
     text = table(per, verdict, lim, view)
+    write_outputs(per, vaps, verdict, ok, view, text)
+    if with_osc:
+        print("  agree: oscillator ...", file=sys.stderr, flush=True)
+        orows = osc_agree.compare(conds, short, design, model_scale=model_scale)
+        overdict, ook = osc_agree.judge(lim["limits"]["osc_freq_error"], orows)
+        otext = osc_agree.table(orows, overdict, lim["limits"]["osc_freq_error"])
+        write_osc_outputs(orows, overdict, ook, view, otext)
+        text += "\n" + otext
+        ok = ok and ook
     if not quiet:
         print(text)
         print(f"{'PASS' if ok else 'FAIL'}: model and Verilog-A against the {view} view "
               f"in {time.time() - t0:.1f} s")
-    write_outputs(per, vaps, verdict, ok, view, text)
     return 0 if ok else 1
 
 
@@ -184,6 +194,31 @@ def write_outputs(per, vaps, verdict, ok, view, text):
     (out / "apf.txt").write_text(text + "\n")
     for lab, rows in per.items():
         _plot(rows, lab, view, out / f"apf_{lab}.png")
+
+
+def write_osc_outputs(rows, verdict, ok, view, text):
+    out = BUILD / "agree"
+    data = {"view": view, "ok": ok,
+            "verdict": {lab: {"worst": w, "ok": o} for lab, (w, o) in verdict.items()}, "rows": rows}
+    tmp = out / "osc.json.tmp"
+    tmp.write_text(json.dumps(data, indent=1))
+    tmp.replace(out / "osc.json")
+    (out / "osc.txt").write_text(text + "\n")
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for lab, rs in rows.items():
+        vc = [r["vc"] for r in rs]
+        l, = ax.plot(vc, [(r["f_tr"] or np.nan) / 1e6 for r in rs], "o-", label=f"{lab} {view}")
+        ax.plot(vc, [r["f_model"] / 1e6 for r in rs], "x:", color=l.get_color(), label=f"{lab} model")
+        ax.plot(vc, [(r["f_va"] or np.nan) / 1e6 for r in rs], "s--", mfc="none", color=l.get_color(),
+                label=f"{lab} Verilog-A")
+    ax.set_xlabel("VC [V]"); ax.set_ylabel("oscillation frequency [MHz]"); ax.set_yscale("log")
+    ax.grid(alpha=.3, which="both"); ax.legend(fontsize=6, ncol=3)
+    fig.tight_layout()
+    fig.savefig(out / "osc_frequency.png", dpi=110)
+    plt.close(fig)
 
 
 def _plot(rows, lab, view, path):

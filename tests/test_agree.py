@@ -1,4 +1,5 @@
 """`napto agree` passes on the real design at tt, and fails when it should."""
+import json
 import subprocess
 import sys
 
@@ -13,18 +14,41 @@ from napto.veriloga import compile_va
 
 @needs_ngspice
 def test_real_design_agrees_at_tt():
+    """Section and oscillator: model and Verilog-A within their limits of the schematic."""
     assert run_agree("tt", "sch", short=True, quiet=True) == 0
     assert (BUILD / "agree" / "apf_tt.png").stat().st_size > 1000
+    osc = json.loads((BUILD / "agree" / "osc.json").read_text())
+    assert osc["ok"] and len(osc["rows"]["tt"]) == 3
+    for r in osc["rows"]["tt"]:
+        assert r["model_error"] < 5 and r["va_error"] < 5
+        assert 0.5e6 < r["f_tr"] < 30e6
+    assert (BUILD / "agree" / "osc_frequency.png").stat().st_size > 1000
 
 
 @needs_ngspice
 def test_model_with_wrong_capacitance_fails():
-    assert run_agree("tt", "sch", short=True, model_scale={"C": 1.1}, quiet=True) == 1
+    assert run_agree("tt", "sch", short=True, model_scale={"C": 1.1}, quiet=True, with_osc=False) == 1
 
 
 @needs_ngspice
 def test_veriloga_with_wrong_ro_fails():
-    assert run_agree("tt", "sch", short=True, va_scale={"ro": 3.0}, quiet=True) == 1
+    assert run_agree("tt", "sch", short=True, va_scale={"ro": 3.0}, quiet=True, with_osc=False) == 1
+
+
+@needs_ngspice
+def test_oscillator_views_fail_when_wrong():
+    """The oscillator's model with C 10 % high, and its Verilog-A view with the amplifier's
+    output poles 4x slower, each miss the transistor oscillator by more than the 5 % limit;
+    the same run without them is within it."""
+    from napto.agree import transistor_design
+    from napto.conditions import parse_list
+    from napto.osc_agree import compare
+    tt = parse_list("tt", 0.9)
+    good = compare(tt, True, transistor_design("sch"), vcs=[0.7])["tt"][0]
+    assert good["model_error"] < 5 and good["va_error"] < 5
+    bad = compare(tt, True, transistor_design("sch"), vcs=[0.7], model_scale={"C": 1.1},
+                  amp_scale={"t1": 4.0, "t2": 4.0})["tt"][0]
+    assert bad["model_error"] > 5 and bad["va_error"] > 5
 
 
 def test_openvaf_error_is_one_line(tmp_path):

@@ -129,6 +129,14 @@ def ac_deck(cond, spec, vcs, design: Design) -> str:
     return _deck("ac", cond, spec, ac_settings(spec, vcs), design)
 
 
+VCR_DV = (1e-3, 30e-3)   # V: small and large Vds of the VCR bench (the oscillator's swing)
+
+
+def vcr_deck(cond, spec, vcs, design: Design) -> str:
+    return _deck("vcr", cond, spec, {"vcs": list(vcs), "vcr_dv": list(VCR_DV), "vcm_v": cond.vdd / 2},
+                 design, "tb_vcr.spice")
+
+
 def noise_deck(cond, spec, vcs, design: Design) -> str:
     return _deck("noise", cond, spec, noise_settings(spec, vcs), design)
 
@@ -449,31 +457,80 @@ def split_engine_run(run: Run):
 # ----------------------------------------------------------------------------------
 # parameters of the Verilog-A view, from a fit
 
-def vcr_law(points: list) -> dict:
-    """kp, vt, nut, alpha of g(VC) = kp ln(1 + exp((VC - vt)/(2 nut)))^alpha, fitted to 1/Rmos
-    (log error) over the points given (the tuning band)."""
+BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
+
+
+def thermal_voltage(temp_c: float) -> float:
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+def vcr_law(points: list, temp_c: float) -> dict:
+    """is, vt, n of the VCR's EKV law, fitted to 1/Rmos (log error) over the points given.
+
+    Drain current I = is [F(zx) - F(zy)], F(z) = ln(1 + e^z)^2,
+    z = ((VC - vt)/n - (V(channel end) - vcm)) / (2 Ut); so at Vy = Vx = vcm
+    g(VC) = (is/Ut) ln(1 + e^z) sigma(z), z = (VC - vt)/(2 n Ut).  One law for weak and
+    strong inversion, and for large signals: in weak inversion the current grows as
+    sinh(Vds/2Ut), which a linear g(VC) misses."""
     from scipy.optimize import least_squares
+    ut = thermal_voltage(temp_c)
     vc = np.array([p.vc for p in points])
     g = np.array([1.0 / p.section.Rmos for p in points])
 
     def model(q, v):
-        kp, vt, nut, alpha = math.exp(q[0]), q[1], math.exp(q[2]), q[3]
-        return kp * np.log1p(np.exp(np.clip((v - vt) / (2 * nut), -60, 60))) ** alpha
+        z = np.clip((v - q[1]) / (2 * math.exp(q[2]) * ut), -60, 60)
+        return math.exp(q[0]) / ut * np.log1p(np.exp(z)) / (1 + np.exp(-z))
 
-    q0 = [math.log(g[-1] / 4), float(vc[0]) - 0.1, math.log(0.04), 2.0]
-    sol = least_squares(lambda q: np.log(model(q, vc)) - np.log(g), q0)
-    return {"kp": math.exp(sol.x[0]), "vt": float(sol.x[1]), "nut": math.exp(sol.x[2]),
-            "alpha": float(sol.x[3]),
-            "max_log_error": float(np.max(np.abs(np.log(model(sol.x, vc)) - np.log(g))))}
+    sol = least_squares(lambda q: np.log(model(q, vc)) - np.log(g), [math.log(g[-1] * ut / 10), 0.3, 0.3])
+    return {"is": math.exp(sol.x[0]), "vt": float(sol.x[1]), "n": math.exp(sol.x[2]),
+            "max_log_error": float(np.max(np.abs(sol.fun)))}
 
 
-def va_parameters(points: list) -> dict:
+DIBL_SMOOTH = 1e-4  # V: |Vyx| taken as sqrt(Vyx^2 + DIBL_SMOOTH^2), as in apf.va
+
+
+def vcr_current(law: dict, vc: float, ut: float, vy, vx):
+    """Drain current Y -> X of the EKV law with the threshold lowered by eta |Vyx|
+    (law["eta"], 0 when absent; voltages around the channel's rest potential)."""
+    mag = np.sqrt((vy - vx) ** 2 + DIBL_SMOOTH ** 2)
+    vp = (vc - law["vt"] + law.get("eta", 0.0) * mag) / law["n"]
+
+    def q(v):
+        return np.log1p(np.exp(np.clip((vp - v) / (2 * ut), -60, 60)))
+
+    return law["is"] * (q(vx) ** 2 - q(vy) ** 2)
+
+
+def vcr_dibl(run: Run, law: dict, temp_c: float) -> float:
+    """eta of the VCR (threshold fall per volt of |Vds|), fitted to the VCR bench's
+    conductance at the large Vds against the small one, over the VCs given."""
+    from scipy.optimize import least_squares
+    ut = thermal_voltage(temp_c)
+    small, big = VCR_DV
+    by = {}
+    for r in run.records:
+        by.setdefault(num(r, "vc", run.name), {})[num(r, "dv", run.name)] = num(r, "ivcr", run.name)
+    vcs = [v for v, d in by.items() if small in d and big in d]
+    if not vcs:
+        raise SimulationError(f"{run.name}: the VCR bench reported nothing")
+    meas = np.array([(by[v][big] / big) / (by[v][small] / small) for v in vcs])
+
+    def ratio(eta):
+        lw = {**law, "eta": eta}
+        return np.array([(vcr_current(lw, v, ut, big / 2, -big / 2) / big)
+                         / (vcr_current(lw, v, ut, small / 2, -small / 2) / small) for v in vcs])
+
+    sol = least_squares(lambda x: np.log(ratio(x[0])) - np.log(meas), [0.0])
+    return float(sol.x[0])
+
+
+def va_parameters(points: list, temp_c: float, eta: float = 0.0) -> dict:
     """The .model parameters of apf_va for one corner: medians of the fitted values."""
     s = [p.section for p in points]
     med = lambda f: float(np.median([f(x) for x in s]))  # noqa: E731
-    law = vcr_law(points)
+    law = vcr_law(points, temp_c)
     return {"c": s[0].C, "r2": s[0].R2, "m": s[0].m, "ro": med(lambda x: x.RO), "k": med(lambda x: x.k),
             "cin": med(lambda x: x.Cin), "rg": max(med(lambda x: x.Rg), 1e-3), "cyx": med(lambda x: x.Cyx), "cx": med(lambda x: x.Cx), "tau": med(lambda x: x.tau),
             "cout": s[0].Cout, "cio": s[0].Cio,
             "cr1": s[0].CR1, "cr2": s[0].CR2,
-            "kp": law["kp"], "vt": law["vt"], "nut": law["nut"], "alpha": law["alpha"]}
+            "is": law["is"], "vt": law["vt"], "n": law["n"], "eta": eta}

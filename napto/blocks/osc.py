@@ -2,6 +2,8 @@
 from __future__ import annotations
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -23,72 +25,47 @@ def load_spec() -> dict:
     return load(SPEC)
 
 
-def _params(cond, spec, vc):
+def bench_params(cond, spec, vc):
     c = spec["conditions"]
     return {"vdd_v": cond.vdd, "vcm": cond.vdd / 2, "vc_v": vc, "cl": c["load_cap"],
             "t_ramp": c["supply_ramp"]}
 
 
-def tran_deck(cond, spec, vc, tstop, tstep) -> str:
-    return compose(NETLIST, BENCH / "tran.spice", cond.proc, cond.temp, _params(cond, spec, vc),
+def tran_deck(cond, spec, vc, tstop, tstep, netlist=NETLIST) -> str:
+    return compose(netlist, BENCH / "tran.spice", cond.proc, cond.temp, bench_params(cond, spec, vc),
                    {"tstep": tstep, "tstop": tstop}, BENCH / "tb_osc.spice", apf.PARAMS)
 
 
-def loop_deck(cond, spec, vc) -> str:
+def loop_deck(cond, spec, vc, netlist=NETLIST) -> str:
     a = spec["conditions"]["ac"]
-    return compose(NETLIST, BENCH / "loop.spice", cond.proc, cond.temp, _params(cond, spec, vc),
+    return compose(netlist, BENCH / "loop.spice", cond.proc, cond.temp, bench_params(cond, spec, vc),
                    {"ppd": a["points_per_decade"], "fstart": a["fstart"], "fstop": a["fstop"]},
                    BENCH / "tb_loop.spice", apf.PARAMS)
 
 
-# ----------------------------------------------------------------------------------
-# the model: the sections from the apf fit, the two osc_amp copies (B, G) from their AC bench
-
-def predict(section, loop_run: Run) -> dict:
-    """Oscillation frequency where the loop phase is 0 (mod 360 deg), and the loop gain there.
-
-    Loop = T(S1, loaded by B) * H(B) * T(S2, loaded by G) * H(G).
-    """
-    d = loop_run.data("loop_ac")
-    f = d[:, 0]
-    hb, hg = d[:, 1] + 1j * d[:, 2], d[:, 3] + 1j * d[:, 4]
-    # each section is loaded by its amplifier's input: the effective capacitance at each
-    # frequency (the coupling capacitor at low frequency, the pair's gates above its corner)
-    cinb, cing = d[:, 5], d[:, 6]
-    t1 = np.array([section.with_(CL=float(c)).transfer([fi])[0] for fi, c in zip(f, cinb)])
-    t2 = np.array([section.with_(CL=float(c)).transfer([fi])[0] for fi, c in zip(f, cing)])
-    loop = t1 * hb * t2 * hg
-    ph = np.angle(loop)  # wrapped to (-pi, pi]: the loop phase is 0 mod 360 where it crosses 0
-    cross = np.nonzero((np.sign(ph[:-1]) != np.sign(ph[1:])) & (np.abs(ph[:-1]) < math.pi / 2))[0]
-    if len(cross) == 0:
-        raise SimulationError("the model's loop phase never reaches 360 deg: no oscillation predicted")
-    cands = []
-    for i in cross:
-        x = ph[i] / (ph[i] - ph[i + 1])
-        f0 = 10 ** (math.log10(f[i]) + x * (math.log10(f[i + 1]) - math.log10(f[i])))
-        cands.append((float(np.interp(math.log10(f0), np.log10(f), np.abs(loop))), f0))
-    # the intended mode is the crossing nearest the sections' fp (each near -90 deg); another
-    # crossing with loop gain above one is a possible parasitic mode, reported beside it
-    fp = section.fp()
-    gain, f0 = min(cands, key=lambda c: abs(math.log(c[1] / fp)))
-    others = [(g, f) for g, f in cands if f != f0 and g > 1.0]
-    return {"f0": f0, "loop_gain": gain, "starts": gain > 1.0,
-            "parasitic": [{"f0": f, "loop_gain": g} for g, f in others]}
-
-
 def model_run(cond, spec, vc, short=True):
     """(prediction dict, fitted section) at one VC."""
+    from .osc_model import predict, sat_deck
     design = apf.read_design()
     aspec = apf.load_spec()
-    pas, op, loop = run_many([
+    fvcs = apf.fit_vcs(aspec, [vc])
+    pas, op, vcr, loop, sat = run_many([
         (f"osc_passives_{cond.label}", apf.passives_deck(cond, aspec, design)),
-        (f"osc_fitop_{cond.label}_{vc:g}", apf.op_deck(cond, aspec, apf.fit_vcs(aspec, [vc]), design)),
-        (f"osc_loop_{cond.label}_{vc:g}", loop_deck(cond, spec, vc))])
-    for r in (pas, op, loop):
+        (f"osc_fitop_{cond.label}_{vc:g}", apf.op_deck(cond, aspec, fvcs, design)),
+        (f"osc_vcr_{cond.label}_{vc:g}", apf.vcr_deck(cond, aspec, fvcs, design)),
+        (f"osc_loop_{cond.label}_{vc:g}", loop_deck(cond, spec, vc)),
+        (f"osc_sat_{cond.label}_{vc:g}", sat_deck(cond, spec, vc))])
+    for r in (pas, op, vcr, loop, sat):
         if isinstance(r, Exception):
             raise r
-    sec = apf.points_at(apf.fit_points(op, apf.passives_from(pas), design, aspec), [vc])[0].section
-    return predict(sec, loop), sec
+    pts = apf.fit_points(op, apf.passives_from(pas), design, aspec)
+    sec = apf.points_at(pts, [vc])[0].section
+    return predict(sec, loop, sat, vcr_law_with_dibl(pts, vcr, cond.temp), vc, cond.temp), sec
+
+
+def vcr_law_with_dibl(points, vcr_run, temp_c) -> dict:
+    law = apf.vcr_law(points, temp_c)
+    return {**law, "eta": apf.vcr_dibl(vcr_run, law, temp_c)}
 
 
 # ----------------------------------------------------------------------------------
@@ -147,11 +124,20 @@ def measure(run: Run, spec: dict, cycles: int | None = None) -> dict:
 
 
 def simulate(cond, spec, vc, cycles: int, f_guess: float):
-    tstop, tstep = _tran_times(spec, cycles, f_guess)
+    tstop, tstep = tran_times(spec, cycles, f_guess)
     run = run_many([(f"osc_tran_{cond.label}_{vc:g}", tran_deck(cond, spec, vc, tstop, tstep))])[0]
     if isinstance(run, Exception):
         raise run
     return run
+
+
+def with_sections(section_netlist: Path, path: Path) -> Path:
+    """osc.spice with its apf cells taken from *section_netlist* (the extracted layout):
+    the schematic's apf subcircuit removed, the other one included."""
+    text = re.sub(r"^\.subckt\s+apf\s.*?^\.ends\s*$", "", NETLIST.read_text(), flags=re.M | re.S | re.I)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f'* osc with the apf cells of {section_netlist} (napto)\n.include "{section_netlist}"\n{text}')
+    return path
 
 
 def check_vc(vc: float) -> float:
@@ -165,6 +151,7 @@ def check_vc(vc: float) -> float:
 
 def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
     from ..measure import crossing
+    from .osc_model import predict, sat_deck
     c = spec["conditions"]
     vcs = c["vc_points_short" if short else "vc_points"]
     cycles = c["cycles_short" if short else "cycles"]
@@ -176,35 +163,40 @@ def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
         index[lab] = len(jobs)
         jobs += [(f"osc_passives_{lab}", apf.passives_deck(cond, aspec, design)),
                  (f"osc_fitop_{lab}", apf.op_deck(cond, aspec, apf.fit_vcs(aspec, vcs), design)),
-                 (f"osc_slave_{lab}", apf.ac_deck(cond, aspec, vcs, design))]
+                 (f"osc_slave_{lab}", apf.ac_deck(cond, aspec, vcs, design)),
+                 (f"osc_vcr_{lab}", apf.vcr_deck(cond, aspec, apf.fit_vcs(aspec, vcs), design))]
         jobs += [(f"osc_loop_{lab}_{v:g}", loop_deck(cond, spec, v)) for v in vcs]
+        jobs += [(f"osc_sat_{lab}_{v:g}", sat_deck(cond, spec, v)) for v in vcs]
     runs = run_many(jobs, progress=progress)
     results, per_vc, tran_jobs = {}, {}, []
     for cond in conds:
         lab = cond.label
         i = index[lab]
-        pas, op, slave = runs[i:i + 3]
-        loops = runs[i + 3:i + 3 + len(vcs)]
+        pas, op, slave, vcr = runs[i:i + 4]
+        loops = runs[i + 4:i + 4 + len(vcs)]
+        sats = runs[i + 4 + len(vcs):i + 4 + 2 * len(vcs)]
         res = results.setdefault(lab, {})
-        bad = next((r for r in (pas, op, slave) if isinstance(r, Exception)), None)
+        bad = next((r for r in (pas, op, slave, vcr) if isinstance(r, Exception)), None)
         if bad:
             res.update({k: bad for k in MEASURES})
             continue
-        pts = {round(p.vc, 4): p for p in apf.fit_points(op, apf.passives_from(pas), design, aspec)}
-        for v, lr in zip(vcs, loops):
+        fitted = apf.fit_points(op, apf.passives_from(pas), design, aspec)
+        law = vcr_law_with_dibl(fitted, vcr, cond.temp)
+        pts = {round(p.vc, 4): p for p in fitted}
+        for v, lr, sr in zip(vcs, loops, sats):
             entry = per_vc.setdefault(lab, {}).setdefault(v, {})
             d = slave.data(f"ac_vc{v:g}")
             entry["fp_slave"] = crossing(d[:, 0], d[:, 2], -90.0)
-            if isinstance(lr, Exception):
-                entry["error"] = lr
+            if isinstance(lr, Exception) or isinstance(sr, Exception):
+                entry["error"] = lr if isinstance(lr, Exception) else sr
                 continue
             try:
-                entry["pred"] = predict(pts[round(v, 4)].section, lr)
+                entry["pred"] = predict(pts[round(v, 4)].section, lr, sr, law, v, cond.temp)
             except SimulationError as e:
                 entry["error"] = e
                 continue
             tran_jobs.append(((lab, v), (f"osc_tran_{lab}_{v:g}",
-                                         tran_deck(cond, spec, v, *_tran_times(spec, cycles, entry["pred"]["f0"])))))
+                                         tran_deck(cond, spec, v, *tran_times(spec, cycles, entry["pred"]["f0"])))))
     truns = run_many([j for _, j in tran_jobs], progress=progress)
     for ((lab, v), _), r in zip(tran_jobs, truns):
         entry = per_vc[lab][v]
@@ -224,9 +216,10 @@ MEASURES = ("f_min", "f_max", "qerr", "t_start_us", "amp_q_mv", "idd_ua", "thd_i
             "model_err")
 
 
-def _tran_times(spec, cycles, f_guess):
+def tran_times(spec, cycles, f_guess, allowance=None):
     c = spec["conditions"]
-    tstop = c["supply_ramp"] * 2 + c["startup_allowance"] + 1.5 * (cycles + c["settle_cycles"] + 5) / f_guess
+    allowance = c["startup_allowance"] if allowance is None else allowance
+    tstop = c["supply_ramp"] * 2 + allowance + 1.5 * (cycles + c["settle_cycles"] + 5) / f_guess
     return tstop, 1.0 / (f_guess * c["samples_per_cycle"])
 
 

@@ -9,8 +9,12 @@
 //   sections; 4 and 2 sections reproduce the unit ladder within 0.05 dB up to 3 fp).
 //   Cout and Cio: OUT's wiring capacitance to ground and to IN.
 //   vcm = V(vdd, vss)/2 (the self-biased trip point).
-// VCR law (EKV-style interpolation, fitted by napto fit per corner):
-//   g(VC) = kp * ln(1 + exp((V(vc, vss) - vt) / (2 nut)))^alpha
+// VCR law (EKV, fitted per corner to the op bench's 1/Rmos): the drain current
+//   I(y, x) = is [F(zx) - F(zy)], F(z) = ln(1 + e^z)^2,
+//   z_end = ((V(vc) - vt + eta |V(y, x)|)/n - (V(end) - vcm)) / (2 Ut)
+// (eta: the threshold's fall with |Vds|, from napto's VCR bench; |v| smoothed over 0.1 mV)
+// so the small-signal conductance is the fitted g(VC), and a large swing across the VCR
+// (the oscillator's) sees its weak-inversion sinh growth.
 // No laplace_nd (see docs): internal nodes and ddt() only.
 `include "disciplines.vams"
 
@@ -33,22 +37,23 @@ module apf_va(vdd, vss, in, out, vc);
   parameter real cio  = 0.0;
   parameter real cr1  = 0.0     from [0:inf);
   parameter real cr2  = 0.0     from [0:inf);
-  parameter real kp   = 1.0e-4  from (0:inf);
+  parameter real is   = 1.0e-6  from (0:inf);
   parameter real vt   = 0.56;
-  parameter real nut  = 0.035   from (0:inf);
-  parameter real alpha = 2.0    from (0:inf);
+  parameter real n    = 1.3     from (0:inf);
+  parameter real eta  = 0.0;
 
-  real vcm, g, u;
+  real vcm, vp, qx, qy;
 
   analog begin
     vcm = V(vdd, vss) / 2;
-    u = (V(vc, vss) - vt) / (2 * nut);
-    g = kp * pow(ln(1 + limexp(u)), alpha) + 1e-12;
+    vp = (V(vc, vss) - vt + eta * sqrt(V(y, x) * V(y, x) + 1e-8)) / n;
+    qx = ln(1 + limexp((vp - (V(x, vss) - vcm)) / (2 * $vt)));
+    qy = ln(1 + limexp((vp - (V(y, vss) - vcm)) / (2 * $vt)));
 
     I(in, y)   <+ c * ddt(V(in, y));
     I(y, yg)   <+ V(y, yg) / rg;
     I(yg, vss) <+ cin * ddt(V(yg, vss));
-    I(y, x)    <+ g * V(y, x);
+    I(y, x)    <+ is * (qx * qx - qy * qy) + 1e-12 * V(y, x);
     I(y, x)    <+ cyx * ddt(V(y, x));
     // buffer delay: z follows y through a first-order lag (a 1 S node)
     I(z, vss)  <+ V(z, vss) - V(y, vss);

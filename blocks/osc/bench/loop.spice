@@ -1,5 +1,9 @@
 * AC transfer of the amplifier as B and as G, and their input capacitances.
 .control
+op
+let vob = v(ob)
+let vrb = v(rb)
+echo "RES vout=$&vob vref=$&vrb"
 set wr_singlescale
 set wr_vecnames
 ac dec $ppd $fstart $fstop

@@ -1,0 +1,8 @@
+* Amplifier fixture for its large-signal bench: the cell as B (driven at INP by a sine of
+* amp_v at amp_f around the section output's DC, INN on its own REF) driving an apf section.
+VDD vdd 0 {vdd_v}
+VSS vss 0 0
+VC vc 0 {vc_v}
+VIN in 0 dc {vcm} sin({vcm} {amp_v} {amp_f})
+XB vdd vss in rb ob rb osc_amp
+XLB vdd vss ob vc lob apf

@@ -1,0 +1,42 @@
+// osc_amp: behavioural view of the oscillator's loop amplifier (napto).
+// Structure of blocks/osc/osc_amp.sch around its bias point:
+//   each input through the coupling capacitor cc to a gate node (ga, gb) carrying the pair's
+//   gate capacitance cg and the bias resistor rg (the high-pass corner);
+//   the cell's gain a0 acts on V(ga, gb), limited to +-vlim (tanh: the last differential
+//   pair is the limiter), then two real poles t1, t2 (the stages and the follower);
+//   OUT is a source at the follower's DC level vout; REF a source at vref behind rref.
+// Every parameter comes from napto's fit of the transistor cell (AC bench and a large-signal
+// bench), not typed in.  No laplace_nd: internal nodes and ddt() only.
+`include "disciplines.vams"
+
+module osc_amp_va(vdd, vss, inp, inn, out, ref);
+  inout vdd, vss, inp, inn, out, ref;
+  electrical vdd, vss, inp, inn, out, ref, ga, gb, p1, p2;
+
+  parameter real cc   = 200e-15 from (0:inf);
+  parameter real cg   = 30e-15  from [0:inf);
+  parameter real rg   = 1.0e6   from (0:inf);
+  parameter real a0   = 100.0   from (0:inf);
+  parameter real vlim = 0.1     from (0:inf);
+  parameter real t1   = 1.0e-9  from [0:inf);
+  parameter real t2   = 1.0e-9  from [0:inf);
+  parameter real vout = 0.25;
+  parameter real vref = 0.41;
+  parameter real rref = 1.0e4   from (0:inf);
+
+  real u;
+
+  analog begin
+    // coupling networks
+    I(inp, ga) <+ cc * ddt(V(inp, ga));
+    I(ga, vss) <+ cg * ddt(V(ga, vss)) + V(ga, vss) / rg;
+    I(inn, gb) <+ cc * ddt(V(inn, gb));
+    I(gb, vss) <+ cg * ddt(V(gb, vss)) + V(gb, vss) / rg;
+    // gain and limiting, then two poles (1 S nodes)
+    u = vlim * tanh(a0 * V(ga, gb) / vlim);
+    I(p1, vss) <+ V(p1, vss) - u + t1 * ddt(V(p1, vss));
+    I(p2, vss) <+ V(p2, vss) - V(p1, vss) + t2 * ddt(V(p2, vss));
+    V(out, vss) <+ vout + V(p2, vss);
+    I(ref, vss) <+ (V(ref, vss) - vref) / rref;
+  end
+endmodule

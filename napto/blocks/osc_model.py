@@ -1,0 +1,193 @@
+"""The oscillator's behavioural model: the fitted sections and the two osc_amp copies (B, G)
+from their AC bench give the small-signal loop (frequency where its phase is 360 deg, start-up
+condition); the amplifier's limiting level (large-signal bench) and the VCR's EKV law then give
+the amplitude and the VCR's conductance under that swing (its describing function), which moves
+the frequency at low VC, where the VCR is in weak inversion."""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+from ..errors import SimulationError
+from ..model.nodal import node_voltages
+from ..ngspice import Run, compose, num
+
+SAT_AMPLITUDE = 0.1      # V at INP: far above the limiting level (gain ~10)
+SAT_FREQUENCY = 2.0e6    # Hz: in band, below the output poles
+SAT_CYCLES = 12
+ITERATIONS = 8           # frequency <-> amplitude <-> VCR conductance
+
+
+def sat_deck(cond, spec, vc, netlist=None) -> str:
+    from . import apf, osc
+    tstep = 1.0 / (SAT_FREQUENCY * 200)
+    return compose(netlist or osc.NETLIST, osc.BENCH / "amp_sat.spice", cond.proc, cond.temp,
+                   {**osc.bench_params(cond, spec, vc), "amp_v": SAT_AMPLITUDE, "amp_f": SAT_FREQUENCY},
+                   {"tstep": tstep, "tstop": SAT_CYCLES / SAT_FREQUENCY}, osc.BENCH / "tb_amp.spice",
+                   apf.PARAMS)
+
+
+# ----------------------------------------------------------------------------------
+# the amplifier
+
+def amp_transfer(f, q: dict):
+    """Small-signal transfer of the amplifier's behavioural structure (osc_amp.va)."""
+    s = 2j * math.pi * np.asarray(f)
+    hp = s * q["cc"] * q["rg"] / (1 + s * q["rg"] * (q["cc"] + q["cg"]))
+    return hp * q["a0"] / ((1 + s * q["t1"]) * (1 + s * q["t2"]))
+
+
+def fit_amp(loop: Run, sat: Run) -> dict:
+    """osc_amp_va parameters from the cell's AC bench (as B) and its large-signal bench."""
+    from scipy.optimize import least_squares
+    d = loop.data("loop_ac")
+    f, hb, cin = d[:, 0], d[:, 1] + 1j * d[:, 2], d[:, 5]
+    cc = float(cin[0])                                  # lowest frequency: the coupling capacitor
+    c_hf = float(np.median(cin[(f > 2e7) & (f < 6e7)]))  # above the corner: cc in series with cg
+    if not 0 < c_hf < cc:
+        raise SimulationError(f"{loop.name}: amplifier input capacitance {c_hf:g} F is not below cc {cc:g} F")
+    cg = cc * c_hf / (cc - c_hf)
+    sel = (f >= 3e4) & (f <= 6e7)                       # the band and 3x above it
+    g_peak = float(np.max(np.abs(hb[sel])))
+    f_lo = float(f[sel][np.argmax(np.abs(hb[sel]) > g_peak / math.sqrt(2))])
+    x0 = [math.log(1 / (2 * math.pi * f_lo * (cc + cg))), math.log(g_peak * (cc + cg) / cc),
+          math.log(1e-9), math.log(0.5e-9)]
+
+    def q_of(x):
+        return {"cc": cc, "cg": cg, "rg": math.exp(x[0]), "a0": math.exp(x[1]),
+                "t1": math.exp(x[2]), "t2": math.exp(x[3])}
+
+    def resid(x):
+        r = np.log(amp_transfer(f[sel], q_of(x)) / hb[sel])   # log-magnitude and phase alike
+        return np.concatenate([r.real, r.imag])
+
+    sol = least_squares(resid, x0)
+    q = q_of(sol.x)
+    rec = {k: v for r in loop.records for k, v in r.items()}
+    # limiting level: the output's fundamental with the input far above the limit, referred back
+    # through the two poles (a tanh driven hard is a square wave: fundamental 4/pi of its level)
+    s = sat.data("amp_sat")
+    t, vo = s[:, 0], s[:, 1]
+    keep = t >= t[-1] - 4 / SAT_FREQUENCY
+    fund = 2 * abs(np.mean((vo[keep] - vo[keep].mean()) * np.exp(-2j * math.pi * SAT_FREQUENCY * t[keep])))
+    w = 2 * math.pi * SAT_FREQUENCY
+    q["vlim"] = fund * math.pi / 4 * abs((1 + 1j * w * q["t1"]) * (1 + 1j * w * q["t2"]))
+    q["vout"], q["vref"] = num(rec, "vout", loop.name), num(rec, "vref", loop.name)
+    q["fit_error"] = float(np.max(np.abs(sol.fun)))
+    return q
+
+
+def tanh_gain(a: float) -> float:
+    """Describing-function gain of tanh at input amplitude a (1 for a -> 0)."""
+    th = np.linspace(0, 2 * math.pi, 257)[:-1]
+    return float(np.mean(np.tanh(a * np.sin(th)) * np.sin(th)) * 2 / a) if a > 1e-9 else 1.0
+
+
+def drive_for_gain(n: float) -> float:
+    """Input amplitude (in units of the limiter's linear range) where tanh's gain is n < 1."""
+    lo, hi = 1e-6, 1e4
+    for _ in range(80):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if tanh_gain(mid) > n else (lo, mid)
+    return math.sqrt(lo * hi)
+
+
+# ----------------------------------------------------------------------------------
+# the VCR under a swing
+
+def vcr_conductance(law: dict, vc: float, ut: float, y, x) -> float:
+    """Fundamental conductance of the VCR law for periodic node swings y, x (volts around the
+    channel's rest potential, one period sampled uniformly): I1 / (Vy - Vx)1."""
+    from .apf import vcr_current
+    i = vcr_current(law, vc, ut, y, x)
+    e = np.exp(-2j * math.pi * np.arange(len(y)) / len(y))
+    return float((np.mean(i * e) / np.mean((y - x) * e)).real)
+
+
+def section_swing(sec, amp: dict, a: float, f0: float, harmonics=(1, 3, 5, 7, 9)):
+    """Y and X of a section over one period when its input is the amplifier's output: the
+    limiter's tanh(a sin) through the amplifier's two poles, harmonic by harmonic."""
+    n = 256
+    th = 2 * math.pi * np.arange(n) / n
+    u = amp["vlim"] * np.tanh(a * np.sin(th))
+    uk = np.fft.rfft(u) / n * 2
+    y = np.zeros(n)
+    x = np.zeros(n)
+    for k in harmonics:
+        w = 2 * math.pi * k * f0
+        vin = uk[k] / ((1 + 1j * w * amp["t1"]) * (1 + 1j * w * amp["t2"]))
+        vy, vx = node_voltages(sec, [k * f0])[0][:2]
+        y += np.real(vin * vy * np.exp(1j * k * th))
+        x += np.real(vin * vx * np.exp(1j * k * th))
+    return y, x
+
+
+def vcr_small(law: dict, vc: float, ut: float) -> float:
+    z = (vc - law["vt"]) / (2 * law["n"] * ut)
+    return law["is"] / ut * math.log1p(math.exp(z)) / (1 + math.exp(-z))
+
+
+# ----------------------------------------------------------------------------------
+# the loop
+
+def loop_crossing(section, loop_run: Run) -> dict:
+    """Oscillation frequency where the small-signal loop phase is 0 (mod 360 deg).
+
+    Loop = T(S1, loaded by B) * H(B) * T(S2, loaded by G) * H(G)."""
+    d = loop_run.data("loop_ac")
+    f = d[:, 0]
+    hb, hg = d[:, 1] + 1j * d[:, 2], d[:, 3] + 1j * d[:, 4]
+    # each section is loaded by its amplifier's input: the effective capacitance at each
+    # frequency (the coupling capacitor at low frequency, the pair's gates above its corner)
+    cinb, cing = d[:, 5], d[:, 6]
+    t1 = np.array([section.with_(CL=float(c)).transfer([fi])[0] for fi, c in zip(f, cinb)])
+    t2 = np.array([section.with_(CL=float(c)).transfer([fi])[0] for fi, c in zip(f, cing)])
+    loop = t1 * hb * t2 * hg
+    ph = np.angle(loop)  # wrapped to (-pi, pi]: the loop phase is 0 mod 360 where it crosses 0
+    cross = np.nonzero((np.sign(ph[:-1]) != np.sign(ph[1:])) & (np.abs(ph[:-1]) < math.pi / 2))[0]
+    if len(cross) == 0:
+        raise SimulationError("the model's loop phase never reaches 360 deg: no oscillation predicted")
+    cands = []
+    for i in cross:
+        x = ph[i] / (ph[i] - ph[i + 1])
+        f0 = 10 ** (math.log10(f[i]) + x * (math.log10(f[i + 1]) - math.log10(f[i])))
+        cands.append((float(np.interp(math.log10(f0), np.log10(f), np.abs(loop))), f0))
+    # the intended mode is the crossing nearest the sections' fp (each near -90 deg); another
+    # crossing with loop gain above one is a possible parasitic mode, reported beside it
+    fp = section.fp()
+    gain, f0 = min(cands, key=lambda c: abs(math.log(c[1] / fp)))
+    others = [(g, fo) for g, fo in cands if fo != f0 and g > 1.0]
+    return {"f0": f0, "loop_gain": gain, "starts": gain > 1.0,
+            "parasitic": [{"f0": fo, "loop_gain": g} for g, fo in others]}
+
+
+def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: float) -> dict:
+    """Small-signal crossing and start-up condition, then the settled oscillation: the
+    amplifiers' limiters compress the loop gain to one (tanh describing function), which sets
+    the sections' input amplitude; the VCR's conductance under that swing (EKV describing
+    function) replaces its small-signal value; repeated until the frequency settles."""
+    from . import apf
+    small = loop_crossing(section, loop_run)
+    out = {**small, "f0_small": small["f0"], "amplitude": None}
+    if not small["starts"]:
+        return out
+    amp = fit_amp(loop_run, sat_run)
+    ut = apf.thermal_voltage(temp_c)
+    g0 = vcr_small(law, vc, ut)
+    sec, cur = section, small
+    for _ in range(ITERATIONS):
+        a = drive_for_gain(1.0 / cur["loop_gain"])
+        w = 2 * math.pi * cur["f0"]
+        poles = abs(1 / ((1 + 1j * w * amp["t1"]) * (1 + 1j * w * amp["t2"])))
+        amplitude = amp["vlim"] * a * tanh_gain(a) * poles     # amplifier output, fundamental
+        y, x = section_swing(sec, amp, a, cur["f0"])
+        ratio = vcr_conductance(law, vc, ut, y, x) / g0
+        sec = section.with_(Rmos=section.Rmos / ratio)
+        nxt = loop_crossing(sec, loop_run)
+        done = abs(nxt["f0"] / cur["f0"] - 1) < 1e-4
+        cur = {**nxt, "loop_gain": nxt["loop_gain"]}
+        if done:
+            break
+    out.update({"f0": cur["f0"], "amplitude": amplitude, "rmos_ratio": 1 / ratio})
+    return out
