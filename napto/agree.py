@@ -150,7 +150,7 @@ def run_agree(corners: str, view: str, short: bool, model_scale=None, va_scale=N
         print("  agree: oscillator ...", file=sys.stderr, flush=True)
         orows = osc_agree.compare(conds, short, design, model_scale=model_scale)
         overdict, ook = osc_agree.judge(lim["limits"]["osc_freq_error"], orows)
-        otext = osc_agree.table(orows, overdict, lim["limits"]["osc_freq_error"])
+        otext = osc_agree.table(orows, overdict, lim["limits"]["osc_freq_error"], view)
         write_osc_outputs(orows, overdict, ook, view, otext)
         text += "\n" + otext
         ok = ok and ook

@@ -52,7 +52,7 @@ def run_datasheet(block: str, corners: str | None) -> int:
     for view in ("sch", "pex") if extracted else ("sch",):
         try:
             agree_ok = run_agree(",".join(c.label for c in conds), view, short=False, quiet=True) == 0
-            agree_text = (BUILD / "agree" / "apf.txt").read_text()
+            agree_text = (BUILD / "agree" / "apf.txt").read_text() + (BUILD / "agree" / "osc.txt").read_text()
         except Exception as e:  # reported in the datasheet, never a silent gap
             agree_ok, agree_text = False, f"agreement could not be run: {e}\n"
         name = "the schematic netlist" if view == "sch" else "the extracted layout"

@@ -139,9 +139,10 @@ def judge(limit: dict, rows_by_corner: dict) -> tuple[dict, bool]:
     return verdict, ok_all
 
 
-def table(rows_by_corner: dict, verdict: dict, limit: dict) -> str:
-    L = ["\noscillator (transistor osc.spice; model: fitted sections and the amplifier's AC bench; "
-         "Verilog-A: apf_va + osc_amp_va):"]
+def table(rows_by_corner: dict, verdict: dict, limit: dict, view: str = "sch") -> str:
+    which = "osc.spice" if view == "sch" else "osc.spice with the extracted apf cells"
+    L = [f"\noscillator (transistor: {which}; model: fitted sections, the amplifier's AC and "
+         "large-signal benches; Verilog-A: apf_va + osc_amp_va):"]
     for lab, rows in rows_by_corner.items():
         L.append(f"\n{lab}:")
         L.append(f"  {'VC':>6} {'f osc':>9} {'f model':>9} {'err %':>7} {'f VA':>9} {'err %':>7}")

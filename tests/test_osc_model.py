@@ -1,0 +1,69 @@
+"""The oscillator model's large-signal pieces, against closed forms (no simulator)."""
+import math
+
+import numpy as np
+import pytest
+
+from napto.blocks.apf import thermal_voltage, vcr_current
+from napto.blocks.osc_model import (amp_transfer, drive_for_gain, section_swing, tanh_gain,
+                                    vcr_conductance, vcr_small)
+from napto.model import Section
+
+LAW = {"is": 1.4e-6, "vt": 0.534, "n": 1.3}
+UT = thermal_voltage(27.0)
+
+
+def test_tanh_describing_function():
+    assert tanh_gain(1e-4) == pytest.approx(1.0, abs=1e-6)
+    # a hard-driven tanh is a square wave: fundamental 4/pi, gain 4/(pi a)
+    assert tanh_gain(200.0) == pytest.approx(4 / (math.pi * 200.0), rel=0.02)
+    for n in (0.9, 0.5, 1 / 3, 0.1):
+        assert tanh_gain(drive_for_gain(n)) == pytest.approx(n, rel=1e-4)
+
+
+def test_vcr_law_small_signal_and_growth():
+    for vc in (0.45, 0.5, 0.7, 0.9):
+        g0 = vcr_small(LAW, vc, UT)
+        dv = 1e-5
+        assert vcr_current(LAW, vc, UT, dv / 2, -dv / 2) / dv == pytest.approx(g0, rel=1e-3)
+    # weak inversion: symmetric drive grows as sinh(v/2Ut) / (v/2Ut) without DIBL
+    deep = {**LAW, "vt": 0.9}
+    v = 0.04
+    g = vcr_current(deep, 0.45, UT, v / 2, -v / 2) / v / vcr_small(deep, 0.45, UT)
+    assert g == pytest.approx(math.sinh(v / (2 * UT)) / (v / (2 * UT)), rel=0.01)
+    # the threshold's fall with |Vds| adds conductance, more in weak inversion
+    with_eta = {**LAW, "eta": 0.1}
+    r_lo = vcr_current(with_eta, 0.5, UT, 0.015, -0.015) / vcr_current(LAW, 0.5, UT, 0.015, -0.015)
+    r_hi = vcr_current(with_eta, 0.9, UT, 0.015, -0.015) / vcr_current(LAW, 0.9, UT, 0.015, -0.015)
+    assert r_lo > r_hi > 1.0
+
+
+def test_vcr_fundamental_conductance():
+    th = 2 * math.pi * np.arange(256) / 256
+    tiny = 1e-5 * np.sin(th)
+    assert vcr_conductance(LAW, 0.5, UT, tiny, -tiny) == pytest.approx(vcr_small(LAW, 0.5, UT), rel=1e-3)
+    big = 0.015 * np.sin(th)
+    assert vcr_conductance(LAW, 0.5, UT, big, -big) > vcr_small(LAW, 0.5, UT)
+
+
+def test_section_swing_is_the_linear_response_for_a_small_drive():
+    """With the limiter linear (small a) the swing at Y is the fundamental through the poles and
+    the section: a0-free check against the nodal solve."""
+    sec = Section(C=1.2e-12, R2=9e3, m=6, Rmos=100e3, RO=300.0, k=0.96, Cin=1.4e-12, Cx=1.6e-12)
+    amp = {"vlim": 0.04, "t1": 2.6e-9, "t2": 2.6e-9}
+    a, f0 = 1e-3, 1.4e6
+    y, x = section_swing(sec, amp, a, f0)
+    from napto.model.nodal import node_voltages
+    vy = node_voltages(sec, [f0])[0][0]
+    w = 2 * math.pi * f0
+    expect = amp["vlim"] * a * abs(vy) / abs((1 + 1j * w * amp["t1"]) * (1 + 1j * w * amp["t2"]))
+    assert (y.max() - y.min()) / 2 == pytest.approx(expect, rel=1e-3)
+
+
+def test_amplifier_structure():
+    q = {"cc": 200e-15, "cg": 30e-15, "rg": 1e6, "a0": 15.0, "t1": 2e-9, "t2": 2e-9}
+    f = np.array([1e3, 5e6, 1e9])
+    h = amp_transfer(f, q)
+    assert abs(h[0]) < 0.05                                             # blocked at DC
+    assert abs(h[1]) == pytest.approx(15.0 * 200 / 230, rel=0.05)       # mid-band: a0 cc/(cc+cg)
+    assert abs(h[2]) < 0.1                                              # the two poles

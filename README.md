@@ -31,7 +31,7 @@ per-corner model include is generated under `build/models/` at run time.
 | hand analysis, first milestone, reasons for every revised limit | `docs/hand-analysis.md` |
 | oscillator: schematic, spec, benches | `blocks/osc/` (`osc.sch`, `osc_amp.sch`, `osc_bias.sch`, `spec.yaml`, `bench/`) |
 | oscillator: hand analysis, measured state | `docs/osc-analysis.md` |
-| Verilog-A view, agreement limits | `blocks/apf/veriloga/apf.va`, `blocks/apf/agree.yaml` |
+| Verilog-A views, agreement limits | `blocks/apf/veriloga/apf.va`, `blocks/osc/veriloga/osc_amp.va`, `blocks/apf/agree.yaml` |
 | sizing space, planted faults | `blocks/apf/size.yaml`, `blocks/apf/faults.yaml` |
 | behavioural model: paper eqs. (5)-(21) and a nodal solve | `napto/model/allpass.py`, `napto/model/nodal.py` |
 | runner (one for every command), trimmed models | `napto/ngspice.py`, `napto/pdk.py` |
@@ -59,8 +59,10 @@ per-corner model include is generated under `build/models/` at run time.
   Conditions are `proc[@TEMPC][@VDDV]`, e.g. `ss@-40C@0.855V`; `--full` runs the spec's
   full set (process, R/C corners, -40/27/85 C, supply ±5 %).
 - `fit` extracts Rmos(VC) (VCR gds at Vds = 0), RO and k (operating point of the buffer), and
-  the effective capacitances at Y and X (an AC probe of the internal nodes), prints the
-  table, writes `build/fit/apf_<corner>.json` and a PNG of Rmos(VC) and fp(VC).
+  from AC probes of the internal nodes at six frequencies (one least-squares problem over
+  every VC) Cin, the gates' resistance Rg, the Miller Cyx, Cx, the buffer's own delay tau (the
+  paper's eq. 10 beta(s)) and OUT's wiring to ground and to IN; prints the table, writes
+  `build/fit/apf_<corner>.json` and a PNG of Rmos(VC) and fp(VC).
 - `datasheet` is `check` at full length plus the datasheet page with Bode plots, fp(VC) and
   the output spectrum (small PNGs in `docs/datasheet/img/`).
 
@@ -78,15 +80,25 @@ per-corner model include is generated under `build/models/` at run time.
   (`blocks/apf/veriloga/apf.va`, compiled with OpenVAF, its parameters from the fit) against
   the transistor view: the schematic netlist (`sch`) or the extracted layout (`pex`, once
   `make pex` has made it). It compares the -90 degree frequency of the model with the
-  transistor's at every VC in the band, and the Verilog-A gain and phase from fp/10 to 3 fp;
-  limits in `blocks/apf/agree.yaml`; table, JSON and overlay PNGs under `build/agree/`.
+  transistor's at every VC in the band, and the Verilog-A gain and phase from fp/10 to 3 fp.
+  Then the oscillator: the transistor oscillator (with the extracted sections under `pex`; the
+  amplifier has no layout yet) against the model's prediction and against its Verilog-A view
+  (two `apf_va` and two `osc_amp_va`, wired as `osc.sch`; the amplifier's parameters fitted
+  from its AC bench and a large-signal bench). The VCR law in both is EKV with the
+  threshold's fall with |Vds| (eta, from the VCR bench `blocks/apf/bench/vcr.spice`): at low
+  VC the VCR is in weak inversion and the oscillation's swing raises its conductance by about
+  8 %, which moves the frequency by as much; the model takes it as a describing function
+  (limiter level from the amplifier, swing harmonic by harmonic through the section).
+  Limits in `blocks/apf/agree.yaml`; tables, JSON and PNGs (Bode overlays, f(VC) of the
+  three oscillator views) under `build/agree/`.
 
 - `osc` runs the transistor-level quadrature oscillator (`blocks/osc/`: two apf cells and two
   copies of one AC-coupled differential amplifier `osc_amp`, driven at INP between S1 and S2
   and at INN between S2 and S1, so their excess phases cancel in the quadrature) from a supply
   ramp, and prints frequency, amplitude, quadrature error, start-up time, current and THD beside
   the model's predicted frequency (sections from the apf fit, the two amplifiers from their
-  AC bench); PNG of I/Q and the Lissajous figure under `build/osc/`.
+  AC bench, the limiter level and the VCR's describing function for the settled swing;
+  `napto/blocks/osc_model.py`); PNG of I/Q and the Lissajous figure under `build/osc/`.
 - `mc` is a fixed-seed local-mismatch Monte Carlo (`tt_mm`) of the rows where matching matters
   (gain level, flatness, phase at fp): mean, sigma, worst, yield, histograms under `build/mc/`.
   Run r uses seed + r, so the numbers do not depend on `--jobs`.

@@ -39,9 +39,21 @@ cell driven at INP (B) and at INN (G) gives outputs of opposite sign with the sa
 
 The section's phase moves with its input amplitude where the VCR is near threshold (VC 0.5 V,
 1.7 MHz, tt, measured with a sine into one section): 2.4 deg at 30 mV, 4.6 deg at 60 mV, 7.5 deg
-at 100 mV. The small-signal model cannot see that; at VC 0.5 it predicts the frequency 7.6 % low
-(1.30 vs 1.40 MHz), at VC 0.7 and 0.9 within 3 %. The limiter is set for about 35 mV at a
-section input (5 mV at I and Q).
+at 100 mV. With the VCR replaced by a linear resistor of the same value the shift is gone
+(-114.84 deg at 1 mV and at 40 mV, 1.4 MHz), so it is the VCR's. A DC sweep of the device alone
+(W 3.25, L 0.9, VC 0.5, channel centred on 0.45 V) shows its conductance rising linearly with
+|Vds|: +2.9 % at 10 mV, +11 % at 40 mV. An EKV law alone gives only +0.25 / +4 % (its growth
+is quadratic, sinh-like); the rest is the threshold falling with |Vds| (the model's DIBL),
+eta = 0.11 V/V fitted by `napto` from a VCR bench (`blocks/apf/bench/vcr.spice`, 1 mV and 30 mV).
+
+The small-signal model therefore predicted the frequency 7.8 % low at VC 0.5 (1.29 vs 1.40 MHz)
+and within 3 % at 0.7 and 0.9. The model now settles the oscillation: the limiter (a tanh of the
+amplifier's fitted level, 38 mV) compresses the loop gain to one, which sets the amplifier's
+output; that waveform, harmonic by harmonic through the section's node transfers, gives the
+VCR's swing; the EKV-with-eta law gives its fundamental conductance (-7.7 % Rmos at tt, VC 0.5),
+and the loop is solved again until the frequency settles. Model against the transistor
+oscillator, worst over VC 0.5-0.9 (9 points): tt 3.7 %, ss 4.0 %, ff 3.7 %; the Verilog-A view
+(the same law in `apf.va`, `osc_amp.va` for the amplifiers): 3.7 / 2.7 / 4.3 %.
 
 ## 4. State (short benches, VC 0.5 / 0.7 / 0.9, schematic)
 
@@ -63,3 +75,29 @@ change differently with corner. A lower corner (Cc 14 um, 1.7 Mohm) moved the bo
 but slowed start-up to 2.6 us and raised THD to 15 %; not kept. Below VC 0.5 the loop oscillates
 in a second mode near 45 MHz (the sections at -180 deg each, the amplifiers at -90 deg each), so the
 VC range stays 0.5-0.9 V.
+
+## 5. Tracking: what was tried (not kept)
+
+Tracking needs the amplifiers' phase at the oscillation frequency not to move with corner; the
+coupling's lead does (it is atan(fc/f), and f at VC 0.5 runs from 0.9 MHz at ss to 2.1 at ff).
+
+- A replica VCR (nvt, gate on VC) as the coupling resistor, so that fc tracks fp: with the gate
+  nodes at the amplifier's bias (0.63 V) the replica's channel sits 0.18 V above the section's
+  VCR and the ratio moves by e^(0.18/nUt) over VC (fc 0.3 fp at VC 0.5, 0.45 fp at 0.9, gain lost
+  at the top); with the bias at 0.45 V the lvt input pair starves (stage gain 12 -> 4.7), and a
+  native-device input pair is in strong inversion there (gain 1.5). Not workable at 0.9 V without
+  a level shift of VC.
+- A pseudo-resistor (nvt, gate on its own bias node: G ohms) with a power-on precharge (a pfet
+  tying the gate node to the bias while an RC ramp is low): tracking then passes (3.0 % ss, 4.0 %
+  ff at VC 0.5) and f_low reaches 0.96 MHz at tt, but the gate nodes settle only to within 2-4 mV
+  after the precharge (the section's own output settles with Rmos C, up to 1 us at VC 0.5), and
+  the amplifier's DC gain to its limiter (about 180) turns that into a saturated limiter:
+  start-up 8 us (tt) to 29 us (ss). Also found there: the xhigh_po loads of 2.3 um reach a
+  second, non-physical operating point (22 V at D3) through the model's voltage coefficient;
+  long high_po loads do not.
+
+What this leaves for the next design step: the amplifier's DC gain from its input to the
+limiter is about 180, so a 1 mV input offset (the pair's mismatch is of that order) already
+moves the limiter; an offset-tolerant amplifier (AC coupling between stages, or a slow DC
+servo around the first two) is needed before the coupling can be slowed, and then the
+pseudo-resistor coupling above gives the tracking.
