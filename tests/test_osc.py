@@ -72,3 +72,15 @@ def test_startup_ignores_the_power_up_transient(tmp_path):
     m = osc.measure(Run("bump", tmp_path), spec, 10)
     assert 2.8e-6 < m["t_start"] + spec["conditions"]["supply_ramp"] < 3.6e-6
     assert abs(m["qerr"]) < 0.5 and abs(m["f0"] / f - 1) < 1e-3
+
+
+def test_mismatch_sample_deck():
+    """A mismatch sample runs on the corner's _mm models, re-read with its own seed before the
+    transient; the nominal deck has neither."""
+    from napto.conditions import parse
+    spec = osc.load_spec()
+    cond = parse("ss", 0.9)
+    deck = osc.tran_deck(cond, spec, 0.7, 5e-6, 1e-9, mismatch_seed=7)
+    assert "sky130_ss_mm.spice" in deck and "setseed 7\nmc_source\ntran " in deck
+    plain = osc.tran_deck(cond, spec, 0.7, 5e-6, 1e-9)
+    assert "_mm" not in plain and "mc_source" not in plain

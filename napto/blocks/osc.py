@@ -31,9 +31,15 @@ def bench_params(cond, spec, vc):
             "t_ramp": c["supply_ramp"]}
 
 
-def tran_deck(cond, spec, vc, tstop, tstep, netlist=NETLIST) -> str:
-    return compose(netlist, BENCH / "tran.spice", cond.proc, cond.temp, bench_params(cond, spec, vc),
-                   {"tstep": tstep, "tstop": tstop}, BENCH / "tb_osc.spice", apf.PARAMS)
+def tran_deck(cond, spec, vc, tstop, tstep, netlist=NETLIST, mismatch_seed=None) -> str:
+    """The start-up transient; with *mismatch_seed*, on the corner's local-mismatch models
+    (<proc>_mm), the circuit re-read with that seed before the run."""
+    proc, edit = cond.proc, None
+    if mismatch_seed is not None:
+        proc = cond.proc + "_mm"
+        edit = lambda text: text.replace("\ntran ", f"\nsetseed {mismatch_seed}\nmc_source\ntran ", 1)  # noqa: E731
+    return compose(netlist, BENCH / "tran.spice", proc, cond.temp, bench_params(cond, spec, vc),
+                   {"tstep": tstep, "tstop": tstop}, BENCH / "tb_osc.spice", apf.PARAMS, bench_edit=edit)
 
 
 def loop_deck(cond, spec, vc, netlist=NETLIST) -> str:
@@ -197,7 +203,27 @@ def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
                 continue
             tran_jobs.append(((lab, v), (f"osc_tran_{lab}_{v:g}",
                                          tran_deck(cond, spec, v, *tran_times(spec, cycles, entry["pred"]["f0"])))))
-    truns = run_many([j for _, j in tran_jobs], progress=progress)
+    # local mismatch: does the oscillator still start?  N seeded samples at one VC per corner
+    mm_vc, n_mm = c["mismatch_vc"], c["mismatch_samples_short" if short else "mismatch_samples"]
+    mm_jobs = []
+    for cond in conds:
+        pred = per_vc.get(cond.label, {}).get(mm_vc, {}).get("pred")
+        if pred is None:
+            continue
+        times = tran_times(spec, MIN_CYCLES, pred["f0"], c["mismatch_allowance"])
+        mm_jobs += [(cond.label, (f"osc_mm_{cond.label}_{k}", tran_deck(cond, spec, mm_vc, *times, mismatch_seed=k)))
+                    for k in range(1, n_mm + 1)]
+    truns = run_many([j for _, j in tran_jobs] + [j for _, j in mm_jobs], progress=progress)
+    mm_runs, truns = truns[len(tran_jobs):], truns[:len(tran_jobs)]
+    mm = {}
+    for (lab, _), r in zip(mm_jobs, mm_runs):
+        try:
+            if isinstance(r, Exception):
+                raise r
+            measure(r, spec, MIN_CYCLES)
+            mm.setdefault(lab, []).append(True)
+        except SimulationError:
+            mm.setdefault(lab, []).append(False)
     for ((lab, v), _), r in zip(tran_jobs, truns):
         entry = per_vc[lab][v]
         try:
@@ -208,12 +234,14 @@ def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
             entry["error"] = e
     for lab, entries in per_vc.items():
         results[lab] = _summarise(entries, per_vc.get("tt"))
+        results[lab]["mm_yield"] = (100.0 * sum(mm[lab]) / len(mm[lab]) if mm.get(lab) else
+                                    SimulationError(f"no mismatch samples at VC {mm_vc:g} (no prediction there)"))
     results["_per_vc"] = per_vc
     return results
 
 
 MEASURES = ("f_min", "f_max", "qerr", "t_start_us", "amp_q_mv", "idd_ua", "thd_i", "track_err",
-            "model_err")
+            "model_err", "mm_yield")
 
 
 def tran_times(spec, cycles, f_guess, allowance=None):

@@ -96,6 +96,18 @@ coupling's lead does (it is atan(fc/f), and f at VC 0.5 runs from 0.9 MHz at ss 
   second, non-physical operating point (22 V at D3) through the model's voltage coefficient;
   long high_po loads do not.
 
+## 6. Local mismatch: the amplifier saturates on its own offset
+
+Operating point of the oscillator at VC 0.7, tt_mm (the kit's local mismatch), four samples:
+the amplifier's stage outputs (B, differential) are 5-37 mV after stage 1, 7-130 mV after stage
+2, 24-200 mV after stage 3 and 25-93 mV at the limiter, i.e. the limiter sits at its rail in
+three of four samples. A transient from the supply ramp with `setseed 1..6; mc_source` at
+VC 0.7 (12 us) shows no oscillation in any of the six. The cause is the DC gain from the
+amplifier's input to its limiter, about 180 (stages 3.9, 3.9 and the cross-coupled 12), against
+a limiter range of about 30 mV: an input-referred offset above about 0.2 mV saturates it, and
+the W 20 / L 0.15 pairs and their poly loads give several mV. The schematic benches have no
+mismatch and do not show it; the block is therefore not yet a signed-off design.
+
 What this leaves for the next design step: the amplifier's DC gain from its input to the
 limiter is about 180, so a 1 mV input offset (the pair's mismatch is of that order) already
 moves the limiter; an offset-tolerant amplifier (AC coupling between stages, or a slow DC
