@@ -47,15 +47,15 @@ def fit(cond, vcs):
 
 
 COLUMNS = [("VC", "V", 1, "vc"), ("Rmos", "kohm", 1e-3, "Rmos"), ("RO", "ohm", 1, "RO"),
-           ("k", "", 1, "k"), ("Cin", "fF", 1e15, "Cin"), ("Cyx", "fF", 1e15, "Cyx"), ("tau", "ps", 1e12, "tau"),
-           ("Cx", "fF", 1e15, "Cx"), ("fp", "MHz", 1e-6, "fp"),
-           ("fp_ideal", "MHz", 1e-6, "fp_ideal"), ("Idd", "uA", 1e6, "idd")]
+           ("k", "", 1, "k"), ("Cin", "fF", 1e15, "Cin"), ("Rg", "ohm", 1, "Rg"),
+           ("Cyx", "fF", 1e15, "Cyx"), ("tau", "ps", 1e12, "tau"), ("Cx", "fF", 1e15, "Cx"),
+           ("fp", "MHz", 1e-6, "fp"), ("fp_ideal", "MHz", 1e-6, "fp_ideal"), ("Idd", "uA", 1e6, "idd")]
 
 
 def point_row(p) -> dict:
     s = p.section
-    return {"vc": p.vc, "Rmos": s.Rmos, "RO": s.RO, "k": s.k, "Cin": s.Cin, "Cyx": s.Cyx, "tau": s.tau,
-            "Cx": s.Cx, "fp": p.fp, "fp_ideal": 2 / (s.C * s.Rmos) / (2 * math.pi),
+    return {"vc": p.vc, "Rmos": s.Rmos, "RO": s.RO, "k": s.k, "Cin": s.Cin, "Rg": s.Rg, "Cyx": s.Cyx,
+            "tau": s.tau, "Cx": s.Cx, "fp": p.fp, "fp_ideal": 2 / (s.C * s.Rmos) / (2 * math.pi),
             "idd": p.op["idd"], "C": s.C, "R2": s.R2, "m": s.m, "CL": s.CL}
 
 
