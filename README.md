@@ -147,8 +147,12 @@ After extraction the same rows pass and the same two fail, by more (tt: flatness
 capacitance of the routing and of M1's well most).
 The oscillator runs from 1.4 to 15.5 MHz at tt (VC 0.5 to 0.9 V) with a quadrature error below
 0.2 deg at tt, ss and ff; the frequency range at ss and ff, start-up at ss, THD at tt and the
-master-slave tracking at the bottom of the band do not meet their rows yet
-(`docs/osc-analysis.md`, `napto check --block osc`).
+master-slave tracking at the bottom of the band do not meet their rows yet, and under the kit's
+local mismatch it does not start at all (the `mismatch` row, 0 %: each amplifier's DC gain up to
+its limiter is about 180, so its own offset saturates it); it is not a signed-off block
+(`docs/osc-analysis.md`, `napto check --block osc`). The model predicts its frequency within
+3.7 % and the Verilog-A view within 4.3 % at every VC and corner (schematic; 4.9 % with the
+extracted sections), `napto agree`.
 
 ## Notes on packages
 
