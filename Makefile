@@ -9,6 +9,7 @@
 #   make drc        Magic drc(full) and KLayout sky130A_mr.drc (FEOL, BEOL, off-grid): counts per rule
 #   make lvs        netgen (kit setup): extracted layout against the schematic netlist
 #   make pex        extracted R+C netlist, then `napto check --view pex` at tt, ss, ff
+#   make agree      model and Verilog-A (section, oscillator) against the schematic; agree-pex: extracted
 #   make clean      remove build/
 PY      ?= python3
 export PDK_ROOT ?= /opt/pdk
@@ -61,9 +62,13 @@ bench-engine: setup
 size: setup
 	$(NAPTO) size --trials 60 --seed 3
 
-.PHONY: agree
+.PHONY: agree agree-pex
 agree: setup
 	$(NAPTO) agree --corners $(CORNERS) --view sch
+
+# the extracted view (sections and the oscillator with extracted sections): a few minutes
+agree-pex: pex
+	$(NAPTO) agree --corners $(CORNERS) --view pex
 
 .PHONY: mc
 N ?= 500

@@ -119,7 +119,7 @@ per-corner model include is generated under `build/models/` at run time.
   M2's source drop open, deep n-well left out); report in `docs/faults.md`.
 
 Make targets: `make check`, `make check-short`, `make check-full`, `make fit CORNER=ss`,
-`make size`, `make bench-engine`, `make agree`, `make mc N=500`, `make faults`, `make datasheet`,
+`make size`, `make bench-engine`, `make agree`, `make agree-pex`, `make mc N=500`, `make faults`, `make datasheet`,
 `make netlist`, `make gds`, `make drc`, `make lvs`, `make pex` (extraction, then the spec table
 after extraction; a failing row is printed and does not stop `make all`), `make clean`.
 
