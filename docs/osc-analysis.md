@@ -66,9 +66,11 @@ oscillator, worst over VC 0.5-0.9 (9 points): tt 3.7 %, ss 4.0 %, ff 3.7 %; the 
 | supply current (uA, worst) | 430 | 289 | 664 |
 | THD of I (%, worst) | 12.3 | 8.2 | 8.3 |
 | slave fp / f_osc | 0.64 / 1.22 / 1.57 | 0.51 / 1.16 / 1.54 | 0.77 / 1.29 / 1.59 |
+| model frequency error (%, worst) | 2.6 | 2.7 | 3.7 |
+| oscillates under local mismatch (3 samples, VC 0.7) | 0 % | 0 % | 0 % |
 
 Not met: the frequency range at ss (14.45 MHz top) and ff (2.12 MHz bottom); start-up at ss, VC 0.5;
-THD at tt; master-slave tracking at VC 0.5 (-20 % ss, +21 % ff; at VC 0.7 -4.7 / +5.9 %, at VC 0.9
+THD at tt; start under local mismatch (s.6); master-slave tracking at VC 0.5 (-20 % ss, +21 % ff; at VC 0.7 -4.7 / +5.9 %, at VC 0.9
 -1.7 / +1.5 %). The cause of the last is the AC coupling's corner (about 1.7 MHz) near the bottom of
 the band: the amplifiers' lead then sets the frequency as much as the sections do, and the two
 change differently with corner. A lower corner (Cc 14 um, 1.7 Mohm) moved the bottom 1.40 -> 1.12 MHz
