@@ -77,7 +77,7 @@ def compare_corner(cond, spec, lim, design, short, model_scale=None, va_scale=No
         if model_scale:
             p.section = p.section.with_(**{k: getattr(p.section, k) * f for k, f in model_scale.items()})
     # Verilog-A view, parameters from the fit over the band
-    vap = apf.va_parameters(band, cond.temp, apf.vcr_dibl(vcr, apf.vcr_law(band, cond.temp), cond.temp))
+    vap = apf.va_parameters(band, apf.vcr_law_with_dibl(band, vcr, cond.temp))
     for k, f in (va_scale or {}).items():
         vap[k] *= f
     osdi = compile_va(apf.BLOCK / "veriloga" / "apf.va")

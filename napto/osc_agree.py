@@ -19,6 +19,7 @@ from .veriloga import compile_va, wrapper
 STARTUP_ALLOWANCE = 6e-6   # s
 CYCLES = 10
 
+
 def _osc_subckt() -> str:
     from .blocks import osc
     text = osc.NETLIST.read_text()
@@ -84,8 +85,8 @@ def compare(conds, short: bool, design, progress=None, vcs=None, model_scale=Non
             if isinstance(r, Exception):
                 raise r
         pts = apf.fit_points(op, apf.passives_from(pas), design, aspec)
-        law = osc.vcr_law_with_dibl(pts, vcr, cond.temp)
-        vap = apf.va_parameters(pts, cond.temp, law["eta"])
+        law = apf.vcr_law_with_dibl(pts, vcr, cond.temp)
+        vap = apf.va_parameters(pts, law)
         for v in vcs:
             loop, sat = next(runs), next(runs)
             for r in (loop, sat):
@@ -94,8 +95,8 @@ def compare(conds, short: bool, design, progress=None, vcs=None, model_scale=Non
             sec = apf.points_at(pts, [v])[0].section
             if model_scale:
                 sec = sec.with_(**{k: getattr(sec, k) * f for k, f in model_scale.items()})
-            pred = osc_model.predict(sec, loop, sat, law, v, cond.temp)
             amp = osc_model.fit_amp(loop, sat)
+            pred = osc_model.predict(sec, loop, sat, law, v, cond.temp, amp=dict(amp))
             for k, f in (amp_scale or {}).items():
                 amp[k] *= f
             setups.append((cond, v, pred, amp, vap))

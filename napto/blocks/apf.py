@@ -524,13 +524,18 @@ def vcr_dibl(run: Run, law: dict, temp_c: float) -> float:
     return float(sol.x[0])
 
 
-def va_parameters(points: list, temp_c: float, eta: float = 0.0) -> dict:
+def vcr_law_with_dibl(points: list, vcr_run: Run, temp_c: float) -> dict:
+    """The VCR law fitted to the op bench's 1/Rmos, with eta from the VCR bench."""
+    law = vcr_law(points, temp_c)
+    return {**law, "eta": vcr_dibl(vcr_run, law, temp_c)}
+
+
+def va_parameters(points: list, law: dict) -> dict:
     """The .model parameters of apf_va for one corner: medians of the fitted values."""
     s = [p.section for p in points]
     med = lambda f: float(np.median([f(x) for x in s]))  # noqa: E731
-    law = vcr_law(points, temp_c)
     return {"c": s[0].C, "r2": s[0].R2, "m": s[0].m, "ro": med(lambda x: x.RO), "k": med(lambda x: x.k),
             "cin": med(lambda x: x.Cin), "rg": max(med(lambda x: x.Rg), 1e-3), "cyx": med(lambda x: x.Cyx), "cx": med(lambda x: x.Cx), "tau": med(lambda x: x.tau),
             "cout": s[0].Cout, "cio": s[0].Cio,
             "cr1": s[0].CR1, "cr2": s[0].CR2,
-            "is": law["is"], "vt": law["vt"], "n": law["n"], "eta": eta}
+            "is": law["is"], "vt": law["vt"], "n": law["n"], "eta": law.get("eta", 0.0)}

@@ -66,12 +66,7 @@ def model_run(cond, spec, vc, short=True):
             raise r
     pts = apf.fit_points(op, apf.passives_from(pas), design, aspec)
     sec = apf.points_at(pts, [vc])[0].section
-    return predict(sec, loop, sat, vcr_law_with_dibl(pts, vcr, cond.temp), vc, cond.temp), sec
-
-
-def vcr_law_with_dibl(points, vcr_run, temp_c) -> dict:
-    law = apf.vcr_law(points, temp_c)
-    return {**law, "eta": apf.vcr_dibl(vcr_run, law, temp_c)}
+    return predict(sec, loop, sat, apf.vcr_law_with_dibl(pts, vcr, cond.temp), vc, cond.temp), sec
 
 
 # ----------------------------------------------------------------------------------
@@ -187,7 +182,7 @@ def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
             res.update({k: bad for k in MEASURES})
             continue
         fitted = apf.fit_points(op, apf.passives_from(pas), design, aspec)
-        law = vcr_law_with_dibl(fitted, vcr, cond.temp)
+        law = apf.vcr_law_with_dibl(fitted, vcr, cond.temp)
         pts = {round(p.vc, 4): p for p in fitted}
         for v, lr, sr in zip(vcs, loops, sats):
             entry = per_vc.setdefault(lab, {}).setdefault(v, {})

@@ -162,7 +162,8 @@ def loop_crossing(section, loop_run: Run) -> dict:
             "parasitic": [{"f0": fo, "loop_gain": g} for g, fo in others]}
 
 
-def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: float) -> dict:
+def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: float,
+            amp: dict | None = None) -> dict:
     """Small-signal crossing and start-up condition, then the settled oscillation: the
     amplifiers' limiters compress the loop gain to one (tanh describing function), which sets
     the sections' input amplitude; the VCR's conductance under that swing (EKV describing
@@ -172,7 +173,7 @@ def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: 
     out = {**small, "f0_small": small["f0"], "amplitude": None}
     if not small["starts"]:
         return out
-    amp = fit_amp(loop_run, sat_run)
+    amp = amp or fit_amp(loop_run, sat_run)
     ut = apf.thermal_voltage(temp_c)
     g0 = vcr_small(law, vc, ut)
     sec, cur = section, small
