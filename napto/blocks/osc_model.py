@@ -178,6 +178,8 @@ def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: 
     g0 = vcr_small(law, vc, ut)
     sec, cur = section, small
     for _ in range(ITERATIONS):
+        if cur["loop_gain"] <= 1.0:   # the swing's conductance took the loop below one: keep the last
+            break
         a = drive_for_gain(1.0 / cur["loop_gain"])
         w = 2 * math.pi * cur["f0"]
         poles = abs(1 / ((1 + 1j * w * amp["t1"]) * (1 + 1j * w * amp["t2"])))
@@ -187,7 +189,7 @@ def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: 
         sec = section.with_(Rmos=section.Rmos / ratio)
         nxt = loop_crossing(sec, loop_run)
         done = abs(nxt["f0"] / cur["f0"] - 1) < 1e-4
-        cur = {**nxt, "loop_gain": nxt["loop_gain"]}
+        cur = nxt
         if done:
             break
     out.update({"f0": cur["f0"], "amplitude": amplitude, "rmos_ratio": 1 / ratio})
