@@ -478,12 +478,17 @@ def vcr_law(points: list, temp_c: float) -> dict:
     g = np.array([1.0 / p.section.Rmos for p in points])
 
     def model(q, v):
-        z = np.clip((v - q[1]) / (2 * math.exp(q[2]) * ut), -60, 60)
-        return math.exp(q[0]) / ut * np.log1p(np.exp(z)) / (1 + np.exp(-z))
+        return vcr_small_signal({"is": math.exp(q[0]), "vt": q[1], "n": math.exp(q[2])}, v, ut)
 
     sol = least_squares(lambda q: np.log(model(q, vc)) - np.log(g), [math.log(g[-1] * ut / 10), 0.3, 0.3])
     return {"is": math.exp(sol.x[0]), "vt": float(sol.x[1]), "n": math.exp(sol.x[2]),
             "max_log_error": float(np.max(np.abs(sol.fun)))}
+
+
+def vcr_small_signal(law: dict, vc, ut: float):
+    """The law's conductance at Vds = 0 with the channel at rest: (is/Ut) ln(1 + e^z) sigma(z)."""
+    z = np.clip((np.asarray(vc) - law["vt"]) / (2 * law["n"] * ut), -60, 60)
+    return law["is"] / ut * np.log1p(np.exp(z)) / (1 + np.exp(-z))
 
 
 DIBL_SMOOTH = 1e-4  # V: |Vyx| taken as sqrt(Vyx^2 + DIBL_SMOOTH^2), as in apf.va

@@ -124,8 +124,8 @@ def section_swing(sec, amp: dict, a: float, f0: float, harmonics=(1, 3, 5, 7, 9)
 
 
 def vcr_small(law: dict, vc: float, ut: float) -> float:
-    z = (vc - law["vt"]) / (2 * law["n"] * ut)
-    return law["is"] / ut * math.log1p(math.exp(z)) / (1 + math.exp(-z))
+    from .apf import vcr_small_signal
+    return float(vcr_small_signal(law, vc, ut))
 
 
 # ----------------------------------------------------------------------------------
