@@ -153,6 +153,10 @@ its limiter is about 180, so its own offset saturates it); it is not a signed-of
 (`docs/osc-analysis.md`, `napto check --block osc`). The model predicts its frequency within
 3.7 % and the Verilog-A view within 4.3 % at every VC and corner (schematic; 4.9 % with the
 extracted sections), `napto agree`.
+An amplifier with a coupling capacitor before every stage was built and measured as the fix for
+mismatch. It started in 15 of 15 mismatch samples, but it was not kept: its Hz-low coupling
+corners hold post-release drift, and it has a parasitic mode near 45-60 MHz. The figures and the
+next steps are in `docs/osc-analysis.md` s.7.
 
 ## Notes on packages
 

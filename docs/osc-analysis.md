@@ -115,3 +115,188 @@ limiter is about 180, so a 1 mV input offset (the pair's mismatch is of that ord
 moves the limiter; an offset-tolerant amplifier (AC coupling between stages, or a slow DC
 servo around the first two) is needed before the coupling can be slowed, and then the
 pseudo-resistor coupling above gives the tracking.
+
+## 7. An offset-tolerant amplifier: what was built and measured (session of 2026-12-16, not kept)
+
+Aim: make the loop start under local mismatch (s.6) and, with coupling corners far below the
+band, remove the coupling lead that breaks tracking at VC 0.5 (s.5). The candidate replaced
+`osc_amp` by a chain with a coupling capacitor before every stage, so that an offset is amplified
+by one stage only. It was simulated in the oscillator with the signed-off apf cells and run
+through `napto check --block osc`; it is **not** in the repository's schematic, because its
+spec table is not better than the committed cell's (below), and two of its failures are
+structural. The netlist is listed at the end of this section so that the next step can start
+from it.
+
+### 7.1 The candidate
+
+- Three lvt pairs W 8 / L 0.15 (tails W 4 / L 1, m = 3, about 15 uA each), loads xhigh-po
+  L 5 / 5 / 1.8 um (the third pair is the limiter), nfet follower W 20 into the next section.
+- Every gate (G1A ... G3B) behind a 10 x 10 um MiM and biased at VB by `osc_gbias`: a pfet
+  switch (gate on a power-on signal P) ties it to VB for the first ~0.3 us, then two
+  back-to-back pfets with Vgs = 0 (W 0.42 / L 0.5) hold it. `osc_por`: 150 um xhigh-po into a
+  15 x 15 um MiM, squared by two lvt inverters.
+- VB raised from 0.63 to 0.71 V: with W 8 pairs the tail node sits at 0.03-0.08 V at ss
+  otherwise (tail in triode, stage gain halved).
+- Pseudo-resistor, measured (DC sweep, 0.7 V, W 0.42 / L 0.5, two in anti-parallel):
+
+  | | tt | ss | ff |
+  |---|---|---|---|
+  | 27 C | 5.2 GOhm | 168 GOhm | 0.18 GOhm |
+  | 85 C | 0.15 GOhm | 2.8 GOhm | 10 MOhm |
+
+  With 0.21 pF on the gate the coupling corner is 0.15 Hz (ss) to 4.2 kHz (ff), 64 kHz at ff
+  85 C. W 1 / L 0.35 is 20x leakier and gave +14 deg of lead at 1 MHz at ff: not used. Because
+  these values rival ngspice's default gmin (1e-12 S per junction) at ss, the candidate's
+  benches ran with `.option gmin=1e-15`; with the default the DC operating point put the ss
+  gates 45 mV above VB.
+
+### 7.2 What it achieved
+
+`napto check --block osc --corners tt,ss,ff --short` (loads L 4.33 / 4.33 / 2.6 um, the first
+integrated version):
+
+| row | tt | ss | ff | committed cell (s.4) |
+|---|---|---|---|---|
+| f_low (MHz) | 1.076 | 0.477 | 1.852 | fails at ff (2.12) |
+| f_high (MHz) | 17.04 | 16.40 | 18.60 | fails at ss (14.45) |
+| quadrature (deg) | 1.23 | 1.74 | 0.46 | 0.10-0.16 |
+| start-up (us) | 1.82 | 1.48 | 1.76 | fails at ss (3.6) |
+| amplitude at Q (mV) | 15.1 | 3.5 | 14.6 | >= 3.2 |
+| idd (uA) | 455 | 287 | **711** | 664 at ff |
+| THD (%) | **16.0** | **12.0** | 8.9 | fails at tt (12.2) |
+| tracking (%) | 0 | **14.6** | **6.3** | 20 / 21 |
+| model (%) | **10.1** | **29.2** | **8.0** | <= 3.7 |
+| mismatch (share that start) | 100 | 100 | 100 | 0 / 0 / 0 |
+
+In a separate run of 5 seeded `<corner>_mm` samples per corner at VC 0.7, all 15 started
+(0.8-1.8 deg quadrature error, start-up 0.7-1.1 us). The committed cell starts in none. So the
+coupling-per-stage idea does what it was meant to do for mismatch.
+
+### 7.3 Why it was not kept
+
+1. **Memory of the Hz corners.** A coupling corner of 0.15 Hz at ss means that anything that
+   moves after the precharge is released is, for the chain, a DC signal. The section outputs are
+   still settling after the release (about 20 mV at ss, VC 0.5, from 0.4 us to 2 us). That drift
+   reaches the first gates, and each stage passes it on with its gain of about 4. At the end of
+   a 12 us transient at ss, VC 0.5, the G amplifier's gates held 10, 37 and 147 mV of
+   differential error (stages 1, 2, 3). In that state the transient gain of G was 1.9 instead of
+   10, so the loop decayed (9 mV at 1-2 us, 2 uV at 5-6 us) where its small-signal analysis at the
+   operating point says it should grow (loop gain 2.4 at 0.445 MHz).
+   - Whether VC 0.5 starts therefore depends on how the release happens to fall. The same
+     netlist started at tt in one run (1.97 us) and did not in another; the only difference
+     was the time grid, which follows the model's predicted frequency.
+   - Releasing stage 1 later (0.75 us) than stages 2 and 3 made ss VC 0.5 start, but it then
+     started in the parasitic mode below, at 45.2 MHz.
+   - A charge-injection kick at one input gate (a pfet, W 1 / L 0.5, gate on P) did not help.
+2. **A parasitic mode near 45-60 MHz.** The faster amplifier (11-14 deg of lag at 10.5 MHz, 17-22 deg at 20 MHz) leaves the loop gain above one where each
+   amplifier lags 90 deg. The model's loop crossing reports it:
+   - tt VC 0.5: 60.7 MHz, loop gain 1.58;
+   - ss VC 0.5: 44.9 MHz, loop gain 1.62;
+   - none at VC 0.9.
+
+   The transient at ss with the late release oscillated there. The follower's pole is the
+   amplifier's main lag (it drives the section's 1.4 pF input: 14 of 21 deg at 20 MHz). Moving
+   it to 40 MHz would kill the mode, but it would also cost f_high at ss (16.4 MHz, 1.4 MHz of
+   margin).
+3. **A slow mode from the six coupling corners.** At tt the model also found a crossing near
+   277 Hz with loop gain 1.06-1.08. At DC the loop is negative (the sections are non-inverting,
+   G inverts), and three high-pass corners per amplifier can supply the 180 deg. Corners that
+   are staggered, or fewer of them, would be needed.
+4. **THD has a floor with any tanh limiter.** A tanh describing function gives THD <= 10 % only
+   for an excess loop gain of at most about 1.4 (computed: excess 1.23 -> 6.7 %, 1.48 -> 12.2 %,
+   1.79 -> 17.3 %). The loop gain at the oscillation frequency varies too much for that:
+   - at ss it falls by 1.78x from 1 to 20 MHz. The amplifier accounts for 9 % of the fall; the
+     section's own droop (`gain_flatness`, 3.2 dB at ss in the apf datasheet) for most of the
+     rest;
+   - the top of the band needs an excess of at least 1.2 to start at ss, so the bottom of the
+     band runs at about 2.
+   - So the THD row needs amplitude control, not a softer limiter. Three AGC forms were tried
+     at 0.9 V, each with a full-wave peak detector on the limiter outputs compared with a
+     replica at rest:
+     - a steal of stage 1's tail current: its DC step travels down the coupled chain as in
+       (1);
+     - a pfet shunt across stage 1's loads: its gate could not go below ~0.37 V, because the
+       comparator's tail sits there, so Vsg stayed under |Vtp|;
+     - with more range, the shunt was already on at rest at ff, and the loop did not start.
+
+     Where the AGC did regulate (tt, ss), THD fell to 3-10 %.
+
+### 7.4 What the next step needs
+
+- Coupling corners of tens of kHz, not Hz, so that post-release drift decays within a few us.
+  - A bias-controlled pseudo-resistor would do it: a replica sets its Vgs for ~20-50 MOhm over
+    corners.
+  - 30 kHz gives 1.7-3.8 deg of lead per corner over 0.45-1 MHz, where the Hz corners give
+    about 0.1 deg. Whether tracking still holds at that lead has to be measured.
+  - Or fewer corners: one input coupling plus DC-coupled stages of gain <= 3.
+- A roll-off placed between 30 and 40 MHz without lag at 15 MHz. In practice that means the
+  follower and the section's input capacitance made a second-order pole pair, not a
+  first-order one.
+- Amplitude control whose control node has headroom at 0.9 V, for example a native-device
+  comparator driving the tail of a DC-isolated last stage.
+
+Candidate netlist (sizes as in 7.2 except loads L 5 / 5 / 1.8 um; `osc_bias` as committed with
+RV1 L 8.4 / RV2 L 31.6 um):
+
+```
+.subckt osc_amp VDD VSS INP INN OUT REF
+XBIAS VDD VSS NB VB osc_bias
+XPOR  VDD VSS P osc_por
+XRM1 REF VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=24
+XRM2 VSS REF VSS sky130_fd_pr__res_xhigh_po_0p35 L=20
+XCM  REF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XC1A INP G1A sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XC1B INN G1B sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XC2A D1A G2A sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XC2B D1B G2B sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XC3A D2A G3A sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XC3B D2B G3B sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XG1A VDD G1A VB P osc_gbias   (likewise XG1B, XG2A, XG2B, XG3A, XG3B)
+XRL1A D1A VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=5      (RL1B, RL2A, RL2B alike)
+XRL3A D3A VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.8    (RL3B alike)
+XM1A D1A G1A T1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15  (M1B on G1B/D1B; stages 2, 3 alike)
+XMT1 T1 NB VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=1 m=3 (MT2, MT3 alike)
+XMF  VDD D3B OUT VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15
+XMFS OUT NB VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=1 m=4
+.ends
+.subckt osc_gbias VDD G VB P
+XSW  G P VB VDD  sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
+XPR1 VB G G VDD  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
+XPR2 G VB VB VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5
+.ends
+.subckt osc_por VDD VSS P
+XRPOR PR VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=150
+XCPOR PR VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XM1P PN PR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
+XM1N PN PR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15
+XM2P P PN VDD VDD  sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
+XM2N P PN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15
+.ends
+```
+
+Also measured on the committed cell this session: widening its follower (W 10 -> 20 um) moves
+f_high at ss by only 14.45 -> 14.48 MHz, so that cell's lag at 15 MHz is in its stages, not in
+the follower.
+
+The committed cell has parasitic crossings in the model as well. At VC 0.5 the model's loop
+crossing finds:
+
+| corner | frequency (MHz) | loop gain | main mode's loop gain |
+|---|---|---|---|
+| tt | 43.4 | 2.31 | 3.10 |
+| ss | 34.1 | 2.14 | 2.08 |
+| ff | 56.1 | 1.34 | 2.15 |
+
+The transient benches step at 1/(100 f) and would not resolve a mode at 34-56 MHz near VC 0.5,
+so the start-up bench at VC 0.5 was run again with a 0.5 ns step at tt, ss and ff. It gives the
+same result as the coarse step:
+
+| corner | frequency (MHz) | amplitude (mV) | start-up (us) | THD (%) |
+|---|---|---|---|---|
+| tt | 1.402 | 6.9 | 1.64 | 12.1 |
+| ss | 0.896 | 5.0 | 3.60 | 6.4 |
+| ff | 2.118 | 6.4 | 1.57 | 8.3 |
+
+The hard limiter lets the mode that saturates first win. The fine-step run takes 115-175 s per
+deck against about 10 s, so the CI benches keep the coarse step. Any new amplifier with less
+excess phase must be checked this way, as 7.3 (2) shows.
