@@ -156,7 +156,10 @@ extracted sections), `napto agree`.
 An amplifier with a coupling capacitor before every stage was built and measured as the fix for
 mismatch. It started in 15 of 15 mismatch samples, but it was not kept: its Hz-low coupling
 corners hold post-release drift, and it has a parasitic mode near 45-60 MHz. The figures and the
-next steps are in `docs/osc-analysis.md` s.7.
+next steps are in `docs/osc-analysis.md` s.7. Three further directions are measured in s.8, none kept:
+a DC-coupled amplifier on a native input pair, a VC-tracked input coupling and a power-on kick.
+The VC-tracked coupling (replica VCRs as the bias resistor) cut the tracking error at VC 0.5 from 21 %
+to 5.7 %, but it slowed start-up.
 
 ## Notes on packages
 

@@ -300,3 +300,114 @@ same result as the coarse step:
 The hard limiter lets the mode that saturates first win. The fine-step run takes 115-175 s per
 deck against about 10 s, so the CI benches keep the coarse step. Any new amplifier with less
 excess phase must be checked this way, as 7.3 (2) shows.
+
+## 8. Second session of 2026-12-16: three amplifier directions, measured, none kept
+
+All figures below come from transients of the whole oscillator: the signed-off apf cells, the
+`blocks/osc/bench/tb_osc.spice` fixture, and a supply ramp as the only kick. VC was 0.5 / 0.7 /
+0.9 V at tt, ss and ff. The slave's fp comes from the apf AC bench at the same VC, and tracking
+is computed as the `tracking` row does. The committed design is unchanged.
+
+### 8.1 A DC-coupled amplifier on a native input pair (no coupling capacitor)
+
+Aim: remove the coupling corner, which breaks tracking, and keep the DC gain in front of the
+limiter low, which the mismatch row needs. The section output's DC (about 0.40 V) is too low
+for an lvt pair, so the first stage used `nfet_03v3_nvt`. The reference for INN was built from
+replicas: X from two lvt diodes (M1's body on its source, as in the section), mixed 6 : 1 with a
+replica of the follower's level, as the section's output is (6 X + IN) / 7.
+
+Device facts found on the way (tt / ss / ff, 10 uA, gate at 0.45 V):
+
+- nvt W 20 / L 0.5: the source sits **above** the gate (0.53 / 0.56 / 0.61 V), and gds is 25 uS
+  at Vds 0.19 V. This leaves no headroom for a load.
+- nvt L 0.9: source 0.33 / 0.36 / 0.38 V with the gate at 0.41 V; gm/Id 21 /V; gds 7.8 uS. This is
+  usable.
+- The replica X (lvt W 20 / L 0.35 diode pair) lands within 1-3 mV of the section's X when it is
+  loaded by 0.25 uA. With M1's body on VSS it lands 80 mV low.
+- Narrow nvt replicas do not track the section's VCR over corners. For the same VC, the ratio of
+  R(W) to the W 3.25 device, scaled by width, was:
+
+  | replica width | VC | tt | ss | ff |
+  |---|---|---|---|---|
+  | W 0.65 | 0.5 | 0.87 | 0.58 | 1.15 |
+  | W 1 | 0.5 | 0.98 | 0.86 | 1.08 |
+
+  Only W 3.25 in series tracks exactly.
+
+Result: **not enough gain-bandwidth at 0.9 V.**
+
+- Two stages plus a follower (about 90 uA) gave 4.4 (13 dB) at 1 MHz, with 21-27 deg of lag at
+  15 MHz.
+- Three stages (nvt pair, limiter, lvt gain stage, follower) gave 4.7 / 6.2 / 7.4 (ss / tt / ff) at
+  1 MHz, with 24-27 deg of lag at 15 MHz.
+- The loop needs about 10 at 15 MHz at ss, with at most about 23 deg of lag.
+
+Offsets were also measured. Twelve tt_mm samples of the nvt stage (W 20 / L 0.9, xhigh W 0.35
+loads) gave sigma of about 17 mV at its differential output, about 4 mV referred to its input.
+So even a gain of 4 ahead of the limiter uses much of a tanh's range.
+
+### 8.2 A VC-tracked input coupling: replica VCRs as the bias resistor
+
+Aim: make the coupling corner a fixed fraction of fp, so that its lead does not move with corner.
+
+Changes to the committed chain:
+
+- Stage 1 became an nvt pair (W 20 / L 0.9) with its gates at the replica X.
+- Each gate is biased by 16 nvt devices in series (W 3.25 / L 0.9, gates on VC, the section's own
+  VCR device) to that X. The channel then sits where the section's VCR sits, so the ratio of
+  corner to fp is set by capacitance alone: fc / fp = Cx / (16 (Cc + Cg)).
+- The amplifier gains a VC pin.
+
+Measured, with Cc = 28 x 28 um (1.57 pF, fc/fp about 0.06):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| f at VC 0.5 / 0.7 / 0.9 (MHz) | 1.00 / 8.97 / 15.68 | 0.53 / 7.47 / 14.87 | 1.74 / 10.45 / 16.86 |
+| tracking at VC 0.5 / 0.7 / 0.9 (%) | 0 | -3.7 / -4.4 / -3.1 | +5.7 / +5.1 / +2.3 |
+| start-up, worst (us) | 4.5 (VC 0.5) | 14.1 (VC 0.5, a 25 us run) | 1.1 |
+| THD of I, worst (%) | 14.4 | 12.0 | 11.7 |
+
+What the table shows:
+
+- Tracking at VC 0.5 went from -20 / +21 % (committed) to -3.7 / +5.7 %, and f_low passes at ff (1.74 MHz).
+- At VC 0.7 the residual (about ±5 %, as in the committed cell) does not move when fc is halved.
+  It comes from the amplifiers' lag, which differs between ss and ff at 7-10 MHz, not from the
+  coupling.
+- Start-up at VC 0.5 got slower. The coupling's time constant is now about one period, and the
+  drift of the sections after power-up (their Y nodes settle through Rmos C) still passes through
+  the chain's DC gain of about 180.
+- With Cc = 20 x 20 um (fc/fp about 0.12), f_high at ss reached 15.5 MHz, but the loop there barely
+  started (0.5 mV after 9 us), because the coupling attenuates at VC 0.9.
+- Mismatch is untouched: the chain's DC gain after the coupling is the committed one.
+
+Not kept: it trades two rows (f_low; most of the tracking) for a slower start-up and a higher THD,
+and it adds 64 devices.
+
+Also found in this variant: with the xhigh_po loads of L 2.33 / 2.4 um, the transient's initial
+operating point (VDD = 0 at t = 0) converged to a non-physical solution, 627 V on a stage-3 load,
+which §5 had also met. The oscillator then never started at tt, VC 0.9. Two things cure it, each
+on its own: starting the transient from rest (`uic`), or using xhigh_po_0p69 loads (L 5.4 /
+5.0 um) in their place. The committed netlist's initial operating point was checked at all nine
+corner and VC points: every node is at 0 V, so the committed benches are not affected.
+
+### 8.3 A power-on kick
+
+An RC ramp squared by two inverters, coupled into S1's input through 50 or 130 fF (a step of
+25-70 mV), left start-up at ss, VC 0.5 unchanged at 3.60 us. It also raised the quadrature error
+to 0.8 deg. That start-up is limited by the recovery of the saturated chain, not by growth from a
+small amplitude. Not kept.
+
+### 8.4 What this leaves
+
+The three directions agree on one point: the loop needs about 10 of gain at 15 MHz (ss) with
+little lag. It also needs a DC gain ahead of the limiter of no more than about 4, and a coupling
+whose time constant follows the period. At 0.9 V and about 100 uA per amplifier, the committed
+lvt chain meets the first need and fails the other two. A native input stage meets the last two
+and loses the first.
+
+The next step is therefore not a topology change inside one amplifier. It is one of these:
+
+- a per-stage coupling with the replica-VCR corner at a node of low source impedance, for
+  example after a source follower per stage (current);
+- more current in the amplifiers, which the supply row has no room for at ff (the two sections
+  take 479 of the 700 uA).
