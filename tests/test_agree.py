@@ -18,7 +18,8 @@ def test_real_design_agrees_at_tt():
     assert run_agree("tt", "sch", short=True, quiet=True) == 0
     assert (BUILD / "agree" / "apf_tt.png").stat().st_size > 1000
     osc = json.loads((BUILD / "agree" / "osc.json").read_text())
-    assert osc["ok"] and len(osc["rows"]["tt"]) == 3
+    from napto.blocks.osc import load_spec
+    assert osc["ok"] and len(osc["rows"]["tt"]) == len(load_spec()["conditions"]["vc_points_short"])
     for r in osc["rows"]["tt"]:
         assert r["model_error"] < 5 and r["va_error"] < 5
         assert 0.5e6 < r["f_tr"] < 30e6

@@ -84,3 +84,19 @@ def test_mismatch_sample_deck():
     assert "sky130_ss_mm.spice" in deck and "setseed 7\nmc_source\ntran " in deck
     plain = osc.tran_deck(cond, spec, 0.7, 5e-6, 1e-9)
     assert "_mm" not in plain and "mc_source" not in plain
+
+
+def test_locked_tracking_compares_at_equal_frequency():
+    import numpy as np
+    from napto.errors import SimulationError
+    r = lambda f: 0.63 + 0.4 * np.log(f / 1.4e6)  # noqa: E731  fp_slave / f_osc against f (the amplifiers' share)
+    f_tt = {0.5: 1.4e6, 0.7: 9.1e6, 0.9: 15.5e6}
+    f_ss = {0.5: 0.9e6, 0.6: 3.4e6, 0.7: 7.6e6, 0.8: 11.4e6, 0.9: 14.5e6}  # slower: same curve, other VCs
+    tt = {v: (f, f * r(f)) for v, f in f_tt.items()}
+    same = {v: (f, f * r(f)) for v, f in f_ss.items()}
+    off = {v: (f, 1.03 * f * r(f)) for v, f in f_ss.items()}
+    errs = osc.locked_tracking(same, tt)
+    assert len(errs) == 2 and max(errs) < 0.01  # 15.5 MHz lies above the ss range: not compared
+    assert all(abs(e - 3.0) < 0.01 for e in osc.locked_tracking(off, tt))
+    assert isinstance(osc.locked_tracking({0.5: (2e6, 1e6), 0.7: (1e6, 1e6)}, tt), SimulationError)
+    assert isinstance(osc.locked_tracking({0.5: (20e6, 1e7), 0.7: (30e6, 1e7)}, tt), SimulationError)

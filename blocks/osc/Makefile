@@ -3,3 +3,15 @@
 netlist: osc.spice
 osc.spice: osc_amp.sch osc_bias.sch ../apf/apf.sch
 include ../netlist.mk
+
+# `make loopgain CORNER=ss VC=0.7`: the loop's small-signal gain broken at S1's input; prints the
+# main mode's frequency, the loop gain there and each element's phase (docs/osc-analysis.md s.9.1).
+CORNER ?= tt
+VC     ?= 0.7
+ROOT   := $(abspath ../..)
+.PHONY: loopgain
+loopgain:
+	mkdir -p $(ROOT)/build/osc
+	$(ROOT)/.venv/bin/python -c "from napto.pdk import trimmed_include; trimmed_include('$(CORNER)')"
+	sed -e 's/CORNER/$(CORNER)/' -e 's/VCV/$(VC)/' bench/loopgain.spice > $(ROOT)/build/osc/loopgain_$(CORNER)_$(VC).spice
+	cd $(ROOT)/build/osc && ngspice -b loopgain_$(CORNER)_$(VC).spice 2>&1 | grep -E '^(f0|loop_gain|s1_deg|b_deg|s2_deg|g_deg) '

@@ -236,7 +236,7 @@ def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
 
 
 MEASURES = ("f_min", "f_max", "qerr", "t_start_us", "amp_q_mv", "idd_ua", "thd_i", "track_err",
-            "model_err", "mm_yield")
+            "track_lock_err", "model_err", "mm_yield")
 
 
 def tran_times(spec, cycles, f_guess, allowance=None):
@@ -273,6 +273,27 @@ def _summarise(entries: dict, tt_entries) -> dict:
                 r_tt = t["fp_slave"] / t["m"]["f0"]
                 tr.append(abs(r_here / r_tt - 1) * 100)
         res["track_err"] = tr if tr else SimulationError("no VC oscillates at both this corner and tt")
+        res["track_lock_err"] = locked_tracking(
+            {v: (m[v]["f0"], ok[v].get("fp_slave")) for v in m},
+            {v: (t["m"]["f0"], t.get("fp_slave")) for v, t in tt_entries.items() if "m" in t})
     else:
-        res["track_err"] = SimulationError("tracking is judged against tt: include tt in the corners")
+        res["track_err"] = res["track_lock_err"] = SimulationError(
+            "tracking is judged against tt: include tt in the corners")
     return res
+
+
+def locked_tracking(here: dict, tt: dict):
+    """Tracking of a master locked to a frequency: at each tt oscillation frequency inside this
+    corner's range, |r / r_tt - 1| in %, where r = fp_slave / f_osc and this corner's r is
+    interpolated (PCHIP over log f) between its VC points. *here*, *tt*: {vc: (f_osc, fp_slave)}."""
+    from scipy.interpolate import PchipInterpolator
+    pts = [(f, fp / f) for _, (f, fp) in sorted(here.items()) if fp]  # in VC order
+    ref = [(f, fp / f) for f, fp in tt.values() if fp]
+    if len(pts) < 2 or not ref:
+        return SimulationError("locked tracking needs two VCs that oscillate here and one at tt")
+    f = np.array([p[0] for p in pts])
+    if np.any(np.diff(f) <= 0):
+        return SimulationError("oscillation frequency does not rise with VC: no locked tracking")
+    interp = PchipInterpolator(np.log(f), [p[1] for p in pts])
+    errs = [abs(float(interp(math.log(ft))) / rt - 1) * 100 for ft, rt in ref if f[0] <= ft <= f[-1]]
+    return errs if errs else SimulationError("no tt frequency inside this corner's range")

@@ -147,7 +147,7 @@ After extraction the same rows pass and the same two fail, by more (tt: flatness
 capacitance of the routing and of M1's well most).
 The oscillator runs from 1.4 to 15.5 MHz at tt (VC 0.5 to 0.9 V) with a quadrature error below
 0.2 deg at tt, ss and ff; the frequency range at ss and ff, start-up at ss, THD at tt and the
-master-slave tracking at the bottom of the band do not meet their rows yet, and under the kit's
+master-slave tracking at one VC (the `tracking` row, -20 / +21 % at VC 0.5) do not meet their rows yet, and under the kit's
 local mismatch it does not start at all (the `mismatch` row, 0 %: each amplifier's DC gain up to
 its limiter is about 180, so its own offset saturates it); it is not a signed-off block
 (`docs/osc-analysis.md`, `napto check --block osc`). The model predicts its frequency within
@@ -160,6 +160,12 @@ next steps are in `docs/osc-analysis.md` s.7. Three further directions are measu
 a DC-coupled amplifier on a native input pair, a VC-tracked input coupling and a power-on kick.
 The VC-tracked coupling (replica VCRs as the bias resistor) cut the tracking error at VC 0.5 from 21 %
 to 5.7 %, but it slowed start-up.
+Compared at the same oscillation frequency, as a master locked to a reference runs (the next
+release's digital lock), the slave's fp follows the oscillator within 2.7 % at ss and ff over the
+whole band: the amplifiers' phase is set by poly and MiM time constants, so at one frequency it is
+the same at every corner. That is the `tracking_locked` row, which passes; the equal-VC
+`tracking` row stays and fails (`docs/osc-analysis.md` s.9, with a loop-gain bench,
+`make -C blocks/osc loopgain CORNER=ss VC=0.7`).
 
 ## Notes on packages
 

@@ -68,6 +68,7 @@ oscillator, worst over VC 0.5-0.9 (9 points): tt 3.7 %, ss 4.0 %, ff 3.7 %; the 
 | slave fp / f_osc | 0.64 / 1.22 / 1.57 | 0.51 / 1.16 / 1.54 | 0.77 / 1.29 / 1.59 |
 | model frequency error (%, worst) | 2.6 | 2.7 | 3.7 |
 | oscillates under local mismatch (3 samples, VC 0.7) | 0 % | 0 % | 0 % |
+| slave fp / f_osc at the same frequency, against tt (%, worst; s.9) | 0 | 2.4 | 2.6 |
 
 Not met: the frequency range at ss (14.45 MHz top) and ff (2.12 MHz bottom); start-up at ss, VC 0.5;
 THD at tt; start under local mismatch (s.6); master-slave tracking at VC 0.5 (-20 % ss, +21 % ff; at VC 0.7 -4.7 / +5.9 %, at VC 0.9
@@ -411,3 +412,90 @@ The next step is therefore not a topology change inside one amplifier. It is one
   example after a source follower per stage (current);
 - more current in the amplifiers, which the supply row has no room for at ff (the two sections
   take 479 of the 700 uA).
+
+## 9. Third session of 2026-12-16: what the tracking row measures, and a locked-master row
+
+### 9.1 The tracking error at one VC is the amplifiers' phase times the frequency spread
+
+A small-signal loop-gain bench (`blocks/osc/bench/loopgain.spice`, `make -C blocks/osc loopgain
+CORNER=ss VC=0.7`) breaks the loop at S1's input: 1 kH closes it at DC and 1 F injects, and G's
+output is loaded by a third section, as S1 loads it. At the loop's 0-degree crossing it gives the
+frequency, the loop gain and the phase of each element. Committed cell, VC 0.7:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| crossing (MHz) | 8.64 | 7.32 | 10.27 |
+| loop gain | 2.65 | 1.91 | 1.83 |
+| B's phase (deg, coupling lead included) | -14.8 | -12.7 | -15.8 |
+| G's excess phase (deg) | -16.1 | -14.3 | -16.8 |
+| each section (deg) | -74.6 | -76.6 | -73.7 |
+| slave fp / crossing | 1.282 | 1.204 (-6.0 %) | 1.321 (+3.0 %) |
+
+The amplifiers are about equally fast at every corner. Their loads, coupling network and bias
+resistor are poly and MiM, which the MOS corners do not move. Their lag in degrees therefore
+follows the frequency, and at one VC the frequency differs by corner (7.3 / 8.6 / 10.3 MHz). At
+ss the amplifiers lag 4 deg less, so the sections must lag more, and the loop runs closer to fp.
+At VC 0.5 the coupling's lead is 21 / 33 / 12 deg (tt / ss / ff), and the same mechanism gives
+the -20 / +21 % of the row.
+
+Two other causes were measured and are smaller:
+
+- **Input DC of the sections.** The master's sections are driven at the follower's level (0.22 /
+  0.25 / 0.31 V at ss / tt / ff); the slave bench drives at VDD / 2. The current that R1 + R2 then
+  draw from X raises fp, at VC 0.7, by 3.7 / 1.5 / 0.56 % against the slave. Of the tracking
+  error this is -2.2 % at ss and +0.9 % at ff.
+- **Amplitude.** With the limiter's loads at L 3.6 um instead of 2.4 um, the amplitude doubles.
+  The tracking moved by at most 0.6 point (VC 0.7: -4.9 / +6.4 %; VC 0.9: -1.1 / +1.1 %). THD
+  rose to 15-21 %.
+
+### 9.2 At one frequency the committed loop tracks within 2.7 %
+
+Nine VC points per corner (tran, `tb_osc`), the ratio r = fp_slave / f_osc interpolated at each
+tt frequency:
+
+| tt frequency (MHz) | 1.40 | 2.76 | 4.73 | 6.95 | 9.10 | 11.03 | 12.71 | 14.18 | 15.47 |
+|---|---|---|---|---|---|---|---|---|---|
+| ss against tt (%) | +0.3 | +0.8 | +1.5 | +1.9 | +2.2 | +2.3 | +2.3 | +2.3 | (above ss's range) |
+| ff against tt (%) | (below ff's range) | +2.3 | +1.9 | +1.1 | +0.3 | -0.4 | -1.2 | -2.0 | -2.7 |
+| at the same VC, ss (%) | -20.3 | -12.7 | -8.6 | -6.3 | -4.7 | -3.6 | -2.9 | -2.2 | -1.7 |
+| at the same VC, ff (%) | +21.3 | +13.8 | +10.2 | +7.7 | +5.9 | +4.6 | +3.3 | +2.4 | +1.6 |
+
+(The last two rows are listed by VC 0.5 ... 0.9, that is by the tt frequencies above them.)
+
+A master in a master-slave scheme is locked to a reference frequency; that is the counter-based
+lock of the next release. VC then settles, corner by corner, wherever the oscillator runs at that
+frequency, and what the slave needs is that fp_slave / f_osc there does not move with corner. That
+is the second comparison, and the committed loop meets it within 2.7 %. The first comparison
+(the spec's `tracking` row) is what an unlocked master gives, with VC from a DAC.
+
+The spec therefore gains a row, `tracking_locked`. Its limit is the same 5 %, and its reason is
+written beside it. The `tracking` row stays as it was and still fails. The short benches now run
+six VC points (0.5, 0.55, 0.6, 0.7, 0.8, 0.9), because the interpolation needs them. With three
+points the ss figure at 1.4 MHz came out at -10 % (a wrong figure); with six it is within 0.5
+point of the nine-point result.
+
+The extra points also show a worse THD at tt: 13.2 % at VC 0.55 (12.1 % at VC 0.5, 9.9 % at 0.9).
+
+`napto check --block osc --corners tt,ss,ff --short` (124 s): `tracking_locked` 0 / 2.37 / 2.63 %,
+pass; `tracking` 0 / 20.45 / 21.24 %, fail. The other rows are as in s.4, except THD at tt, 13.19 %.
+
+### 9.3 Amplifier experiments of this session (none kept)
+
+| variant | what it did | why not kept |
+|---|---|---|
+| Follower with its body on its source (lvt W 40, in its own p-well) | loop gain +2.4 dB at ss VC 0.9 (1.44 -> 1.90); start-up at ss 3.6 -> 2.3 us; output DC 0.34 V | THD 12.2 -> 14.9 % at tt; tracking unchanged (ff VC 0.7 +6.5 %) |
+| Source degeneration in stage 2 (split tails, 10 kOhm with 0.8 pF across: a zero near 20 MHz) | B's lag at VC 0.7 -14.7 -> -5.8 deg; small-signal crossing at ss VC 0.9 14.1 -> 16.9 MHz; small-signal tracking at VC 0.7 -4.4 / +2.1 % | loop gain -9 dB (below 1 at every point). The 40-60 MHz mode then has more gain than the main one (tt VC 0.5: 1.52 against 0.95). A larger stage-2 load to win the gain back pushes stage 3's tail out of saturation at ss |
+| DC-coupled chain: nvt pair (W 20 / L 0.9) at the section's DC, two lvt pairs, lvt follower; no coupling capacitor | start-up 0.1-1.2 us at every corner; f_low at ff 1.83 MHz; tracking at VC 0.5 +4.9 / +2.2 %; 7 of 9 mismatch samples start | quadrature 5-8 deg; THD 20-44 %; idd 771 uA at ff; tracking at VC 0.7 / 0.9 still about 6 % |
+| pfet-input DC-coupled chain (pfet_01v8_lvt, which has L >= 0.35 um) | - | gm/Id only 14-18 /V at 10 uA (22 for nfet lvt). With the gates at 0.45 V the sources sit at 0.80 / 0.88 V (tt / ss), leaving 0.02-0.1 V for the tail even with the well forward-biased to 0.55 V |
+
+The DC-coupled chain shows a bound that applies to any DC-coupled amplifier here. Its output
+offset is the input offset times the total gain, and the total gain must be about 1 / 0.145 = 7-10.
+The output swing is about 35 mV at the section's input (5 mV at Q). So an input offset of
+3-4 mV (sigma of an nvt or lvt pair of this size) takes the whole swing. The loop's own DC
+feedback does not rescue it: through the two sections (DC gain +1/7 each) and G's inversion it
+is negative, but its gain is only (A / 7)^2, about 2. Offset tolerance at this amplitude
+therefore needs the coupling, as s.6-8 found.
+
+Also noticed: in the DC-coupled chain with xhigh_po_0p35 loads of L 2.6-3.6 um, the DC operating
+point of the closed loop again converged to a non-physical solution (17 V on a stage-2 load,
+ss). xhigh_po_0p69 loads of the same resistance cured it, as in s.8.2.
