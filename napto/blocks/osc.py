@@ -265,17 +265,13 @@ def _summarise(entries: dict, tt_entries) -> dict:
     res.setdefault("thd_i", [x["thd_i"] for x in m.values()])
     res["model_err"] = [abs(ok[v]["pred"]["f0"] / m[v]["f0"] - 1) * 100 for v in m]
     if tt_entries:
-        tr = []
-        for v, x in m.items():
-            t = tt_entries.get(v, {})
-            if "m" in t and t.get("fp_slave") and ok[v].get("fp_slave"):
-                r_here = ok[v]["fp_slave"] / x["f0"]
-                r_tt = t["fp_slave"] / t["m"]["f0"]
-                tr.append(abs(r_here / r_tt - 1) * 100)
+        # {vc: (f_osc, fp_slave)} here and at tt; both tracking rows read these
+        here = {v: (m[v]["f0"], ok[v].get("fp_slave")) for v in m}
+        ref = {v: (t["m"]["f0"], t.get("fp_slave")) for v, t in tt_entries.items() if "m" in t}
+        tr = [abs((fp / f) / (ref[v][1] / ref[v][0]) - 1) * 100
+              for v, (f, fp) in here.items() if fp and v in ref and ref[v][1]]
         res["track_err"] = tr if tr else SimulationError("no VC oscillates at both this corner and tt")
-        res["track_lock_err"] = locked_tracking(
-            {v: (m[v]["f0"], ok[v].get("fp_slave")) for v in m},
-            {v: (t["m"]["f0"], t.get("fp_slave")) for v, t in tt_entries.items() if "m" in t})
+        res["track_lock_err"] = locked_tracking(here, ref)
     else:
         res["track_err"] = res["track_lock_err"] = SimulationError(
             "tracking is judged against tt: include tt in the corners")
