@@ -14,9 +14,10 @@ from .ngspice import compose, run_many
 from .pdk import BUILD
 from .veriloga import compile_va, wrapper
 
-# the agreement needs only the frequency: a shorter record than the spec's benches (start-up is
-# under 4 us at every corner measured; the extracted sections make each step costly)
-STARTUP_ALLOWANCE = 6e-6   # s
+# the agreement needs only the frequency: a shorter record than the spec's benches (20 us), as
+# the extracted sections make each step costly. Start-up is under 6 us at every corner measured,
+# schematic or extracted sections (ss, VC 0.9, extracted: 6.0 us; docs/osc-analysis.md s.10)
+STARTUP_ALLOWANCE = 10e-6   # s
 CYCLES = 10
 
 

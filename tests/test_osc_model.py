@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from napto.blocks.apf import thermal_voltage, vcr_current
-from napto.blocks.osc_model import (amp_transfer, drive_for_gain, section_swing, tanh_gain,
+from napto.blocks.osc_model import (amp_transfer, drive_for_gain, inner_hp, section_swing, tanh_gain,
                                     vcr_conductance, vcr_small)
 from napto.model import Section
 
@@ -61,9 +61,76 @@ def test_section_swing_is_the_linear_response_for_a_small_drive():
 
 
 def test_amplifier_structure():
-    q = {"cc": 200e-15, "cg": 30e-15, "rg": 1e6, "a0": 15.0, "t1": 2e-9, "t2": 2e-9}
-    f = np.array([1e3, 5e6, 1e9])
+    q = {"cc": 200e-15, "cg": 30e-15, "rg": 1e6, "a0": 15.0, "t1": 2e-9, "t2": 2e-9, "t3": 1.6e-6}
+    f = np.array([1e3, 5e6, 1e9, 2e3])
     h = amp_transfer(f, q)
     assert abs(h[0]) < 0.05                                             # blocked at DC
     assert abs(h[1]) == pytest.approx(15.0 * 200 / 230, rel=0.05)       # mid-band: a0 cc/(cc+cg)
     assert abs(h[2]) < 0.1                                              # the two poles
+    # two couplings in series: far below both corners the gain rises as f^2 (12 dB per octave)
+    assert abs(h[3] / h[0]) == pytest.approx(4.0, rel=0.01)
+    # the second coupling alone: -3 dB at 1 / (2 pi t3)
+    fc = 1 / (2 * np.pi * q["t3"])
+    assert abs(inner_hp(fc, q)) == pytest.approx(2 ** -0.5, rel=1e-6)
+
+
+def test_reset_release_finds_when_the_gate_follows():
+    """The reset's release time from a held-then-free sine (as the large-signal bench sees GA)."""
+    from napto.blocks.osc_model import reset_release
+    t = np.linspace(0, 6e-6, 60001)
+    held = np.where(t < 0.35e-6, 0.03, 1.0)
+    v = 0.09 * held * np.sin(2 * np.pi * 2e6 * t)
+    assert reset_release(t, v, "synthetic") == pytest.approx(0.35e-6, abs=0.03e-6)
+
+
+def test_reset_release_refuses_a_gate_that_never_moves():
+    from napto.blocks.osc_model import reset_release
+    from napto.errors import SimulationError
+    t = np.linspace(0, 6e-6, 1001)
+    with pytest.raises(SimulationError):
+        reset_release(t, np.zeros_like(t), "flat")
+
+
+class _FlatSection:
+    """A stand-in for the section: unit gain, phase -s(f) given as a table, fp given."""
+
+    def __init__(self, f, s_deg, fp):
+        self.f, self.s, self._fp = f, np.radians(s_deg), fp
+
+    def with_(self, **_):
+        return self
+
+    def transfer(self, fs):
+        return np.exp(-1j * np.interp(np.log10(fs), np.log10(self.f), self.s))
+
+    def fp(self):
+        return self._fp
+
+
+class _LoopRun:
+    name = "synthetic"
+
+    def __init__(self, table):
+        self.table = table
+
+    def data(self, _):
+        return self.table
+
+
+def test_loop_crossing_takes_the_mode_the_sections_set():
+    """Two zero-phase crossings equally far from fp in log f, one where the amplifier's own phase is
+    -10 deg (the sections set it) and one where it lags 90 deg (a parasitic mode above the band):
+    the model must take the first, whichever is nearer fp."""
+    from napto.blocks.osc_model import loop_crossing
+    f = np.logspace(6, 9, 3001)
+    f1, f2 = 10e6, 40e6
+    u = (np.log10(f) - np.log10(f1)) / (np.log10(f2) - np.log10(f1))
+    a = -10.0 - 80.0 * np.clip(u, 0, 1)                   # the amplifier's phase, deg
+    s = a - 20.0 * np.sin(np.pi * np.clip(u, -0.5, 1.5))  # loop phase 2 (a - s) is 0 at f1 and f2
+    hb = 3.0 * np.exp(1j * np.radians(a))
+    table = np.column_stack([f, hb.real, hb.imag, hb.real, hb.imag, np.full_like(f, 1e-13),
+                             np.full_like(f, 1e-13)])
+    fp = math.sqrt(f1 * f2) * 1.05                        # a little nearer the parasitic crossing
+    res = loop_crossing(_FlatSection(f, s, fp), _LoopRun(table))
+    assert res["f0"] == pytest.approx(f1, rel=0.01)
+    assert [p["f0"] for p in res["parasitic"]] == [pytest.approx(f2, rel=0.01)]

@@ -74,8 +74,8 @@ XBIAS VDD VSS NB VB osc_bias
 XRM1 REF VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=24 mult=1 m=1
 XRM2 VSS REF VSS sky130_fd_pr__res_xhigh_po_0p35 L=20 mult=1 m=1
 XCM REF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XCCA INP GA sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XCCB INN GB sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XCCA INP GA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
+XCCB INN GB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
 XRGA GA VB VSS sky130_fd_pr__res_xhigh_po_0p35 L=150 mult=1 m=1
 XRGB GB VB VSS sky130_fd_pr__res_xhigh_po_0p35 L=150 mult=1 m=1
 XRL1A D1A VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=4.33 mult=1 m=1
@@ -96,9 +96,9 @@ XMT2 T2 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * 
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=3 m=3
 XRL3A D3A VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.33 mult=1 m=1
 XRL3B D3B VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.33 mult=1 m=1
-XM3A D3A D2B T3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XM3A D3A G3A T3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM3B D3B D2A T3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XM3B D3B G3B T3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMT3 T3 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=3 m=3
@@ -114,6 +114,20 @@ XMF VDD DLB OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad='int((nf+1)/
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMFS OUT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=4 m=4
+XCC3A D2B G3A sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XCC3B D2A G3B sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XRG3A G3A CM2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=220 mult=1 m=1
+XRG3B G3B CM2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=220 mult=1 m=1
+XRCMA CM2 D2A VSS sky130_fd_pr__res_xhigh_po_0p35 L=140 mult=1 m=1
+XRCMB CM2 D2B VSS sky130_fd_pr__res_xhigh_po_0p35 L=140 mult=1 m=1
+XCPOR VDD P sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
+XRPOR VSS P VSS sky130_fd_pr__res_xhigh_po_0p35 L=175 mult=1 m=1
+XMSA GA P VB VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSB GB P VB VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS3 G3A P G3B VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 
 

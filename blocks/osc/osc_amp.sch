@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {osc_amp: AC-coupled lvt differential amplifier, three gain stages, a small-swing limiter pair and an nfet follower. Driven at INP it is non-inverting (B), at INN inverting (G): one cell for both, so their excess phases cancel in the quadrature. REF: a divider at the section-output DC for the unused input, so both gates step alike at power-up} 0 -900 0 0 0.3 0.3 {}
+T {osc_amp: AC-coupled lvt differential amplifier (coupled at its input and again before stage 3), three gain stages, a small-swing limiter pair and an nfet follower. Driven at INP it is non-inverting (B), at INN inverting (G): one cell for both, so their excess phases cancel in the quadrature. REF: a divider at the section-output DC for the unused input, so both gates step alike at power-up} 0 -900 0 0 0.3 0.3 {}
 C {osc/osc_bias.sym} 0 -700 0 0 {name=XBIAS}
 C {lab_pin.sym} 0 -780 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -620 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -21,10 +21,10 @@ C {lab_pin.sym} 2280 -550 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -700 0 0 {name=CM model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -730 0 0 {name=l11 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 2400 -670 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=CCA model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=CCA model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 0 {name=l13 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 0 -370 0 0 {name=l14 sig_type=std_logic lab=GA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=CCB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=CCB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 0 {name=l15 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 0 -220 0 0 {name=l16 sig_type=std_logic lab=GB}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -400 0 0 {name=RGA L=150 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -91,12 +91,12 @@ C {lab_pin.sym} 1100 -520 0 0 {name=l63 sig_type=std_logic lab=D3B}
 C {lab_pin.sym} 1080 -550 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 -400 0 0 {name=M3A W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 970 -430 0 0 {name=l65 sig_type=std_logic lab=D3A}
-C {lab_pin.sym} 930 -400 0 0 {name=l66 sig_type=std_logic lab=D2B}
+C {lab_pin.sym} 930 -400 0 0 {name=l66 sig_type=std_logic lab=G3A}
 C {lab_pin.sym} 970 -370 0 0 {name=l67 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 970 -400 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -400 0 0 {name=M3B W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 0 {name=l69 sig_type=std_logic lab=D3B}
-C {lab_pin.sym} 1080 -400 0 0 {name=l70 sig_type=std_logic lab=D2A}
+C {lab_pin.sym} 1080 -400 0 0 {name=l70 sig_type=std_logic lab=G3B}
 C {lab_pin.sym} 1120 -370 0 0 {name=l71 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 1120 -400 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1025 -250 0 0 {name=MT3 W=4 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -143,3 +143,48 @@ C {ipin.sym} -300 -770 0 0 {name=p105 lab=INP}
 C {ipin.sym} -300 -730 0 0 {name=p106 lab=INN}
 C {opin.sym} -300 -690 0 0 {name=p107 lab=OUT}
 C {opin.sym} -300 -650 0 0 {name=p108 lab=REF}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=CC3A model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -130 0 0 {name=l201 sig_type=std_logic lab=D2B}
+C {lab_pin.sym} 900 -70 0 0 {name=l202 sig_type=std_logic lab=G3A}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -100 0 0 {name=CC3B model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1050 -130 0 0 {name=l203 sig_type=std_logic lab=D2A}
+C {lab_pin.sym} 1050 -70 0 0 {name=l204 sig_type=std_logic lab=G3B}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 50 0 0 {name=RG3A L=220 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 20 0 0 {name=l205 sig_type=std_logic lab=CM2}
+C {lab_pin.sym} 900 80 0 0 {name=l206 sig_type=std_logic lab=G3A}
+C {lab_pin.sym} 880 50 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1050 50 0 0 {name=RG3B L=220 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1050 20 0 0 {name=l208 sig_type=std_logic lab=CM2}
+C {lab_pin.sym} 1050 80 0 0 {name=l209 sig_type=std_logic lab=G3B}
+C {lab_pin.sym} 1030 50 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -100 0 0 {name=RCMA L=140 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 -130 0 0 {name=l211 sig_type=std_logic lab=D2A}
+C {lab_pin.sym} 1200 -70 0 0 {name=l212 sig_type=std_logic lab=CM2}
+C {lab_pin.sym} 1180 -100 0 0 {name=l213 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1350 -100 0 0 {name=RCMB L=140 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1350 -130 0 0 {name=l214 sig_type=std_logic lab=D2B}
+C {lab_pin.sym} 1350 -70 0 0 {name=l215 sig_type=std_logic lab=CM2}
+C {lab_pin.sym} 1330 -100 0 0 {name=l216 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -100 0 0 {name=CPOR model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -130 0 0 {name=l217 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1600 -70 0 0 {name=l218 sig_type=std_logic lab=P}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 50 0 0 {name=RPOR L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 20 0 0 {name=l219 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1600 80 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 50 0 0 {name=l221 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1800 -100 0 0 {name=MSA W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1820 -130 0 0 {name=l222 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 1780 -100 0 0 {name=l223 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1820 -70 0 0 {name=l224 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 1820 -100 0 0 {name=l225 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1950 -100 0 0 {name=MSB W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1970 -130 0 0 {name=l226 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1930 -100 0 0 {name=l227 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1970 -70 0 0 {name=l228 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 1970 -100 0 0 {name=l229 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2100 -100 0 0 {name=MS3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2120 -130 0 0 {name=l230 sig_type=std_logic lab=G3A}
+C {lab_pin.sym} 2080 -100 0 0 {name=l231 sig_type=std_logic lab=P}
+C {lab_pin.sym} 2120 -70 0 0 {name=l232 sig_type=std_logic lab=G3B}
+C {lab_pin.sym} 2120 -100 0 0 {name=l233 sig_type=std_logic lab=VSS}
+T {second coupling (CC3, RG3 to the stage-2 common mode CM2): a stage's offset is amplified by two stages at most, not by the whole chain (mismatch). Power-on reset (CPOR, RPOR, MSA/MSB/MS3): for about 0.3 us after the supply ramp the coupling nodes are held at their bias, so the couplings start settled} 900 -250 0 0 0.3 0.3 {}

@@ -35,7 +35,13 @@ def amp_transfer(f, q: dict):
     """Small-signal transfer of the amplifier's behavioural structure (osc_amp.va)."""
     s = 2j * math.pi * np.asarray(f)
     hp = s * q["cc"] * q["rg"] / (1 + s * q["rg"] * (q["cc"] + q["cg"]))
-    return hp * q["a0"] / ((1 + s * q["t1"]) * (1 + s * q["t2"]))
+    return hp * inner_hp(f, q) * q["a0"] / ((1 + s * q["t1"]) * (1 + s * q["t2"]))
+
+
+def inner_hp(f, q: dict):
+    """The second coupling (stage 2 to stage 3): a first-order high-pass of time constant t3."""
+    st = 2j * math.pi * np.asarray(f) * q["t3"]
+    return st / (1 + st)
 
 
 def fit_amp(loop: Run, sat: Run) -> dict:
@@ -51,12 +57,13 @@ def fit_amp(loop: Run, sat: Run) -> dict:
     sel = (f >= 3e4) & (f <= 6e7)                       # the band and 3x above it
     g_peak = float(np.max(np.abs(hb[sel])))
     f_lo = float(f[sel][np.argmax(np.abs(hb[sel]) > g_peak / math.sqrt(2))])
+    # start: the input coupling at the measured -3 dB corner, the inner one well below it
     x0 = [math.log(1 / (2 * math.pi * f_lo * (cc + cg))), math.log(g_peak * (cc + cg) / cc),
-          math.log(1e-9), math.log(0.5e-9)]
+          math.log(1e-9), math.log(0.5e-9), math.log(4 / (2 * math.pi * f_lo))]
 
     def q_of(x):
         return {"cc": cc, "cg": cg, "rg": math.exp(x[0]), "a0": math.exp(x[1]),
-                "t1": math.exp(x[2]), "t2": math.exp(x[3])}
+                "t1": math.exp(x[2]), "t2": math.exp(x[3]), "t3": math.exp(x[4])}
 
     def resid(x):
         r = np.log(amp_transfer(f[sel], q_of(x)) / hb[sel])   # log-magnitude and phase alike
@@ -66,16 +73,30 @@ def fit_amp(loop: Run, sat: Run) -> dict:
     q = q_of(sol.x)
     rec = {k: v for r in loop.records for k, v in r.items()}
     # limiting level: the output's fundamental with the input far above the limit, referred back
-    # through the two poles (a tanh driven hard is a square wave: fundamental 4/pi of its level)
+    # through the two poles (a tanh driven hard is a square wave: fundamental 4/pi of its level);
+    # the inner coupling sits before the limiter, so it does not scale the limited output
     s = sat.data("amp_sat")
     t, vo = s[:, 0], s[:, 1]
     keep = t >= t[-1] - 4 / SAT_FREQUENCY
     fund = 2 * abs(np.mean((vo[keep] - vo[keep].mean()) * np.exp(-2j * math.pi * SAT_FREQUENCY * t[keep])))
     w = 2 * math.pi * SAT_FREQUENCY
     q["vlim"] = fund * math.pi / 4 * abs((1 + 1j * w * q["t1"]) * (1 + 1j * w * q["t2"]))
+    q["tpor"] = reset_release(t, s[:, 2] - s[:, 3], sat.name)
     q["vout"], q["vref"] = num(rec, "vout", loop.name), num(rec, "vref", loop.name)
     q["fit_error"] = float(np.max(np.abs(sol.fun)))
     return q
+
+
+def reset_release(t, v, name: str) -> float:
+    """Time at which the power-on reset lets go of the input gate: v (gate minus its bias, the
+    input a sine) reaches half its final envelope (analytic-signal magnitude)."""
+    from scipy.signal import hilbert
+    env = np.abs(hilbert(v - np.mean(v[t >= t[-1] / 2])))
+    final = float(np.median(env[(t >= t[-1] / 2) & (t <= t[-1] * 0.9)]))
+    if not final > 0:
+        raise SimulationError(f"{name}: the amplifier's input gate does not follow its input")
+    above = np.nonzero(env[t <= t[-1] * 0.9] >= final / 2)[0]
+    return float(t[above[0]])
 
 
 def tanh_gain(a: float) -> float:
@@ -149,15 +170,19 @@ def loop_crossing(section, loop_run: Run) -> dict:
     if len(cross) == 0:
         raise SimulationError("the model's loop phase never reaches 360 deg: no oscillation predicted")
     cands = []
+    amp_phase = np.unwrap(np.angle(hb))
     for i in cross:
         x = ph[i] / (ph[i] - ph[i + 1])
         f0 = 10 ** (math.log10(f[i]) + x * (math.log10(f[i + 1]) - math.log10(f[i])))
-        cands.append((float(np.interp(math.log10(f0), np.log10(f), np.abs(loop))), f0))
-    # the intended mode is the crossing nearest the sections' fp (each near -90 deg); another
-    # crossing with loop gain above one is a possible parasitic mode, reported beside it
-    fp = section.fp()
-    gain, f0 = min(cands, key=lambda c: abs(math.log(c[1] / fp)))
-    others = [(g, fo) for g, fo in cands if fo != f0 and g > 1.0]
+        cands.append((float(np.interp(math.log10(f0), np.log10(f), np.abs(loop))), f0,
+                      abs(float(np.interp(math.log10(f0), np.log10(f), amp_phase)))))
+    # the intended mode is the one the sections set: there the amplifier's own phase is smallest.
+    # (At a coupling-corner crossing it leads by tens of degrees, at a parasitic one above the band
+    # it lags by about 90 deg. Nearest to fp is not enough: at ss, VC 0.9 with extracted sections
+    # the main crossing, 13.3 MHz, and a parasitic one, 42 MHz, sit equally far from fp, 24.5 MHz.)
+    # Another crossing with loop gain above one is a possible parasitic mode, reported beside it.
+    gain, f0, _ = min(cands, key=lambda c: c[2])
+    others = [(g, fo) for g, fo, _ in cands if fo != f0 and g > 1.0]
     return {"f0": f0, "loop_gain": gain, "starts": gain > 1.0,
             "parasitic": [{"f0": fo, "loop_gain": g} for g, fo in others]}
 

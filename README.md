@@ -145,21 +145,31 @@ resistance bound the flatness at the top of the band for any sizing.
 After extraction the same rows pass and the same two fail, by more (tt: flatness 2.2 dB, phase
 17.6 deg); the datasheet's budget table shows what each class of parasitic costs (the
 capacitance of the routing and of M1's well most).
-The oscillator runs from 1.4 to 15.5 MHz at tt (VC 0.5 to 0.9 V) with a quadrature error below
-0.2 deg at tt, ss and ff; the frequency range at ss and ff, start-up at ss, THD at tt and the
-master-slave tracking at one VC (the `tracking` row, -20 / +21 % at VC 0.5) do not meet their rows yet, and under the kit's
-local mismatch it does not start at all (the `mismatch` row, 0 %: each amplifier's DC gain up to
-its limiter is about 180, so its own offset saturates it); it is not a signed-off block
-(`docs/osc-analysis.md`, `napto check --block osc`). The model predicts its frequency within
-3.7 % and the Verilog-A view within 4.3 % at every VC and corner (schematic; 4.9 % with the
-extracted sections), `napto agree`.
-An amplifier with a coupling capacitor before every stage was built and measured as the fix for
-mismatch. It started in 15 of 15 mismatch samples, but it was not kept: its Hz-low coupling
-corners hold post-release drift, and it has a parasitic mode near 45-60 MHz. The figures and the
-next steps are in `docs/osc-analysis.md` s.7. Three further directions are measured in s.8, none kept:
-a DC-coupled amplifier on a native input pair, a VC-tracked input coupling and a power-on kick.
-The VC-tracked coupling (replica VCRs as the bias resistor) cut the tracking error at VC 0.5 from 21 %
-to 5.7 %, but it slowed start-up.
+The oscillator runs from 1.26 to 15.2 MHz at tt (VC 0.5 to 0.9 V) with a quadrature error below
+0.2 deg at tt, ss and ff, and it starts in every local-mismatch sample: 30 of 30 at VC 0.7 and 15 of
+15 at VC 0.5 (the `mismatch` row).
+- This is new with the amplifier's second coupling, before stage 3. An offset now passes at most
+  two stages (gain about 13) before a coupling blocks it; the old cell's DC gain up to its limiter
+  was about 180, and it started in no sample.
+- A power-on reset holds the couplings at their bias for the first 0.35 us.
+- The bottom of the band now reaches 1.95 MHz at ff.
+
+It is not yet a signed-off block (`docs/osc-analysis.md` s.10, `napto check --block osc`). These rows
+still fail:
+- the top of the band at ss (14.2 MHz);
+- start-up at ss (5.7 us: the amplitude settles with the second coupling's 1.6 us time constant);
+- THD at tt and ss (14.2 / 10.6 %);
+- master-slave tracking at one VC (the `tracking` row, -18 / +18 % at VC 0.5).
+
+The loop also has a parasitic mode near 30-50 MHz with a loop gain above one at VC 0.5. The
+main mode wins at tt, ss and ff, but not at sf (s.10.5).
+
+The model predicts the oscillator's frequency within 4.5 % and the Verilog-A view within 4.3 % at
+every VC and corner, schematic (`napto agree`). The Verilog-A amplifier carries both couplings and
+the reset.
+The earlier amplifier directions are measured in `docs/osc-analysis.md`, none kept:
+- a coupling before every stage (s.7): it has a slow mode, s.10.2;
+- a DC-coupled native input pair, a VC-tracked input coupling and a power-on kick (s.8).
 Compared at the same oscillation frequency, as a master locked to a reference runs (the next
 release's digital lock), the slave's fp follows the oscillator within 2.7 % at ss and ff over the
 whole band: the amplifiers' phase is set by poly and MiM time constants, so at one frequency it is

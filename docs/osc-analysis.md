@@ -24,9 +24,11 @@ had φB and φG tens of degrees apart: 4-43 deg quadrature error.
 A differential pair's differential current is gm (v_INP - v_INN) whatever the tail does, so one
 cell driven at INP (B) and at INN (G) gives outputs of opposite sign with the same phase. The cell:
 
-- AC coupling: 100 fF MiM into each gate, 0.86 Mohm (xhigh-po 150 um) to VB = 0.63 V; the unused
+- AC coupling: 0.51 pF MiM (16 x 16 um) into each gate, 0.86 Mohm (xhigh-po 150 um) to VB = 0.63 V; the unused
   input is tied to REF, a divider at the section-output DC (0.41 V), so both gates step alike at
-  power-up (otherwise the step saturates the pair for several RC and the start-up took 2.8 us).
+  power-up. A second coupling (1 pF, 1.25 Mohm to the stage-2 common mode) sits before stage 3,
+  and a power-on reset holds both couplings at their bias for about 0.35 us: s.10. (Until s.10
+  the cell had one 0.2 pF input coupling and no reset.)
 - Three resistor-loaded lvt pairs (W 20 um, L 0.15 um, about 7 uA per side, 0.25-0.3 V drop: gain
   15 x drop per stage), a small-swing pair as limiter (about 0.1 V full steering: the tanh that sets
   the amplitude), an nfet follower (40 uA) that drives the next section's input (about 10 kohm at
@@ -57,18 +59,22 @@ oscillator, worst over VC 0.5-0.9 (9 points): tt 3.7 %, ss 4.0 %, ff 3.7 %; the 
 
 ## 4. State (short benches, VC 0.5 / 0.7 / 0.9, schematic)
 
+With the committed cell (s.10; the table of the one-coupling cell it replaced is in s.10.4):
+
 | | tt | ss | ff |
 |---|---|---|---|
-| frequency (MHz) | 1.40 / 9.10 / 15.47 | 0.90 / 7.60 / 14.45 | 2.12 / 10.53 / 16.75 |
-| quadrature error (deg, worst) | 0.13 | 0.10 | 0.16 |
-| start-up (us, worst) | 1.64 | 3.60 (VC 0.5) | 1.58 |
-| amplitude at Q (mV, smallest) | 4.96 | 3.15 | 4.71 |
-| supply current (uA, worst) | 430 | 289 | 664 |
-| THD of I (%, worst) | 12.3 | 8.2 | 8.3 |
-| slave fp / f_osc | 0.64 / 1.22 / 1.57 | 0.51 / 1.16 / 1.54 | 0.77 / 1.29 / 1.59 |
-| model frequency error (%, worst) | 2.6 | 2.7 | 3.7 |
-| oscillates under local mismatch (3 samples, VC 0.7) | 0 % | 0 % | 0 % |
-| slave fp / f_osc at the same frequency, against tt (%, worst; s.9) | 0 | 2.4 | 2.6 |
+| frequency (MHz) | 1.26 / 8.91 / 15.22 | 0.78 / 7.42 / 14.20 | 1.95 / 10.32 / 16.49 |
+| quadrature error (deg, worst) | 0.14 | 0.10 | 0.16 |
+| start-up (us, worst) | 1.63 | 5.73 (VC 0.9) | 1.43 |
+| amplitude at Q (mV, smallest) | 5.08 | 3.35 | 4.95 |
+| supply current (uA, worst) | 430 | 290 | 664 |
+| THD of I (%, worst) | 14.2 | 10.6 | 9.7 |
+| slave fp / f_osc | 0.71 / 1.24 / 1.60 | 0.58 / 1.19 / 1.57 | 0.83 / 1.31 / 1.62 |
+| model frequency error (%, worst) | 4.2 | 4.5 | 3.4 |
+| oscillates under local mismatch (3 samples, VC 0.7) | 100 % | 100 % | 100 % |
+| slave fp / f_osc at the same frequency, against tt (%, worst; s.9) | 0 | 2.5 | 2.7 |
+
+The text below this table, up to s.9, describes the one-coupling cell.
 
 Not met: the frequency range at ss (14.45 MHz top) and ff (2.12 MHz bottom); start-up at ss, VC 0.5;
 THD at tt; start under local mismatch (s.6); master-slave tracking at VC 0.5 (-20 % ss, +21 % ff; at VC 0.7 -4.7 / +5.9 %, at VC 0.9
@@ -109,7 +115,8 @@ VC 0.7 (12 us) shows no oscillation in any of the six. The cause is the DC gain 
 amplifier's input to its limiter, about 180 (stages 3.9, 3.9 and the cross-coupled 12), against
 a limiter range of about 30 mV: an input-referred offset above about 0.2 mV saturates it, and
 the W 20 / L 0.15 pairs and their poly loads give several mV. The schematic benches have no
-mismatch and do not show it; the block is therefore not yet a signed-off design.
+mismatch and do not show it; that cell was therefore not a signed-off design. The committed cell
+with a second coupling (s.10) starts in every mismatch sample.
 
 What this leaves for the next design step: the amplifier's DC gain from its input to the
 limiter is about 180, so a 1 mV input offset (the pair's mismatch is of that order) already
@@ -499,3 +506,152 @@ therefore needs the coupling, as s.6-8 found.
 Also noticed: in the DC-coupled chain with xhigh_po_0p35 loads of L 2.6-3.6 um, the DC operating
 point of the closed loop again converged to a non-physical solution (17 V on a stage-2 load,
 ss). xhigh_po_0p69 loads of the same resistance cured it, as in s.8.2.
+
+## 10. Fourth session of 2026-12-16: a second coupling before stage 3, kept
+
+The committed `osc_amp` now has two couplings instead of one, and a power-on reset. This is the
+first design in which the loop starts under the kit's local mismatch: 30 of 30 seeded samples at
+VC 0.7 (10 each at tt_mm, ss_mm, ff_mm) and 15 of 15 at VC 0.5. The old cell started in none.
+
+### 10.1 What changed in `osc_amp.sch`
+
+- **Second coupling, stage 2 to stage 3.** The cell has two couplings:
+  - at the input: MiM 16 x 16 um (0.51 pF, was 10 x 10) with 150 um of xhigh-po to VB;
+  - before stage 3: MiM 22 x 22 um (CC3A/B), with 220 um of xhigh-po (RG3A/B) to CM2.
+  CM2 is the stage-2 drains' common mode: 140 um of xhigh-po from each drain (RCMA/B). The
+  third pair's gates therefore sit at the DC the old direct connection gave them, and no common-
+  mode step is left to settle at power-up. Only the differential DC is blocked.
+  - A stage's offset now passes through at most stages 1-2 (gain about 13) before a coupling
+    blocks it. Stage 3 and the limiter follow, with a gain of about 2.4.
+  - In the old cell, every offset passed the whole chain up to the limiter (DC gain about 180,
+    s.6).
+- **Power-on reset.** CPOR (MiM 16 x 16 um) from VDD to P, and RPOR (175 um of xhigh-po) from
+  P to VSS. P follows the supply ramp and decays with about 0.5 us. While P is high, three
+  `nfet_03v3_nvt` switches (W 1 / L 0.5) hold the couplings at their bias: GA and GB at VB,
+  and G3A to G3B.
+  - The switch's conductance equals the 0.86 Mohm bias resistor's when P is near 0.45 V. At rest
+    P is 0 V and Vgs is -0.63 V, so the switch is far off. P draws no DC current.
+  - Measured: the input gate follows its input from 0.34 us (tt, ss) or 0.37 us (ff) after the
+    ramp. The amplifier's large-signal bench measures this as `tpor`.
+  - On a slow supply ramp P never rises. The loop then starts as without the reset: slower, but
+    it starts. The committed cell with the reset removed started at every short VC point, and in
+    6 of 6 mismatch samples. Its start-up was 3.04 / 5.67 / 1.94 us (tt / ss / ff), against
+    1.63 / 5.73 / 1.43 us with the reset.
+
+### 10.2 Why one coupling per stage does not work: the slow mode
+
+Every coupling is a high-pass corner inside the loop.
+- At low frequency each section is +1/3 with 0 deg, and G inverts, so the loop needs +180 deg
+  of lead from the corners to oscillate there.
+- With n equal corners, that lead is reached where each gives 180/n deg.
+  - n = 8 (a coupling before each of stages 2, 3 and the limiter): the loop gain there is still
+    K cos^8(22.5 deg) = 0.53 K. The loop-gain bench found a crossing at 347 kHz with loop
+    gain 2.11 (tt, VC 0.7). The transient showed it as a relaxation with a 2.5 us period, which
+    pinned the limiters in turn.
+  - n = 4 (two couplings per amplifier): with corners a and b the lead reaches 180 deg at
+    sqrt(ab), where the loop gain is K ab / (a + b)^2, at most K/4. Two couplings per
+    amplifier are therefore the most the loop can carry.
+- The committed corners give these low-frequency crossings (loop gain, VC 0.5 / 0.7 / 0.9):
+
+  | corner | loop gain |
+  |---|---|
+  | tt | 0.34 / 0.61 / 0.64 |
+  | ss | 0.17 / 0.48 / 0.50 |
+  | ff | 0.30 / 0.40 / 0.42 |
+
+  All crossings are near 100-150 kHz. The gain margin is thin at the top of the band (1.6 at
+  tt), so the slow mode is lightly damped. It shows as a slow wobble of the amplitude after
+  start-up, and at ss as the slow start (10.4).
+
+### 10.3 Variants measured (short benches, VC 0.5 / 0.7 / 0.9, 2 mismatch samples per corner)
+
+| variant | input coupling | 2nd coupling, RG3 | reset | start-up tt / ss / ff (us) | f_low ff (MHz) | mismatch |
+|---|---|---|---|---|---|---|
+| old cell | 10 um, 150 um | none | no | 1.64 / 3.60 / 1.58 | 2.12 | 0 / 9 |
+| q2 | 10 um | 370 um | no | 2.99 / 5.49 / 2.22 | 2.147 | 6 / 6 |
+| q1 | 16 um | 370 um | no | 2.73 / 5.49 / 2.26 | 1.921 | 9 / 9 |
+| r1 | 16 um | 370 um | yes | 2.85 / 6.99 / 1.45 | 1.920 | 6 / 6 |
+| r2 | 16 um | 150 um | yes | 1.60 / 5.35 / 1.42 | 1.988 | 6 / 6 |
+| **r7 (committed)** | 16 um | 220 um | yes | 1.63 / 5.73 / 1.43 | 1.953 | 6 / 6 |
+| r9 | 16 um | 220 um | yes, RPOR 350 um | 1.68 / 2.64 / 4.97 | 1.953 | 6 / 6 |
+
+- A lower input corner moves the bottom of the band down: less lead at 2 MHz.
+- A shorter second coupling settles the slow mode sooner, but it adds lead.
+- Without the reset, the input gates start at the section output's DC (0.41 V) instead of
+  VB (0.63 V). Stage 1 then starves while they settle (about 2 us at 0.51 pF).
+- r5 (r1 without the G3A-G3B switch) started in only 3 of 6 mismatch samples.
+- r9 held the reset for twice as long. It started faster at ss, but at tt, VC 0.5 it
+  oscillated in the parasitic mode at 39 MHz (10.5), so it was not kept.
+- A fourth switch (GA to GB) with MS3 and it widened to W 4 um started ss at VC 0.9 in 1.69 us
+  (from 5.73). But ff at VC 0.5 went from 1.43 to 3.54 us, and ss at VC 0.5 stayed at 5.3 us, so
+  it was not kept. In both slow cases the oscillation is there within one or two periods; what
+  is slow is its amplitude. At ss, VC 0.5 it holds 87-92 % of its final value for 4 us; at ff it
+  sits at 8.3-9.5 mV, then jumps to 13.5 mV at 3.6 us. The row's criterion (every later cycle
+  above 90 %) counts that settling: the second coupling's DC state moves the limiter off centre
+  for a few of its 1.6 us time constants.
+- Gate bias for the second coupling from VB (0.63 V) instead of CM2 starved stages 2 and 3
+  (tail at 0.08 V at ss). The amplifier's gain fell from 10.0 to 5.9 at ss, and the loop did
+  not start at ss.
+
+### 10.4 `napto check --block osc --corners tt,ss,ff --short` (151 s), against the old cell
+
+| row | tt | ss | ff | result | old cell |
+|---|---|---|---|---|---|
+| f_low (MHz) | 1.258 | 0.783 | **1.952** | pass | fail (ff 2.117) |
+| f_high (MHz) | 15.22 | **14.20** | 16.49 | fail | fail (ss 14.45) |
+| quadrature (deg) | 0.14 | 0.10 | 0.16 | pass | pass |
+| start-up (us) | 1.63 | **5.73** | 1.43 | fail | fail (ss 3.60) |
+| amplitude at Q (mV) | 5.08 | 3.35 | 4.95 | pass | pass |
+| idd (uA) | 430 | 290 | 664 | pass | pass |
+| THD (%) | **14.2** | **10.6** | 9.7 | fail | fail (tt 13.2; ss 9.5) |
+| tracking (%) | 0 | **18.3** | **18.0** | fail | fail (20.4 / 21.2) |
+| tracking_locked (%) | 0 | 2.55 | 2.65 | pass | pass |
+| model (%) | 4.23 | 4.48 | 3.42 | pass | pass (3.95) |
+| mismatch (%) | 100 | 100 | 100 | **pass** | fail (0 / 0 / 0) |
+
+`napto agree --corners tt,ss,ff --short`, oscillator, worst error of the model and of the
+Verilog-A view: tt 4.22 / 3.95 %, ss 4.48 / 2.95 %, ff 3.43 / 4.32 %.
+- The Verilog-A amplifier has the second coupling (t3, fitted, about 1.6 us) and the reset
+  (tpor, measured).
+- Without the reset in the view, the Verilog-A loop did not start within the record at
+  VC 0.6-0.9: the slow mode pinned its tanh.
+- With the extracted sections (`napto agree --view pex`, full VC grid) the worst errors are tt
+  4.47 %, ss 4.39 % and ff 4.97 %; the old cell had 4.42 / 3.83 / 4.89 %. ff is 0.03 point from
+  the limit.
+- Two changes to the tool were needed for that run:
+  - At ss, VC 0.9 with the extracted sections, the oscillator starts at 6.0 us, so the agreement's
+    record before the counted cycles went from 6 to 10 us (`napto/osc_agree.py`).
+  - At that point the model picked the wrong one of two loop crossings, 42 MHz instead of
+    13.3 MHz. Both sat equally far from the sections' fp (24.5 MHz) in log f, and "nearest fp"
+    was the rule. The rule now takes the crossing where the amplifier's own phase is smallest:
+    about -15 deg in the main mode, against about -90 deg at a parasitic crossing above the band,
+    or a large lead at a coupling-corner crossing (`loop_crossing`, with a test).
+
+What got worse, and why:
+- **Start-up at ss.** At ss the slow mode rings for several microseconds (the differential
+  output of B's limiter swings between -35 and +51 mV, with a period of about 5 us), and the main mode grows only
+  when both limiters pass near balance.
+  - The driver is the input step at power-up. Between INP (the section output, settling with
+    the loop's own DC) and INN (REF), the step differs by 5-10 mV.
+  - Stages 1-2 amplify that by 13. The second coupling then holds it for its time constant.
+  - The old cell had no second time constant. Its chain went straight to the limiter, and it
+    started in 3.6 us.
+- **THD.** It rose by about 1 point at tt and ss. The amplitude is larger (Q 5.1 mV against
+  5.0 mV at VC 0.9, 7.3 against 6.9 mV at VC 0.5), and the stage-1 gain rose (3.05 -> 3.39) with
+  the larger input capacitor.
+- **f_high at ss.** It fell by 0.25 MHz (14.45 -> 14.20). The cause was not isolated.
+
+### 10.5 Left as found: the parasitic mode and the full corner set
+
+- The loop-gain bench reports crossings where the sections sit near -180 deg each and the
+  amplifiers near -90 deg each:
+  - at VC 0.5, 38.9 / 30.9 / 49 MHz (tt / ss / ff), with loop gain 2.26 / 1.85 / 1.42;
+  - in the old cell, 39.8 / 30.9 / 50.1 MHz with 2.13 / 1.78 / 1.33.
+  Both cells rely on the main mode saturating the limiters first.
+- r9 shows that this depends on how the loop starts. The full corner set shows it too:
+  - at sf, VC 0.5 the new cell runs at 49 MHz (the old one at 3.38 MHz);
+  - at fs, VC 0.5 both run at 28 MHz, and both fail to start at fs, VC 0.9;
+  - at -40 C both fail at VC 0.9.
+- Killing this mode needs the amplifier's gain at 30-50 MHz below about 6 while it keeps about
+  9 at 15 MHz. A dominant pole near 20 MHz would do that, but at the cost of f_high (s.7.3
+  (2), s.9.3). That is the next design question for this block, with THD.
