@@ -652,6 +652,13 @@ What got worse, and why:
   - at sf, VC 0.5 the new cell runs at 49 MHz (the old one at 3.38 MHz);
   - at fs, VC 0.5 both run at 28 MHz, and both fail to start at fs, VC 0.9;
   - at -40 C both fail at VC 0.9.
+- The reset makes the start quiet, and that matters here.
+  - The committed cell with the reset removed runs at sf, VC 0.5 in the main mode (3.21 MHz).
+    So does a cell that keeps only the G3A-G3B switch, but that one starts in 4-5 us at tt, ss
+    and ff.
+  - Without the reset, the input step at power-up seeds the main mode. With it, both modes
+    start from a small seed, and the parasitic one, with 15 times more cycles per
+    microsecond, can grow first.
 - Killing this mode needs the amplifier's gain at 30-50 MHz below about 6 while it keeps about
   9 at 15 MHz. A dominant pole near 20 MHz would do that, but at the cost of f_high (s.7.3
   (2), s.9.3). That is the next design question for this block, with THD.
