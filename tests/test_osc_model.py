@@ -92,19 +92,16 @@ def test_reset_release_refuses_a_gate_that_never_moves():
 
 
 class _FlatSection:
-    """A stand-in for the section: unit gain, phase -s(f) given as a table, fp given."""
+    """A stand-in for the section: unit gain, phase -s(f) given as a table."""
 
-    def __init__(self, f, s_deg, fp):
-        self.f, self.s, self._fp = f, np.radians(s_deg), fp
+    def __init__(self, f, s_deg):
+        self.f, self.s = f, np.radians(s_deg)
 
     def with_(self, **_):
         return self
 
     def transfer(self, fs):
         return np.exp(-1j * np.interp(np.log10(fs), np.log10(self.f), self.s))
-
-    def fp(self):
-        return self._fp
 
 
 class _LoopRun:
@@ -118,9 +115,9 @@ class _LoopRun:
 
 
 def test_loop_crossing_takes_the_mode_the_sections_set():
-    """Two zero-phase crossings equally far from fp in log f, one where the amplifier's own phase is
-    -10 deg (the sections set it) and one where it lags 90 deg (a parasitic mode above the band):
-    the model must take the first, whichever is nearer fp."""
+    """Two zero-phase crossings, one where the amplifier's own phase is -10 deg (the sections set
+    it) and one where it lags 90 deg (a parasitic mode above the band): the model must take the
+    first, and report the second (loop gain 9) as a possible parasitic mode."""
     from napto.blocks.osc_model import loop_crossing
     f = np.logspace(6, 9, 3001)
     f1, f2 = 10e6, 40e6
@@ -130,7 +127,6 @@ def test_loop_crossing_takes_the_mode_the_sections_set():
     hb = 3.0 * np.exp(1j * np.radians(a))
     table = np.column_stack([f, hb.real, hb.imag, hb.real, hb.imag, np.full_like(f, 1e-13),
                              np.full_like(f, 1e-13)])
-    fp = math.sqrt(f1 * f2) * 1.05                        # a little nearer the parasitic crossing
-    res = loop_crossing(_FlatSection(f, s, fp), _LoopRun(table))
+    res = loop_crossing(_FlatSection(f, s), _LoopRun(table))
     assert res["f0"] == pytest.approx(f1, rel=0.01)
     assert [p["f0"] for p in res["parasitic"]] == [pytest.approx(f2, rel=0.01)]
