@@ -47,10 +47,31 @@ def run_check(block: str, corners: str | None, short: bool, full: bool, params_f
         raise NaptoError(f"unknown view '{view}' (sch or pex)")
     _, spec, _, labels, results = characterise_block(block, corners, short, full, params_file, view)
     text, ok = table(spec, results, labels)
+    detail = per_vc_report(block, results, short, view)
+    if detail:
+        print(detail)
     print(text)
     print(f"{'PASS' if ok else 'FAIL'}: {block} ({view}) in {time.time() - t0:.1f} s")
     write_report(block, spec, results, labels, short, view)
     return 0 if ok else 1
+
+
+def per_vc_report(block, results, short, view="sch") -> str:
+    """A block that characterises per VC (osc) leaves `_per_vc`: its table is printed above the
+    spec table and written, with a PNG, beside the JSON report."""
+    per_vc = results.get("_per_vc")
+    if not per_vc:
+        return ""
+    mod = block_module(block)
+    stem = f"{block}{'_' + view if view != 'sch' else ''}{'_short' if short else ''}_per_vc"
+    text = mod.per_vc_table(per_vc)
+    out = BUILD / "check" / f"{stem}.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(text + "\n")
+    tmp.replace(out)
+    png = mod.per_vc_plot(per_vc, BUILD / "check" / f"{stem}.png")
+    return f"per VC (worst of these in the table below; also {out.relative_to(BUILD.parent)}, {png.name}):\n{text}"
 
 
 def write_report(block, spec, results, labels, short, view="sch"):

@@ -100,3 +100,21 @@ def test_locked_tracking_compares_at_equal_frequency():
     assert all(abs(e - 3.0) < 0.01 for e in osc.locked_tracking(off, tt))
     assert isinstance(osc.locked_tracking({0.5: (2e6, 1e6), 0.7: (1e6, 1e6)}, tt), SimulationError)
     assert isinstance(osc.locked_tracking({0.5: (20e6, 1e7), 0.7: (30e6, 1e7)}, tt), SimulationError)
+
+
+def test_per_vc_table_and_plot(tmp_path):
+    """`napto check --block osc` prints each VC's figures beside the model's frequency; a VC that
+    did not oscillate says why instead of showing a number."""
+    from napto.errors import SimulationError
+    m = {"f0": 9.0e6, "amp_i": 6.1e-3, "amp_q": 6.0e-3, "qerr": 0.12, "t_start": 0.8e-6, "thd_i": 12.5,
+         "idd": 430e-6}
+    per_vc = {"tt": {0.7: {"fp_slave": 11.0e6, "pred": {"f0": 8.73e6}, "m": m},
+                     0.5: {"fp_slave": 0.9e6, "pred": {"f0": 1.2e6},
+                           "error": SimulationError("osc_tran_tt_0.5: the oscillator did not start")}}}
+    text = osc.per_vc_table(per_vc)
+    rows = {ln.split()[0]: ln for ln in text.splitlines() if ln[:5].strip().replace(".", "").isdigit()}
+    r = rows["0.70"].split()
+    assert r[1:7] == ["9.000", "8.730", "-3.00", "11.000", "1.222", "6.10"] and r[-1] == "430"
+    assert "the oscillator did not start" in rows["0.50"] and "9.000" not in rows["0.50"]
+    assert text.index("0.50") < text.index("0.70")  # VC order
+    assert osc.per_vc_plot(per_vc, tmp_path / "vc.png").stat().st_size > 1000

@@ -278,6 +278,67 @@ def _summarise(entries: dict, tt_entries) -> dict:
     return res
 
 
+def per_vc_table(per_vc: dict) -> str:
+    """The benches' figures at each VC and corner, beside the model's frequency: what the rows take
+    their worst of. *per_vc*: {corner: {vc: entry}} as `characterise` leaves it."""
+    head = (f"{'VC':>5} {'f osc':>8} {'f model':>8} {'err %':>6} {'fp slave':>8} {'fp/f':>6} {'amp I':>6} "
+            f"{'amp Q':>6} {'quad':>6} {'start':>6} {'THD I':>6} {'idd':>6}")
+    unit = (f"{'[V]':>5} {'[MHz]':>8} {'[MHz]':>8} {'':>6} {'[MHz]':>8} {'':>6} {'[mV]':>6} "
+            f"{'[mV]':>6} {'[deg]':>6} {'[us]':>6} {'[%]':>6} {'[uA]':>6}")
+    out = []
+    for lab, entries in per_vc.items():
+        out += [f"{lab}:", head, unit]
+        for v in sorted(entries):
+            e = entries[v]
+            fps = e.get("fp_slave")
+            fp_txt = f"{fps / 1e6:8.3f}" if fps else f"{'-':>8}"
+            pred = e.get("pred")
+            fm = f"{pred['f0'] / 1e6:8.3f}" if pred else f"{'-':>8}"
+            if "m" not in e:
+                why = str(e.get("error", "no transient")).split(": ", 1)[-1]
+                out.append(f"{v:5.2f} {'-':>8} {fm} {'':>6} {fp_txt}  {why}")
+                continue
+            m = e["m"]
+            err = f"{(pred['f0'] / m['f0'] - 1) * 100:+6.2f}" if pred else f"{'-':>6}"
+            ratio = f"{fps / m['f0']:6.3f}" if fps else f"{'-':>6}"
+            out.append(f"{v:5.2f} {m['f0'] / 1e6:8.3f} {fm} {err} {fp_txt} {ratio} {m['amp_i'] * 1e3:6.2f} "
+                       f"{m['amp_q'] * 1e3:6.2f} {m['qerr']:6.2f} {m['t_start'] * 1e6:6.2f} {m['thd_i']:6.2f} "
+                       f"{m['idd'] * 1e6:6.0f}")
+        out.append("")
+    return "\n".join(out)
+
+
+def per_vc_plot(per_vc: dict, path: Path):
+    """Frequency (transistor, model, slave fp), amplitude, quadrature error and THD against VC."""
+    from ..plots import _plt, _save
+    plt = _plt()
+    fig, ax = plt.subplots(2, 2, figsize=(8, 5.6), sharex=True)
+    for lab, entries in per_vc.items():
+        vs = sorted(v for v in entries if "m" in entries[v])
+        if not vs:
+            continue
+        m = [entries[v]["m"] for v in vs]
+        ln, = ax[0, 0].plot(vs, [x["f0"] / 1e6 for x in m], "o-", ms=3, label=f"{lab} transistor")
+        col = ln.get_color()
+        pv = [v for v in vs if entries[v].get("pred")]
+        ax[0, 0].plot(pv, [entries[v]["pred"]["f0"] / 1e6 for v in pv], "x:", color=col, label=f"{lab} model")
+        sv = [v for v in vs if entries[v].get("fp_slave")]
+        ax[0, 0].plot(sv, [entries[v]["fp_slave"] / 1e6 for v in sv], "s--", mfc="none", ms=3, color=col,
+                      label=f"{lab} slave fp")
+        ax[0, 1].plot(vs, [x["amp_q"] * 1e3 for x in m], "o-", ms=3, color=col, label=lab)
+        ax[1, 0].plot(vs, [x["qerr"] for x in m], "o-", ms=3, color=col, label=lab)
+        ax[1, 1].plot(vs, [x["thd_i"] for x in m], "o-", ms=3, color=col, label=lab)
+    ax[0, 0].set_yscale("log"); ax[0, 0].set_ylabel("frequency [MHz]"); ax[0, 0].legend(fontsize=5, ncol=3)
+    ax[0, 1].set_ylabel("amplitude at OUTQ [mV]")
+    ax[1, 0].set_ylabel("quadrature error [deg]"); ax[1, 0].set_xlabel("VC [V]")
+    ax[1, 1].set_ylabel("THD at OUTI [%]"); ax[1, 1].set_xlabel("VC [V]")
+    for a in ax.flat:
+        a.grid(alpha=.3, which="both")
+    ax[0, 1].legend(fontsize=6)
+    fig.tight_layout()
+    return _save(fig, path)
+
+
 def locked_tracking(here: dict, tt: dict):
     """Tracking of a master locked to a frequency: at each tt oscillation frequency inside this
     corner's range, |r / r_tt - 1| in %, where r = fp_slave / f_osc and this corner's r is

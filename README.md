@@ -58,6 +58,10 @@ per-corner model include is generated under `build/models/` at run time.
   non-converged simulation is printed as `FAILED*` with its reason, never as a number.
   Conditions are `proc[@TEMPC][@VDDV]`, e.g. `ss@-40C@0.855V`; `--full` runs the spec's
   full set (process, R/C corners, -40/27/85 C, supply ±5 %).
+- For the oscillator, `check` first prints its figures at every VC and corner: frequency with
+  the model's prediction beside it, the slave's fp and fp / f, amplitude, quadrature error,
+  start-up, THD and current. The rows take their worst. The table and a PNG of frequency,
+  amplitude, quadrature and THD against VC go to `build/check/osc[_short]_per_vc.{txt,png}`.
 - `fit` extracts Rmos(VC) (VCR gds at Vds = 0), RO and k (operating point of the buffer), and
   from AC probes of the internal nodes at six frequencies (one least-squares problem over
   every VC) Cin, the gates' resistance Rg, the Miller Cyx, Cx, the buffer's own delay tau (the
@@ -168,6 +172,9 @@ The model predicts the oscillator's frequency within 4.5 % and the Verilog-A vie
 every VC and corner, schematic (`napto agree`). The Verilog-A amplifier carries both couplings and
 the reset.
 The earlier amplifier directions are measured in `docs/osc-analysis.md`, none kept:
+- a flipped voltage follower and a VC-following input pole (s.11): f_high passes at every corner,
+  but start-up at VC 0.5 slows to 8 us at tt;
+- amplitude control on stage 1's tail (s.11.4): THD 1.3-2.1 %, but start-up takes 13-22 us;
 - a coupling before every stage (s.7): it has a slow mode, s.10.2;
 - a DC-coupled native input pair, a VC-tracked input coupling and a power-on kick (s.8).
 Compared at the same oscillation frequency, as a master locked to a reference runs (the next

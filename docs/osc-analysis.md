@@ -662,3 +662,171 @@ What got worse, and why:
 - Killing this mode needs the amplifier's gain at 30-50 MHz below about 6 while it keeps about
   9 at 15 MHz. A dominant pole near 20 MHz would do that, but at the cost of f_high (s.7.3
   (2), s.9.3). That is the next design question for this block, with THD.
+
+## 11. Fifth session of 2026-12-16: f_high, the parasitic mode and THD, measured; none kept
+
+The committed cell is unchanged. The experiments below use the short transient set (VC 0.5 / 0.7 /
+0.9, sometimes 0.55, at tt / ss / ff, 2 mismatch samples per corner at VC 0.7) and the
+loop-gain bench of s.9.1.
+
+### 11.1 Where the amplifier's lag at the top of the band sits
+
+At ss, VC 0.9, the loop's small-signal crossing is at 13.86 MHz. Each section lags 58 deg and each
+amplifier about 30 deg. Stage by stage, in B at 14 MHz (phase against the stage's input):
+
+| input coupling | stage 1 | stage 2 | 2nd coupling | stage 3 | limiter | follower into the section |
+|---|---|---|---|---|---|---|
+| +0.5 | -7.1 | -6.4 | +0.4 | -3.2 | -2.1 | -12.8 |
+
+- The follower is the largest lag. It carries about 21 uA (not the 40 uA s.2 says: `XMFS`
+  W 4 / L 1 x 4 on NB gives 21.3 / 19.7 / 22.9 uA at tt / ss / ff). It drives the section's input
+  (C1 of 24.2 x 24.2 um and R1) from its 1/(gm + gmb).
+- With an ideal follower, a VCVS of the same gain and output DC, the crossing at ss, VC 0.9 moves
+  from 13.86 to 16.57 MHz. The stages alone would meet f_high.
+- The transient runs 2.4 % above the small-signal crossing there (14.20 against 13.86 MHz). With
+  the limiter driven less hard, the frequency falls toward the crossing. With stage 1's tail at
+  m = 2 instead of 3 (tt, VC 0.9): 15.22 -> 14.82 MHz, THD 10.5 -> 5.0 %. Part of f_high's
+  margin is therefore borrowed from hard limiting. Any amplitude control that lowers THD costs
+  some of it.
+
+### 11.2 A flipped voltage follower: f_high passes, the parasitic mode wins at tt
+
+`XMF` (W 10 / L 0.15) from DLB to OUT, with its drain X on 4 um of xhigh-po to VDD. `XMFS`
+(W 8 / L 0.5) goes from OUT to VSS, with its gate on X. The output resistance falls by about
+the local loop gain of gm2 times R. The whole amplifier draws 7-8 uA less than with the
+source follower.
+
+| | committed | FVF |
+|---|---|---|
+| small-signal crossing, ss VC 0.9 (MHz) | 13.86 | 15.81 |
+| f_high tt / ss / ff (MHz, tran) | 15.22 / 14.20 / 16.49 | 17.15 / 16.02 / 18.25 |
+| parasitic crossing at VC 0.5, loop gain tt / ss / ff | 2.26 / 1.85 / 1.41 | 2.66 / 2.28 / 1.66 |
+| tt, VC 0.5 (tran) | 1.26 MHz | **46.1 MHz** (the parasitic mode) |
+| f_low at ff (MHz) | 1.953 | 1.988 |
+| idd at ff (uA) | 664 | 648 |
+
+### 11.3 A pole that follows fp: a replica VCR in series with each input
+
+Each input gets a replica of the section's VCR in series before the coupling capacitor. The replica
+is `nfet_03v3_nvt` W 3.25 / L 0.9 with its gate on VC, and a MiM from its far end (YA / YB) to VSS.
+The pole R_VCR(VC) x C follows fp: it is low at VC 0.5, where the parasitic mode lives, and high at
+VC 0.9. The amplifier needs a VC pin for this. Results with the FVF of 11.2:
+
+| MiM at YA/YB | parasitic loop gain, VC 0.5, tt / ss / ff | crossing ss VC 0.9 (MHz) | tran |
+|---|---|---|---|
+| none (only the gate behind the coupling) | 2.24 / 1.66 / 1.50 | 15.59 | tt and ss at VC 0.5 in the parasitic mode (35, 27 MHz) |
+| 3 x 3 um | - | - | tt VC 0.5 parasitic (31.6 MHz) |
+| 4 x 4 um (FVF with 6 um at X) | - | - | tt VC 0.5 parasitic (27.9 MHz) |
+| 5 x 5 um | 1.74 / 1.20 / 1.20 | 15.05 | all in the main mode; see below |
+| 8 x 8 um | 1.19 / 0.79 / 0.83 | 14.30 | (f_high lost again) |
+
+With the 5 x 5 um MiM, the transient gives (VC 0.5 / 0.55 / 0.7 / 0.9):
+- f_high passes: 16.29 / 15.25 / 17.31 MHz (tt / ss / ff).
+- f_low still passes at ff: 1.910 MHz.
+- Quadrature: at most 0.08 deg.
+- idd: 416 / 279 / 647 uA.
+- Mismatch: 6 of 6 samples start.
+
+But start-up at VC 0.5 gets worse: 8.16 us at tt (was 1.63) and 13.3 us at ss (was 5.39). THD
+rises to 15.0 / 11.3 / 10.2 % (ff now fails too), because the FVF adds loop gain.
+
+The slow start at tt, VC 0.5 is not the parasitic mode. In G, the main mode grows by 1 us. Then
+the limiter is pinned to one side (DLA mean 0.894 V against 0.853 V at rest), the oscillation
+decays to 7 mV at D3, and it grows again only from 4-5 us. This is the slow mode of s.10.2, now
+excited by the section outputs' DC shifting with amplitude. At VC 0.5 the VCR is near threshold
+and rectifies. Holding the reset twice as long (RPOR 350 um) did not help: tt VC 0.55 then ran at
+34.8 MHz.
+
+Not kept, because it trades start-up at the nominal corner for f_high at ss. It remains the
+best lead for f_high and for the parasitic mode. The FVF gives the band; a VC-following pole
+removes the mode without costing the band.
+
+### 11.4 Amplitude control on stage 1's tail: THD 1.3-2.1 %, start-up 13-22 us
+
+- **Steering.** Stage 1's tail current passes a steering pair (lvt W 16 / L 0.5). `MSTA` (gate
+  VAGC) feeds the pair, and `MSTB` (gate NB) dumps to VDD. VB rises to 0.74 V to give the pair
+  headroom (T1 0.21 V, TS 0.12 V at tt).
+- **Detector.** It is on the stage-3 outputs. MiM 12 x 12 um couples each output to the gate of
+  an lvt W 2 / L 2, which is biased by 300 um of xhigh-po from a diode of the same size. Each
+  device sinks I_r x I0(x) from VAGC, where I0(x) is the modified Bessel function (exp of a
+  sine, averaged).
+- **Reference.** A pfet mirror sources 2.2 I_r into VAGC, so the set point is I0(x) = 1.1:
+  x about 0.63, or about 20 mV per side at D3.
+- **Integrator.** A MiM of 20 x 20 um on VAGC. The whole addition draws about 1.6 uA per
+  amplifier.
+
+| | tt VC 0.5 / 0.7 / 0.9 | ss | ff |
+|---|---|---|---|
+| THD (%) | 2.1 / 1.6 / 1.5 | 1.9 / (no start) / (no start) | 1.8 / 1.3 / 2.1 |
+| amplitude Q (mV) | 2.9 / 2.5 / 2.3 | 2.6 | 2.8 / 2.4 / 3.4 |
+| start-up (us) | 15.1 / 13.0 / 12.9 | 22.2 | 18.5 / 13.4 / 13.5 |
+| frequency (MHz) | 1.194 / 8.38 / 14.42 | 0.756 | 1.879 / 9.92 / 15.83 |
+
+- **THD is solved in principle.** Once the gain is held near one, the remaining distortion is a
+  few percent.
+- **Start-up is slow.** At rest the pull-up exceeds the detector's pull-down by only
+  0.2 I_r = 0.04 uA, so VAGC climbs at 0.05 V/us. The attack is exponential in the amplitude, so
+  it is fast, and the release is this slow current. The loop therefore overshoots and recovers
+  slowly.
+  - A reset that precharges VAGC to the top (an nvt switch on P), and an R in series with the
+    integrating MiM for damping, are the next steps.
+  - Even then, a loop that settles its amplitude within the start-up row's 2 us is doubtful at
+    the bottom of the band: at ss, VC 0.5, 2 us is 1.6 periods.
+- **Frequency falls with a linear loop.** At tt, VC 0.9 it drops from 15.22 to 14.42 MHz (11.1):
+  amplitude control needs the FVF's band.
+- **ss at VC 0.7 / 0.9 did not start.** The pfet/nfet mirror ratio moves at ss. With a net
+  pull-up that small, VAGC then sits low.
+
+### 11.5 Lower coupling corners and the tracking row
+
+At VC 0.5 the corners are 360 kHz (input: 0.51 pF, 0.86 Mohm) and 127 kHz (second coupling). They
+lead by 34 / 22 / 14 deg at ss / tt / ff (0.78 / 1.26 / 1.95 MHz), which is most of the row's
++-18 % at VC 0.5.
+
+Both resistors tripled (RGA/B 450 um, RG3A/B 660 um) gave:
+- ff tracking at VC 0.5: 18.0 -> 11.7 %; at VC 0.6: 9.4 -> 8.3 %;
+- ss at VC 0.5 / 0.7 / 0.8 / 0.9 no longer settled within an 8 us record (the slow mode is 3x
+  slower);
+- tt start-up at VC 0.9: 5.0 us;
+- tt f_high: 14.84 MHz.
+
+At VC 0.6, the small-signal crossings (tt 4.23, ss 3.07, ff 5.68 MHz) show the rest of the error.
+The amplifier's phase changes by about 2.8 deg/MHz there (-1.3 / -5.2 / -7.9 deg at ss / tt / ff),
+because the coupling's lead falls and the stages' lag rises over the same 3-6 MHz. An equal-VC
+tracking of 5 % therefore needs an amplifier whose phase is flat to about 3 deg over a 2.4:1
+frequency spread. That means coupling corners of a few tens of kHz, which make the slow mode too
+slow for the start-up row. Alternatively it needs an amplifier whose corners follow VC, like the
+pole of 11.3.
+
+### 11.6 The committed cell over the rest of the full corner set (not in CI)
+
+Transient at VC 0.5 / 0.7 / 0.9 (`corners_full`):
+
+| corner | result |
+|---|---|
+| sf | VC 0.5 in the parasitic mode (49.2 MHz); 12.0 / 17.5 MHz at VC 0.7 / 0.9. **idd 818-830 uA** (limit 700). THD 18.7-20.4 % |
+| fs | VC 0.5 in the parasitic mode (28.1 MHz). VC 0.7 not settled in the record. VC 0.9 does not start |
+| tt at -40 C | VC 0.5 and 0.9 not settled in the record. VC 0.7 starts in 8.5 us (quadrature 0.51 deg) |
+
+- **fs and -40 C lack loop gain.** The stages' gm follows a resistor-defined reference current
+  ((VDD - Vgs) / R). A constant-gm reference (a weak-inversion beta multiplier: I = n UT ln K /
+  R, so gm R_load = ln K x R_load / R) would hold each stage's gain to a resistor ratio over
+  process and temperature. At 0.9 V the pfet diode plus NB, about 0.35 + 0.57 V, leaves almost
+  no room, so it needs wide pfets in weak inversion.
+- **idd at sf exceeds the row.** Where the current goes at sf was not split.
+
+### 11.7 What this leaves
+
+In the order the measurements suggest:
+1. a constant-gm bias (11.6);
+2. the FVF with a VC-following input pole (11.2, 11.3), for f_high and the parasitic mode;
+3. amplitude control with a precharged, damped integrator (11.4), for THD.
+
+The slow mode's excitation at VC 0.5 (11.3) stands in the way of the start-up row's 2 us. So do
+the start-up of any amplitude control at 1.6 periods and the 2.4:1 frequency spread at one VC
+behind the equal-VC tracking row. Those two rows are for the CEO to weigh:
+- the start-up row is written in us, but its reason speaks of periods at 2 MHz, while the band's
+  bottom at ss is 0.78 MHz;
+- the equal-VC tracking row sits beside the locked one.
+
+This session changed no limit.
