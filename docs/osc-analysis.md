@@ -813,7 +813,15 @@ Transient at VC 0.5 / 0.7 / 0.9 (`corners_full`):
   R, so gm R_load = ln K x R_load / R) would hold each stage's gain to a resistor ratio over
   process and temperature. At 0.9 V the pfet diode plus NB, about 0.35 + 0.57 V, leaves almost
   no room, so it needs wide pfets in weak inversion.
-- **idd at sf exceeds the row.** Where the current goes at sf was not split.
+- **idd at sf exceeds the row, and the sections draw it.** The operating point in the loop bench
+  (VC 0.7) shows each section's buffer stack (M1) at 317 uA at sf against 132 uA at tt. The
+  amplifiers barely move: stage 1's tail is 16.5 against 14.5 uA, and the follower 23.3 against
+  21.3 uA. So two sections alone take 635 uA at sf.
+  - That is the signed-off section's own current at sf, with its input at the follower's DC.
+  - The section's own check agrees: `napto check --block apf --corners sf --short` gives idd
+    316.2 uA, a FAIL of its 250 uA row. Its datasheet covers tt / ss / ff only, so that row had
+    not been judged at sf.
+  - Noted for the apf block; not changed here.
 
 ### 11.7 What this leaves
 
