@@ -65,11 +65,7 @@ def per_vc_report(block, results, short, view="sch") -> str:
     mod = block_module(block)
     stem = f"{block}{'_' + view if view != 'sch' else ''}{'_short' if short else ''}_per_vc"
     text = mod.per_vc_table(per_vc)
-    out = BUILD / "check" / f"{stem}.txt"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text(text + "\n")
-    tmp.replace(out)
+    out = _write_whole(BUILD / "check" / f"{stem}.txt", text + "\n")
     png = mod.per_vc_plot(per_vc, BUILD / "check" / f"{stem}.png")
     return f"per VC (worst of these in the table below; also {out.relative_to(BUILD.parent)}, {png.name}):\n{text}"
 
@@ -86,9 +82,14 @@ def write_report(block, spec, results, labels, short, view="sch"):
         rows.append({"id": row["id"], "brief": row["brief"], "limit": row["limit"],
                      "unit": row["unit"], "results": per})
     out = BUILD / "check" / f"{block}{'_' + view if view != 'sch' else ''}{'_short' if short else ''}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text(json.dumps({"block": block, "view": view, "short": short, "conditions": labels, "rows": rows},
-                              indent=1))
-    tmp.replace(out)
-    return out
+    return _write_whole(out, json.dumps({"block": block, "view": view, "short": short, "conditions": labels,
+                                         "rows": rows}, indent=1))
+
+
+def _write_whole(path, text: str):
+    """Write *text* to *path* whole or not at all (a temporary file, then a rename)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path
