@@ -39,8 +39,9 @@ def va_netlist(lab: str, vc: float, apf_params: dict, amp_params: dict):
     a = wrapper("apf", [["VDD", "VSS", "IN", "VC", "OUT"], ["VDD", "VSS", "IN", "OUT", "VC"]],
                 "apf_va", apf_params, folder / f"osc_apf_va_{tag}.spice")
     amp = {k: v for k, v in amp_params.items() if k != "fit_error"}
-    b = wrapper("osc_amp", [["VDD", "VSS", "INP", "INN", "OUT", "REF"]] * 2, "osc_amp_va", amp,
-                folder / f"osc_amp_va_{tag}.spice")
+    # the cell's VC pin feeds its input replicas; the view is fitted at this VC, so it leaves VC open
+    b = wrapper("osc_amp", [["VDD", "VSS", "INP", "INN", "OUT", "REF", "VC"], ["VDD", "VSS", "INP", "INN", "OUT", "REF"]],
+                "osc_amp_va", amp, folder / f"osc_amp_va_{tag}.spice")
     path = folder / f"osc_va_{tag}.spice"
     path.write_text(f"* Verilog-A view of osc at {tag} (napto): osc.sch's wiring, behavioural cells\n"
                     f'.include "{a}"\n.include "{b}"\n{_osc_subckt()}\n')

@@ -126,7 +126,7 @@ def test_loop_crossing_takes_the_mode_the_sections_set():
     s = a - 20.0 * np.sin(np.pi * np.clip(u, -0.5, 1.5))  # loop phase 2 (a - s) is 0 at f1 and f2
     hb = 3.0 * np.exp(1j * np.radians(a))
     table = np.column_stack([f, hb.real, hb.imag, hb.real, hb.imag, np.full_like(f, 1e-13),
-                             np.full_like(f, 1e-13)])
+                             np.full_like(f, 1e-13), np.zeros_like(f), np.zeros_like(f)])
     res = loop_crossing(_FlatSection(f, s), _LoopRun(table))
     assert res["f0"] == pytest.approx(f1, rel=0.01)
     assert [p["f0"] for p in res["parasitic"]] == [pytest.approx(f2, rel=0.01)]

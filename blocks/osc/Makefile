@@ -4,8 +4,9 @@ netlist: osc.spice
 osc.spice: osc_amp.sch osc_bias.sch ../apf/apf.sch
 include ../netlist.mk
 
-# `make loopgain CORNER=ss VC=0.7`: the loop's small-signal gain broken at S1's input; prints the
-# main mode's frequency, the loop gain there and each element's phase (docs/osc-analysis.md s.9.1).
+# `make loopgain CORNER=ss VC=0.7`: the loop's small-signal gain broken at S1's input; prints each
+# 0-degree crossing (slow mode, main mode, parasitic mode), the loop gain there and each element's
+# phase (docs/osc-analysis.md s.9.1, s.10.2, s.11).
 CORNER ?= tt
 VC     ?= 0.7
 ROOT   := $(abspath ../..)

@@ -36,3 +36,5 @@ C {iopin.sym} -300 -810 0 0 {name=p24 lab=VSS}
 C {ipin.sym} -300 -770 0 0 {name=p25 lab=VC}
 C {opin.sym} -300 -730 0 0 {name=p26 lab=OUTI}
 C {opin.sym} -300 -690 0 0 {name=p27 lab=OUTQ}
+C {lab_pin.sym} 200 -370 0 0 {name=l40 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 800 -370 0 0 {name=l41 sig_type=std_logic lab=VC}

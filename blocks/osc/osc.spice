@@ -6,9 +6,9 @@
 *.opin OUTI
 *.opin OUTQ
 XS1 VDD VSS A1 VC OUTI apf
-XB VDD VSS OUTI RB B1 RB osc_amp
+XB VDD VSS OUTI RB B1 RB VC osc_amp
 XS2 VDD VSS B1 VC OUTQ apf
-XG VDD VSS RG OUTQ A1 RG osc_amp
+XG VDD VSS RG OUTQ A1 RG VC osc_amp
 .ends
 
 * expanding   symbol:  apf/apf.sym # of pins=5
@@ -60,22 +60,23 @@ XRD_2 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
 .ends
 
 
-* expanding   symbol:  osc/osc_amp.sym # of pins=6
+* expanding   symbol:  osc/osc_amp.sym # of pins=7
 ** sym_path: /work/main/blocks/osc/osc_amp.sym
 ** generated from osc.sch by `make netlist` (xschem): do not edit
-.subckt osc_amp VDD VSS INP INN OUT REF
+.subckt osc_amp VDD VSS INP INN OUT REF VC
 *.iopin VDD
 *.iopin VSS
 *.ipin INP
 *.ipin INN
 *.opin OUT
 *.opin REF
+*.ipin VC
 XBIAS VDD VSS NB VB osc_bias
 XRM1 REF VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=24 mult=1 m=1
 XRM2 VSS REF VSS sky130_fd_pr__res_xhigh_po_0p35 L=20 mult=1 m=1
 XCM REF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XCCA INP GA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
-XCCB INN GB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
+XCCA YA GA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
+XCCB YB GB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
 XRGA GA VB VSS sky130_fd_pr__res_xhigh_po_0p35 L=150 mult=1 m=1
 XRGB GB VB VSS sky130_fd_pr__res_xhigh_po_0p35 L=150 mult=1 m=1
 XRL1A D1A VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=4.33 mult=1 m=1
@@ -110,10 +111,10 @@ XMLB DLB D3B TL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad='int((nf+1)/
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTL TL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMF VDD DLB OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMFS OUT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=4 m=4
+XMF X DLB OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMFS OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XCC3A D2B G3A sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 XCC3B D2A G3B sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 XRG3A G3A CM2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=220 mult=1 m=1
@@ -128,6 +129,17 @@ XMSB GB P VB VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * 
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMS3 G3A P G3B VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XVRA INP VC YA VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=3.25 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XVRB INN VC YB VSS sky130_fd_pr__nfet_03v3_nvt L=0.9 W=3.25 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XCYA YA VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+XCYB YB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+XMSYA INP P YA VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSYB INN P YB VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XRFX X VDD VSS sky130_fd_pr__res_xhigh_po_0p35 L=4 mult=1 m=1
 .ends
 
 

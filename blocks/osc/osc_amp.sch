@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {osc_amp: AC-coupled lvt differential amplifier (coupled at its input and again before stage 3), three gain stages, a small-swing limiter pair and an nfet follower. Driven at INP it is non-inverting (B), at INN inverting (G): one cell for both, so their excess phases cancel in the quadrature. REF: a divider at the section-output DC for the unused input, so both gates step alike at power-up} 0 -900 0 0 0.3 0.3 {}
+T {osc_amp: AC-coupled lvt differential amplifier (coupled at its input and again before stage 3), three gain stages, a small-swing limiter pair and a flipped voltage follower (MF, MFS, RFX: low output resistance into the section's input). Each input passes a replica of the section's VCR (VRA/VRB, gate on VC) into a small MiM (CYA/CYB): a pole that follows fp, which keeps the loop out of its 30-50 MHz mode at low VC; MSYA/MSYB bypass the replicas during the power-on reset. Driven at INP it is non-inverting (B), at INN inverting (G): one cell for both, so their excess phases cancel in the quadrature. REF: a divider at the section-output DC for the unused input, so both gates step alike at power-up} 0 -900 0 0 0.3 0.3 {}
 C {osc/osc_bias.sym} 0 -700 0 0 {name=XBIAS}
 C {lab_pin.sym} 0 -780 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -620 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -22,10 +22,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -700 0 0 {name=CM model=cap_mim_m3_1 W=10
 C {lab_pin.sym} 2400 -730 0 0 {name=l11 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 2400 -670 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=CCA model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -430 0 0 {name=l13 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 0 -430 0 0 {name=l13 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 0 -370 0 0 {name=l14 sig_type=std_logic lab=GA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=CCB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -280 0 0 {name=l15 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 0 -280 0 0 {name=l15 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 0 -220 0 0 {name=l16 sig_type=std_logic lab=GB}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -400 0 0 {name=RGA L=150 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l17 sig_type=std_logic lab=VB}
@@ -128,13 +128,13 @@ C {lab_pin.sym} 1355 -250 0 0 {name=l92 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1395 -220 0 0 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1395 -250 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1650 -400 0 0 {name=MF W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1670 -430 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1670 -430 0 0 {name=l95 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1630 -400 0 0 {name=l96 sig_type=std_logic lab=DLB}
 C {lab_pin.sym} 1670 -370 0 0 {name=l97 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1670 -400 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1650 -250 0 0 {name=MFS W=4 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1650 -250 0 0 {name=MFS W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1670 -280 0 0 {name=l99 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1630 -250 0 0 {name=l100 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1630 -250 0 0 {name=l100 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1670 -220 0 0 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 -250 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {iopin.sym} -300 -850 0 0 {name=p103 lab=VDD}
@@ -188,3 +188,34 @@ C {lab_pin.sym} 2080 -100 0 0 {name=l231 sig_type=std_logic lab=P}
 C {lab_pin.sym} 2120 -70 0 0 {name=l232 sig_type=std_logic lab=G3B}
 C {lab_pin.sym} 2120 -100 0 0 {name=l233 sig_type=std_logic lab=VSS}
 T {second coupling (CC3, RG3 to the stage-2 common mode CM2): a stage's offset is amplified by two stages at most, not by the whole chain (mismatch). Power-on reset (CPOR, RPOR, MSA/MSB/MS3): for about 0.3 us after the supply ramp the coupling nodes are held at their bias, so the couplings start settled} 900 -250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -200 -400 0 0 {name=VRA W=3.25 L=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} -180 -430 0 0 {name=l300 sig_type=std_logic lab=INP}
+C {lab_pin.sym} -220 -400 0 0 {name=l301 sig_type=std_logic lab=VC}
+C {lab_pin.sym} -180 -370 0 0 {name=l302 sig_type=std_logic lab=YA}
+C {lab_pin.sym} -180 -400 0 0 {name=l303 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -200 -250 0 0 {name=VRB W=3.25 L=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} -180 -280 0 0 {name=l304 sig_type=std_logic lab=INN}
+C {lab_pin.sym} -220 -250 0 0 {name=l305 sig_type=std_logic lab=VC}
+C {lab_pin.sym} -180 -220 0 0 {name=l306 sig_type=std_logic lab=YB}
+C {lab_pin.sym} -180 -250 0 0 {name=l307 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -330 0 0 {name=CYA model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -100 -360 0 0 {name=l308 sig_type=std_logic lab=YA}
+C {lab_pin.sym} -100 -300 0 0 {name=l309 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -180 0 0 {name=CYB model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -100 -210 0 0 {name=l310 sig_type=std_logic lab=YB}
+C {lab_pin.sym} -100 -150 0 0 {name=l311 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -350 -400 0 0 {name=MSYA W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} -330 -430 0 0 {name=l312 sig_type=std_logic lab=INP}
+C {lab_pin.sym} -370 -400 0 0 {name=l313 sig_type=std_logic lab=P}
+C {lab_pin.sym} -330 -370 0 0 {name=l314 sig_type=std_logic lab=YA}
+C {lab_pin.sym} -330 -400 0 0 {name=l315 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -350 -250 0 0 {name=MSYB W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} -330 -280 0 0 {name=l316 sig_type=std_logic lab=INN}
+C {lab_pin.sym} -370 -250 0 0 {name=l317 sig_type=std_logic lab=P}
+C {lab_pin.sym} -330 -220 0 0 {name=l318 sig_type=std_logic lab=YB}
+C {lab_pin.sym} -330 -250 0 0 {name=l319 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -400 0 0 {name=RFX L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -430 0 0 {name=l320 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1800 -370 0 0 {name=l321 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1780 -400 0 0 {name=l322 sig_type=std_logic lab=VSS}
+C {ipin.sym} -300 -610 0 0 {name=p109 lab=VC}

@@ -29,3 +29,6 @@ T {OUT} 75 -34 0 1 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=REF dir=out}
 L 4 100 0 80 0 {}
 T {REF} 75 -4 0 1 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VC dir=in}
+L 4 -100 30 -80 30 {}
+T {VC} -75 26 0 0 0.2 0.2 {}

@@ -159,11 +159,11 @@ def loop_crossing(section, loop_run: Run) -> dict:
     d = loop_run.data("loop_ac")
     f = d[:, 0]
     hb, hg = d[:, 1] + 1j * d[:, 2], d[:, 3] + 1j * d[:, 4]
-    # each section is loaded by its amplifier's input: the effective capacitance at each
-    # frequency (the coupling capacitor at low frequency, the pair's gates above its corner)
-    cinb, cing = d[:, 5], d[:, 6]
-    t1 = np.array([section.with_(CL=float(c)).transfer([fi])[0] for fi, c in zip(f, cinb)])
-    t2 = np.array([section.with_(CL=float(c)).transfer([fi])[0] for fi, c in zip(f, cing)])
+    # each section is loaded by its amplifier's input admittance at each frequency: its
+    # capacitance (the coupling capacitor at low frequency, the pair's gates above its corner)
+    # and its conductance (the input's replica VCR in series with its capacitors)
+    t1 = np.array([_loaded(section, fi, c, g) for fi, c, g in zip(f, d[:, 5], d[:, 7])])
+    t2 = np.array([_loaded(section, fi, c, g) for fi, c, g in zip(f, d[:, 6], d[:, 8])])
     loop = t1 * hb * t2 * hg
     ph = np.angle(loop)  # wrapped to (-pi, pi]: the loop phase is 0 mod 360 where it crosses 0
     cross = np.nonzero((np.sign(ph[:-1]) != np.sign(ph[1:])) & (np.abs(ph[:-1]) < math.pi / 2))[0]
@@ -185,6 +185,11 @@ def loop_crossing(section, loop_run: Run) -> dict:
     others = [(g, fo) for g, fo, _ in cands if fo != f0 and g > 1.0]
     return {"f0": f0, "loop_gain": gain, "starts": gain > 1.0,
             "parasitic": [{"f0": fo, "loop_gain": g} for g, fo in others]}
+
+
+def _loaded(section, f: float, c: float, g: float):
+    """The section's transfer at f with a load of capacitance c and conductance g at OUT."""
+    return section.with_(CL=float(c), RL=1.0 / g if g > 0 else math.inf).transfer([f])[0]
 
 
 def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: float,

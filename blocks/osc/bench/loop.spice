@@ -1,4 +1,5 @@
-* AC transfer of the amplifier as B and as G, and their input capacitances.
+* AC transfer of the amplifier as B and as G, and their input admittances (capacitance and
+* conductance: the replica VCR in series with each input makes it lossy).
 .control
 op
 let vob = v(ob)
@@ -15,6 +16,8 @@ let hgr = real(hg)
 let hgi = imag(hg)
 let cinb = -imag(i(vb))/(2*pi*real(frequency))
 let cing = -imag(i(vg))/(2*pi*real(frequency))
-wrdata loop_ac hbr hbi hgr hgi cinb cing
+let ginb = -real(i(vb))
+let ging = -real(i(vg))
+wrdata loop_ac hbr hbi hgr hgi cinb cing ginb ging
 echo "RES file=loop_ac"
 .endc

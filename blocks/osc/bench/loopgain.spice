@@ -1,6 +1,8 @@
 * osc small-signal loop gain: loop broken at S1's input (1 kH closes it at DC, 1 F injects),
-* G's output loaded by a third section as S1 loads it; prints the 0-deg crossing (the main mode)
-* and each element's phase there. Run from build/osc by `make -C blocks/osc loopgain CORNER=ss VC=0.7`.
+* G's output loaded by a third section as S1 loads it; prints each 0-deg crossing (up to four: the
+* coupling corners' slow mode, the main mode, a parasitic mode above the band) with the loop gain
+* and each element's phase there. The main mode is where B and G lag least.
+* Run from build/osc by `make -C blocks/osc loopgain CORNER=ss VC=0.7`.
 .include "../models/sky130_CORNER.spice"
 .include "../../blocks/apf/apf_params.spice"
 .include "../../blocks/osc/osc.spice"
@@ -8,9 +10,9 @@ VDD vdd 0 0.9
 VSS vss 0 0
 VC vc 0 VCV
 XS1 vdd vss a1 vc outi apf
-XB vdd vss outi rb b1 rb osc_amp
+XB vdd vss outi rb b1 rb vc osc_amp
 XS2 vdd vss b1 vc outq apf
-XG vdd vss rg outq a1x rg osc_amp
+XG vdd vss rg outq a1x rg vc osc_amp
 XSD vdd vss a1x vc dum apf
 CLI outi 0 50f
 CLQ outq 0 50f
@@ -27,11 +29,13 @@ let s1 = 180/pi*ph(v(outi)/v(a1))
 let b = 180/pi*ph(v(b1)/v(outi))
 let s2 = 180/pi*ph(v(outq)/v(b1))
 let g = 180/pi*ph(v(a1x)/v(outq))
-meas ac f0 when lgi=0 fall=1
-meas ac loop_gain find lgm at=f0
-meas ac s1_deg find s1 at=f0
-meas ac b_deg find b at=f0
-meas ac s2_deg find s2 at=f0
-meas ac g_deg find g at=f0
+foreach n 1 2 3 4
+  meas ac f0 when lgi=0 fall=$n
+  meas ac loop_gain find lgm at=f0
+  meas ac s1_deg find s1 at=f0
+  meas ac b_deg find b at=f0
+  meas ac s2_deg find s2 at=f0
+  meas ac g_deg find g at=f0
+end
 .endc
 .end

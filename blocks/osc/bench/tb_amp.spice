@@ -5,5 +5,5 @@ VDD vdd 0 pwl(0 0 {t_ramp} {vdd_v})
 VSS vss 0 0
 VC vc 0 {vc_v}
 VIN in 0 dc {vcm} sin({vcm} {amp_v} {amp_f})
-XB vdd vss in rb ob rb osc_amp
+XB vdd vss in rb ob rb vc osc_amp
 XLB vdd vss ob vc lob apf

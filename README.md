@@ -149,38 +149,42 @@ resistance bound the flatness at the top of the band for any sizing.
 After extraction the same rows pass and the same two fail, by more (tt: flatness 2.2 dB, phase
 17.6 deg); the datasheet's budget table shows what each class of parasitic costs (the
 capacitance of the routing and of M1's well most).
-The oscillator runs from 1.26 to 15.2 MHz at tt (VC 0.5 to 0.9 V) with a quadrature error below
-0.2 deg at tt, ss and ff, and it starts in every local-mismatch sample: 30 of 30 at VC 0.7 and 15 of
-15 at VC 0.5 (the `mismatch` row).
-- This is new with the amplifier's second coupling, before stage 3. An offset now passes at most
-  two stages (gain about 13) before a coupling blocks it; the old cell's DC gain up to its limiter
-  was about 180, and it started in no sample.
-- A power-on reset holds the couplings at their bias for the first 0.35 us.
-- The bottom of the band now reaches 1.95 MHz at ff.
+The oscillator runs from 1.23 to 16.2 MHz at tt (VC 0.5 to 0.9 V), and from 0.76 to 15.2 MHz at
+ss. Its quadrature error is below 0.1 deg at tt, ss and ff, and it starts in every local-mismatch
+sample (the `mismatch` row: 30 of 30 at VC 0.7; also 15 of 15 at VC 0.5). The amplifier (`osc_amp`, `docs/osc-analysis.md`
+s.10-12) has:
+- two couplings, so an offset passes at most two stages (gain about 13) before one blocks it, and
+  a power-on reset that holds them at their bias for the first 0.35 us;
+- a flipped voltage follower into the next section. Its low output resistance took the top of
+  the band at ss from 14.2 to 15.2 MHz;
+- a replica of the section's VCR in series with each input, its gate on VC, into a small MiM: a
+  pole that follows fp. It keeps the loop out of its 30-50 MHz parasitic mode at low VC. A reset
+  switch bypasses each replica while the loop powers up.
 
-It is not yet a signed-off block (`docs/osc-analysis.md` s.10, `napto check --block osc`). These rows
-still fail:
-- the top of the band at ss (14.2 MHz);
-- start-up at ss (5.7 us: the amplitude settles with the second coupling's 1.6 us time constant);
-- THD at tt and ss (14.2 / 10.6 %);
+It is not yet a signed-off block (`napto check --block osc`). These rows still fail:
+- start-up at ss (5.4 us at VC 0.5 and up to 5.1 us at VC 0.8-0.9: the coupling corners' slow
+  mode, s.10.2);
+- THD at tt, ss and ff (14.9 / 11.3 / 10.3 %: it needs amplitude control, s.11.4);
 - master-slave tracking at one VC (the `tracking` row, -18 / +18 % at VC 0.5).
 
-The loop also has a parasitic mode near 30-50 MHz with a loop gain above one at VC 0.5. The
-main mode wins at tt, ss and ff, but not at sf (s.10.5).
+With the extracted sections, the top of the band at ss is 14.2 MHz (s.12). The full corner set
+still fails at sf (parasitic mode at VC 0.5; the sections alone draw over 600 uA), at fs and at
+-40 C (too little loop gain; s.11.6).
 
-The model predicts the oscillator's frequency within 4.5 % and the Verilog-A view within 4.3 % at
-every VC and corner, schematic (`napto agree`). The Verilog-A amplifier carries both couplings and
-the reset.
-The earlier amplifier directions are measured in `docs/osc-analysis.md`, none kept:
-- a flipped voltage follower and a VC-following input pole (s.11): f_high passes at every corner,
-  but start-up at VC 0.5 slows to 8 us at tt;
+The model predicts the oscillator's frequency within 4.9 %, and the Verilog-A view within 2.8 %, at
+every VC and corner, schematic (`napto agree`). With the extracted sections the figures are 4.7 %
+and 3.5 %. The Verilog-A amplifier carries both couplings and the reset. It is fitted at each VC,
+so the input pole that follows VC is part of its fit.
+The other amplifier directions are measured in `docs/osc-analysis.md` and were not kept:
+- the follower and the input pole without the bypass (s.11): start-up at VC 0.5 slowed to 8 us at tt;
 - amplitude control on stage 1's tail (s.11.4): THD 1.3-2.1 %, but start-up takes 13-22 us;
 - a coupling before every stage (s.7): it has a slow mode, s.10.2;
 - a DC-coupled native input pair, a VC-tracked input coupling and a power-on kick (s.8).
 Compared at the same oscillation frequency, as a master locked to a reference runs (the next
-release's digital lock), the slave's fp follows the oscillator within 2.7 % at ss and ff over the
-whole band: the amplifiers' phase is set by poly and MiM time constants, so at one frequency it is
-the same at every corner. That is the `tracking_locked` row, which passes; the equal-VC
+release's digital lock), the slave's fp follows the oscillator within 3.7 % at ss and ff over the
+whole band. The amplifiers' phase is set mostly by poly and MiM time constants, so at one frequency
+it is nearly the same at every corner. The input pole follows VC, so it adds a part that follows
+the sections. That is the `tracking_locked` row, which passes; the equal-VC
 `tracking` row stays and fails (`docs/osc-analysis.md` s.9, with a loop-gain bench,
 `make -C blocks/osc loopgain CORNER=ss VC=0.7`).
 

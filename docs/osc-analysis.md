@@ -31,8 +31,9 @@ cell driven at INP (B) and at INN (G) gives outputs of opposite sign with the sa
   the cell had one 0.2 pF input coupling and no reset.)
 - Three resistor-loaded lvt pairs (W 20 um, L 0.15 um, about 7 uA per side, 0.25-0.3 V drop: gain
   15 x drop per stage), a small-swing pair as limiter (about 0.1 V full steering: the tanh that sets
-  the amplitude), an nfet follower (40 uA) that drives the next section's input (about 10 kohm at
-  the top of the band) with ~1.7 kohm.
+  the amplitude), an nfet follower (21 uA, not 40 as first written) that drives the next section's
+  input (about 10 kohm at the top of the band) with ~1.7 kohm. Since s.12 this is a flipped voltage
+  follower, and each input passes a replica VCR into a small MiM.
 - Its own bias (`osc_bias`: resistor-defined reference, VB divider, both bypassed). With one bias
   shared by B and G the tail nodes of the two amplifiers couple through NB and VB: 3.1 deg
   quadrature error at 16 MHz, 0.24 deg with a bias per amplifier (measured, tt, VC 0.9).
@@ -663,9 +664,9 @@ What got worse, and why:
   9 at 15 MHz. A dominant pole near 20 MHz would do that, but at the cost of f_high (s.7.3
   (2), s.9.3). That is the next design question for this block, with THD.
 
-## 11. Fifth session of 2026-12-16: f_high, the parasitic mode and THD, measured; none kept
+## 11. Fifth session of 2026-12-16: f_high, the parasitic mode and THD, measured
 
-The committed cell is unchanged. The experiments below use the short transient set (VC 0.5 / 0.7 /
+The experiments below were run on the cell of s.10; s.12 keeps two of them. They use the short transient set (VC 0.5 / 0.7 /
 0.9, sometimes 0.55, at tt / ss / ff, 2 mismatch samples per corner at VC 0.7) and the
 loop-gain bench of s.9.1.
 
@@ -737,9 +738,10 @@ excited by the section outputs' DC shifting with amplitude. At VC 0.5 the VCR is
 and rectifies. Holding the reset twice as long (RPOR 350 um) did not help: tt VC 0.55 then ran at
 34.8 MHz.
 
-Not kept, because it trades start-up at the nominal corner for f_high at ss. It remains the
-best lead for f_high and for the parasitic mode. The FVF gives the band; a VC-following pole
-removes the mode without costing the band.
+As it stands, it trades start-up at the nominal corner for f_high at ss. The cause is found in
+s.12: at VC 0.5 the replica's resistance is high, and the input node YA settles to the section's
+output DC only slowly after the reset lets go. A switch across each replica during the reset cures
+it, and s.12 keeps the design with those switches.
 
 ### 11.4 Amplitude control on stage 1's tail: THD 1.3-2.1 %, start-up 13-22 us
 
@@ -838,3 +840,94 @@ behind the equal-VC tracking row. Those two rows are for the CEO to weigh:
 - the equal-VC tracking row sits beside the locked one.
 
 This session changed no limit.
+
+## 12. Kept: a flipped voltage follower, a VC-following input pole, and its reset bypass
+
+### 12.1 What changed in `osc_amp.sch`
+
+The cell gains a VC pin. `osc.sch` wires the master VC to both amplifiers.
+- **Output.** A flipped voltage follower replaces the source follower:
+  - `MF` (lvt W 10 / L 0.15) from DLB to OUT, with its drain on X;
+  - `RFX`, 4 um of xhigh-po from X to VDD;
+  - `MFS` (lvt W 8 / L 0.5) from OUT to VSS, with its gate on X.
+
+  Its output resistance is divided by the local loop's gain. It draws less than the source
+  follower did, so the amplifier's current falls by 7-8 uA.
+- **Input.** Each input passes a replica of the section's VCR before its coupling capacitor:
+  - `VRA` / `VRB` are `nfet_03v3_nvt` W 3.25 / L 0.9 with the gate on VC, the section's own size;
+  - a MiM of 5 x 5 um (`CYA` / `CYB`) goes from YA / YB to VSS.
+
+  The pole R_VCR(VC) x C follows the sections' fp, so it sits low where the parasitic mode
+  lives (VC 0.5) and high at the top of the band.
+- **Reset bypass.** `MSYA` / `MSYB` (`nfet_03v3_nvt` W 1 / L 0.5, gate P, like the reset's other
+  switches) short each replica while the power-on reset holds.
+  - Without them, YA at VC 0.5 settles to the section's output DC through the replica's
+    high resistance after the reset has let go. That drift reaches the gates as a differential
+    step of 6-8 mV (s.11.3: tt start-up 8.2 us).
+  - With them, tt at VC 0.5 starts in 0.75 us (1.63 us in the cell of s.10).
+- **Benches.** `tb_loop` now drives each amplifier's input at the DC of the section it drives,
+  copied by an ideal VCVS behind a 1e9 s low-pass. The replica's resistance depends on that
+  DC: at VC 0.5 a 30 mV difference (VDD / 2 against the section output's 0.42 V) moved the
+  model's small-signal crossing by 3 %. The large-signal bench (`tb_amp`) still drives at
+  VDD / 2. Its supply ramps from 0 V, so a DC copied the same way would start from 0 V. What it
+  measures (the limiting level, the reset's release) comes after the input pole.
+- **Model.** The amplifier's input admittance is recorded whole (conductance beside capacitance).
+  The model loads each section with both. That changed the prediction by less than 0.1 %, but the
+  load is now the cell's.
+
+### 12.2 `napto check --block osc --corners tt,ss,ff` (full: nine VC points, 10 mismatch samples, 315 s)
+
+| row | tt | ss | ff | result | cell of s.10 |
+|---|---|---|---|---|---|
+| f_low (MHz) | 1.229 | 0.757 | 1.908 | pass | pass (ff 1.952) |
+| f_high (MHz) | 16.25 | **15.20** | 17.27 | **pass** | fail (ss 14.20) |
+| quadrature (deg) | 0.03 | 0.07 | 0.01 | pass | pass |
+| start-up (us) | 0.81 | 5.41 | 1.45 | fail | fail (ss 5.73, tt 1.63) |
+| amplitude (mV) | 5.73 | 3.94 | 5.65 | pass | pass |
+| idd (uA) | 416 | 279 | 647 | pass | pass (ff 664) |
+| THD (%) | 14.9 | 11.3 | **10.3** | fail | fail (tt 14.2, ss 10.6, ff 9.65) |
+| tracking (%) | 0 | 17.5 | 17.9 | fail | fail (18.3 / 18.0) |
+| tracking_locked (%) | 0 | 1.46 | 3.69 | pass | pass (2.5 / 2.7) |
+| model (%) | 4.80 | 4.88 | 2.56 | pass | pass (4.23 / 4.48 / 3.42) |
+| mismatch (%) | 100 | 100 | 100 | pass | pass |
+
+Mismatch at VC 0.5, beyond the row: 15 of 15 seeded samples start (5 each at tt_mm, ss_mm and
+ff_mm), all in the main mode. At ff their frequency spreads from 1.83 to 2.06 MHz around the
+nominal 1.91 MHz. The bottom of the band under local mismatch is therefore at the row's edge at ff.
+The row is judged without mismatch, as it was.
+
+What got worse, and why:
+- **THD.** It is worse at every corner, and ff now fails by 0.3 point. The source follower's pole
+  with the section's input capacitance filtered the limiter's harmonics. The FVF does not, and it
+  adds loop gain. THD needs amplitude control (s.11.4).
+- **The model's margin.** It is thinner at VC 0.55-0.65 (-4.4 to -4.9 % at tt and ss). The model
+  is low there. At tt, VC 0.6, the transistor loop runs 8.2 % above the model's small-signal
+  crossing (4.576 against 4.229 MHz). The model's large-signal step (the VCR's conductance under
+  the swing) recovers only 3.0 % of that (4.356 MHz).
+
+`napto agree` (worst error of the model / Verilog-A):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| schematic | 4.80 / 1.77 % | 4.88 / 1.40 % | 2.57 / 2.79 % |
+| extracted sections | 4.58 / 2.77 % | 4.72 / 1.53 % | 3.28 / 3.52 % |
+
+The Verilog-A amplifier is fitted at each VC, so the VC-following pole is in its fit. Its wrapper
+leaves the VC pin open.
+
+With the extracted sections, the agreement run's transistor oscillator gives f at VC 0.9 of
+15.09 / 14.19 / 16.11 MHz (tt / ss / ff). So f_high at ss fails after extraction. It is better
+than before: the old cell gave 13.3 MHz at the loop crossing there, s.10.4. The sections' own
+extracted fp at ss is 3 % lower than the schematic's (apf datasheet).
+
+### 12.3 Over the rest of the full corner set (VC 0.5 / 0.7 / 0.9, not in CI)
+
+| corner | result |
+|---|---|
+| sf | VC 0.5 in the parasitic mode (41.7 MHz; the cell of s.10: 49.2 MHz). idd 803-823 uA, the sections' (s.11.6) |
+| fs | VC 0.5 and 0.9 do not start; VC 0.7 starts in 8.5 us |
+| tt at -40 C | VC 0.5 and 0.9 not settled in the record; VC 0.7 starts in 8.5 us |
+| tt at 85 C | runs at every point: 2.31 / 9.04 / 14.13 MHz. f_high fails there (14.1). idd 842-846 uA |
+
+These fail as in the cell of s.10. The constant-gm bias of s.11.6 is still the next step for
+them.
