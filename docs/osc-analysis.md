@@ -931,3 +931,43 @@ extracted fp at ss is 3 % lower than the schematic's (apf datasheet).
 
 These fail as in the cell of s.10. The constant-gm bias of s.11.6 is still the next step for
 them.
+
+### 12.4 Start-up at ss: the reset barely holds stage 3; experiments (not kept)
+
+Start-up at ss is slow from VC 0.65 up: 2.96 us at VC 0.65, rising to 5.10 us at VC 0.9, where tt takes 0.8 us. A
+probe of G at ss, VC 0.9 shows why.
+- **The G3A-G3B short does not hold.** While the reset is on, G3A and G3B drift 29 mV apart
+  (0.4 us: 679 against 650 mV). `MS3`'s gate is P (0.74 V falling to 0.47 V at 0.4 us), and its
+  channel sits at about 0.66 V. So Vgs is +0.08 V at best. At ss, with 0.66 V of source-bulk
+  bias, the native device's threshold is no longer negative, so the switch hardly conducts.
+- **The drift pins the loop.** The limiter outputs drift 55 mV apart, and G's output DC moves
+  by 40 mV over 0.1-1.5 us. Through the sections this is the slow mode's kick.
+
+Variants on the committed cell. The short set is VC 0.5 / 0.55 / 0.7 / 0.8 / 0.9; the three P2 rows
+skip VC 0.8. Start-up is in us, over VC, and leaves out points that ran in the parasitic mode:
+
+| variant | start-up tt | ss | ff | other |
+|---|---|---|---|---|
+| committed | 0.73-0.81 | 0.83-5.41 | 1.09-1.45 | - |
+| RPOR 350 um (reset twice as long) | 1.45-8.74 | 1.72-2.66 | 1.76-3.55 | tt, ss at VC 0.55 in the parasitic mode (34.5 / 26.4 MHz) |
+| `MS3` on a second, slower reset (P2: MiM 16 x 16, 350 um) | 1.21-2.66 | 1.35-6.64 | 1.79-2.94 | - |
+| `MSA`, `MSB` on P2 | 1.30-3.67 | 1.58-4.82 | 1.67-4.17 | tt VC 0.55 parasitic |
+| `MSA`, `MSB`, `MSYA`, `MSYB` on P2 | 1.30-10.1 | 1.57-2.60 | 1.65-3.37 | tt, ss VC 0.55 parasitic |
+| `MS3` W 4 um | 0.81-1.70 | 1.41-5.37 | 1.23-1.99 | - |
+| `MS3` W 4 um and a GA-GB switch W 4 um | 0.96-1.76 | 1.03-5.36 | 1.39-2.09 | tt VC 0.55 parasitic (34.2 MHz); f_high ss 15.15 |
+
+- **The parasitic mode is not only a VC 0.5 matter.** `make loopgain` (which now lists every
+  crossing) shows it at VC 0.55 and 0.6 as well:
+  - VC 0.55: 34.6 / 26.4 / 44.3 MHz with loop gain 2.09 / 1.63 / 1.34 (tt / ss / ff);
+  - VC 0.6: 2.04 / 1.64 / 1.30;
+  - VC 0.5: 1.73 / 1.19 / 1.19.
+
+  The input pole of s.12.1 lowers it only at VC 0.5. In the committed cell the main mode wins
+  because the release kicks it. Every quieter or later release above lets the parasitic mode
+  win somewhere.
+- **A pole that follows VC more steeply** would cover VC 0.55-0.6 without touching VC 0.9: the
+  replica placed after the coupling capacitor, where its channel sits at VB (0.63 V), would be
+  in deep weak inversion at low VC. Its resistance there would then be exponential in the native
+  threshold, which moves about 3x in resistance between ss and ff. It was not tried.
+- **ss at VC 0.5 (5.4 us) is another matter.** It did not move with any reset variant. The VCR
+  rectifies there (s.11.3).
