@@ -971,3 +971,25 @@ skip VC 0.8. Start-up is in us, over VC, and leaves out points that ran in the p
   threshold, which moves about 3x in resistance between ss and ff. It was not tried.
 - **ss at VC 0.5 (5.4 us) is another matter.** It did not move with any reset variant. The VCR
   rectifies there (s.11.3).
+
+### 12.5 What a constant reference current would do (bench-only experiment)
+
+Before designing a constant-gm bias, `osc_bias`'s resistor (RREF) was replaced by an ideal
+5.7 uA source, its tt value, at every corner. This was a test of the idea; the ideal element
+would not stay in a cell. VC 0.5 / 0.7 / 0.9:
+
+| corner | start-up (us) | THD (%) | other |
+|---|---|---|---|
+| tt | 1.72 / 0.77 / 0.81 | 14.5 / 15.0 / 13.7 | as committed |
+| ss | 2.63 / 2.50 / 3.68 | 13.3 / 14.0 / 9.5 | f at VC 0.9 15.37 MHz |
+| ff | 1.99 / 1.49 / 1.82 | 6.5 / 6.4 / 6.2 | idd 639 uA |
+| fs | (VC 0.5 not settled) / 4.67 / 6.70 | - | starts at VC 0.9 (the resistor reference: no start) |
+| sf | - | - | VC 0.5 still in the parasitic mode (40.8 MHz) |
+| tt at -40 C | (not settled) / 9.21 / (2 cycles) | 21.1 at VC 0.7 | still fails |
+
+- **The trade moves, it does not go away.** Start-up at ss improves, and fs starts at VC 0.9.
+  But THD moves from ff to ss, and ff's start-up at VC 0.5 reaches 1.99 us.
+- **Why.** The stages' gain is not set by their current alone: gm/I falls as ff pushes the
+  lvt pairs toward moderate inversion.
+- **What it needs.** A constant-gm reference (gm, not I, held against a resistor) is the form
+  to try. At -40 C something other than current limits the loop.
