@@ -35,7 +35,13 @@ def amp_transfer(f, q: dict):
     """Small-signal transfer of the amplifier's behavioural structure (osc_amp.va)."""
     s = 2j * math.pi * np.asarray(f)
     hp = s * q["cc"] * q["rg"] / (1 + s * q["rg"] * (q["cc"] + q["cg"]))
-    return hp * inner_hp(f, q) * q["a0"] / ((1 + s * q["t1"]) * (1 + s * q["t2"]))
+    return hp * inner_hp(f, q) * q["a0"] * output_poles(f, q)
+
+
+def output_poles(f, q: dict):
+    """The amplifier's two real poles t1, t2 after its limiter (the stages and the follower)."""
+    s = 2j * math.pi * np.asarray(f)
+    return 1 / ((1 + s * q["t1"]) * (1 + s * q["t2"]))
 
 
 def inner_hp(f, q: dict):
@@ -79,8 +85,7 @@ def fit_amp(loop: Run, sat: Run) -> dict:
     t, vo = s[:, 0], s[:, 1]
     keep = t >= t[-1] - 4 / SAT_FREQUENCY
     fund = 2 * abs(np.mean((vo[keep] - vo[keep].mean()) * np.exp(-2j * math.pi * SAT_FREQUENCY * t[keep])))
-    w = 2 * math.pi * SAT_FREQUENCY
-    q["vlim"] = fund * math.pi / 4 * abs((1 + 1j * w * q["t1"]) * (1 + 1j * w * q["t2"]))
+    q["vlim"] = fund * math.pi / 4 / abs(output_poles(SAT_FREQUENCY, q))
     q["tpor"] = reset_release(t, s[:, 2] - s[:, 3], sat.name)
     q["vout"], q["vref"] = num(rec, "vout", loop.name), num(rec, "vref", loop.name)
     q["fit_error"] = float(np.max(np.abs(sol.fun)))
@@ -136,8 +141,7 @@ def section_swing(sec, amp: dict, a: float, f0: float, harmonics=(1, 3, 5, 7, 9)
     y = np.zeros(n)
     x = np.zeros(n)
     for k in harmonics:
-        w = 2 * math.pi * k * f0
-        vin = uk[k] / ((1 + 1j * w * amp["t1"]) * (1 + 1j * w * amp["t2"]))
+        vin = uk[k] * output_poles(k * f0, amp)
         vy, vx = node_voltages(sec, [k * f0])[0][:2]
         y += np.real(vin * vy * np.exp(1j * k * th))
         x += np.real(vin * vx * np.exp(1j * k * th))
@@ -211,8 +215,7 @@ def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: 
         if cur["loop_gain"] <= 1.0:   # the swing's conductance took the loop below one: keep the last
             break
         a = drive_for_gain(1.0 / cur["loop_gain"])
-        w = 2 * math.pi * cur["f0"]
-        poles = abs(1 / ((1 + 1j * w * amp["t1"]) * (1 + 1j * w * amp["t2"])))
+        poles = abs(output_poles(cur["f0"], amp))
         amplitude = amp["vlim"] * a * tanh_gain(a) * poles     # amplifier output, fundamental
         y, x = section_swing(sec, amp, a, cur["f0"])
         ratio = vcr_conductance(law, vc, ut, y, x) / g0
