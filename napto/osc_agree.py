@@ -39,8 +39,10 @@ def va_netlist(lab: str, vc: float, apf_params: dict, amp_params: dict):
     a = wrapper("apf", [["VDD", "VSS", "IN", "VC", "OUT"], ["VDD", "VSS", "IN", "OUT", "VC"]],
                 "apf_va", apf_params, folder / f"osc_apf_va_{tag}.spice")
     amp = {k: v for k, v in amp_params.items() if k != "fit_error"}
-    # the cell's VC pin feeds its input replicas; the view is fitted at this VC, so it leaves VC open
-    b = wrapper("osc_amp", [["VDD", "VSS", "INP", "INN", "OUT", "REF", "VC"], ["VDD", "VSS", "INP", "INN", "OUT", "REF"]],
+    # the cell's VC pin feeds its input replicas; the view is fitted at this VC, so it leaves VC open;
+    # it has no amplitude detector, so AGC (the cells' shared detector node) is left open too
+    b = wrapper("osc_amp", [["VDD", "VSS", "INP", "INN", "OUT", "REF", "VC", "AGC"],
+                            ["VDD", "VSS", "INP", "INN", "OUT", "REF"]],
                 "osc_amp_va", amp, folder / f"osc_amp_va_{tag}.spice")
     path = folder / f"osc_va_{tag}.spice"
     path.write_text(f"* Verilog-A view of osc at {tag} (napto): osc.sch's wiring, behavioural cells\n"
@@ -97,7 +99,7 @@ def compare(conds, short: bool, design, progress=None, vcs=None, model_scale=Non
             sec = apf.points_at(pts, [v])[0].section
             if model_scale:
                 sec = sec.with_(**{k: getattr(sec, k) * f for k, f in model_scale.items()})
-            amp = osc_model.fit_amp(loop, sat)
+            amp = osc_model.fit_amp(loop, sat, sec)
             pred = osc_model.predict(sec, loop, sat, law, v, cond.temp, amp=dict(amp))
             for k, f in (amp_scale or {}).items():
                 amp[k] *= f

@@ -25,6 +25,8 @@ def test_osc_runs_and_model_is_close():
     assert abs(model / f - 1) < 0.05  # issue 6: the model within 5 % (at VC 0.7; see the spec's model row)
     q = float(p.stdout.split("quadrature error")[1].split("deg")[0])
     assert q < 3.0  # B and G are one cell driven at opposite inputs: their excess phases cancel
+    thd = float(p.stdout.split("THD I / Q")[1].split("/")[0])
+    assert thd < 10.0  # the spec's THD row: the I/Q amplitude control holds the limiter near linear
     assert (BUILD / "osc" / "osc_tt_vc0.7.png").stat().st_size > 1000
 
 

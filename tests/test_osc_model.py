@@ -130,3 +130,36 @@ def test_loop_crossing_takes_the_mode_the_sections_set():
     res = loop_crossing(_FlatSection(f, s), _LoopRun(table))
     assert res["f0"] == pytest.approx(f1, rel=0.01)
     assert [p["f0"] for p in res["parasitic"]] == [pytest.approx(f2, rel=0.01)]
+
+
+def test_regulated_crossing_follows_the_amplitude_control(tmp_path):
+    """The loop bench's control levels (files loop_ac_<A>): loop gain 3 at rest, 1.5 and 0.5 as
+    the control draws more, each level with its own crossing (the amplifier's phase moves with its
+    operating point). The model must interpolate the frequency where the gain is one, over log
+    gain, and fit the Verilog-A view at the strongest level still above VA_MARGIN."""
+    import math
+    from napto.blocks.osc_model import control_levels, regulated, VA_MARGIN
+    from napto.ngspice import Run
+    f = np.logspace(6, 8, 2001)
+    s = 45.0 * np.log10(f / 1e6)                 # the section's phase; 0 loop phase where a = s
+    levels = {"loop_ac_0": (3.0, 10.0), "loop_ac_1E-07": (1.5, 20.0), "loop_ac_2E-07": (0.5, 30.0)}
+    for name, (gain, lag) in levels.items():
+        hb = gain * np.exp(1j * np.radians(lag)) * np.ones_like(f)  # loop (T hb)^2: phase 2 (lag - s), 0 at s = lag
+        np.savetxt(tmp_path / name, np.column_stack([f, hb.real, hb.imag, hb.real, hb.imag,
+                                                     np.full_like(f, 1e-13), np.full_like(f, 1e-13),
+                                                     np.zeros_like(f), np.zeros_like(f)]), header="x")
+    run = Run("synthetic", tmp_path)
+    assert [n for _, n in control_levels(run)] == ["loop_ac_0", "loop_ac_1E-07", "loop_ac_2E-07"]
+    res = regulated(_FlatSection(f, s), run)
+    f1, f2 = 10 ** (20 / 45) * 1e6, 10 ** (30 / 45) * 1e6      # the crossings at 1.5 and 0.5
+    x = math.log(1.5 ** 2) / (math.log(1.5 ** 2) - math.log(0.5 ** 2))
+    assert res["f0"] == pytest.approx(f1 * (f2 / f1) ** x, rel=0.01)
+    assert VA_MARGIN < 1.5 ** 2 and res["file"] == "loop_ac_1E-07"
+
+
+def test_control_levels_refuse_a_bench_without_them(tmp_path):
+    from napto.blocks.osc_model import control_levels
+    from napto.errors import SimulationError
+    from napto.ngspice import Run
+    with pytest.raises(SimulationError, match="no amplitude-control levels"):
+        control_levels(Run("empty", tmp_path))

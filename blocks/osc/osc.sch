@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {napto osc: quadrature oscillator. Loop S1 -> B (osc_amp at INP, +) -> S2 -> G (osc_amp at INN, -) -> S1. I = S1 out, Q = S2 out; the sections are the signed-off apf cell, their VC the master VC} 0 -900 0 0 0.3 0.3 {}
+T {napto osc: quadrature oscillator. Loop S1 -> B (osc_amp at INP, +) -> S2 -> G (osc_amp at INN, -) -> S1. I = S1 out, Q = S2 out; the sections are the signed-off apf cell, their VC the master VC. AGC joins the two amplifiers' amplitude detectors: the sum of I and Q squared sets both gains} 0 -900 0 0 0.3 0.3 {}
 C {apf/apf.sym} 0 -400 0 0 {name=XS1}
 C {lab_pin.sym} 0 -470 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -330 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -38,3 +38,5 @@ C {opin.sym} -300 -730 0 0 {name=p26 lab=OUTI}
 C {opin.sym} -300 -690 0 0 {name=p27 lab=OUTQ}
 C {lab_pin.sym} 200 -370 0 0 {name=l40 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 800 -370 0 0 {name=l41 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 400 -370 0 0 {name=l42 sig_type=std_logic lab=AGC}
+C {lab_pin.sym} 1000 -370 0 0 {name=l43 sig_type=std_logic lab=AGC}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {osc_amp: AC-coupled lvt differential amplifier (coupled at its input and again before stage 3), three gain stages, a small-swing limiter pair and a flipped voltage follower (MF, MFS, RFX: low output resistance into the section's input). Each input passes a replica of the section's VCR (VRA/VRB, gate on VC) into a small MiM (CYA/CYB): a pole that follows fp, which keeps the loop out of its 30-50 MHz mode at low VC; MSYA/MSYB bypass the replicas during the power-on reset. Driven at INP it is non-inverting (B), at INN inverting (G): one cell for both, so their excess phases cancel in the quadrature. REF: a divider at the section-output DC for the unused input, so both gates step alike at power-up} 0 -900 0 0 0.3 0.3 {}
+T {osc_amp: AC-coupled lvt differential amplifier (coupled at its input and again before stage 3), three gain stages, a small-swing limiter pair and a flipped voltage follower (MF, MFS, RFX: low output resistance into the section's input). Each input passes a replica of the section's VCR (VRA/VRB, gate on VC) into the coupling capacitor; MSYA/MSYB bypass the replicas during the power-on reset. Amplitude control (right): stage 1's tail MT1 sits on NB1, which the shared I/Q detector pulls down. Driven at INP it is non-inverting (B), at INN inverting (G): one cell for both, so their excess phases cancel in the quadrature. REF: a divider at the section-output DC for the unused input, so both gates step alike at power-up} 0 -900 0 0 0.3 0.3 {}
 C {osc/osc_bias.sym} 0 -700 0 0 {name=XBIAS}
 C {lab_pin.sym} 0 -780 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -620 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 420 -370 0 0 {name=l35 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 420 -400 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 325 -250 0 0 {name=MT1 W=4 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 345 -280 0 0 {name=l37 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 305 -250 0 0 {name=l38 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 305 -250 0 0 {name=l38 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 345 -220 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 345 -250 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -550 0 0 {name=RL2A L=4.33 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -198,12 +198,6 @@ C {lab_pin.sym} -180 -280 0 0 {name=l304 sig_type=std_logic lab=INN}
 C {lab_pin.sym} -220 -250 0 0 {name=l305 sig_type=std_logic lab=VC}
 C {lab_pin.sym} -180 -220 0 0 {name=l306 sig_type=std_logic lab=YB}
 C {lab_pin.sym} -180 -250 0 0 {name=l307 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -330 0 0 {name=CYA model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} -100 -360 0 0 {name=l308 sig_type=std_logic lab=YA}
-C {lab_pin.sym} -100 -300 0 0 {name=l309 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -180 0 0 {name=CYB model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} -100 -210 0 0 {name=l310 sig_type=std_logic lab=YB}
-C {lab_pin.sym} -100 -150 0 0 {name=l311 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -350 -400 0 0 {name=MSYA W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} -330 -430 0 0 {name=l312 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -370 -400 0 0 {name=l313 sig_type=std_logic lab=P}
@@ -219,3 +213,88 @@ C {lab_pin.sym} 1800 -430 0 0 {name=l320 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1800 -370 0 0 {name=l321 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1780 -400 0 0 {name=l322 sig_type=std_logic lab=VSS}
 C {ipin.sym} -300 -610 0 0 {name=p109 lab=VC}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -700 0 0 {name=MN1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2720 -730 0 0 {name=l401 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2680 -700 0 0 {name=l402 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2720 -670 0 0 {name=l403 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 -700 0 0 {name=l404 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2850 -700 0 0 {name=MPR W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2870 -730 0 0 {name=l405 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2830 -700 0 0 {name=l406 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2870 -670 0 0 {name=l407 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2870 -700 0 0 {name=l408 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -700 0 0 {name=MPD W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 -730 0 0 {name=l409 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2980 -700 0 0 {name=l410 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 3020 -670 0 0 {name=l411 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 3020 -700 0 0 {name=l412 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 -700 0 0 {name=MDD W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3170 -730 0 0 {name=l413 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 3130 -700 0 0 {name=l414 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 3170 -670 0 0 {name=l415 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3170 -700 0 0 {name=l416 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -700 0 0 {name=MPA W=23 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3320 -730 0 0 {name=l417 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3280 -700 0 0 {name=l418 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 3320 -670 0 0 {name=l419 sig_type=std_logic lab=AGC}
+C {lab_pin.sym} 3320 -700 0 0 {name=l420 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -500 0 0 {name=CDA model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 -530 0 0 {name=l421 sig_type=std_logic lab=D3A}
+C {lab_pin.sym} 2700 -470 0 0 {name=l422 sig_type=std_logic lab=GDA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 -500 0 0 {name=CDB model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2850 -530 0 0 {name=l423 sig_type=std_logic lab=D3B}
+C {lab_pin.sym} 2850 -470 0 0 {name=l424 sig_type=std_logic lab=GDB}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 -500 0 0 {name=RDA L=600 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 -530 0 0 {name=l425 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 3000 -470 0 0 {name=l426 sig_type=std_logic lab=GDA}
+C {lab_pin.sym} 2980 -500 0 0 {name=l427 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3150 -500 0 0 {name=RDB L=600 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3150 -530 0 0 {name=l428 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 3150 -470 0 0 {name=l429 sig_type=std_logic lab=GDB}
+C {lab_pin.sym} 3130 -500 0 0 {name=l430 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3300 -500 0 0 {name=MSDA W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 3320 -530 0 0 {name=l431 sig_type=std_logic lab=GDA}
+C {lab_pin.sym} 3280 -500 0 0 {name=l432 sig_type=std_logic lab=P}
+C {lab_pin.sym} 3320 -470 0 0 {name=l433 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 3320 -500 0 0 {name=l434 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3450 -500 0 0 {name=MSDB W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 3470 -530 0 0 {name=l435 sig_type=std_logic lab=GDB}
+C {lab_pin.sym} 3430 -500 0 0 {name=l436 sig_type=std_logic lab=P}
+C {lab_pin.sym} 3470 -470 0 0 {name=l437 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 3470 -500 0 0 {name=l438 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -300 0 0 {name=MDA W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2720 -330 0 0 {name=l439 sig_type=std_logic lab=AGC}
+C {lab_pin.sym} 2680 -300 0 0 {name=l440 sig_type=std_logic lab=GDA}
+C {lab_pin.sym} 2720 -270 0 0 {name=l441 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 -300 0 0 {name=l442 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2850 -300 0 0 {name=MDB W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2870 -330 0 0 {name=l443 sig_type=std_logic lab=AGC}
+C {lab_pin.sym} 2830 -300 0 0 {name=l444 sig_type=std_logic lab=GDB}
+C {lab_pin.sym} 2870 -270 0 0 {name=l445 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2870 -300 0 0 {name=l446 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -300 0 0 {name=MPC W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 -330 0 0 {name=l447 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2980 -300 0 0 {name=l448 sig_type=std_logic lab=AGC}
+C {lab_pin.sym} 3020 -270 0 0 {name=l449 sig_type=std_logic lab=AGC}
+C {lab_pin.sym} 3020 -300 0 0 {name=l450 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3150 -300 0 0 {name=MPX W=3.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3170 -330 0 0 {name=l451 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3130 -300 0 0 {name=l452 sig_type=std_logic lab=AGC}
+C {lab_pin.sym} 3170 -270 0 0 {name=l453 sig_type=std_logic lab=NY}
+C {lab_pin.sym} 3170 -300 0 0 {name=l454 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -300 0 0 {name=MNY W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3320 -330 0 0 {name=l455 sig_type=std_logic lab=NY}
+C {lab_pin.sym} 3280 -300 0 0 {name=l456 sig_type=std_logic lab=NY}
+C {lab_pin.sym} 3320 -270 0 0 {name=l457 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3320 -300 0 0 {name=l458 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3450 -300 0 0 {name=MNX W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3470 -330 0 0 {name=l459 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 3430 -300 0 0 {name=l460 sig_type=std_logic lab=NY}
+C {lab_pin.sym} 3470 -270 0 0 {name=l461 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3470 -300 0 0 {name=l462 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3600 -300 0 0 {name=RB1 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 -330 0 0 {name=l463 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 3600 -270 0 0 {name=l464 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 3580 -300 0 0 {name=l465 sig_type=std_logic lab=VSS}
+C {iopin.sym} -300 -570 0 0 {name=p110 lab=AGC}
+T {I/Q amplitude control. Detectors MDA/MDB (weak inversion) take the limiter input D3A/D3B through CDA/CDB, biased at VD (the diode MDD fed with MN1's share of NB through MPR/MPD). Their current, 2 I0 cosh(v/nUT), meets the other amplifier's on the shared pin AGC, so the sum (I^2 + Q^2) has no ripple at 2f. MPA sources 2.3 I0: the excess above it flows in MPC, is mirrored (MPX, MNY, MNX) and pulled from NB1, the gate of stage 1's tail MT1 behind RB1. The loop gain is held at one by stage 1's gain rather than by the limiter, so the outputs stay near sine. MSDA/MSDB hold the detector gates at VD during the power-on reset} 2600 -900 0 0 0.3 0.3 {}

@@ -32,3 +32,6 @@ T {REF} 75 -4 0 1 0.2 0.2 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=VC dir=in}
 L 4 -100 30 -80 30 {}
 T {VC} -75 26 0 0 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=AGC dir=inout}
+L 4 100 30 80 30 {}
+T {AGC} 75 26 0 1 0.2 0.2 {}

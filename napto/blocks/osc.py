@@ -45,7 +45,8 @@ def tran_deck(cond, spec, vc, tstop, tstep, netlist=NETLIST, mismatch_seed=None)
 def loop_deck(cond, spec, vc, netlist=NETLIST) -> str:
     a = spec["conditions"]["ac"]
     return compose(netlist, BENCH / "loop.spice", cond.proc, cond.temp, bench_params(cond, spec, vc),
-                   {"ppd": a["points_per_decade"], "fstart": a["fstart"], "fstop": a["fstop"]},
+                   {"ppd": a["points_per_decade"], "fstart": a["fstart"], "fstop": a["fstop"],
+                    "agc_levels": list(spec["conditions"]["agc_levels"])},
                    BENCH / "tb_loop.spice", apf.PARAMS)
 
 

@@ -50,10 +50,31 @@ def inner_hp(f, q: dict):
     return st / (1 + st)
 
 
-def fit_amp(loop: Run, sat: Run) -> dict:
-    """osc_amp_va parameters from the cell's AC bench (as B) and its large-signal bench."""
+REST = "loop_ac_0"   # the loop bench's file with the amplitude control idle
+VA_MARGIN = 1.15     # loop gain the Verilog-A view keeps at its fitted control level (it must start)
+
+
+def control_levels(loop: Run) -> list:
+    """[(current in A, file)] of the loop bench's amplitude-control levels, rest first."""
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    out = []
+    for p in loop.folder.glob("loop_ac_*"):
+        word = p.name[len("loop_ac_"):]
+        out.append((float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word), p.name))
+    if not out or out[0][1] != REST and min(out)[1] != REST:
+        raise SimulationError(f"{loop.name}: the loop bench wrote no amplitude-control levels ({REST} missing)")
+    return sorted(out)
+
+
+def fit_amp(loop: Run, sat: Run, section=None) -> dict:
+    """osc_amp_va parameters from the cell's AC bench (as B) and its large-signal bench.
+    With *section*: the transfer is fitted where the amplitude control holds the loop, at the
+    strongest control level that leaves the loop gain above VA_MARGIN: the view has no amplitude
+    control, so it runs with the cell's gain and phase of a running oscillator and its limiter
+    only just engaged, as the cell's is (a view fitted at rest would run hard-limited)."""
     from scipy.optimize import least_squares
-    d = loop.data("loop_ac")
+    fname = REST if section is None else regulated(section, loop)["file"]
+    d = loop.data(fname)
     f, hb, cin = d[:, 0], d[:, 1] + 1j * d[:, 2], d[:, 5]
     cc = float(cin[0])                                  # lowest frequency: the coupling capacitor
     c_hf = float(np.median(cin[(f > 2e7) & (f < 6e7)]))  # above the corner: cc in series with cg
@@ -156,11 +177,12 @@ def vcr_small(law: dict, vc: float, ut: float) -> float:
 # ----------------------------------------------------------------------------------
 # the loop
 
-def loop_crossing(section, loop_run: Run) -> dict:
+def loop_crossing(section, loop_run: Run, fname: str = REST) -> dict:
     """Oscillation frequency where the small-signal loop phase is 0 (mod 360 deg).
 
-    Loop = T(S1, loaded by B) * H(B) * T(S2, loaded by G) * H(G)."""
-    d = loop_run.data("loop_ac")
+    Loop = T(S1, loaded by B) * H(B) * T(S2, loaded by G) * H(G), the amplifiers at the
+    amplitude-control level of *fname* (at rest by default)."""
+    d = loop_run.data(fname)
     f = d[:, 0]
     hb, hg = d[:, 1] + 1j * d[:, 2], d[:, 3] + 1j * d[:, 4]
     # each section is loaded by its amplifier's input admittance at each frequency: its
@@ -191,6 +213,23 @@ def loop_crossing(section, loop_run: Run) -> dict:
             "parasitic": [{"f0": fo, "loop_gain": g} for g, fo in others]}
 
 
+def regulated(section, loop_run: Run) -> dict:
+    """The main mode where the amplitude control holds the loop gain at one: its frequency,
+    interpolated (over log loop gain) between the two control levels around one, and the file of
+    the strongest level whose loop gain is still above VA_MARGIN (what the Verilog-A view is fitted
+    to). A loop whose gain the strongest level does not bring to one keeps that level's crossing."""
+    rows = [(loop_crossing(section, loop_run, n), n) for _, n in control_levels(loop_run)]
+    gains = [math.log(c["loop_gain"]) for c, _ in rows]
+    above = [k for k in range(len(rows)) if gains[k] >= math.log(VA_MARGIN)]
+    f0 = rows[-1][0]["f0"]
+    for k in range(len(rows) - 1):
+        if gains[k] >= 0 > gains[k + 1]:
+            x = gains[k] / (gains[k] - gains[k + 1])
+            f0 = rows[k][0]["f0"] * (rows[k + 1][0]["f0"] / rows[k][0]["f0"]) ** x
+            break
+    return {"f0": f0, "file": rows[above[-1] if above else 0][1]}
+
+
 def _loaded(section, f: float, c: float, g: float):
     """The section's transfer at f with a load of capacitance c and conductance g at OUT."""
     return section.with_(CL=float(c), RL=1.0 / g if g > 0 else math.inf).transfer([f])[0]
@@ -207,23 +246,27 @@ def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: 
     out = {**small, "f0_small": small["f0"], "amplitude": None}
     if not small["starts"]:
         return out
-    amp = amp or fit_amp(loop_run, sat_run)
+    amp = amp or fit_amp(loop_run, sat_run, section)
     ut = apf.thermal_voltage(temp_c)
     g0 = vcr_small(law, vc, ut)
-    sec, cur = section, small
+    # the swing: the amplifier's limiter compressing the loop gain at rest to one (the cell's
+    # amplitude control acts before its limiter and holds about that level); the frequency: the
+    # crossing with the control holding the loop gain at one
+    sec, cur, f0 = section, small, regulated(section, loop_run)["f0"]
     for _ in range(ITERATIONS):
         if cur["loop_gain"] <= 1.0:   # the swing's conductance took the loop below one: keep the last
             break
         a = drive_for_gain(1.0 / cur["loop_gain"])
-        poles = abs(output_poles(cur["f0"], amp))
+        poles = abs(output_poles(f0, amp))
         amplitude = amp["vlim"] * a * tanh_gain(a) * poles     # amplifier output, fundamental
-        y, x = section_swing(sec, amp, a, cur["f0"])
+        y, x = section_swing(sec, amp, a, f0)
         ratio = vcr_conductance(law, vc, ut, y, x) / g0
         sec = section.with_(Rmos=section.Rmos / ratio)
-        nxt = loop_crossing(sec, loop_run)
-        done = abs(nxt["f0"] / cur["f0"] - 1) < 1e-4
-        cur = nxt
+        cur = loop_crossing(sec, loop_run)
+        nxt = regulated(sec, loop_run)["f0"]
+        done = abs(nxt / f0 - 1) < 1e-4
+        f0 = nxt
         if done:
             break
-    out.update({"f0": cur["f0"], "amplitude": amplitude, "rmos_ratio": 1 / ratio})
+    out.update({"f0": f0, "amplitude": amplitude, "rmos_ratio": 1 / ratio})
     return out

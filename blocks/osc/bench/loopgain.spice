@@ -10,15 +10,17 @@ VDD vdd 0 0.9
 VSS vss 0 0
 VC vc 0 VCV
 XS1 vdd vss a1 vc outi apf
-XB vdd vss outi rb b1 rb vc osc_amp
+XB vdd vss outi rb b1 rb vc agc osc_amp
 XS2 vdd vss b1 vc outq apf
-XG vdd vss rg outq a1x rg vc osc_amp
+XG vdd vss rg outq a1x rg vc agc osc_amp
 XSD vdd vss a1x vc dum apf
 CLI outi 0 50f
 CLQ outq 0 50f
 LB a1x a1 1e3
 CI a1 inj 1
 VI inj 0 dc 0 ac 1
+* the limiter loads' non-physical DC solution (tb_loop.spice): start from their real level
+.nodeset v(xb.dla)=0.85 v(xb.dlb)=0.85 v(xg.dla)=0.85 v(xg.dlb)=0.85
 .control
 op
 ac dec 200 1e5 1e9

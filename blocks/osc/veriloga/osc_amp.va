@@ -8,6 +8,9 @@
 //   t1, t2 (the stages and the follower); the power-on reset holds ga, gb at their bias and
 //   the second coupling's output at zero until tpor (the time its switches let go, measured);
 //   OUT is a source at the follower's DC level vout; REF a source at vref behind rref.
+// The cell's I/Q amplitude control (its AGC pin) is not modelled here: the view is fitted at the
+// control level where the cell runs (its loop gain a little above one), so its limiter is only
+// just engaged, as the cell's is, and its phase is the running cell's (docs/osc-analysis.md s.13).
 // Every parameter comes from napto's fit of the transistor cell (AC bench and a large-signal
 // bench), not typed in.  No laplace_nd: internal nodes and ddt() only.
 `include "disciplines.vams"

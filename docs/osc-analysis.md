@@ -33,7 +33,8 @@ cell driven at INP (B) and at INN (G) gives outputs of opposite sign with the sa
   15 x drop per stage), a small-swing pair as limiter (about 0.1 V full steering: the tanh that sets
   the amplitude), an nfet follower (21 uA, not 40 as first written) that drives the next section's
   input (about 10 kohm at the top of the band) with ~1.7 kohm. Since s.12 this is a flipped voltage
-  follower, and each input passes a replica VCR into a small MiM.
+  follower, and each input passes a replica VCR. Since s.13 an I/Q amplitude detector, shared by
+  the two cells through their AGC pins, sets stage 1's gain, and the limiter only backs it up.
 - Its own bias (`osc_bias`: resistor-defined reference, VB divider, both bypassed). With one bias
   shared by B and G the tail nodes of the two amplifiers couple through NB and VB: 3.1 deg
   quadrature error at 16 MHz, 0.24 deg with a bias per amplifier (measured, tt, VC 0.9).
@@ -993,3 +994,71 @@ would not stay in a cell. VC 0.5 / 0.7 / 0.9:
   lvt pairs toward moderate inversion.
 - **What it needs.** A constant-gm reference (gm, not I, held against a resistor) is the form
   to try. At -40 C something other than current limits the loop.
+
+## 13. Kept: I/Q amplitude control (session of 2026-12-16, evening)
+
+s.11.4 showed that THD needs the loop gain held at one by something other than the limiter, and
+that an envelope detector on one signal (I alone) ripples at 2f, so its loop had to be slow:
+start-up took 13-22 us. This oscillator has both I and Q. A detector that sums the two squared
+has no ripple at 2f, so the control can be fast.
+
+### 13.1 What changed in `osc_amp.sch` (new pin AGC, joined between B and G in `osc.sch`)
+
+- **Detector.** MiM 6 x 6 um from each limiter input (D3A, D3B) to the gate of an lvt W 8 / L 1
+  (`MDA`, `MDB`), each gate biased at VD through 600 um of xhigh-po. VD is the diode `MDD` (same
+  size), fed with I0 (about 0.36 uA at tt) from `MN1` (W 1 / L 4 on NB) through the pfet mirror
+  `MPR` / `MPD` (W 10 / L 2). In weak inversion each pair draws 2 I0 cosh(v/nUT) from the pin AGC.
+  Joined with the other cell's, the sum is 2 I0 [cosh(x sin) + cosh(x cos)] = 4 I0 (1 + x^2/4 +
+  x^4 (3 + cos 4wt)/192 ...): no 2f term, the first ripple is at 4f and of order x^4.
+- **Threshold.** `MPA` (W 23 / L 2, 2.3 x `MPD`) sources 2.3 I0 into AGC. The excess of the
+  detectors above it flows in the pfet diode `MPC` (W 1 / L 2); below it AGC rises to VDD and
+  nothing else moves. The long, narrow `MPC` keeps it off until `MPA` has left triode (with
+  `MPC` W 1 / L 1 and `MPA` W 4.6 / L 1, ff did not start: the control was on at rest).
+- **Action.** `MPX` (W 3.5 / L 1) mirrors the excess into the diode `MNY`; `MNX` pulls it from
+  NB1, the gate of stage 1's tail `MT1`, which sits behind `RB1` (35 um, about 200 kohm) from NB.
+  A few tens of mV on NB1 halve stage 1's current, so the control needs only a few hundred nA and
+  its nodes stay fast. Only stage 1 moves: pulling NB itself (every tail) shifted D3's DC, which
+  the detectors' coupling took for amplitude, and the loop relaxed at 2-4 us with NB swinging
+  220 mV (measured, tt, VC 0.7).
+- **Reset.** `MSDA` / `MSDB` (nvt W 1 / L 0.5, gate P) hold the detector gates at VD during the
+  power-on reset, as `MSA` / `MSB` hold the input gates.
+- **Input pole.** The 5 x 5 um MiMs at YA / YB (s.12) are gone. With the limiter linear the loop
+  runs below its hard-limited frequency (s.11.1: part of f_high's margin was borrowed from hard
+  limiting), and the detectors load D3: with the MiMs, f at ss, VC 0.9 was 14.73-14.82 MHz; 4 x 4
+  gave 14.95, 3 x 3 15.09, none 15.29. The parasitic mode they kept out did not come back at tt
+  VC 0.5-0.6 or ss VC 0.55 (short benches): with a linear control the mode of highest loop gain
+  wins, where with a hard limiter the first to reach the limiter did. The replica VCRs stay, now
+  into the coupling capacitor only.
+
+Variants measured on the way (tt, VC 0.7 unless said; f / THD):
+
+| variant | result |
+|---|---|
+| nfet detectors W 2 / L 1 at 1.4 uA (moderate inversion), current injected into stage 1's tail node T1 (M = 32) | 8.67 MHz / 3.3 %; ff does not start (control on at rest) |
+| same, wide `MPA` / `MPR` and long `MPC` | 8.99 MHz / 12.2 %: moderate inversion gives a 20 % current rise for 65 mV of swing, too weak |
+| pfet detectors W 4 / L 0.5 | 8.92 MHz / 10.4 %: a pfet lvt is in strong inversion at 1 uA (200 mV a decade at W/L 1) |
+| weak-inversion nfet detectors, control pulling NB (every tail) | relaxation, NB swinging 220 mV |
+| the same pulling NB1 (stage 1 only), `MPX` W 8 / L 2 and `MNX` W 2 | 8.59 MHz / 1.3 %; ff and tt VC 0.5 do not settle (the control loop rings) |
+| `MPX` W 3.5 / L 1, `MNX` W 1 (gain about 7) | THD below 1 % at tt, ff still on at rest (threshold 5 %) |
+| threshold 15 %, detectors W 8 / L 1 (kept) | THD 6.2 % tt, 6.1 % ss VC 0.9, 2.5 % ff |
+| a pfet transmission switch across G3A / G3B on an inverted P | ss, VC 0.9 start-up 4.08 us (4.03 without): not kept |
+
+### 13.2 The model and the Verilog-A view
+
+- **Loop bench.** `tb_loop` draws a current from each cell's AGC pin; `loop.spice` writes the
+  amplifiers' transfer at rest (`loop_ac_0`) and at each of the spec's `agc_levels` (25-300 nA).
+  The model finds the main mode at every level and interpolates its frequency (over log loop
+  gain) where the loop gain is one: the frequency of the controlled loop. At tt, VC 0.7 the
+  crossing moves from 8.90 MHz at rest to 8.78 MHz at a loop gain of 0.1.
+- **The swing** for the VCR's describing function is still the limiter's compression of the loop
+  gain at rest. The detector holds the limiter at the start of its compression, and the
+  large-signal bench (`tb_amp`, control held off: AGC at VDD) measures the limiter's level. With
+  the control on in that bench (one cell alone, I without Q) the level came out low and the model
+  was 5.3-5.6 % low at ss, VC 0.5; with it off, -2.1 %.
+- **Verilog-A.** `osc_amp.va` has no detector. Fitted at rest it ran hard-limited and 5.5-6.2 %
+  above the transistor oscillator at tt. It is now fitted at the strongest control level that
+  leaves the loop gain above 1.15 (`VA_MARGIN`): it starts, its limiter is only just engaged, and
+  it has the cell's phase while running. At tt (short): 0.2-2.3 % from the transistor.
+- **Operating point.** With the new devices the loop bench's DC solution found the limiter
+  loads' second, non-physical solution (DLA at 26 V, s.8 and s.9 saw the same with xhigh-po
+  loads); `tb_loop` and `loopgain.spice` now start it from `.nodeset` at the limiter outputs' level.
