@@ -1062,3 +1062,40 @@ Variants measured on the way (tt, VC 0.7 unless said; f / THD):
 - **Operating point.** With the new devices the loop bench's DC solution found the limiter
   loads' second, non-physical solution (DLA at 26 V, s.8 and s.9 saw the same with xhigh-po
   loads); `tb_loop` and `loopgain.spice` now start it from `.nodeset` at the limiter outputs' level.
+
+### 13.3 `napto check --block osc --corners tt,ss,ff --short` (310 s), against the cell of s.12
+
+| row | tt | ss | ff | result | cell of s.12 |
+|---|---|---|---|---|---|
+| f_low (MHz) | 1.199 | 0.760 | 1.879 | pass | pass (ff 1.908) |
+| f_high (MHz) | 15.84 | 15.29 | 16.96 | pass | pass (ss 15.20) |
+| quadrature (deg) | 0.25 | 0.05 | 0.04 | pass | pass (0.03 / 0.07 / 0.01) |
+| start-up (us) | **2.44** | 5.59 | **2.42** | fail | fail (0.81 / 5.41 / 1.45) |
+| amplitude (mV) | 4.19 | 3.68 | 2.98 | pass | pass |
+| idd (uA) | 406 | 279 | 634 | pass | pass (416 / 279 / 647) |
+| THD (%) | **6.7** | **7.6** | **2.4** | **pass** | fail (14.9 / 11.3 / 10.3) |
+| tracking (%) | 0 | 19.7 | 16.9 | fail | fail (17.5 / 17.9) |
+| tracking_locked (%) | 0 | 3.47 | 1.72 | pass | pass (1.46 / 3.69) |
+| model (%) | 2.30 | 2.86 | 4.55 | pass | pass (4.80 / 4.88 / 2.56) |
+| mismatch (%) | 100 | 100 | 100 | pass | pass |
+
+`napto agree --corners tt --view sch --short`: model 0.03-2.31 %, Verilog-A 0.31-1.37 % (was 4.80 /
+1.77 % worst, full grid).
+
+What got worse, and why:
+- **Start-up at tt and ff** (now 1.7-2.4 us from VC 0.6 up). The supply ramp's kick overshoots,
+  the control clamps it, and the amplitude dips below 90 % of its final value for a few periods
+  before it settles (tt, VC 0.7: 1.71 mV against 1.77 final at 1.2-1.8 us). A softer control
+  (more threshold, less gain) or a control held off until the reset has let go are the next
+  things to try; neither was.
+- **ss** keeps its slow start (s.10.2, s.12.4): at VC 0.9 the oscillation reaches 3.7 mV by
+  0.75 us, then G3A and G3B drift 24 mV apart after the reset and the oscillation decays to
+  0.45 mV before it grows again at 3.4 us. A pfet switch across G3A / G3B (13.1) did not change it.
+- **Under local mismatch** (3 samples per corner, VC 0.7; not a row's figure): THD 8.5-13.2 %,
+  quadrature error up to 4.05 deg, I and Q amplitudes 12-18 % apart. The cell of s.12 gave THD
+  6.1-17.8 % and quadrature up to 3.19 deg on the same seeds. Each cell's threshold and mirror
+  (`MPA`, `MPC`, `MPX`, `MNY`, `MNX`) carries its own offset, so B and G are pulled unequally.
+  Larger devices there are the next step.
+
+Not rerun with this cell: the full corner set (s.12.3), the extracted-section agreement, the full
+(nine-VC, ten-sample) check.
