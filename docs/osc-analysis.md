@@ -1085,7 +1085,9 @@ Variants measured on the way (tt, VC 0.7 unless said; f / THD):
 What got worse, and why:
 - **Start-up at tt and ff** (now 1.7-2.4 us from VC 0.6 up). The supply ramp's kick overshoots,
   the control clamps it, and the amplitude dips below 90 % of its final value for a few periods
-  before it settles (tt, VC 0.7: 1.71 mV against 1.77 final at 1.2-1.8 us). A softer control
+  before it settles. This was probed in the stronger variant of 13.1 (THD below 1 %: at tt, VC
+  0.7 the amplitude at I fell to 1.38 mV against 1.77 final at 1.2-1.8 us); the kept cell's
+  envelope was not probed. A softer control
   (more threshold, less gain) or a control held off until the reset has let go are the next
   things to try; neither was.
 - **ss** keeps its slow start (s.10.2, s.12.4): at VC 0.9 the oscillation reaches 3.7 mV by
