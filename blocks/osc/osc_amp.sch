@@ -172,19 +172,19 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 50 0 0 {name=RPOR L=175 model=res_xh
 C {lab_pin.sym} 1600 20 0 0 {name=l219 sig_type=std_logic lab=P}
 C {lab_pin.sym} 1600 80 0 0 {name=l220 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 50 0 0 {name=l221 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1800 -100 0 0 {name=MSA W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1800 -100 0 0 {name=MSA W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 0 {name=l222 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1780 -100 0 0 {name=l223 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1780 -100 0 0 {name=l223 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 1820 -70 0 0 {name=l224 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1820 -100 0 0 {name=l225 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1950 -100 0 0 {name=MSB W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1950 -100 0 0 {name=MSB W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 1970 -130 0 0 {name=l226 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1930 -100 0 0 {name=l227 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1930 -100 0 0 {name=l227 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 1970 -70 0 0 {name=l228 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1970 -100 0 0 {name=l229 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2100 -100 0 0 {name=MS3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 2120 -130 0 0 {name=l230 sig_type=std_logic lab=G3A}
-C {lab_pin.sym} 2080 -100 0 0 {name=l231 sig_type=std_logic lab=P}
+C {lab_pin.sym} 2080 -100 0 0 {name=l231 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 2120 -70 0 0 {name=l232 sig_type=std_logic lab=G3B}
 C {lab_pin.sym} 2120 -100 0 0 {name=l233 sig_type=std_logic lab=VSS}
 T {second coupling (CC3, RG3 to the stage-2 common mode CM2): a stage's offset is amplified by two stages at most, not by the whole chain (mismatch). Power-on reset (CPOR, RPOR, MSA/MSB/MS3): for about 0.3 us after the supply ramp the coupling nodes are held at their bias, so the couplings start settled} 900 -250 0 0 0.3 0.3 {}
@@ -200,12 +200,12 @@ C {lab_pin.sym} -180 -220 0 0 {name=l306 sig_type=std_logic lab=YB}
 C {lab_pin.sym} -180 -250 0 0 {name=l307 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -350 -400 0 0 {name=MSYA W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} -330 -430 0 0 {name=l312 sig_type=std_logic lab=INP}
-C {lab_pin.sym} -370 -400 0 0 {name=l313 sig_type=std_logic lab=P}
+C {lab_pin.sym} -370 -400 0 0 {name=l313 sig_type=std_logic lab=PS}
 C {lab_pin.sym} -330 -370 0 0 {name=l314 sig_type=std_logic lab=YA}
 C {lab_pin.sym} -330 -400 0 0 {name=l315 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -350 -250 0 0 {name=MSYB W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} -330 -280 0 0 {name=l316 sig_type=std_logic lab=INN}
-C {lab_pin.sym} -370 -250 0 0 {name=l317 sig_type=std_logic lab=P}
+C {lab_pin.sym} -370 -250 0 0 {name=l317 sig_type=std_logic lab=PS}
 C {lab_pin.sym} -330 -220 0 0 {name=l318 sig_type=std_logic lab=YB}
 C {lab_pin.sym} -330 -250 0 0 {name=l319 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -400 0 0 {name=RFX L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -223,12 +223,12 @@ C {lab_pin.sym} 2870 -730 0 0 {name=l405 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2830 -700 0 0 {name=l406 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 2870 -670 0 0 {name=l407 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 2870 -700 0 0 {name=l408 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -700 0 0 {name=MPD W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -700 0 0 {name=MPD W=40 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 -730 0 0 {name=l409 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2980 -700 0 0 {name=l410 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 3020 -670 0 0 {name=l411 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 3020 -700 0 0 {name=l412 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 -700 0 0 {name=MDD W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 -700 0 0 {name=MDD W=8 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3170 -730 0 0 {name=l413 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 3130 -700 0 0 {name=l414 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 3170 -670 0 0 {name=l415 sig_type=std_logic lab=VSS}
@@ -254,12 +254,12 @@ C {lab_pin.sym} 3150 -470 0 0 {name=l429 sig_type=std_logic lab=GDB}
 C {lab_pin.sym} 3130 -500 0 0 {name=l430 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 3300 -500 0 0 {name=MSDA W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 3320 -530 0 0 {name=l431 sig_type=std_logic lab=GDA}
-C {lab_pin.sym} 3280 -500 0 0 {name=l432 sig_type=std_logic lab=P}
+C {lab_pin.sym} 3280 -500 0 0 {name=l432 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 3320 -470 0 0 {name=l433 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 3320 -500 0 0 {name=l434 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 3450 -500 0 0 {name=MSDB W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 3470 -530 0 0 {name=l435 sig_type=std_logic lab=GDB}
-C {lab_pin.sym} 3430 -500 0 0 {name=l436 sig_type=std_logic lab=P}
+C {lab_pin.sym} 3430 -500 0 0 {name=l436 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 3470 -470 0 0 {name=l437 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 3470 -500 0 0 {name=l438 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -300 0 0 {name=MDA W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -277,17 +277,17 @@ C {lab_pin.sym} 3020 -330 0 0 {name=l447 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2980 -300 0 0 {name=l448 sig_type=std_logic lab=AGC}
 C {lab_pin.sym} 3020 -270 0 0 {name=l449 sig_type=std_logic lab=AGC}
 C {lab_pin.sym} 3020 -300 0 0 {name=l450 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3150 -300 0 0 {name=MPX W=3.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3150 -300 0 0 {name=MPX W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3170 -330 0 0 {name=l451 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3130 -300 0 0 {name=l452 sig_type=std_logic lab=AGC}
 C {lab_pin.sym} 3170 -270 0 0 {name=l453 sig_type=std_logic lab=NY}
 C {lab_pin.sym} 3170 -300 0 0 {name=l454 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -300 0 0 {name=MNY W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -300 0 0 {name=MNY W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3320 -330 0 0 {name=l455 sig_type=std_logic lab=NY}
 C {lab_pin.sym} 3280 -300 0 0 {name=l456 sig_type=std_logic lab=NY}
 C {lab_pin.sym} 3320 -270 0 0 {name=l457 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3320 -300 0 0 {name=l458 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3450 -300 0 0 {name=MNX W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3450 -300 0 0 {name=MNX W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3470 -330 0 0 {name=l459 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 3430 -300 0 0 {name=l460 sig_type=std_logic lab=NY}
 C {lab_pin.sym} 3470 -270 0 0 {name=l461 sig_type=std_logic lab=VSS}
@@ -297,4 +297,28 @@ C {lab_pin.sym} 3600 -330 0 0 {name=l463 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 3600 -270 0 0 {name=l464 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 3580 -300 0 0 {name=l465 sig_type=std_logic lab=VSS}
 C {iopin.sym} -300 -570 0 0 {name=p110 lab=AGC}
-T {I/Q amplitude control. Detectors MDA/MDB (weak inversion) take the limiter input D3A/D3B through CDA/CDB, biased at VD (the diode MDD fed with MN1's share of NB through MPR/MPD). Their current, 2 I0 cosh(v/nUT), meets the other amplifier's on the shared pin AGC, so the sum (I^2 + Q^2) has no ripple at 2f. MPA sources 2.3 I0: the excess above it flows in MPC, is mirrored (MPX, MNY, MNX) and pulled from NB1, the gate of stage 1's tail MT1 behind RB1. The loop gain is held at one by stage 1's gain rather than by the limiter, so the outputs stay near sine. MSDA/MSDB hold the detector gates at VD during the power-on reset} 2600 -900 0 0 0.3 0.3 {}
+T {I/Q amplitude control. Detectors MDA/MDB (weak inversion) take the limiter input D3A/D3B through CDA/CDB, biased at VD (the diode MDD, four copies of a detector, fed with four times MN1's share of NB through MPR/MPD: its own offset is halved). Their current, 2 I0 cosh(v/nUT), meets the other amplifier's on the shared pin AGC, so the sum (I^2 + Q^2) has no ripple at 2f. MPA sources 2.3 I0: the excess above it flows in MPC, is mirrored (MPX, MNY, MNX) and pulled from NB1, the gate of stage 1's tail MT1 behind RB1; CNB1 with RB1 (about 160 ns) filters what is left of the 2f ripple when the two cells' detectors are mismatched. The loop gain is held at one by stage 1's gain rather than by the limiter, so the outputs stay near sine. MSDA/MSDB hold the detector gates at VD during the power-on reset} 2600 -900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=MI1P W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 0 {name=l501 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 200 0 0 {name=l502 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1620 230 0 0 {name=l503 sig_type=std_logic lab=PN}
+C {lab_pin.sym} 1620 200 0 0 {name=l504 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 350 0 0 {name=MI1N W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 320 0 0 {name=l505 sig_type=std_logic lab=PN}
+C {lab_pin.sym} 1580 350 0 0 {name=l506 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1620 380 0 0 {name=l507 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 350 0 0 {name=l508 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 200 0 0 {name=MI2P W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1770 170 0 0 {name=l509 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1730 200 0 0 {name=l510 sig_type=std_logic lab=PN}
+C {lab_pin.sym} 1770 230 0 0 {name=l511 sig_type=std_logic lab=PS}
+C {lab_pin.sym} 1770 200 0 0 {name=l512 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 350 0 0 {name=MI2N W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1770 320 0 0 {name=l513 sig_type=std_logic lab=PS}
+C {lab_pin.sym} 1730 350 0 0 {name=l514 sig_type=std_logic lab=PN}
+C {lab_pin.sym} 1770 380 0 0 {name=l515 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1770 350 0 0 {name=l516 sig_type=std_logic lab=VSS}
+T {reset edge: two inverters square P (the CPOR-RPOR decay) into PS, which drives every reset switch: full gate drive while it holds, a clean release about 0.35 us after the supply ramp} 1550 400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3750 -300 0 0 {name=CNB1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3750 -330 0 0 {name=l601 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 3750 -270 0 0 {name=l602 sig_type=std_logic lab=VSS}

@@ -1006,22 +1006,24 @@ has no ripple at 2f, so the control can be fast.
 
 - **Detector.** MiM 6 x 6 um from each limiter input (D3A, D3B) to the gate of an lvt W 8 / L 1
   (`MDA`, `MDB`), each gate biased at VD through 600 um of xhigh-po. VD is the diode `MDD` (same
-  size), fed with I0 (about 0.36 uA at tt) from `MN1` (W 1 / L 4 on NB) through the pfet mirror
-  `MPR` / `MPD` (W 10 / L 2). In weak inversion each pair draws 2 I0 cosh(v/nUT) from the pin AGC.
+  size, four in parallel, so its own offset counts half), fed with 4 I0 (I0 about 0.36 uA at tt)
+  from `MN1` (W 1 / L 4 on NB) through the pfet mirror `MPR` / `MPD` (W 10 / W 40, L 2). In weak inversion each pair draws 2 I0 cosh(v/nUT) from the pin AGC.
   Joined with the other cell's, the sum is 2 I0 [cosh(x sin) + cosh(x cos)] = 4 I0 (1 + x^2/4 +
   x^4 (3 + cos 4wt)/192 ...): no 2f term, the first ripple is at 4f and of order x^4.
 - **Threshold.** `MPA` (W 23 / L 2, 2.3 x `MPD`) sources 2.3 I0 into AGC. The excess of the
   detectors above it flows in the pfet diode `MPC` (W 1 / L 2); below it AGC rises to VDD and
   nothing else moves. The long, narrow `MPC` keeps it off until `MPA` has left triode (with
   `MPC` W 1 / L 1 and `MPA` W 4.6 / L 1, ff did not start: the control was on at rest).
-- **Action.** `MPX` (W 3.5 / L 1) mirrors the excess into the diode `MNY`; `MNX` pulls it from
-  NB1, the gate of stage 1's tail `MT1`, which sits behind `RB1` (35 um, about 200 kohm) from NB.
+- **Action.** `MPX` (W 7 / L 2) mirrors the excess into the diode `MNY`; `MNX` (both W 2 / L 2)
+  pulls it from NB1, the gate of stage 1's tail `MT1`, which sits behind `RB1` (35 um, about
+  200 kohm) from NB; `CNB1` (MiM 20 x 20 um) with `RB1` filters NB1 (about 160 ns).
   A few tens of mV on NB1 halve stage 1's current, so the control needs only a few hundred nA and
   its nodes stay fast. Only stage 1 moves: pulling NB itself (every tail) shifted D3's DC, which
   the detectors' coupling took for amplitude, and the loop relaxed at 2-4 us with NB swinging
   220 mV (measured, tt, VC 0.7).
-- **Reset.** `MSDA` / `MSDB` (nvt W 1 / L 0.5, gate P) hold the detector gates at VD during the
-  power-on reset, as `MSA` / `MSB` hold the input gates.
+- **Reset.** `MSDA` / `MSDB` (nvt W 1 / L 0.5) hold the detector gates at VD during the power-on
+  reset, as `MSA` / `MSB` hold the input gates. Every reset switch now takes PS, P squared by two
+  inverters, and `MSA` / `MSB` are W 8 (13.4).
 - **Input pole.** The 5 x 5 um MiMs at YA / YB (s.12) are gone. With the limiter linear the loop
   runs below its hard-limited frequency (s.11.1: part of f_high's margin was borrowed from hard
   limiting), and the detectors load D3: with the MiMs, f at ss, VC 0.9 was 14.73-14.82 MHz; 4 x 4
@@ -1063,7 +1065,10 @@ Variants measured on the way (tt, VC 0.7 unless said; f / THD):
   loads' second, non-physical solution (DLA at 26 V, s.8 and s.9 saw the same with xhigh-po
   loads); `tb_loop` and `loopgain.spice` now start it from `.nodeset` at the limiter outputs' level.
 
-### 13.3 `napto check --block osc --corners tt,ss,ff --short` (310 s), against the cell of s.12
+### 13.3 First version, short check (310 s), against the cell of s.12
+
+This was the cell of 13.1 with W 1 switches on P, a single `MDD`, `MPX` W 3.5 / L 1 and no
+`CNB1`; 13.4 gives the cell as committed now.
 
 | row | tt | ss | ff | result | cell of s.12 |
 |---|---|---|---|---|---|
@@ -1101,3 +1106,39 @@ What got worse, and why:
 
 Not rerun with this cell: the full corner set (s.12.3), the extracted-section agreement, the full
 (nine-VC, ten-sample) check.
+
+### 13.4 The reset edge, matching and the control's ripple (kept)
+
+Three changes to the first version (13.3) made it start within the row and under local mismatch.
+
+- **A square reset edge.** P is the CPOR-RPOR decay, so each nvt switch let go slowly and at a
+  corner-dependent moment, and at ss barely conducted (s.12.4). Two inverters (`MI1P/N`,
+  `MI2P/N`, W 2 / 1, L 0.5) make PS: full gate drive while the reset holds, a clean release about
+  0.35 us after the ramp. The input-gate switches `MSA` / `MSB` went to W 8 (with W 8 switches on
+  the slow P alone the input stayed shorted until about 0.8 us, and a W 8 `MS3` alone did nothing).
+  Start-up, short VC points: 0.36-0.83 us at tt, ss and ff except ss at VC 0.5 (2.77 us, 0.76 MHz:
+  two periods; the section's own DC settles through its VCR there, s.11.3). With PS and W 1
+  switches, ff at VC 0.9 took 2.74 us.
+  The same change on the cell of s.12 (no amplitude control) gives start-up 0.36-0.81 us apart
+  from ss VC 0.5 (2.74 us) with THD 14.1 % at tt; it is the reset, not the control, that starts it.
+- **Matching of the threshold.** In 10 seeded samples per corner (VC 0.7) the first version failed
+  three times: ff sample 5 did not start (the threshold came out negative: AGC at 0.61 V at rest,
+  NB1 pulled 28 mV), and two samples ran with a slow amplitude modulation (sidebands 0.18 MHz apart,
+  so no settled cycles). `MDD` four in parallel (its offset halved) cured the first. Larger
+  control mirrors (`MPX` W 7 / L 2, `MNY` and `MNX` W 2 / L 2) cut the quadrature error under
+  mismatch from up to 9.0 deg to 2.6 deg.
+- **The control's 2f ripple.** Mismatched detectors no longer cancel I^2 + Q^2 exactly, and NB1
+  carried +-22 mV of ripple in the modulated samples (AGC node +-42 mV). `CNB1` (20 x 20 um) on
+  NB1 filters it: 30 of 30 samples settle, quadrature at most 2.97 deg. A 30 x 30 um MiM gave the
+  same samples with start-up up to 5 us.
+
+Tried and not kept: the control on stage 3's tail instead of stage 1's (the control loop rings:
+22 of 30 samples and 5 of 6 nominal points never settled); the detectors' bias resistors at
+300 um (corner 620 kHz: no better); a threshold of 25-30 % (THD 9.8-11 % at tt); the limiter pair
+at W 6 (THD 10-10.6 % at a threshold of 30 %, though f at ss, VC 0.9 rose to 15.73 MHz: less
+capacitance on D3).
+
+Under local mismatch (10 seeds per corner, VC 0.7; not a row): 30 of 30 oscillate and settle,
+quadrature error 0.01-2.97 deg, THD 2.8-11.4 %, and start-up 1.1-6.2 us. The filter slows the
+control's settling when mismatch has moved the threshold. The nominal start-up row is
+unaffected (below).
