@@ -51,7 +51,7 @@ def inner_hp(f, q: dict):
 
 
 REST = "loop_ac_0"   # the loop bench's file with the amplitude control idle
-VA_MARGIN = 1.15     # loop gain the Verilog-A view keeps at its fitted control level (it must start)
+VA_MARGIN = 1.5      # loop gain the Verilog-A view keeps at its fitted control level (it must start)
 
 
 def control_levels(loop: Run) -> list:

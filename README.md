@@ -149,17 +149,18 @@ resistance bound the flatness at the top of the band for any sizing.
 After extraction the same rows pass and the same two fail, by more (tt: flatness 2.2 dB, phase
 17.6 deg); the datasheet's budget table shows what each class of parasitic costs (the
 capacitance of the routing and of M1's well most).
-The oscillator runs from 1.20 to 15.8 MHz at tt (VC 0.5 to 0.9 V), and from 0.76 to 15.3 MHz at
-ss. Its quadrature error is below 0.25 deg at tt, ss and ff, its THD below 8 % (the THD row passes
-at every corner), and it starts in every local-mismatch sample (the `mismatch` row). The amplifier
-(`osc_amp`, `docs/osc-analysis.md` s.10-13) has:
+The oscillator runs from 1.20 to 15.8 MHz at tt (VC 0.5 to 0.9 V), and from 0.76 to 15.2 MHz at
+ss. Its quadrature error is below 0.04 deg at tt, ss and ff, its THD at most 7.6 %, and it starts
+in 30 of 30 local-mismatch samples (the `mismatch` row; their quadrature error stays below 3 deg).
+The amplifier (`osc_amp`, `docs/osc-analysis.md` s.10-13) has:
 - an I/Q amplitude control (s.13): weak-inversion detectors on each cell's limiter input, joined
   between the two cells through their AGC pins, so the sum of I and Q squared has no ripple at 2f
   and the control can be fast. Above a threshold it lowers stage 1's tail current, which holds
-  the loop gain at one before the limiter compresses: THD 6.7 / 7.6 / 2.4 % at tt / ss / ff
+  the loop gain at one before the limiter compresses: THD 7.3 / 7.6 / 3.5 % at tt / ss / ff
   (14.9 / 11.3 / 10.3 % with the limiter alone);
 - two couplings, so an offset passes at most two stages (gain about 13) before one blocks it, and
-  a power-on reset that holds them, and the detector gates, at their bias for the first 0.35 us;
+  a power-on reset whose edge two inverters square (PS), holding the couplings and the detector
+  gates at their bias for the first 0.35 us and then letting go at once (s.13.4);
 - a flipped voltage follower into the next section (low output resistance: the top of the band);
 - a replica of the section's VCR in series with each input, its gate on VC, bypassed while the
   loop powers up. The small MiM behind it (s.12) is gone: with the amplitude control the loop runs
@@ -167,24 +168,23 @@ at every corner), and it starts in every local-mismatch sample (the `mismatch` r
   the parasitic mode it kept out did not come back, since a linear control lets the mode of
   highest loop gain win.
 
-It is not yet a signed-off block (`napto check --block osc`). These rows still fail:
-- start-up (2.44 / 5.59 / 2.42 us at tt / ss / ff; was 0.81 / 5.41 / 1.45): the control clamps
-  the first overshoot and the amplitude dips below 90 % before it settles; at ss the coupling
-  corners' slow mode (s.10.2) and the VCR's rectification at VC 0.5 remain;
-- master-slave tracking at one VC (the `tracking` row, -20 / +17 % at VC 0.5).
+It is not yet a signed-off block (`napto check --block osc`, full benches). These rows still fail:
+- start-up at ss, VC 0.5 only (2.82 us at 0.76 MHz, two periods; every other point of the three
+  corners starts in 0.77-1.68 us): the section's own DC settles slowly through its VCR there;
+- master-slave tracking at one VC (the `tracking` row, -19 / +17 % at VC 0.5).
 
-The model predicts the oscillator's frequency within 4.6 % at every VC and corner (short benches),
-and within 2.3 % at tt; the Verilog-A view is within 1.4 % at tt (`napto agree`). Both take the
-amplitude control from the loop bench, which steps a current drawn from each cell's AGC pin: the
-model's frequency is where the controlled loop gain is one, and the Verilog-A amplifier (no
-detector of its own) is fitted at the level where the cell runs. The full corner set and the
-extracted-section agreement were not rerun with this cell (s.12.3 has the previous cell's).
+The model predicts the oscillator's frequency within 4.3 % at every VC and corner (full check),
+and the Verilog-A view within 4.3 % (`napto agree`, schematic). Both take the amplitude control from the loop bench,
+which steps a current drawn from each cell's AGC pin: the model's frequency is where the
+controlled loop gain is one, and the Verilog-A amplifier (no detector of its own) is fitted at the
+level where the cell runs. The rest of the full corner set (sf, fs, -40 / 85 C, supply) was not
+rerun with this cell (s.12.3 has the previous cell's).
 The other amplifier directions are measured in `docs/osc-analysis.md` and were not kept:
 - amplitude control from one signal, on stage 1's tail (s.11.4): THD 1.3-2.1 %, but start-up 13-22 us;
 - a coupling before every stage (s.7): it has a slow mode, s.10.2;
 - a DC-coupled native input pair, a VC-tracked input coupling and a power-on kick (s.8).
 Compared at the same oscillation frequency, as a master locked to a reference runs (the next
-release's digital lock), the slave's fp follows the oscillator within 3.5 % at ss and ff over the
+release's digital lock), the slave's fp follows the oscillator within 3.2 % at ss and ff over the
 whole band. The amplifiers' phase is set mostly by poly and MiM time constants, so at one frequency
 it is nearly the same at every corner. That is the `tracking_locked` row, which passes; the equal-VC
 `tracking` row stays and fails (`docs/osc-analysis.md` s.9, with a loop-gain bench,

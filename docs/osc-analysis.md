@@ -1059,8 +1059,12 @@ Variants measured on the way (tt, VC 0.7 unless said; f / THD):
   was 5.3-5.6 % low at ss, VC 0.5; with it off, -2.1 %.
 - **Verilog-A.** `osc_amp.va` has no detector. Fitted at rest it ran hard-limited and 5.5-6.2 %
   above the transistor oscillator at tt. It is now fitted at the strongest control level that
-  leaves the loop gain above 1.15 (`VA_MARGIN`): it starts, its limiter is only just engaged, and
-  it has the cell's phase while running. At tt (short): 0.2-2.3 % from the transistor.
+  leaves the loop gain above 1.5 (`VA_MARGIN`): it starts, its limiter is only lightly engaged, and
+  it has the cell's phase while running. With a margin of 1.15 it was closer (tt, short:
+  0.3-1.4 %), but in the full grid it did not start at tt VC 0.8 and 0.9 and at ss VC 0.85: a view
+  with no noise and a loop gain of 1.15 does not grow out of its symmetric rest within the record.
+  `napto agree --corners tt,ss,ff --view sch` (full grid, committed cell): model 2.09 / 2.84 /
+  4.29 %, Verilog-A 2.99 / 1.46 / 4.29 % worst (tt / ss / ff); the section's rows are unchanged.
 - **Operating point.** With the new devices the loop bench's DC solution found the limiter
   loads' second, non-physical solution (DLA at 26 V, s.8 and s.9 saw the same with xhigh-po
   loads); `tb_loop` and `loopgain.spice` now start it from `.nodeset` at the limiter outputs' level.
@@ -1142,3 +1146,32 @@ Under local mismatch (10 seeds per corner, VC 0.7; not a row): 30 of 30 oscillat
 quadrature error 0.01-2.97 deg, THD 2.8-11.4 %, and start-up 1.1-6.2 us. The filter slows the
 control's settling when mismatch has moved the threshold. The nominal start-up row is
 unaffected (below).
+
+### 13.5 `napto check --block osc --corners tt,ss,ff` (full: nine VC points, ten mismatch samples, 463 s)
+
+The committed cell (13.1 with 13.4), against the cell of s.12 (s.12.2):
+
+| row | tt | ss | ff | result | cell of s.12 |
+|---|---|---|---|---|---|
+| f_low (MHz) | 1.201 | 0.758 | 1.883 | pass | pass (ff 1.908) |
+| f_high (MHz) | 15.82 | 15.22 | 16.95 | pass | pass (ss 15.20) |
+| quadrature (deg) | 0.014 | 0.032 | 0.009 | pass | pass (0.03 / 0.07 / 0.01) |
+| start-up (us) | 1.18 | **2.82** (VC 0.5; 1.17-1.57 elsewhere) | 1.68 | fail at ss | fail (0.81 / 5.41 / 1.45) |
+| amplitude (mV) | 4.36 | 3.65 | 3.56 | pass | pass |
+| idd (uA) | 410 | 282 | 639 | pass | pass (416 / 279 / 647) |
+| THD (%) | **7.3** | **7.6** | **3.5** | **pass** | fail (14.9 / 11.3 / 10.3) |
+| tracking (%) | 0 | 19.5 | 16.8 | fail | fail (17.5 / 17.9) |
+| tracking_locked (%) | 0 | 3.20 | 1.73 | pass | pass (1.46 / 3.69) |
+| model (%) | 2.09 | 2.85 | 4.29 | pass | pass (4.80 / 4.88 / 2.56) |
+| mismatch (%) | 100 | 100 | 100 | pass | pass |
+
+- **What is left.** Two rows: start-up at ss, VC 0.5, and the equal-VC tracking row (s.9).
+  - At ss, VC 0.5 the loop runs at 0.76 MHz, so 2 us is 1.5 periods. After the reset the
+    oscillation reaches about 5.4 mV by 1.2 us. It then dips to about 4.4 mV near 2.3 us (below
+    90 % of its final value) while G3A / G3B drift 14 mV apart.
+  - The drift is the slow mode (s.10.2). The section's own Y node settles through its VCR there
+    (C1 x Rmos of about 1 us), and that kicks it.
+- **Where the model is weakest.** It is 4.3 % high at ff, VC 0.9. At VC 0.9 the VCR's describing
+  function barely moves the frequency. The controlled loop crossing moves it by only 0.8 % (17.85
+  at rest, 17.73 MHz). The transistor oscillator still runs at 16.95 MHz. Some large-signal effect
+  of the control, not yet identified, lowers the frequency there.
