@@ -123,7 +123,7 @@ XRG3B G3B CM2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=220 mult=1 m=1
 XRCMA CM2 D2A VSS sky130_fd_pr__res_xhigh_po_0p35 L=140 mult=1 m=1
 XRCMB CM2 D2B VSS sky130_fd_pr__res_xhigh_po_0p35 L=140 mult=1 m=1
 XCPOR VDD P sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
-XRPOR VSS P VSS sky130_fd_pr__res_xhigh_po_0p35 L=175 mult=1 m=1
+XRPOR VSS P VSS sky130_fd_pr__res_xhigh_po_0p35 L=350 mult=1 m=1
 XMSA GA PS VB VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMSB GB PS VB VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'

@@ -168,7 +168,7 @@ C {lab_pin.sym} 1330 -100 0 0 {name=l216 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -100 0 0 {name=CPOR model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -130 0 0 {name=l217 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1600 -70 0 0 {name=l218 sig_type=std_logic lab=P}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 50 0 0 {name=RPOR L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 50 0 0 {name=RPOR L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 20 0 0 {name=l219 sig_type=std_logic lab=P}
 C {lab_pin.sym} 1600 80 0 0 {name=l220 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 50 0 0 {name=l221 sig_type=std_logic lab=VSS}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 2120 -130 0 0 {name=l230 sig_type=std_logic lab=G3A}
 C {lab_pin.sym} 2080 -100 0 0 {name=l231 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 2120 -70 0 0 {name=l232 sig_type=std_logic lab=G3B}
 C {lab_pin.sym} 2120 -100 0 0 {name=l233 sig_type=std_logic lab=VSS}
-T {second coupling (CC3, RG3 to the stage-2 common mode CM2): a stage's offset is amplified by two stages at most, not by the whole chain (mismatch). Power-on reset (CPOR, RPOR, MSA/MSB/MS3): for about 0.3 us after the supply ramp the coupling nodes are held at their bias, so the couplings start settled} 900 -250 0 0 0.3 0.3 {}
+T {second coupling (CC3, RG3 to the stage-2 common mode CM2): a stage's offset is amplified by two stages at most, not by the whole chain (mismatch). Power-on reset (CPOR, RPOR, MSA/MSB/MS3): for about 0.7 us after the supply ramp the coupling nodes are held at their bias, so the couplings start settled} 900 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -200 -400 0 0 {name=VRA W=3.25 L=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} -180 -430 0 0 {name=l300 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -220 -400 0 0 {name=l301 sig_type=std_logic lab=VC}
@@ -318,7 +318,7 @@ C {lab_pin.sym} 1770 320 0 0 {name=l513 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 1730 350 0 0 {name=l514 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 1770 380 0 0 {name=l515 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1770 350 0 0 {name=l516 sig_type=std_logic lab=VSS}
-T {reset edge: two inverters square P (the CPOR-RPOR decay) into PS, which drives every reset switch: full gate drive while it holds, a clean release about 0.35 us after the supply ramp} 1550 400 0 0 0.3 0.3 {}
+T {reset edge: two inverters square P (the CPOR-RPOR decay) into PS, which drives every reset switch: full gate drive while it holds, a clean release about 0.7 us after the supply ramp (RPOR 350 um: long enough at ss, VC 0.5 for the sections' own DC to settle)} 1550 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3750 -300 0 0 {name=CNB1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3750 -330 0 0 {name=l601 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 3750 -270 0 0 {name=l602 sig_type=std_logic lab=VSS}
