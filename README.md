@@ -160,7 +160,7 @@ The amplifier (`osc_amp`, `docs/osc-analysis.md` s.10-13) has:
   (14.9 / 11.3 / 10.3 % with the limiter alone);
 - two couplings, so an offset passes at most two stages (gain about 13) before one blocks it, and
   a power-on reset whose edge two inverters square (PS), holding the couplings and the detector
-  gates at their bias for the first 0.35 us and then letting go at once (s.13.4);
+  gates at their bias for the first 0.7 us and then letting go at once (s.13.4);
 - a flipped voltage follower into the next section (low output resistance: the top of the band);
 - a replica of the section's VCR in series with each input, its gate on VC, bypassed while the
   loop powers up. The small MiM behind it (s.12) is gone: with the amplitude control the loop runs
@@ -168,10 +168,9 @@ The amplifier (`osc_amp`, `docs/osc-analysis.md` s.10-13) has:
   the parasitic mode it kept out did not come back, since a linear control lets the mode of
   highest loop gain win.
 
-It is not yet a signed-off block (`napto check --block osc`, full benches). These rows still fail:
-- start-up at ss, VC 0.5 only (2.82 us at 0.76 MHz, two periods; every other point of the three
-  corners starts in 0.77-1.68 us): the section's own DC settles slowly through its VCR there;
-- master-slave tracking at one VC (the `tracking` row, -19 / +17 % at VC 0.5).
+It starts in 1.10 / 1.50 / 1.05 us at worst (tt / ss / ff) from the supply ramp. It is not yet a
+signed-off block (`napto check --block osc`, full benches): one row still fails, master-slave
+tracking at one VC (the `tracking` row, -19 / +17 % at VC 0.5; s.9, s.13.5).
 
 The model predicts the oscillator's frequency within 4.3 % at every VC and corner (full check),
 and the Verilog-A view within 4.3 % (`napto agree`, schematic). Both take the amplitude control from the loop bench,

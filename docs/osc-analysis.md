@@ -61,7 +61,7 @@ oscillator, worst over VC 0.5-0.9 (9 points): tt 3.7 %, ss 4.0 %, ff 3.7 %; the 
 
 ## 4. State (short benches, VC 0.5 / 0.7 / 0.9, schematic)
 
-With the committed cell (s.10; the table of the one-coupling cell it replaced is in s.10.4):
+The current state is in s.13.5 (the cell with the I/Q amplitude control). With the cell (s.10; the table of the one-coupling cell it replaced is in s.10.4):
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -1142,12 +1142,19 @@ Tried and not kept: the control on stage 3's tail instead of stage 1's (the cont
 at W 6 (THD 10-10.6 % at a threshold of 30 %, though f at ss, VC 0.9 rose to 15.73 MHz: less
 capacitance on D3).
 
-Under local mismatch (10 seeds per corner, VC 0.7; not a row): 30 of 30 oscillate and settle,
-quadrature error 0.01-2.97 deg, THD 2.8-11.4 %, and start-up 1.1-6.2 us. The filter slows the
-control's settling when mismatch has moved the threshold. The nominal start-up row is
-unaffected (below).
+Under local mismatch (10 seeds per corner, VC 0.7; not a row), with RPOR 175 um: 30 of 30
+oscillate and settle, quadrature error 0.01-2.97 deg, THD 2.8-11.4 %, start-up 1.1-6.2 us. With the
+committed RPOR of 350 um (the full check's samples, the same seeds): quadrature 0.05-2.90 deg, THD
+2.8-11.4 %, start-up 0.84-5.20 us. The filter slows the control's settling when mismatch has moved
+the threshold. The nominal start-up row is unaffected (below); the spread under mismatch is left
+for a row of its own, if one is wanted.
 
-### 13.5 `napto check --block osc --corners tt,ss,ff` (full: nine VC points, ten mismatch samples, 463 s)
+- **A longer reset.** RPOR 175 -> 350 um: the reset lets go at about 0.7 us. At ss, VC 0.5 the
+  sections' own DC (C1 x Rmos, about 1 us there) has then settled, and start-up fell from 2.82 to
+  1.20 us. No point of the short set ran in the parasitic mode (with the cell of s.10, without the
+  control and the square edge, a reset twice as long had let it win at VC 0.55, s.12.4).
+
+### 13.5 `napto check --block osc --corners tt,ss,ff` (full: nine VC points, ten mismatch samples, 562 s)
 
 The committed cell (13.1 with 13.4), against the cell of s.12 (s.12.2):
 
@@ -1155,22 +1162,21 @@ The committed cell (13.1 with 13.4), against the cell of s.12 (s.12.2):
 |---|---|---|---|---|---|
 | f_low (MHz) | 1.201 | 0.758 | 1.883 | pass | pass (ff 1.908) |
 | f_high (MHz) | 15.82 | 15.22 | 16.95 | pass | pass (ss 15.20) |
-| quadrature (deg) | 0.014 | 0.032 | 0.009 | pass | pass (0.03 / 0.07 / 0.01) |
-| start-up (us) | 1.18 | **2.82** (VC 0.5; 1.17-1.57 elsewhere) | 1.68 | fail at ss | fail (0.81 / 5.41 / 1.45) |
+| quadrature (deg) | 0.015 | 0.033 | 0.009 | pass | pass (0.03 / 0.07 / 0.01) |
+| start-up (us) | 1.10 | 1.50 | 1.05 | **pass** | fail (0.81 / 5.41 / 1.45) |
 | amplitude (mV) | 4.36 | 3.65 | 3.56 | pass | pass |
 | idd (uA) | 410 | 282 | 639 | pass | pass (416 / 279 / 647) |
 | THD (%) | **7.3** | **7.6** | **3.5** | **pass** | fail (14.9 / 11.3 / 10.3) |
 | tracking (%) | 0 | 19.5 | 16.8 | fail | fail (17.5 / 17.9) |
-| tracking_locked (%) | 0 | 3.20 | 1.73 | pass | pass (1.46 / 3.69) |
+| tracking_locked (%) | 0 | 3.19 | 1.74 | pass | pass (1.46 / 3.69) |
 | model (%) | 2.09 | 2.85 | 4.29 | pass | pass (4.80 / 4.88 / 2.56) |
 | mismatch (%) | 100 | 100 | 100 | pass | pass |
 
-- **What is left.** Two rows: start-up at ss, VC 0.5, and the equal-VC tracking row (s.9).
-  - At ss, VC 0.5 the loop runs at 0.76 MHz, so 2 us is 1.5 periods. After the reset the
-    oscillation reaches about 5.4 mV by 1.2 us. It then dips to about 4.4 mV near 2.3 us (below
-    90 % of its final value) while G3A / G3B drift 14 mV apart.
-  - The drift is the slow mode (s.10.2). The section's own Y node settles through its VCR there
-    (C1 x Rmos of about 1 us), and that kicks it.
+- **What is left.** One row, the equal-VC tracking row (s.9): slave fp / f_osc at VC 0.5 is 0.741
+  at tt, 0.597 at ss and 0.865 at ff. The couplings' lead differs with the frequency, which
+  differs 2.5:1 between corners at one VC. Coupling resistors ten times longer (RGA 1500 um, RG3
+  2200 um) brought VC 0.5 to -9 / +7.5 %. Then f at ss, VC 0.9 fell to 14.2 MHz and ss start-up
+  took 5.8 us. Not kept.
 - **Where the model is weakest.** It is 4.3 % high at ff, VC 0.9. At VC 0.9 the VCR's describing
   function barely moves the frequency. The controlled loop crossing moves it by only 0.8 % (17.85
   at rest, 17.73 MHz). The transistor oscillator still runs at 16.95 MHz. Some large-signal effect
