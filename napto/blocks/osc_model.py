@@ -61,7 +61,7 @@ def control_levels(loop: Run) -> list:
     for p in loop.folder.glob("loop_ac_*"):
         word = p.name[len("loop_ac_"):]
         out.append((float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word), p.name))
-    if not out or out[0][1] != REST and min(out)[1] != REST:
+    if REST not in {n for _, n in out}:
         raise SimulationError(f"{loop.name}: the loop bench wrote no amplitude-control levels ({REST} missing)")
     return sorted(out)
 
@@ -217,7 +217,8 @@ def regulated(section, loop_run: Run) -> dict:
     """The main mode where the amplitude control holds the loop gain at one: its frequency,
     interpolated (over log loop gain) between the two control levels around one, and the file of
     the strongest level whose loop gain is still above VA_MARGIN (what the Verilog-A view is fitted
-    to). A loop whose gain the strongest level does not bring to one keeps that level's crossing."""
+    to), beside the crossing at rest. A loop whose gain the strongest level does not bring to one
+    keeps that level's crossing."""
     rows = [(loop_crossing(section, loop_run, n), n) for _, n in control_levels(loop_run)]
     gains = [math.log(c["loop_gain"]) for c, _ in rows]
     above = [k for k in range(len(rows)) if gains[k] >= math.log(VA_MARGIN)]
@@ -227,7 +228,7 @@ def regulated(section, loop_run: Run) -> dict:
             x = gains[k] / (gains[k] - gains[k + 1])
             f0 = rows[k][0]["f0"] * (rows[k + 1][0]["f0"] / rows[k][0]["f0"]) ** x
             break
-    return {"f0": f0, "file": rows[above[-1] if above else 0][1]}
+    return {"f0": f0, "file": rows[above[-1] if above else 0][1], "rest": rows[0][0]}
 
 
 def _loaded(section, f: float, c: float, g: float):
@@ -237,10 +238,12 @@ def _loaded(section, f: float, c: float, g: float):
 
 def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: float,
             amp: dict | None = None) -> dict:
-    """Small-signal crossing and start-up condition, then the settled oscillation: the
-    amplifiers' limiters compress the loop gain to one (tanh describing function), which sets
-    the sections' input amplitude; the VCR's conductance under that swing (EKV describing
-    function) replaces its small-signal value; repeated until the frequency settles."""
+    """Small-signal crossing and start-up condition (the cells at rest), then the settled
+    oscillation: its frequency is the crossing where the amplitude control holds the loop gain at
+    one (`regulated`); its swing is the limiter's compression of the loop gain at rest (tanh
+    describing function), the level the control holds the limiter near; the VCR's conductance
+    under that swing (EKV describing function) replaces its small-signal value; repeated until
+    the frequency settles."""
     from . import apf
     small = loop_crossing(section, loop_run)
     out = {**small, "f0_small": small["f0"], "amplitude": None}
@@ -253,6 +256,7 @@ def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: 
     # amplitude control acts before its limiter and holds about that level); the frequency: the
     # crossing with the control holding the loop gain at one
     sec, cur, f0 = section, small, regulated(section, loop_run)["f0"]
+    amplitude, ratio = None, 1.0
     for _ in range(ITERATIONS):
         if cur["loop_gain"] <= 1.0:   # the swing's conductance took the loop below one: keep the last
             break
@@ -262,10 +266,8 @@ def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: 
         y, x = section_swing(sec, amp, a, f0)
         ratio = vcr_conductance(law, vc, ut, y, x) / g0
         sec = section.with_(Rmos=section.Rmos / ratio)
-        cur = loop_crossing(sec, loop_run)
-        nxt = regulated(sec, loop_run)["f0"]
-        done = abs(nxt / f0 - 1) < 1e-4
-        f0 = nxt
+        reg = regulated(sec, loop_run)
+        cur, done, f0 = reg["rest"], abs(reg["f0"] / f0 - 1) < 1e-4, reg["f0"]
         if done:
             break
     out.update({"f0": f0, "amplitude": amplitude, "rmos_ratio": 1 / ratio})
