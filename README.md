@@ -173,7 +173,9 @@ signed-off block (`napto check --block osc`, full benches): one row still fails,
 tracking at one VC (the `tracking` row, -19 / +17 % at VC 0.5; s.9, s.13.5).
 
 The model predicts the oscillator's frequency within 4.3 % at every VC and corner (full check),
-and the Verilog-A view within 4.3 % (`napto agree`, schematic). Both take the amplitude control from the loop bench,
+and the Verilog-A view within 4.3 % (`napto agree`, schematic). With the extracted sections the
+figures are 4.4 % and 4.97 % (ff, VC 0.9: 0.03 point inside the limit), and the top of the band at
+ss is 14.25 MHz (f_high is judged on the schematic; the sections' extracted fp is 3 % lower). Both take the amplitude control from the loop bench,
 which steps a current drawn from each cell's AGC pin: the model's frequency is where the
 controlled loop gain is one, and the Verilog-A amplifier (no detector of its own) is fitted at the
 level where the cell runs. The rest of the full corner set (sf, fs, -40 / 85 C, supply) was not

@@ -1181,3 +1181,9 @@ The committed cell (13.1 with 13.4), against the cell of s.12 (s.12.2):
   function barely moves the frequency. The controlled loop crossing moves it by only 0.8 % (17.85
   at rest, 17.73 MHz). The transistor oscillator still runs at 16.95 MHz. Some large-signal effect
   of the control, not yet identified, lowers the frequency there.
+
+`make datasheet` (after `make pex`), `napto agree --view pex` with the extracted sections: model
+3.13 / 3.08 / 4.42 %, Verilog-A 3.94 / 1.92 / 4.97 % (tt / ss / ff; the last 0.03 point inside
+its limit); f at VC 0.9 14.84 / 14.25 / 15.93 MHz (the cell of s.12: 15.09 / 14.19 / 16.11). A first
+run of the same, with a test suite and other simulations sharing the machine, lost the extracted
+tt transients from VC 0.65 up to the runner's 300 s limit; they are reported as failed, not read.
