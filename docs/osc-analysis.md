@@ -1187,3 +1187,20 @@ The committed cell (13.1 with 13.4), against the cell of s.12 (s.12.2):
 its limit); f at VC 0.9 14.84 / 14.25 / 15.93 MHz (the cell of s.12: 15.09 / 14.19 / 16.11). A first
 run of the same, with a test suite and other simulations sharing the machine, lost the extracted
 tt transients from VC 0.65 up to the runner's 300 s limit; they are reported as failed, not read.
+
+### 13.6 The rest of the full corner set (VC 0.5 / 0.7 / 0.9; not in CI, not rerun as `--full`)
+
+| condition | result |
+|---|---|
+| sf | runs in the main mode at every point: 2.95 / 11.53 / 17.36 MHz (the cell of s.12 ran at 41.7 MHz at VC 0.5). f_low 2.95 MHz misses the row there, and idd is 788-791 uA (the sections', s.11.6) |
+| fs | VC 0.5 and 0.9 do not start; VC 0.7 runs at 6.17 MHz (start-up 2.47 us) |
+| tt at -40 C | VC 0.7 runs (9.77 MHz, THD 10.3 %); VC 0.5 not settled in the record, VC 0.9 only 4 cycles |
+| tt at 85 C | runs at every point: 2.28 / 8.92 / 13.92 MHz (f_high misses), start-up 3.0-3.6 us, THD below 2 % |
+| tt at 0.855 V | VC 0.5 1.80 MHz; VC 0.9 does not start |
+| tt at 0.945 V | VC 0.5 0.79 MHz, VC 0.9 14.80 MHz (f_high misses) |
+
+The cell of s.12 on the same benches: tt at 0.855 V, VC 0.9, fs at VC 0.9 and -40 C at VC 0.9
+fail the same way (checked this session). These failures are the loop gain's, not the control's.
+Next steps:
+- a constant-gm bias (s.11.6) for fs and -40 C;
+- the section's own current at sf (its apf row, s.11.6).
