@@ -256,7 +256,6 @@ def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: 
     # amplitude control acts before its limiter and holds about that level); the frequency: the
     # crossing with the control holding the loop gain at one
     sec, cur, f0 = section, small, regulated(section, loop_run)["f0"]
-    amplitude, ratio = None, 1.0
     for _ in range(ITERATIONS):
         if cur["loop_gain"] <= 1.0:   # the swing's conductance took the loop below one: keep the last
             break
