@@ -1125,10 +1125,11 @@ Three changes to the first version (13.3) made it start within the row and under
   switches, ff at VC 0.9 took 2.74 us.
   The same change on the cell of s.12 (no amplitude control) gives start-up 0.36-0.81 us apart
   from ss VC 0.5 (2.74 us) with THD 14.1 % at tt; it is the reset, not the control, that starts it.
-- **Matching of the threshold.** In 10 seeded samples per corner (VC 0.7) the first version failed
-  three times: ff sample 5 did not start (the threshold came out negative: AGC at 0.61 V at rest,
-  NB1 pulled 28 mV), and two samples ran with a slow amplitude modulation (sidebands 0.18 MHz apart,
-  so no settled cycles). `MDD` four in parallel (its offset halved) cured the first. Larger
+- **Matching of the threshold.** In 10 seeded samples per corner (VC 0.7) the first version (with
+  the square edge) failed four times. ff sample 5 did not start: the threshold came out negative,
+  with AGC at 0.61 V at rest and NB1 pulled 28 mV. Three samples (tt 5, tt 8, ff 4) ran with a slow
+  amplitude modulation (sidebands 0.18 MHz apart, so no settled cycles); quadrature reached
+  8.2 deg. `MDD` four in parallel (its offset halved) cured the first. Larger
   control mirrors (`MPX` W 7 / L 2, `MNY` and `MNX` W 2 / L 2) cut the quadrature error under
   mismatch from up to 9.0 deg to 2.6 deg.
 - **The control's 2f ripple.** Mismatched detectors no longer cancel I^2 + Q^2 exactly, and NB1
