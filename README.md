@@ -88,7 +88,8 @@ per-corner model include is generated under `build/models/` at run time.
   Then the oscillator: the transistor oscillator (with the extracted sections under `pex`; the
   amplifier has no layout yet) against the model's prediction and against its Verilog-A view
   (two `apf_va` and two `osc_amp_va`, wired as `osc.sch`; the amplifier's parameters fitted
-  from its AC bench and a large-signal bench). The VCR law in both is EKV with the
+  from its AC bench, at the amplitude-control level where the cell runs, and a large-signal
+  bench). The VCR law in both is EKV with the
   threshold's fall with |Vds| (eta, from the VCR bench `blocks/apf/bench/vcr.spice`): at low
   VC the VCR is in weak inversion and the oscillation's swing raises its conductance by about
   8 %, which moves the frequency by as much; the model takes it as a describing function
@@ -98,10 +99,11 @@ per-corner model include is generated under `build/models/` at run time.
 
 - `osc` runs the transistor-level quadrature oscillator (`blocks/osc/`: two apf cells and two
   copies of one AC-coupled differential amplifier `osc_amp`, driven at INP between S1 and S2
-  and at INN between S2 and S1, so their excess phases cancel in the quadrature) from a supply
-  ramp, and prints frequency, amplitude, quadrature error, start-up time, current and THD beside
-  the model's predicted frequency (sections from the apf fit, the two amplifiers from their
-  AC bench, the limiter level and the VCR's describing function for the settled swing;
+  and at INN between S2 and S1, so their excess phases cancel in the quadrature, sharing an I/Q
+  amplitude control through their AGC pins) from a supply ramp, and prints frequency,
+  amplitude, quadrature error, start-up time, current and THD beside the model's predicted
+  frequency (sections from the apf fit, the two amplifiers from their AC bench at each level of
+  the amplitude control, the limiter level and the VCR's describing function for the settled swing;
   `napto/blocks/osc_model.py`); PNG of I/Q and the Lissajous figure under `build/osc/`.
 - `mc` is a fixed-seed local-mismatch Monte Carlo (`tt_mm`) of the rows where matching matters
   (gain level, flatness, phase at fp): mean, sigma, worst, yield, histograms under `build/mc/`.
