@@ -18,6 +18,8 @@ from .veriloga import compile_va, wrapper
 # the extracted sections make each step costly. Start-up is under 6 us at every corner measured,
 # schematic or extracted sections (ss, VC 0.9, extracted: 6.0 us; docs/osc-analysis.md s.10)
 STARTUP_ALLOWANCE = 10e-6   # s
+TRAN_TIMEOUT = 900.0        # s: with the extracted sections one transient runs about 70 s alone, and
+                            # several times that beside a dozen others (the runner's 300 s was passed)
 CYCLES = 10
 
 
@@ -109,8 +111,10 @@ def compare(conds, short: bool, design, progress=None, vcs=None, model_scale=Non
     for cond, v, pred, amp, vap in setups:
         tstop, tstep = osc.tran_times(spec, cycles, pred["f0"], STARTUP_ALLOWANCE)
         net, osdi = va_netlist(cond.label, v, vap, amp)
-        tran += [(f"oscagree_tran_{cond.label}_{v:g}", osc.tran_deck(cond, spec, v, tstop, tstep, netlist)),
-                 (f"oscagree_va_{cond.label}_{v:g}", va_tran_deck(cond, spec, v, net, osdi, tstop, tstep))]
+        tran += [(f"oscagree_tran_{cond.label}_{v:g}", osc.tran_deck(cond, spec, v, tstop, tstep, netlist),
+                  TRAN_TIMEOUT),
+                 (f"oscagree_va_{cond.label}_{v:g}", va_tran_deck(cond, spec, v, net, osdi, tstop, tstep),
+                  TRAN_TIMEOUT)]
     truns = iter(run_many(tran, progress=progress))
     for cond, v, pred, amp, vap in setups:
         tr, va = next(truns), next(truns)
