@@ -101,7 +101,7 @@ def compare(conds, short: bool, design, progress=None, vcs=None, model_scale=Non
             sec = apf.points_at(pts, [v])[0].section
             if model_scale:
                 sec = sec.with_(**{k: getattr(sec, k) * f for k, f in model_scale.items()})
-            amp = osc_model.fit_amp(loop, sat, sec)
+            amp = osc_model.fit_amp(loop, sat, osc_model.regulated(sec, loop)["file"])
             pred = osc_model.predict(sec, loop, sat, law, v, cond.temp, amp=dict(amp))
             for k, f in (amp_scale or {}).items():
                 amp[k] *= f

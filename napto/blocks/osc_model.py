@@ -56,24 +56,19 @@ VA_MARGIN = 1.5      # loop gain the Verilog-A view keeps at its fitted control 
 
 def control_levels(loop: Run) -> list:
     """[(current in A, file)] of the loop bench's amplitude-control levels, rest first."""
-    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
-    out = []
-    for p in loop.folder.glob("loop_ac_*"):
-        word = p.name[len("loop_ac_"):]
-        out.append((float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word), p.name))
+    out = [(float(p.name[len("loop_ac_"):]), p.name) for p in loop.folder.glob("loop_ac_*")]  # ngspice writes 1E-07
     if REST not in {n for _, n in out}:
         raise SimulationError(f"{loop.name}: the loop bench wrote no amplitude-control levels ({REST} missing)")
     return sorted(out)
 
 
-def fit_amp(loop: Run, sat: Run, section=None) -> dict:
-    """osc_amp_va parameters from the cell's AC bench (as B) and its large-signal bench.
-    With *section*: the transfer is fitted where the amplitude control holds the loop, at the
-    strongest control level that leaves the loop gain above VA_MARGIN: the view has no amplitude
-    control, so it runs with the cell's gain and phase of a running oscillator and its limiter
-    only just engaged, as the cell's is (a view fitted at rest would run hard-limited)."""
+def fit_amp(loop: Run, sat: Run, fname: str = REST) -> dict:
+    """osc_amp_va parameters from the cell's AC bench (as B) at the control level of *fname* and
+    its large-signal bench. The oscillator's view is fitted at `regulated`'s file: the strongest
+    control level that leaves the loop gain above VA_MARGIN. It has no amplitude control, so it
+    then runs with the cell's gain and phase of a running oscillator and its limiter only just
+    engaged, as the cell's is (a view fitted at rest would run hard-limited)."""
     from scipy.optimize import least_squares
-    fname = REST if section is None else regulated(section, loop)["file"]
     d = loop.data(fname)
     f, hb, cin = d[:, 0], d[:, 1] + 1j * d[:, 2], d[:, 5]
     cc = float(cin[0])                                  # lowest frequency: the coupling capacitor
@@ -249,13 +244,14 @@ def predict(section, loop_run: Run, sat_run: Run, law: dict, vc: float, temp_c: 
     out = {**small, "f0_small": small["f0"], "amplitude": None}
     if not small["starts"]:
         return out
-    amp = amp or fit_amp(loop_run, sat_run, section)
+    reg = regulated(section, loop_run)
+    amp = amp or fit_amp(loop_run, sat_run, reg["file"])
     ut = apf.thermal_voltage(temp_c)
     g0 = vcr_small(law, vc, ut)
     # the swing: the amplifier's limiter compressing the loop gain at rest to one (the cell's
     # amplitude control acts before its limiter and holds about that level); the frequency: the
     # crossing with the control holding the loop gain at one
-    sec, cur, f0 = section, small, regulated(section, loop_run)["f0"]
+    sec, cur, f0 = section, small, reg["f0"]
     for _ in range(ITERATIONS):
         if cur["loop_gain"] <= 1.0:   # the swing's conductance took the loop below one: keep the last
             break
