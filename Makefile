@@ -2,7 +2,9 @@
 #   make all        set up .venv, characterise apf at tt/ss/ff, write docs/datasheet/apf.md
 #   make test       the test suite (what CI runs)
 #   make check      spec table at tt, ss, ff (full benches)   CORNERS=... to change
-#   make check-full the full corner set (process, temperature, supply)
+#   make check-full the full corner set (process, R/C, temperature, supply) of apf (schematic and
+#                   extracted) and osc; writes the committed reports docs/reports/*_full.json
+#   make unmet      the one list of figures not met and items not built (napto unmet)
 #   make fit        napto fit at CORNER (default tt)
 #   make netlist    regenerate blocks/apf/apf.spice from the xschem schematic
 #   make gds        the apf layout (Magic script blocks/apf/layout/apf.tcl) -> build/layout/apf/apf.gds
@@ -41,7 +43,15 @@ check-short: setup
 	$(NAPTO) check --block apf --corners $(CORNERS) --short
 
 check-full: setup
-	$(NAPTO) check --block apf --full
+	$(NAPTO) layout gds
+	$(NAPTO) layout pex
+	-$(NAPTO) check --block apf --full
+	-$(NAPTO) check --block apf --full --view pex
+	-$(NAPTO) check --block osc --full
+
+.PHONY: unmet
+unmet: setup
+	$(NAPTO) unmet
 
 fit: setup
 	$(NAPTO) fit --corner $(CORNER) --vc 0.45:0.9:19
@@ -73,7 +83,7 @@ agree-pex: pex
 .PHONY: mc
 N ?= 500
 mc: setup
-	$(NAPTO) mc --runs $(N) --seed 1
+	$(NAPTO) mc --runs $(N)
 
 .PHONY: faults
 faults: setup

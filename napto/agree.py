@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -121,13 +122,21 @@ def judge(lim, rows_by_corner):
     for q in ("fp_model_error", "va_gain_error", "va_phase_error"):
         L = lim["limits"][q]
         for lab, rows in rows_by_corner.items():
-            worst = max(r[q] for r in rows)
+            worst = worst_error(r[q] for r in rows)
             judged = L["corners"] == "all" or lab in L["corners"]
             ok = worst <= L["max"] if judged else None
             out.setdefault(q, {})[lab] = (worst, ok)
             if ok is False:
                 ok_all = False
     return out, ok_all
+
+
+def worst_error(values) -> float:
+    """The largest of *values*; inf (a failure) when any is not a finite number or there are none."""
+    vals = [float("nan") if v is None else float(v) for v in values]
+    if not vals or not all(math.isfinite(v) for v in vals):
+        return math.inf
+    return max(vals)
 
 
 def run_agree(corners: str, view: str, short: bool, model_scale=None, va_scale=None,
@@ -181,29 +190,40 @@ def table(per, verdict, lim, view) -> str:
     return "\n".join(L)
 
 
+def outputs(name: str, view: str) -> tuple:
+    """(JSON, text) of one agreement (apf or osc) in one view, under build/agree/."""
+    return BUILD / "agree" / f"{name}_{view}.json", BUILD / "agree" / f"{name}_{view}.txt"
+
+
+def _write_json(path: Path, data: dict):
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1))
+    tmp.replace(path)
+
+
 def write_outputs(per, vaps, verdict, ok, view, text):
+    from .check import design_key
     out = BUILD / "agree"
     out.mkdir(parents=True, exist_ok=True)
-    data = {"view": view, "ok": ok, "va_parameters": vaps,
+    data = {"view": view, "ok": ok, "design": design_key("apf"), "va_parameters": vaps,
             "verdict": {q: {lab: {"worst": w, "ok": o} for lab, (w, o) in d.items()} for q, d in verdict.items()},
             "rows": {lab: [{k: v for k, v in r.items() if k != "curves"} for r in rows]
                      for lab, rows in per.items()}}
-    tmp = out / "apf.json.tmp"
-    tmp.write_text(json.dumps(data, indent=1))
-    tmp.replace(out / "apf.json")
-    (out / "apf.txt").write_text(text + "\n")
+    js, txt = outputs("apf", view)
+    _write_json(js, data)
+    txt.write_text(text + "\n")
     for lab, rows in per.items():
-        _plot(rows, lab, view, out / f"apf_{lab}.png")
+        _plot(rows, lab, view, out / f"apf_{view}_{lab}.png")
 
 
 def write_osc_outputs(rows, verdict, ok, view, text):
+    from .check import design_key
     out = BUILD / "agree"
-    data = {"view": view, "ok": ok,
+    data = {"view": view, "ok": ok, "design": design_key("osc"),
             "verdict": {lab: {"worst": w, "ok": o} for lab, (w, o) in verdict.items()}, "rows": rows}
-    tmp = out / "osc.json.tmp"
-    tmp.write_text(json.dumps(data, indent=1))
-    tmp.replace(out / "osc.json")
-    (out / "osc.txt").write_text(text + "\n")
+    js, txt = outputs("osc", view)
+    _write_json(js, data)
+    txt.write_text(text + "\n")
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -217,7 +237,7 @@ def write_osc_outputs(rows, verdict, ok, view, text):
     ax.set_xlabel("VC [V]"); ax.set_ylabel("oscillation frequency [MHz]"); ax.set_yscale("log")
     ax.grid(alpha=.3, which="both"); ax.legend(fontsize=6, ncol=3)
     fig.tight_layout()
-    fig.savefig(out / "osc_frequency.png", dpi=110)
+    fig.savefig(out / f"osc_frequency_{view}.png", dpi=110)
     plt.close(fig)
 
 

@@ -1,15 +1,20 @@
 """`napto check`: run a block's benches at the given conditions and judge its spec."""
 from __future__ import annotations
 
+import hashlib
 import json
 import time
 
 from .conditions import parse_list
 from .errors import NaptoError
-from .pdk import BUILD, pdk_root
-from .spec import judge, load, table
+from .pdk import BUILD, REPO, pdk_root
+from .spec import load, row_verdicts, table
 
 BLOCKS = ("apf", "osc")
+VIEWS = {"apf": ("sch", "pex"), "osc": ("sch",)}   # the views each block is judged in
+# the committed short reports of the full corner set (`make check-full`), which `napto unmet`
+# reads for the conditions CI does not run
+REPORTS = REPO / "docs" / "reports"
 
 
 def block_module(block):
@@ -33,9 +38,9 @@ def characterise_block(block: str, corners: str | None, short: bool, full: bool 
     conds = parse_list(names, c["vdd"])
     labels = [k.full_label(c["vdd"]) for k in conds]
     print(f"napto: {block} ({view}), {len(conds)} condition(s), {'short' if short else 'full'} benches")
+    if view not in VIEWS[block]:
+        raise NaptoError(f"block {block} has no {view} view (it has {', '.join(VIEWS[block])})")
     kw = {"view": view} if view != "sch" else {}
-    if kw and block != "apf":
-        raise NaptoError(f"block {block} has no {view} view (only apf is laid out)")
     results = mod.characterise(conds, spec, short, progress=progress, params_file=params_file, **kw)
     return mod, spec, conds, labels, results
 
@@ -53,6 +58,9 @@ def run_check(block: str, corners: str | None, short: bool, full: bool, params_f
     print(text)
     print(f"{'PASS' if ok else 'FAIL'}: {block} ({view}) in {time.time() - t0:.1f} s")
     write_report(block, spec, results, labels, short, view)
+    if full and not corners and params_file is None:
+        out = write_report(block, spec, results, labels, short, view, folder=REPORTS, name="full")
+        print(f"wrote {out.relative_to(REPO)} (the full corner set's report, committed; read by napto unmet)")
     return 0 if ok else 1
 
 
@@ -70,20 +78,38 @@ def per_vc_report(block, results, short, view="sch") -> str:
     return f"per VC (worst of these in the table below; also {out.relative_to(BUILD.parent)}, {png.name}):\n{text}"
 
 
-def write_report(block, spec, results, labels, short, view="sch"):
+def design_key(block: str) -> str:
+    """A short content key of the design a report was made on (its netlists and sizes)."""
+    from .blocks import apf
+    files = [apf.NETLIST, apf.PARAMS] + ([block_module(block).NETLIST] if block != "apf" else [])
+    h = hashlib.sha256()
+    for f in files:
+        h.update(f.read_bytes())
+    return h.hexdigest()[:12]
+
+
+def report_name(block, view="sch", short=False, name=None) -> str:
+    return f"{block}{'_' + view if view != 'sch' else ''}{'_' + name if name else ''}{'_short' if short else ''}.json"
+
+
+def write_report(block, spec, results, labels, short, view="sch", folder=None, name=None):
+    """The judged rows as JSON, written whole: each row's value (the worst over its list),
+    margin, verdict and error per condition (value None where the row is not judged there).
+    No run time or host: a report rewritten on the same design is the same file."""
     rows = []
     for row in spec["rows"]:
         per = {}
-        for lab in labels:
-            v = judge(row, results.get(lab, {}).get(row["measure"]))
-            per[lab] = {"value": None if v.value is None else float(v.value),
-                        "margin": None if v.margin is None else float(v.margin),
-                        "ok": bool(v.ok), "error": v.error}
+        for lab, v in row_verdicts(row, results, labels).items():
+            per[lab] = ({"value": None, "margin": None, "ok": None, "error": "not judged here"} if v is None else
+                        {"value": None if v.value is None else float(v.value),
+                         "margin": None if v.margin is None else float(v.margin),
+                         "ok": bool(v.ok), "error": v.error})
         rows.append({"id": row["id"], "brief": row["brief"], "limit": row["limit"],
                      "unit": row["unit"], "results": per})
-    out = BUILD / "check" / f"{block}{'_' + view if view != 'sch' else ''}{'_short' if short else ''}.json"
-    return _write_whole(out, json.dumps({"block": block, "view": view, "short": short, "conditions": labels,
-                                         "rows": rows}, indent=1))
+    out = (folder or BUILD / "check") / report_name(block, view, short, name)
+    return _write_whole(out, json.dumps({"block": block, "view": view, "short": short,
+                                         "design": design_key(block), "conditions": labels,
+                                         "rows": rows}, indent=1) + "\n")
 
 
 def _write_whole(path, text: str):

@@ -47,13 +47,22 @@ def cmd_osc(a):
 
 
 def cmd_mc(a):
-    from .montecarlo import print_table, run_mc
-    return 0 if print_table(run_mc(a.runs, a.seed, a.corner, a.jobs)) else 1
+    from .montecarlo import defaults, print_table, run_mc
+    d = defaults()
+    pick = lambda v, k: d[k] if v is None else v  # noqa: E731
+    return 0 if print_table(run_mc(pick(a.runs, "runs"), pick(a.seed, "seed"), pick(a.corner, "corner"),
+                                   a.jobs)) else 1
 
 
 def cmd_layout(a):
     from .layout import run_layout
     return run_layout(a.step)
+
+
+def cmd_unmet(a):
+    from .unmet import run_unmet
+    from pathlib import Path
+    return run_unmet(a.block, Path(a.results) if a.results else None)
 
 
 def cmd_faults(a):
@@ -95,9 +104,9 @@ def build_parser():
     o.add_argument("--corner", default="tt")
     o.set_defaults(func=cmd_osc)
     m = sub.add_parser("mc", help="local-mismatch Monte Carlo of the apf section")
-    m.add_argument("--runs", type=int, default=30)
-    m.add_argument("--seed", type=int, default=1)
-    m.add_argument("--corner", default="tt_mm")
+    m.add_argument("--runs", type=int, default=None, help="default: the spec's (conditions.mc)")
+    m.add_argument("--seed", type=int, default=None, help="default: the spec's")
+    m.add_argument("--corner", default=None, help="default: the spec's (a _mm corner)")
     m.add_argument("--jobs", type=int, default=None)
     m.set_defaults(func=cmd_mc)
     ly = sub.add_parser("layout", help="apf layout: gds, drc, lvs or pex (products in build/layout/apf)")
@@ -106,6 +115,10 @@ def build_parser():
     fa = sub.add_parser("faults", help="build the planted faults and show each is caught")
     fa.add_argument("--block", default="apf")
     fa.set_defaults(func=cmd_faults)
+    u = sub.add_parser("unmet", help="the one list of figures not met and items not built")
+    u.add_argument("--block", default=None, help="e.g. apf or apf,osc (default: every block)")
+    u.add_argument("--results", default=None, help="the build folder the checks wrote into (default: build/)")
+    u.set_defaults(func=cmd_unmet)
     d = sub.add_parser("datasheet", help="characterise a block and write docs/datasheet/<block>.md")
     d.add_argument("--block", default="apf")
     d.add_argument("--corners", default=None)
@@ -117,7 +130,7 @@ def main(argv=None):
     try:
         a = build_parser().parse_args(argv)
         if not getattr(a, "func", None):
-            raise NaptoError("give a command: check, fit, size, agree, osc, mc, layout, faults or datasheet (napto --help)")
+            raise NaptoError("give a command: check, fit, size, agree, osc, mc, layout, faults, unmet or datasheet (napto --help)")
         return a.func(a)
     except NaptoError as e:
         print(f"napto: error: {e}", file=sys.stderr)

@@ -52,7 +52,8 @@ def run_datasheet(block: str, corners: str | None) -> int:
     for view in ("sch", "pex") if extracted else ("sch",):
         try:
             agree_ok = run_agree(",".join(c.label for c in conds), view, short=False, quiet=True) == 0
-            agree_text = (BUILD / "agree" / "apf.txt").read_text() + (BUILD / "agree" / "osc.txt").read_text()
+            from .agree import outputs
+            agree_text = outputs("apf", view)[1].read_text() + outputs("osc", view)[1].read_text()
         except Exception as e:  # reported in the datasheet, never a silent gap
             agree_ok, agree_text = False, f"agreement could not be run: {e}\n"
         name = "the schematic netlist" if view == "sch" else "the extracted layout"
@@ -105,11 +106,13 @@ def _figures(mod, spec, labels, results, img):
 def _side_by_side(spec, labels, sch, pex) -> list:
     """Markdown rows: each spec row with the schematic and extracted figures per corner,
     the brief's figure and the 90 nm paper's (comparison only)."""
-    from .spec import judge
+    from .spec import applies, judge, limit_text
 
     def cell(row, res, lab):
         if res is None:
             return "-"
+        if not applies(row, lab):
+            return "n/a"
         v = judge(row, res.get(lab, {}).get(row["measure"]))
         if v.error:
             return "failed"
@@ -118,12 +121,7 @@ def _side_by_side(spec, labels, sch, pex) -> list:
         [f"pex {lab}" for lab in labels] + ["90 nm paper"]
     L = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for row in spec["rows"]:
-        lim = row["limit"]
-        limit = (f"{lim['min']:g} .. {lim['max']:g}" if "min" in lim and "max" in lim else
-                 f">= {lim['min']:g}" if "min" in lim else f"<= {lim['max']:g}")
-        if row.get("revised"):
-            limit += " *"
-        cells = [row["id"], row["brief"], f"{limit} {row['unit']}"]
+        cells = [row["id"], row["brief"], f"{limit_text(row)} {row['unit']}"]
         cells += [cell(row, sch, lab) for lab in labels] + [cell(row, pex, lab) for lab in labels]
         cells.append(PAPER.get(row["id"], "-"))
         L.append("| " + " | ".join(cells) + " |")
@@ -203,9 +201,10 @@ def _markdown(block, spec, labels, results, text, ok, figs, pex=None, pex_text=N
          text,
          "```",
          "",
-         f"Verdict: **{'PASS' if ok else 'FAIL'}**. Rows marked `*` carry a limit revised from the "
-         "brief's figure at the first milestone; the reason is in "
-         "[docs/hand-analysis.md](../hand-analysis.md) and beside the row in `blocks/apf/spec.yaml`.",
+         f"Verdict: **{'PASS' if ok else 'FAIL'}**. Every limit is the brief's figure and never changes; "
+         "a row the design misses stays failing here and in the unmet list (`make unmet`), with the "
+         "design attempts recorded for it (`blocks/apf/attempts.yaml`); why the failing rows fail: "
+         "[docs/hand-analysis.md](../hand-analysis.md).",
          "",
          "## Schematic and extracted layout side by side",
          "",

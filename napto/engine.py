@@ -20,7 +20,7 @@ import time
 from pathlib import Path
 
 from .errors import NaptoError, SimulationError
-from .ngspice import FATAL, HARMLESS, SPICEINIT, Run, _parse_records, ngspice_exe
+from .ngspice import FATAL, HARMLESS, SPICEINIT, Run, _parse_records, deck_params, ngspice_exe
 from .pdk import BUILD
 
 SENTINEL = "@@napto-done@@"
@@ -96,7 +96,8 @@ class Worker:
         bad = [ln for ln in log.splitlines() if FATAL.search(ln) and not HARMLESS.search(ln)]
         if bad:
             raise SimulationError(f"{what}: simulation failed ({bad[0].strip()})")
-        run = Run(what, self.folder, _parse_records(log), log, time.time() - t0)
+        run = Run(what, self.folder, _parse_records(log), log, time.time() - t0,
+                  {**deck_params(self.deck), **{k: float(v) for k, v in params.items()}})
         for rec in run.records:
             for k, v in rec.items():
                 if v == "" or v.lower() in ("nan", "inf", "-inf"):

@@ -12,15 +12,41 @@ from .spec import judge
 
 
 def _row_check(row, good, bad_res, worse_by):
-    """(caught, figure) of one spec row: the fault fails it, because of the fault."""
+    """(caught, figure) of one spec row: the fault fails it on a number, because of the fault
+    (the good design passes the row, or the fault makes its margin worse by more than worse_by).
+    A simulation or extraction that fails is not a catch: it says nothing about the row."""
     g, b = judge(row, good.get(row["measure"])), judge(row, bad_res.get(row["measure"]))
     if b.error:
-        return True, f"{row['id']}: simulation failed ({b.error})"
+        return False, f"{row['id']}: no number, so not a catch ({b.error})"
     if g.error:
         return False, f"{row['id']}: the good design could not be measured ({g.error})"
     caught = (not b.ok) and (g.ok or b.margin < g.margin - worse_by)
     return caught, (f"{row['id']} = {b.value:.4g} {row['unit']} (good {g.value:.4g}, "
                     f"limit {row['limit']})")
+
+
+LVS_WHY = ("mismatch", "property", "pins")
+
+
+def lvs_reason(res: dict) -> str | None:
+    """Why LVS failed, in the faults' words (None when it is clean)."""
+    if res["clean"]:
+        return None
+    if res["property_errors"]:
+        return "property"
+    if res["pin_mismatch"] and res["match"]:
+        return "pins"
+    return "mismatch" if not res["match"] or res["mismatch"] else "pins"
+
+
+def _lvs_check(res: dict, why: str):
+    """(caught, figure): LVS fails, and for the fault's stated reason."""
+    if why not in LVS_WHY:
+        raise NaptoError(f"lvs_why '{why}' is not one of {', '.join(LVS_WHY)}")
+    got = lvs_reason(res)
+    if got is None:
+        return False, "LVS: clean (missed)"
+    return got == why, f"LVS: {got}" + ("" if got == why else f" (the fault states {why}: not its reason)")
 
 
 def _netlist_fault(f, text, conds, spec, rows, nominal):
@@ -61,13 +87,10 @@ def _layout_fault(f, conds, spec, rows, nominal_pex):
             out.append((bool(hits), "DRC: " + (", ".join(f"{k} ({v})" for k, v in sorted(hits.items()))
                                                or f"no rule matching {chk[4:]}")))
         elif chk == "lvs":
-            res = layout.lvs(work)
-            why = ("property errors" if res["property_errors"] else
-                   "netlists do not match" if not res["match"] or res["mismatch"] else "pins")
-            out.append((not res["clean"], "LVS: clean (missed)" if res["clean"] else f"LVS: {why}"))
+            out.append(_lvs_check(layout.lvs(work), f.get("lvs_why", "mismatch")))
         else:
             if pex_res is None:
-                try:
+                try:   # an extraction that fails is reported, and is not a catch (_row_check)
                     layout.pex(work)
                     pex_res = apf.characterise(conds, spec, short=True, view="pex", layout_work=work)["tt"]
                 except (NaptoError, SimulationError) as e:
@@ -119,11 +142,11 @@ def run_faults(block: str = "apf", report=None) -> int:
           "benches at tt (layout faults: on their extracted netlist, against the good layout's). "
           "Definitions: `blocks/apf/faults.yaml`.", "",
           "| fault | kind | what | caught by | result | figure |", "|---|---|---|---|---|---|"] + lines + [
-          "", f"{'All faults caught' if all_caught else 'SOME FAULTS MISSED'} ({time.time() - t0:.1f} s).", ""]
+          "", f"{'All faults caught' if all_caught else 'SOME FAULTS MISSED'}.", ""]
     if report:
         tmp = report.with_suffix(".tmp")
         tmp.write_text("\n".join(md))
         tmp.replace(report)
     n = sum("| caught |" in ln for ln in lines)
-    print(f"{'PASS' if all_caught else 'FAIL'}: {n}/{len(lines)} faults caught")
+    print(f"{'PASS' if all_caught else 'FAIL'}: {n}/{len(lines)} faults caught in {time.time() - t0:.1f} s")
     return 0 if all_caught else 1

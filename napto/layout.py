@@ -118,12 +118,22 @@ def drc(work: Path | None = None) -> dict:
     (work / "drc_klayout.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not rep.is_file():
         raise NaptoError(f"KLayout DRC failed (see {work / 'drc_klayout.log'})")
-    root = ET.parse(rep).getroot()
-    kl = dict(Counter((i.findtext("category") or "?").strip("'") for i in root.iter("item")))
-    res = {"magic": magic, "klayout": kl, "magic_total": sum(magic.values()),
-           "klayout_total": sum(kl.values())}
-    res["clean"] = res["magic_total"] == 0 and res["klayout_total"] == 0
+    res = judge_drc(magic, klayout_counts(rep))
     _write_json(work / "drc.json", res)
+    return res
+
+
+def klayout_counts(lyrdb_path: Path) -> dict:
+    """Errors per rule (category) in a KLayout report database (.lyrdb): one per item."""
+    root = ET.parse(lyrdb_path).getroot()
+    return dict(Counter((i.findtext("category") or "?").strip("'") for i in root.iter("item")))
+
+
+def judge_drc(magic: dict, klayout: dict) -> dict:
+    """DRC passes only when neither deck (Magic, KLayout) reports an error; in: counts per rule."""
+    res = {"magic": dict(magic), "klayout": dict(klayout), "magic_total": sum(magic.values()),
+           "klayout_total": sum(klayout.values())}
+    res["clean"] = res["magic_total"] == 0 and res["klayout_total"] == 0
     return res
 
 
@@ -184,7 +194,9 @@ def judge_lvs(log: str, report: str, work: Path | None = None) -> dict:
                     and not res["black_boxes"] and not res["mismatch"])
     if not res["clean"]:
         lines = [ln for ln in text.splitlines()
-                 if re.search(r"mismatch|do not match|property|circuit1:|Net:|Instance:", ln, re.I)]
+                 if re.search(r"mismatch|do not match|property|circuit1:|Net:|Instance:|no matching|"
+                              r"pin matching|port errors", ln, re.I)
+                 and not ln.startswith("No property ")]      # netgen's setup notes, not findings
         res["detail"] = lines[:12]
     if work is not None:
         _write_json(work / "lvs.json", res)

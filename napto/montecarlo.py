@@ -24,6 +24,12 @@ from .spec import judge
 MC_ROWS = ("gain_level", "gain_flatness", "phase_fp")
 
 
+def defaults() -> dict:
+    """runs, seed and corner of the Monte Carlo as the spec states them (CI runs these)."""
+    from .blocks import apf
+    return dict(apf.load_spec()["conditions"]["mc"])
+
+
 def run_mc(runs: int, seed: int, corner: str, jobs: int | None, quiet=False) -> dict:
     from .blocks import apf
     if runs < 2:
@@ -62,33 +68,39 @@ def run_mc(runs: int, seed: int, corner: str, jobs: int | None, quiet=False) -> 
         pool.close()
     if not quiet:
         print(file=sys.stderr)
-    stats = {}
-    for row in rows:
-        vals, fails, errors = [], 0, 0
-        for res in results:
-            v = judge(row, res if isinstance(res, Exception) else res.get(row["measure"]))
-            if v.error:
-                errors += 1
-                fails += 1
-                continue
-            vals.append(v.value)
-            fails += 0 if v.ok else 1
-        a = np.array(vals)
-        stats[row["id"]] = {"unit": row["unit"], "limit": row["limit"], "n": runs, "errors": errors,
-                            "mean": float(a.mean()) if len(a) else math.nan,
-                            "sigma": float(a.std(ddof=1)) if len(a) > 1 else math.nan,
-                            "worst": float(_worst(row, a)) if len(a) else math.nan,
-                            "yield": (runs - fails) / runs, "values": vals}
-    out = {"corner": corner, "runs": runs, "seed": seed, "seconds": time.time() - t0, "rows": stats}
+    stats = {row["id"]: row_stats(row, results) for row in rows}
+    from .check import design_key
+    out = {"corner": corner, "runs": runs, "seed": seed, "seconds": time.time() - t0,
+           "design": design_key("apf"), "rows": stats}
     _write(out)
     return out
 
 
-def _worst(row, a):
-    lim = row["limit"]
-    if "min" in lim and "max" in lim:
-        return a[np.argmax(np.abs(a - (lim["min"] + lim["max"]) / 2))]
-    return a.max() if "max" in lim else a.min()
+def row_stats(row: dict, results: list) -> dict:
+    """One row over the runs: each run judged alone (a failed run, or one with no number,
+    counts as a failing run); yield = share of runs inside the limit; worst = the value of
+    least margin (judged as the spec table judges a list)."""
+    vals, fails, errors = [], 0, 0
+    for res in results:
+        v = judge(row, res if isinstance(res, Exception) else res.get(row["measure"]))
+        if v.error:
+            errors += 1
+            fails += 1
+            continue
+        vals.append(v.value)
+        fails += 0 if v.ok else 1
+    n = len(results)
+    a = np.array(vals)
+    return {"unit": row["unit"], "limit": row["limit"], "n": n, "errors": errors,
+            "mean": float(a.mean()) if len(a) else math.nan,
+            "sigma": float(a.std(ddof=1)) if len(a) > 1 else math.nan,
+            "worst": judge(row, vals).value if vals else math.nan,
+            "yield": (n - fails) / n if n else 0.0, "values": vals}
+
+
+def all_inside(stats: dict) -> bool:
+    """The Monte-Carlo gate: every run of every row inside its limit (yield exactly 100 %)."""
+    return all(s["yield"] == 1.0 and s["errors"] == 0 for s in stats.values())
 
 
 def _write(out):
@@ -119,14 +131,13 @@ def print_table(out) -> bool:
     print(f"napto mc apf @ {out['corner']}: {out['runs']} runs, seed {out['seed']}, "
           f"{out['seconds']:.1f} s")
     print(f"  {'row':14s} {'limit':>14s} {'mean':>9s} {'sigma':>9s} {'worst':>9s} {'yield':>7s}")
-    ok = True
     for rid, s in out["rows"].items():
         lim = s["limit"]
         lt = f"{lim.get('min', '')}..{lim.get('max', '')}" if len(lim) == 2 else \
             (f">= {lim['min']}" if "min" in lim else f"<= {lim['max']}")
         print(f"  {rid:14s} {lt:>14s} {s['mean']:9.4g} {s['sigma']:9.3g} {s['worst']:9.4g} "
               f"{s['yield'] * 100:6.1f}%  {s['unit']}" + (f"  ({s['errors']} failed runs)" if s["errors"] else ""))
-        ok &= s["yield"] == 1.0
+    ok = all_inside(out["rows"])
     print(f"{'PASS' if ok else 'FAIL'}: every run inside the limits" if ok else
           "FAIL: some runs outside the limits")
     return ok

@@ -35,6 +35,13 @@ class Run:
     records: list = field(default_factory=list)
     log: str = ""
     seconds: float = 0.0
+    params: dict = field(default_factory=dict)   # the deck's numeric .param values, as it ran
+
+    def param(self, key: str) -> float:
+        """A numeric parameter the deck ran with (e.g. vdd_v), read from the deck itself."""
+        if key not in self.params:
+            raise SimulationError(f"{self.name}: the deck sets no numeric parameter '{key}'")
+        return self.params[key]
 
     def data(self, fname: str):
         """Columns of a wrdata file (with vector names on the first line)."""
@@ -93,6 +100,19 @@ def compose(block_netlist: Path, bench: Path, corner: str, temp: float,
     return "\n".join(lines) + "\n"
 
 
+PARAM = re.compile(r"([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+
+
+def deck_params(text: str) -> dict:
+    """The numeric `.param name=value` assignments of a deck (expressions are left out);
+    a later assignment of a name wins, as in ngspice."""
+    out = {}
+    for line in text.splitlines():
+        if line[:7].lower() == ".param ":
+            out.update({k: float(v) for k, v in PARAM.findall(line[7:])})
+    return out
+
+
 def _parse_records(log: str) -> list:
     recs = []
     for line in log.splitlines():
@@ -122,7 +142,7 @@ def run_deck(name: str, text: str, timeout: float = 300.0) -> Run:
         raise SimulationError(f"{name}: ngspice did not finish within {timeout:.0f} s")
     log = p.stdout + p.stderr
     (folder / "ngspice.log").write_text(log)
-    run = Run(name, folder, _parse_records(log), log, time.time() - t0)
+    run = Run(name, folder, _parse_records(log), log, time.time() - t0, deck_params(text))
     bad = [ln for ln in log.splitlines() if FATAL.search(ln) and not HARMLESS.search(ln)]
     if p.returncode != 0 or bad:
         why = bad[0].strip() if bad else f"exit code {p.returncode}"

@@ -137,10 +137,11 @@ def compare(conds, short: bool, design, progress=None, vcs=None, model_scale=Non
 
 
 def judge(limit: dict, rows_by_corner: dict) -> tuple[dict, bool]:
+    from .agree import worst_error
     """{corner: (worst error, ok)} over the model's and the VA view's frequency errors."""
     verdict, ok_all = {}, True
     for lab, rows in rows_by_corner.items():
-        worst = float(max(max(r["model_error"], r["va_error"]) for r in rows))
+        worst = worst_error(e for r in rows for e in (r["model_error"], r["va_error"]))
         judged = limit["corners"] == "all" or lab in limit["corners"]
         ok = bool(worst <= limit["max"]) if judged else None
         verdict[lab] = (worst, ok)

@@ -17,6 +17,17 @@ from .errors import NaptoError
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh")
 MM_CORNERS = tuple(c + "_mm" for c in CORNERS)
+# What each condition label runs: the section of the kit's sky130.lib.spice of that name, whose
+# (FET parameter set, resistor set, capacitor set) is this. ss/ff/sf/fs move the FETs only; the
+# resistor/capacitor corners hh, ll, hl, lh (first letter: resistors, second: capacitors) keep tt
+# FETs. A test reads the kit's sections and holds this table against them; `_mm` adds local
+# mismatch to the same sets.
+CORNER_MEANING = {
+    "tt": ("tt", "nom", "nom"), "ss": ("ss", "nom", "nom"), "ff": ("ff", "nom", "nom"),
+    "sf": ("sf", "nom", "nom"), "fs": ("fs", "nom", "nom"),
+    "ll": ("tt", "low", "low"), "hh": ("tt", "high", "high"),
+    "hl": ("tt", "high", "low"), "lh": ("tt", "low", "high"),
+}
 FETS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt", "sky130_fd_pr__pfet_01v8_lvt")
 RES_WRAPPERS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 

@@ -1,6 +1,13 @@
-"""Load a block's spec.yaml and judge measured values against it."""
+"""Load a block's spec.yaml and judge measured values against it.
+
+A row's limit is the brief's figure (or, for a project row, the figure it was first given):
+it never changes, and there is no 'revised' escape.  Every value a row is judged on must be a
+finite number: a NaN, an infinity or a missing value anywhere in a worst-of list fails the row
+("no number"), it is never skipped.
+"""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,6 +16,9 @@ import yaml
 from .errors import NaptoError
 
 REQUIRED = ("id", "name", "brief", "measure", "unit", "limit", "bench", "corners")
+# where a row is judged: at every condition, or only where the supply is the nominal one
+# (the supply row: the +-5 % supply corners are judged by every other row there)
+ROW_CORNERS = ("all", "nominal_supply")
 
 
 def load(path) -> dict:
@@ -26,8 +36,15 @@ def load(path) -> dict:
         if missing:
             raise NaptoError(f"{path}: row {row.get('id', i + 1)} lacks {', '.join(missing)}")
         lim = row["limit"]
-        if not isinstance(lim, dict) or not ({"min", "max"} & set(lim)):
-            raise NaptoError(f"{path}: row {row['id']} limit needs min and/or max")
+        if not isinstance(lim, dict) or not ({"min", "max"} & set(lim)) or set(lim) - {"min", "max"}:
+            raise NaptoError(f"{path}: row {row['id']} limit needs min and/or max (and nothing else)")
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in lim.values()):
+            raise NaptoError(f"{path}: row {row['id']} limit is not a number")
+        if "revised" in row:
+            raise NaptoError(f"{path}: row {row['id']} carries 'revised': a limit never changes "
+                             "(the brief's figure, or a project row's first figure, is the limit)")
+        if row["corners"] not in ROW_CORNERS:
+            raise NaptoError(f"{path}: row {row['id']} corners must be one of {', '.join(ROW_CORNERS)}")
     return spec
 
 
@@ -39,16 +56,31 @@ class Verdict:
     error: str = ""
 
 
+def _number(v) -> float | None:
+    try:
+        x = float(v)
+    except (TypeError, ValueError):
+        return None
+    return x if math.isfinite(x) else None
+
+
 def judge(row: dict, measured) -> Verdict:
-    """Worst value of *measured* (a number, a list, or an exception) against the row's limit."""
+    """Worst value of *measured* (a number, a list, or an exception) against the row's limit.
+    Any value that is not a finite number (NaN, inf, None, anything else) fails the row."""
     if isinstance(measured, Exception):
         return Verdict(None, None, False, str(measured))
     if measured is None:
         return Verdict(None, None, False, "not measured")
-    vals = measured if isinstance(measured, (list, tuple)) else [measured]
+    vals = list(measured) if isinstance(measured, (list, tuple)) else [measured]
+    if not vals:
+        return Verdict(None, None, False, "not measured (empty list)")
+    nums = [_number(v) for v in vals]
+    if any(x is None for x in nums):
+        bad = next(v for v, x in zip(vals, nums) if x is None)
+        return Verdict(None, None, False, f"no number ({bad!r} among {len(vals)} value(s))")
     lim = row["limit"]
     best = None
-    for v in vals:
+    for v in nums:
         margins = []
         if "min" in lim:
             margins.append(v - lim["min"])
@@ -61,15 +93,24 @@ def judge(row: dict, measured) -> Verdict:
     return Verdict(v, m, m >= 0)
 
 
+def applies(row: dict, label: str) -> bool:
+    """Whether *row* is judged at the condition *label* (proc[@TEMPC][@VDDV])."""
+    return row["corners"] == "all" or not label.endswith("V")
+
+
 def limit_text(row: dict) -> str:
     lim = row["limit"]
     if "min" in lim and "max" in lim:
-        s = f"{lim['min']:g} .. {lim['max']:g}"
-    elif "min" in lim:
-        s = f">= {lim['min']:g}"
-    else:
-        s = f"<= {lim['max']:g}"
-    return s + (" *" if "revised" in row else "")
+        return f"= {lim['min']:g}" if lim["min"] == lim["max"] else f"{lim['min']:g} .. {lim['max']:g}"
+    if "min" in lim:
+        return f">= {lim['min']:g}"
+    return f"<= {lim['max']:g}"
+
+
+def row_verdicts(row: dict, results: dict, labels: list) -> dict:
+    """{label: Verdict or None} of one row at each condition (None: the row is not judged there)."""
+    return {lab: judge(row, results.get(lab, {}).get(row["measure"])) if applies(row, lab) else None
+            for lab in labels}
 
 
 def table(spec: dict, results: dict, labels: list) -> tuple[str, bool]:
@@ -78,8 +119,10 @@ def table(spec: dict, results: dict, labels: list) -> tuple[str, bool]:
     lines, all_ok, notes = [], True, []
     for row in spec["rows"]:
         cells, worst, ok = [], None, True
-        for lab in labels:
-            v = judge(row, results.get(lab, {}).get(row["measure"]))
+        for lab, v in row_verdicts(row, results, labels).items():
+            if v is None:
+                cells.append("n/a")
+                continue
             if v.error:
                 cells.append("FAILED*")
                 notes.append(f"  {row['id']} @ {lab}: {v.error}")
@@ -91,10 +134,10 @@ def table(spec: dict, results: dict, labels: list) -> tuple[str, bool]:
         lines.append([row["id"], row["brief"], limit_text(row), row["unit"]] + cells +
                      ["-" if worst is None else f"{worst:+.3g}", "pass" if ok else "FAIL"])
     widths = [max(len(str(r[i])) for r in [head] + lines) for i in range(len(head))]
-    fmt = lambda r: "  ".join(str(c).ljust(w) for c, w in zip(r, widths))
+    fmt = lambda r: "  ".join(str(c).ljust(w) for c, w in zip(r, widths))  # noqa: E731
     out = [fmt(head), fmt(["-" * w for w in widths])] + [fmt(r) for r in lines]
-    if any("revised" in r for r in spec["rows"]):
-        out.append("* limit revised from the brief's figure: see the row's 'revised' reason")
+    if any(r["corners"] == "nominal_supply" for r in spec["rows"]) and any(lab.endswith("V") for lab in labels):
+        out.append("n/a: a nominal-supply row at a supply corner (every other row is judged there)")
     if notes:
         out.append("simulations that failed (not read as numbers):")
         out += notes

@@ -16,14 +16,14 @@ from napto.veriloga import compile_va
 def test_real_design_agrees_at_tt():
     """Section and oscillator: model and Verilog-A within their limits of the schematic."""
     assert run_agree("tt", "sch", short=True, quiet=True) == 0
-    assert (BUILD / "agree" / "apf_tt.png").stat().st_size > 1000
-    osc = json.loads((BUILD / "agree" / "osc.json").read_text())
+    assert (BUILD / "agree" / "apf_sch_tt.png").stat().st_size > 1000
+    osc = json.loads((BUILD / "agree" / "osc_sch.json").read_text())
     from napto.blocks.osc import load_spec
     assert osc["ok"] and len(osc["rows"]["tt"]) == len(load_spec()["conditions"]["vc_points_short"])
     for r in osc["rows"]["tt"]:
         assert r["model_error"] < 5 and r["va_error"] < 5
         assert 0.5e6 < r["f_tr"] < 30e6
-    assert (BUILD / "agree" / "osc_frequency.png").stat().st_size > 1000
+    assert (BUILD / "agree" / "osc_frequency_sch.png").stat().st_size > 1000
 
 
 @needs_ngspice

@@ -19,6 +19,23 @@ def test_every_fault_caught(tmp_path):
     assert (BUILD / "faults" / "apf_m2_width_halved.spice").is_file()
 
 
+@needs_ngspice
+def test_a_harmless_netlist_edit_is_reported_missed():
+    """An edit that changes nothing is not a fault: the row it names must report it missed,
+    even when the good design already fails that row."""
+    from napto.conditions import parse_list
+    from napto.faults import _netlist_fault
+    spec = apf.load_spec()
+    rows = {r["id"]: r for r in spec["rows"]}
+    conds = parse_list("tt", spec["conditions"]["vdd"])
+    nominal = apf.characterise(conds, spec, short=True)["tt"]
+    for rid in ("gain_flatness", "fp_high"):
+        f = {"id": f"harmless_{rid}", "edits": [["XM2 X Y VSS VSS", "XM2 X Y VSS VSS"]],
+             "caught_by": rid, "worse_by": 0.0}
+        (caught, figure), = _netlist_fault(f, apf.NETLIST.read_text(), conds, spec, rows, nominal)
+        assert caught is False, figure
+
+
 def test_unknown_block():
     with pytest.raises(NaptoError, match="no planted faults"):
         run_faults("osc")

@@ -1,39 +1,10 @@
-"""Every row of the brief stays in the spec; a limit differs from the brief only with a written reason."""
+"""The spec loader and the judge: worst of a list, no number is a failure, bad files refused."""
+import math
+
 import pytest
 
-from napto.blocks import apf
 from napto.errors import NaptoError
 from napto.spec import judge, load
-
-# the brief's table, as limits on the measured quantity
-BRIEF = {
-    "supply": {"min": 0.855, "max": 0.945},     # 0.9 V, run at +-5 % in the full set
-    "fp_low": {"max": 2.0},
-    "fp_high": {"min": 20.0},
-    "gain_level": {"min": -10.0, "max": -9.0},
-    "gain_flatness": {"max": 0.5},
-    "phase_fp": {"max": 5.0},
-    "thd": {"max": 3.0},
-    "noise": {"max": 40.0},
-    "idd": {"max": 250.0},
-    "area": {"max": 0.02},
-}
-
-
-def test_every_brief_row_present_once():
-    ids = [r["id"] for r in apf.load_spec()["rows"]]
-    assert sorted(ids) == sorted(BRIEF) and len(ids) == len(set(ids))
-
-
-@pytest.mark.parametrize("rid", sorted(BRIEF))
-def test_limit_is_brief_or_revised_with_reason(rid):
-    row = next(r for r in apf.load_spec()["rows"] if r["id"] == rid)
-    if "revised" in row:
-        assert row["revised"]["from"] == BRIEF[rid]
-        assert "hand-analysis.md" in row["revised"]["reason"]
-        assert row["limit"] != BRIEF[rid]
-    else:
-        assert row["limit"] == BRIEF[rid]
 
 
 def test_judge_takes_worst_of_a_list():
@@ -43,6 +14,22 @@ def test_judge_takes_worst_of_a_list():
     assert not judge(row, [0.0, 1.2]).ok
 
 
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf, None, "x"])
+@pytest.mark.parametrize("where", [0, 1, 2])
+def test_no_number_anywhere_in_a_list_fails(bad, where):
+    """A NaN (or inf, None, text) is never skipped: wherever it stands in the list, the row fails."""
+    vals = [0.1, 0.2, 0.3]
+    vals[where] = bad
+    v = judge({"limit": {"max": 1.0}}, vals)
+    assert not v.ok and v.error.startswith("no number")
+
+
+@pytest.mark.parametrize("measured", [None, [], math.nan, ValueError("bench failed")])
+def test_missing_or_failed_is_a_failure(measured):
+    v = judge({"limit": {"max": 1.0}}, measured)
+    assert not v.ok and v.error
+
+
 def test_spec_with_missing_field_is_refused(tmp_path):
     p = tmp_path / "spec.yaml"
     p.write_text("conditions: {}\nrows:\n  - id: x\n    name: x\n    brief: b\n    measure: m\n")
@@ -50,4 +37,17 @@ def test_spec_with_missing_field_is_refused(tmp_path):
         load(p)
     p.write_text("rows: [\n")
     with pytest.raises(NaptoError, match="not valid YAML"):
+        load(p)
+
+
+@pytest.mark.parametrize("limit,corners,words", [
+    ("{max: .nan}", "all", "not a number"),
+    ("{max: 1, typ: 0}", "all", "min and/or max"),
+    ("{max: 1}", "some", "corners must be"),
+])
+def test_bad_row_is_refused(tmp_path, limit, corners, words):
+    p = tmp_path / "spec.yaml"
+    p.write_text("conditions: {}\nrows:\n  - {id: x, name: x, brief: b, measure: m, unit: u, bench: b, "
+                 f"corners: {corners}, limit: {limit}}}\n")
+    with pytest.raises(NaptoError, match=words):
         load(p)

@@ -336,6 +336,8 @@ def characterise(conds: list, spec: dict, short: bool, progress=None, params_fil
     if thd_jobs:
         for (lab, _), r in zip(thd_jobs, run_many([j for _, j in thd_jobs], progress=progress)):
             results[lab]["thd"] = r if isinstance(r, Exception) else _from_thd(r, spec, short)
+            if isinstance(r, Run) and isinstance(results[lab].get("vdd"), list):
+                results[lab]["vdd"] = results[lab]["vdd"] + supplies([r])
     results["_fits"] = fits
     return results
 
@@ -358,10 +360,17 @@ def condition_results(pas, op, ac, nz, design: Design, spec: dict):
         res.update({k: e for k in MEASURES + ("thd",)})
         return res, None
     res.update(_from_op(pts))
+    res["vdd"] = supplies([pas, op, ac, nz])
     res.update(_from_ac(ac, pts, spec))
     if nz is not None:
         res["onoise"] = nz if isinstance(nz, Exception) else _from_noise(nz, pts, spec)
     return res, pts
+
+
+def supplies(runs) -> list:
+    """The supply (vdd_v) each finished bench deck ran with, read from the deck itself: the
+    supply row judges these, so a bench run at another supply fails it."""
+    return [r.param("vdd_v") for r in runs if isinstance(r, Run)]
 
 
 def _in_range(pts, spec):
@@ -371,7 +380,7 @@ def _in_range(pts, spec):
 
 def _from_op(pts) -> dict:
     fps = [p.fp for p in pts]
-    return {"vdd": pts[0].op["vdd"], "idd": max(p.op["idd"] for p in pts) * 1e6,
+    return {"idd": max(p.op["idd"] for p in pts) * 1e6,
             "fp_min": min(fps) / 1e6, "fp_max": max(fps) / 1e6}
 
 
@@ -446,7 +455,7 @@ def engine_commands(spec: dict, vcs, noise: bool = False) -> str:
 def split_engine_run(run: Run):
     """The passives, op, ac and noise views of one engine run."""
     def part(pred):
-        return Run(run.name, run.folder, [r for r in run.records if pred(r)], run.log)
+        return Run(run.name, run.folder, [r for r in run.records if pred(r)], run.log, params=run.params)
     pas = part(lambda r: "runit" in r or "cunit" in r)
     op = part(lambda r: "idd" in r or "yr" in r)
     ac = part(lambda r: "file" in r)

@@ -1,0 +1,159 @@
+"""Every gate has a case just past its limit that must fail and one just inside that must pass,
+through the code path the tables use: each spec row of apf and osc on each side it has, each
+agreement limit, the planted-fault threshold, the Monte-Carlo yield. (DRC and LVS verdicts:
+tests/test_gates_layout.py.)"""
+import math
+
+import pytest
+
+from napto import agree, faults, osc_agree
+from napto.blocks import apf, osc
+from napto.conditions import parse
+from napto.montecarlo import all_inside, row_stats
+from napto.ngspice import Run, deck_params
+from napto.spec import judge, table
+
+STEP = 1e-6   # relative: "just" past / inside a limit
+
+
+def sides(row):
+    """(label, value just inside, value just past) for each side of the row's limit."""
+    lim = row["limit"]
+    d = lambda x: STEP * max(abs(x), 1.0)  # noqa: E731
+    out = []
+    if "min" in lim:
+        inside = lim["min"] if lim.get("max") == lim["min"] else lim["min"] + d(lim["min"])
+        out.append(("min", inside, lim["min"] - d(lim["min"])))
+    if "max" in lim:
+        inside = lim["max"] if lim.get("min") == lim["max"] else lim["max"] - d(lim["max"])
+        out.append(("max", inside, lim["max"] + d(lim["max"])))
+    return out
+
+
+def every_side():
+    for mod in (apf, osc):
+        spec = mod.load_spec()
+        for row in spec["rows"]:
+            for side, inside, past in sides(row):
+                yield pytest.param(spec, row, inside, past, id=f"{spec['block']}-{row['id']}-{side}")
+
+
+def verdict_in_table(spec, row, value, label="tt"):
+    """pass/FAIL of *row* in the spec table for one measured value (the same path as napto check)."""
+    text, _ = table({**spec, "rows": [row]}, {label: {row["measure"]: value}}, [label])
+    line = next(ln for ln in text.splitlines() if ln.startswith(row["id"] + " "))
+    return line.rstrip().endswith("pass")
+
+
+@pytest.mark.parametrize("spec,row,inside,past", list(every_side()))
+def test_spec_row_just_inside_passes_just_past_fails(spec, row, inside, past):
+    assert verdict_in_table(spec, row, inside)
+    assert not verdict_in_table(spec, row, past)
+    # the worst of a list: one value past the limit among values inside fails the row
+    assert not verdict_in_table(spec, row, [inside, past, inside])
+    assert verdict_in_table(spec, row, [inside, inside])
+    assert judge(row, [inside]).ok and not judge(row, [past]).ok
+
+
+def test_the_supply_row_reads_the_supply_each_deck_ran_with():
+    """A bench deck composed at another supply fails the supply row at a nominal condition."""
+    spec = apf.load_spec()
+    row = next(r for r in spec["rows"] if r["id"] == "supply")
+    design = apf.read_design()
+    vcs = apf.vc_grid(spec, True)
+    runs = []
+    for vdd in (0.9, 0.9, 0.9001):
+        text = apf.op_deck(parse(f"tt@{vdd}V", 0.9), spec, vcs, design)
+        runs.append(Run("op", None, params=deck_params(text)))
+    vals = apf.supplies(runs)
+    assert vals == [0.9, 0.9, 0.9001]
+    assert judge(row, vals[:2]).ok and not judge(row, vals).ok
+    # the row is judged at nominal conditions only; its n/a never hides a failure elsewhere
+    text, ok = table({**spec, "rows": [row]}, {"tt": {"vdd": vals}, "tt@0.855V": {"vdd": [0.855]}},
+                     ["tt", "tt@0.855V"])
+    assert not ok and "n/a" in text
+
+
+# ------------------------------------------------------------------ agreement limits
+
+LIM = agree.load_limits(apf.BLOCK)
+
+
+@pytest.mark.parametrize("q", ["fp_model_error", "va_gain_error", "va_phase_error"])
+def test_agreement_limit_edges(q):
+    L = LIM["limits"][q]["max"]
+    at = "tt"
+    for value, ok in ((L * (1 - STEP), True), (L * (1 + STEP), False), (math.nan, False)):
+        zero = {k: 0.0 for k in ("fp_model_error", "va_gain_error", "va_phase_error")}
+        rows = [zero, {**zero, q: value}, zero]
+        verdict, ok_all = agree.judge(LIM, {at: rows})
+        assert verdict[q][at][1] is ok and ok_all is ok
+
+
+def test_fp_model_error_only_judged_at_its_corners():
+    verdict, ok_all = agree.judge(LIM, {"ss": [{"fp_model_error": 50.0, "va_gain_error": 0.0,
+                                               "va_phase_error": 0.0}]})
+    assert verdict["fp_model_error"]["ss"][1] is None and ok_all
+
+
+def test_oscillator_agreement_limit_edges():
+    L = LIM["limits"]["osc_freq_error"]
+    for model, va, ok in ((L["max"] * (1 - STEP), 0.0, True), (0.0, L["max"] * (1 + STEP), False),
+                          (math.inf, 0.0, False), (math.nan, 0.0, False)):
+        verdict, ok_all = osc_agree.judge(L, {"tt": [{"model_error": 1.0, "va_error": 1.0},
+                                                     {"model_error": model, "va_error": va}]})
+        assert verdict["tt"][1] is ok and ok_all is ok
+
+
+# ------------------------------------------------------------------ planted faults
+
+ROW = {"id": "r", "measure": "x", "unit": "dB", "limit": {"max": 1.0}}
+
+
+@pytest.mark.parametrize("good,bad,worse_by,caught", [
+    (0.5, 1.0 + STEP, 0.0, True),          # the good design passes: just past the limit is a catch
+    (0.5, 1.0 - STEP, 0.0, False),         # just inside is a miss
+    (2.0, 2.3 + STEP, 0.3, True),          # the good design fails: worse by more than worse_by
+    (2.0, 2.3 - STEP, 0.3, False),         # worse, but by less than worse_by: a miss
+    (2.0, 2.0, 0.0, False),                # the same figure is never a catch
+])
+def test_fault_threshold(good, bad, worse_by, caught):
+    assert faults._row_check(ROW, {"x": good}, {"x": bad}, worse_by)[0] is caught
+
+
+def test_a_failed_simulation_is_not_a_catch():
+    from napto.errors import SimulationError
+    c, fig = faults._row_check(ROW, {"x": 0.5}, {"x": SimulationError("no convergence")}, 0.0)
+    assert c is False and "not a catch" in fig
+    c, _ = faults._row_check(ROW, {"x": 0.5}, {"x": [0.2, math.nan]}, 0.0)
+    assert c is False
+
+
+@pytest.mark.parametrize("res,why,caught", [
+    ({"clean": True}, "mismatch", False),
+    ({"clean": False, "match": False, "mismatch": True, "property_errors": False, "pin_mismatch": False},
+     "mismatch", True),
+    ({"clean": False, "match": True, "mismatch": False, "property_errors": True, "pin_mismatch": False},
+     "mismatch", False),    # LVS fails, but not for the reason the fault states
+    ({"clean": False, "match": True, "mismatch": False, "property_errors": True, "pin_mismatch": False},
+     "property", True),
+])
+def test_lvs_fault_caught_for_its_reason(res, why, caught):
+    assert faults._lvs_check(res, why)[0] is caught
+
+
+# ------------------------------------------------------------------ Monte-Carlo yield
+
+def test_twenty_nine_of_thirty_fails_a_hundred_percent_row():
+    row = {"id": "gain_level", "measure": "g", "unit": "dB", "limit": {"min": -10.0, "max": -9.0}}
+    runs = [{"g": -9.5}] * 29
+    assert all_inside({"gain_level": row_stats(row, runs + [{"g": -9.5}])})
+    for last in ({"g": -9.0 + STEP}, {"g": math.nan}, ValueError("run failed")):
+        s = row_stats(row, runs + [last])
+        assert s["yield"] == pytest.approx(29 / 30) and not all_inside({"gain_level": s})
+
+
+def test_oscillator_mismatch_row_needs_every_sample():
+    row = next(r for r in osc.load_spec()["rows"] if r["id"] == "mismatch")
+    assert judge(row, 100.0).ok
+    assert not judge(row, 100.0 * 29 / 30).ok

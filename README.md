@@ -28,7 +28,7 @@ per-corner model include is generated under `build/models/` at run time.
 | DRC, extraction scripts; layout picture | `blocks/apf/layout/drc.tcl`, `extract.tcl`; `docs/datasheet/img/apf_layout.png` |
 | benches: ngspice control scripts, fixtures | `blocks/apf/bench/` (`op`, `ac`, `noise`, `thd`, `passives`) |
 | datasheet (generated) | `docs/datasheet/apf.md` |
-| hand analysis, first milestone, reasons for every revised limit | `docs/hand-analysis.md` |
+| hand analysis: why the failing rows fail | `docs/hand-analysis.md` |
 | oscillator: schematic, spec, benches | `blocks/osc/` (`osc.sch`, `osc_amp.sch`, `osc_bias.sch`, `spec.yaml`, `bench/`) |
 | oscillator: hand analysis, measured state | `docs/osc-analysis.md` |
 | Verilog-A views, agreement limits | `blocks/apf/veriloga/apf.va`, `blocks/osc/veriloga/osc_amp.va`, `blocks/apf/agree.yaml` |
@@ -49,8 +49,9 @@ per-corner model include is generated under `build/models/` at run time.
     napto agree --corners tt,ss,ff --view sch|pex [--short]
     napto osc --vc 0.7 --cycles 40 [--corner tt]
     napto check --block osc --corners tt,ss,ff [--short]
-    napto mc --runs 30 --seed 1 [--corner tt_mm]
+    napto mc [--runs 30 --seed 1 --corner tt_mm]       (defaults: the spec's conditions.mc)
     napto faults --block apf
+    napto unmet [--block apf,osc] [--results build]
 
 - `check` runs the benches at each condition (in parallel, one ngspice process per deck) and
   prints the spec table: row, brief figure, project limit, the measured value per corner,
@@ -119,23 +120,36 @@ per-corner model include is generated under `build/models/` at run time.
   added from the layout's well area with the kit's pw2dn law). `napto check --view pex` runs the
   same benches on it; the area row is then the layout's bounding box. Products in
   `build/layout/apf/`.
+- `unmet` prints the one list of what is not met yet: every spec row that fails at any
+  condition or view, with its figure at each failing condition, its limit, the brief's figure
+  and the design attempts recorded for it (`blocks/<block>/attempts.yaml`, links into docs/);
+  every Monte-Carlo row under 100 % yield and every agreement quantity past its limit; and every
+  item of the brief (`brief.yaml`: blocks, cells, views, benches, faults, commands, the next
+  release) that is not built. It reads this run's JSON under `build/` (check, mc, agree) and,
+  for the conditions CI does not run, the full corner set's reports that `make check-full`
+  writes and that are committed (`docs/reports/*_full.json`); values are judged again against
+  the spec's limits. It exits 0 when the list is empty, 1 when it is not, 2 on an error (a
+  results file missing or not whole). `make unmet` runs it.
 - `faults` builds the planted faults of `blocks/apf/faults.yaml` under `build/faults/` and shows
   each is caught by the check named for it (a spec row, LVS, or a DRC rule), for the right
   reason; netlist faults and layout faults (R1 unit shorted, VCR gate open, MiM spacing cut,
   M2's source drop open, deep n-well left out); report in `docs/faults.md`.
 
-Make targets: `make check`, `make check-short`, `make check-full`, `make fit CORNER=ss`,
+Make targets: `make check`, `make check-short`, `make check-full` (apf schematic and extracted,
+osc; writes the committed `docs/reports/*_full.json`), `make unmet`, `make fit CORNER=ss`,
 `make size`, `make bench-engine`, `make agree`, `make agree-pex`, `make mc N=500`, `make faults`, `make datasheet`,
 `make netlist`, `make gds`, `make drc`, `make lvs`, `make pex` (extraction, then the spec table
 after extraction; a failing row is printed and does not stop `make all`), `make clean`.
 
 ## CI
 
-`.ci/run` prints the design's status (apf spec tables of the schematic and of the extracted
-layout at tt/ss/ff, the osc table, the 30-run Monte Carlo, the agreement of both views at tt),
-then runs the gates: DRC clean on both decks, LVS clean, every planted fault caught, and
-`make test`; it ends with a one-screen summary and the test log. The spec rows are printed,
-not gated: rows the design does not meet (see below) would otherwise block every landing.
+`.ci/run` prints the design's status whole (apf spec tables of the schematic and of the
+extracted layout at the spec's CI corners, the osc table, the Monte Carlo with the spec's runs
+and seed, the agreement of both views at tt), builds the unmet list from those results, then
+runs the gates: DRC clean on both decks, LVS clean, every planted fault caught, and
+`make test`. It ends with the summary, the unmet list whole with its row count, and the tests'
+closing line. A row the design does not meet is not a gate (it is in the unmet list); an error
+while producing the status or the list (exit 2, a traceback) fails CI.
 The tests gate on what must hold: the model against the nodal solve,
 the trimmed models against the full library, bench sanity, agreement at tt, every planted
 fault caught, Monte-Carlo reproducibility and the gain level in every run, sizing determinism
@@ -143,9 +157,10 @@ and worker failure handling, and one-line errors for bad input.
 
 ## State of the design
 
-See `docs/datasheet/apf.md` for the measured table. In short: the tuning range, THD, noise,
-current and area rows pass at tt, ss and ff; gain flatness up to 3 fp and the phase at fp do
-not hold over the whole 2-20 MHz band. `docs/hand-analysis.md` shows why: at 0.9 V the two
+`make unmet` lists everything not met, with figures and recorded attempts; `docs/datasheet/apf.md`
+has the measured table. In short: the tuning range, THD, noise, current and area rows pass at
+tt, ss and ff; the gain level (-16.8 dB against the brief's -10 .. -9 dB), gain flatness up to
+3 fp and the phase at fp do not. `docs/hand-analysis.md` shows why: at 0.9 V the two
 stacked lvt devices run in weak inversion, and the buffer's input capacitance and output
 resistance bound the flatness at the top of the band for any sizing.
 After extraction the same rows pass and the same two fail, by more (tt: flatness 2.2 dB, phase
@@ -171,8 +186,10 @@ The amplifier (`osc_amp`, `docs/osc-analysis.md` s.10-13) has:
   highest loop gain win.
 
 It starts in 1.10 / 1.50 / 1.05 us at worst (tt / ss / ff) from the supply ramp. It is not yet a
-signed-off block (`napto check --block osc`, full benches): one row still fails, master-slave
-tracking at one VC (the `tracking` row, -19 / +17 % at VC 0.5; s.9, s.13.5).
+signed-off block (`napto check --block osc`, full benches): at tt, ss and ff two rows fail,
+master-slave tracking at one VC (the `tracking` row, -19 / +17 % at VC 0.5; s.9, s.13.5) and the
+current at ff (639 uA against the row's 600 uA, the limit it was first given; s.14); the full
+corner set adds more (`make unmet`).
 
 The model predicts the oscillator's frequency within 4.3 % at every VC and corner (full check),
 and the Verilog-A view within 4.3 % (`napto agree`, schematic). With the extracted sections the

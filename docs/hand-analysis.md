@@ -146,13 +146,13 @@ about 0.3 V at the top and 0.1 V near 2 MHz: 60 mV input amplitude is inside it.
   of 2.7 x 14.4 um = 1170 um^2; x3 for routing, guard rings and the DNW ring: 0.012 mm^2
   against 0.02 mm^2: confirmed (measured from the layout once it exists).
 
-## 8. The rows, confirmed or revised (once, here)
+## 8. The rows against the brief
 
 | row | brief | decision | limit |
 |---|---|---|---|
-| supply | 0.9 V | confirmed; the full set runs ±5 % | 0.855 .. 0.945 V (the brief's 0.9 V ± the issue's 5 %) |
+| supply | 0.9 V | confirmed; every bench deck's own supply parameter is judged at the nominal conditions, and the full set's ±5 % supply corners are judged by every other row | = 0.9 V |
 | fp_low, fp_high | 2 to 20 MHz | confirmed | fp_min <= 2, fp_max >= 20 MHz |
-| gain_level | -9.5 dB ±0.5 dB | **revised** (section 4): the level is -20 log10(1 + m) and m = 2/(k x) is forced by the buffer's input capacitance; -9.5 dB needs x = 1, i.e. Cin << C, which the fT bound of section 4 forbids at 0.9 V in SKY130 (x <= 0.4 for any C that keeps RO/Rmos below the flatness floor). The design sets m = 6 (C = 1 pF): level -20 log10(7) = -16.9 dB; the brief's ±0.5 dB tolerance is kept around it, so the row still catches ratio mismatch, corner shifts and loading | -17.4 .. -16.4 dB |
+| gain_level | -9.5 dB ±0.5 dB | **not met** (section 4): the level is -20 log10(1 + m) and m = 2/(k x) is forced by the buffer's input capacitance; -9.5 dB needs x = 1, i.e. Cin << C, which the fT bound of section 4 forbids at 0.9 V in SKY130 for this topology and these levers (x <= 0.4 for any C that keeps RO/Rmos below the flatness floor). The design sets m = 6 (C = 1 pF): level -20 log10(7) = -16.9 dB. A window around -16.9 dB was used at the first milestone and is withdrawn: a limit never changes, so the row is judged at the brief's figure, fails, and stays in the unmet list (`make unmet`) with its figures and its recorded attempts | -10 .. -9 dB |
 | gain_flatness | ±0.5 dB up to 3 fp | confirmed as written: section 4 shows the top of the band cannot meet it at ss and at low temperature, and the row stays and reports it | <= 0.5 dB |
 | phase_fp | -90° ±5° | confirmed | <= 5° |
 | thd | <= 3 % at 60 mV, 5 MHz | confirmed (at VC giving fp = 5 MHz) | <= 3 % |
@@ -173,7 +173,8 @@ unit counts (m = 6 stays): buffer 900/0.35 um (nf 18), VCR 3.25/0.9 um, MiM cell
 3.37 dB to 2.73 dB and the phase error at fp from 10.5 deg to 10.4 deg, with the current at
 ff 240 uA; the search reports that no candidate in `blocks/apf/size.yaml` met the
 flatness row at every corner (best worst-corner margin -1.2 dB), as section 4 predicts. The
-level window (-17.4 .. -16.4 dB) was set from m, which the sizing does not move.
+level is set by m, which the sizing does not move; the row is judged at the brief's -10 .. -9 dB
+and fails (the window the first milestone put around m = 6 is withdrawn).
 
 ## After extraction (layout, no limit moved)
 

@@ -1205,3 +1205,12 @@ fail the same way (checked this session). These failures are the loop gain's, no
 Next steps:
 - a constant-gm bias (s.11.6) for fs and -40 C;
 - the section's own current at sf (its apf row, s.11.6).
+
+## 14. The current row back at its first limit (600 uA)
+
+The `idd` row was first given 600 uA and later moved to 700 uA on a hand analysis of the two
+sections' current at ff. A limit never changes, so the row is judged at 600 uA again. The tables
+above that mark `idd` as passing (s.12.2, s.13.5: 639 uA at ff) were judged against 700 uA: at
+600 uA the row fails at ff, and at sf and 85 C of the full set. It stays in the unmet list
+(`make unmet`) until the current is brought under 600 uA at every condition; the attempts made
+for it are in `blocks/osc/attempts.yaml`.
