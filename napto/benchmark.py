@@ -39,7 +39,11 @@ def candidates(space, n, seed=11):
 
 
 def _metrics(res):
-    return {k: (res[k] if isinstance(res[k], float) else float("nan")) for k in KEYS if k in res}
+    """Each key's figure: a number as it is, a list (idd, flatness, phase, noise over VC) by its
+    largest value, a failure as NaN."""
+    from .measure import extreme
+    return {k: (res[k] if isinstance(res[k], float) else extreme(res[k]) if isinstance(res[k], list)
+                else float("nan")) for k in KEYS if k in res}
 
 
 def light(cmds_light, spec, cands, jobs, naive_mode):

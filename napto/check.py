@@ -103,7 +103,7 @@ def write_report(block, spec, results, labels, short, view="sch", folder=None, n
             per[lab] = ({"value": None, "margin": None, "ok": None, "error": "not judged here"} if v is None else
                         {"value": None if v.value is None else float(v.value),
                          "margin": None if v.margin is None else float(v.margin),
-                         "ok": bool(v.ok), "error": v.error})
+                         "ok": bool(v.ok), "error": v.error.replace(f"{REPO}/", "")})
         rows.append({"id": row["id"], "brief": row["brief"], "limit": row["limit"],
                      "unit": row["unit"], "results": per})
     out = (folder or BUILD / "check") / report_name(block, view, short, name)

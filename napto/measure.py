@@ -6,6 +6,15 @@ import numpy as np
 from .errors import SimulationError
 
 
+def extreme(values, pick=max) -> float:
+    """min or max of *values*, NaN when any of them is not a finite number (or there are none):
+    a worst-of never skips a NaN, whose place in a list would otherwise decide the result."""
+    vals = [float(v) for v in values]
+    if not vals or not np.all(np.isfinite(vals)):
+        return float("nan")
+    return float(pick(vals))
+
+
 def interp_log(f, y, f0):
     """y at f0, interpolated linearly in log(f)."""
     f = np.asarray(f)

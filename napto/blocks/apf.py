@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import NaptoError, SimulationError
-from ..measure import crossing, flatness, interp_log, thd
+from ..measure import crossing, extreme, flatness, interp_log, thd
 from ..model import Section
 from ..netlist import chain, fval, read_subckt
 from ..engine import control_body
@@ -380,8 +380,8 @@ def _in_range(pts, spec):
 
 def _from_op(pts) -> dict:
     fps = [p.fp for p in pts]
-    return {"idd": max(p.op["idd"] for p in pts) * 1e6,
-            "fp_min": min(fps) / 1e6, "fp_max": max(fps) / 1e6}
+    return {"idd": [p.op["idd"] * 1e6 for p in pts],
+            "fp_min": extreme(fps, min) / 1e6, "fp_max": extreme(fps, max) / 1e6}
 
 
 def _from_ac(ac, pts, spec) -> dict:
@@ -400,7 +400,7 @@ def _from_ac(ac, pts, spec) -> dict:
         g0s.append(g0)
         devs.append(dev)
         perr.append(abs(interp_log(f, ph, p.fp) + 90.0))
-    return {"gain_dc": g0s, "flat_dev": max(devs), "phase_err": max(perr)}
+    return {"gain_dc": g0s, "flat_dev": devs, "phase_err": perr}
 
 
 def _from_noise(nz, pts, spec) -> float:
@@ -408,7 +408,7 @@ def _from_noise(nz, pts, spec) -> float:
     vals = [num(r, "onoise", nz.name) for r in nz.records if round(float(r["vc"]), 4) in inr]
     if not vals:
         raise SimulationError(f"{nz.name}: no noise result")
-    return max(vals) * 1e9
+    return [v * 1e9 for v in vals]
 
 
 def _from_thd(run, spec, short) -> float:

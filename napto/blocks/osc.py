@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import NaptoError, SimulationError
-from ..measure import thd
+from ..measure import extreme, thd
 from ..ngspice import Run, compose, run_many
 from ..pdk import REPO
 from . import apf
@@ -258,8 +258,8 @@ def _summarise(entries: dict, tt_entries) -> dict:
         for k in ("f_min", "qerr", "t_start_us", "amp_q_mv", "thd_i"):
             res[k] = errs[0]
     m = {v: e["m"] for v, e in ok.items()}
-    res.setdefault("f_min", min(x["f0"] for x in m.values()) / 1e6)
-    res["f_max"] = max(x["f0"] for x in m.values()) / 1e6
+    res.setdefault("f_min", extreme([x["f0"] for x in m.values()], min) / 1e6)
+    res["f_max"] = extreme([x["f0"] for x in m.values()], max) / 1e6
     res.setdefault("qerr", [x["qerr"] for x in m.values()])
     res.setdefault("t_start_us", [x["t_start"] * 1e6 for x in m.values()])
     res.setdefault("amp_q_mv", [x["amp_q"] * 1e3 for x in m.values()])
