@@ -7,22 +7,21 @@ Conditions: VDD = 0.9 V, input bias VDD/2, load 50 fF, VC swept 0.45..0.9 V (19 
 ## Specification (schematic view)
 
 ```
-row            brief                limit             unit     tt        ss       ff        margin    result
--------------  -------------------  ----------------  -------  --------  -------  --------  --------  ------
-supply         0.9 V                0.855 .. 0.945    V        0.9       0.9      0.9       +0.045    pass  
-fp_low         2 to 20 MHz          <= 2              MHz      0.2949    0.1323   0.6102    +1.39     pass  
-fp_high        2 to 20 MHz          >= 20             MHz      28.26     25.29    30.92     +5.29     pass  
-gain_level     -9.5 dB +-0.5 dB     -17.4 .. -16.4 *  dB       -16.77    -16.67   -16.83    +0.267    pass  
-gain_flatness  +-0.5 dB up to 3 fp  <= 0.5            dB       0.9211 !  3.232 !  0.7519 !  -2.73     FAIL  
-phase_fp       -90 deg +-5 deg      <= 5              deg      8.726 !   9.475 !  7.278 !   -4.47     FAIL  
-thd            <= 3 %               <= 3              %        1.015     2.041    0.5994    +0.959    pass  
-noise          <= 40 nV/rtHz        <= 40             nV/rtHz  14.4      14.67    14.17     +25.3     pass  
-idd            <= 250 uA            <= 250            uA       130.5     69.34    239.6     +10.4     pass  
-area           <= 0.02 mm2          <= 0.02           mm2      0.01291   0.01291  0.01291   +0.00709  pass  
-* limit revised from the brief's figure: see the row's 'revised' reason
+row            brief                limit      unit     tt        ss        ff        margin    result
+-------------  -------------------  ---------  -------  --------  --------  --------  --------  ------
+supply         0.9 V                = 0.9      V        0.9       0.9       0.9       +0        pass  
+fp_low         2 to 20 MHz          <= 2       MHz      0.2949    0.1323    0.6102    +1.39     pass  
+fp_high        2 to 20 MHz          >= 20      MHz      28.26     25.29     30.92     +5.29     pass  
+gain_level     -9.5 dB +-0.5 dB     -10 .. -9  dB       -16.77 !  -16.67 !  -16.83 !  -6.83     FAIL  
+gain_flatness  +-0.5 dB up to 3 fp  <= 0.5     dB       0.9211 !  3.232 !   0.7519 !  -2.73     FAIL  
+phase_fp       -90 deg +-5 deg      <= 5       deg      8.726 !   9.475 !   7.278 !   -4.47     FAIL  
+thd            <= 3 %               <= 3       %        1.015     2.041     0.5994    +0.959    pass  
+noise          <= 40 nV/rtHz        <= 40      nV/rtHz  14.4      14.67     14.17     +25.3     pass  
+idd            <= 250 uA            <= 250     uA       130.5     69.34     239.6     +10.4     pass  
+area           <= 0.02 mm2          <= 0.02    mm2      0.01291   0.01291   0.01291   +0.00709  pass  
 ```
 
-Verdict: **FAIL**. Rows marked `*` carry a limit revised from the brief's figure at the first milestone; the reason is in [docs/hand-analysis.md](../hand-analysis.md) and beside the row in `blocks/apf/spec.yaml`.
+Verdict: **FAIL**. Every limit is the brief's figure and never changes; a row the design misses stays failing here and in the unmet list (`make unmet`), with the design attempts recorded for it (`blocks/apf/attempts.yaml`); why the failing rows fail: [docs/hand-analysis.md](../hand-analysis.md).
 
 ## Schematic and extracted layout side by side
 
@@ -30,10 +29,10 @@ Per corner; the brief's figure and the 90 nm paper's (Metin et al., PTM 90 nm) a
 
 | row | brief | limit | sch tt | sch ss | sch ff | pex tt | pex ss | pex ff | 90 nm paper |
 |---|---|---|---|---|---|---|---|---|---|
-| supply | 0.9 V | 0.855 .. 0.945 V | 0.9 | 0.9 | 0.9 | 0.9 | 0.9 | 0.9 | +-0.45 V (0.9 V total) |
+| supply | 0.9 V | = 0.9 V | 0.9 | 0.9 | 0.9 | 0.9 | 0.9 | 0.9 | +-0.45 V (0.9 V total) |
 | fp_low | 2 to 20 MHz | <= 2 MHz | 0.2949 | 0.1323 | 0.6102 | 0.2766 | 0.1231 | 0.5789 | 0.103 MHz |
 | fp_high | 2 to 20 MHz | >= 20 MHz | 28.26 | 25.29 | 30.92 | 27.15 | 24.45 | 30.19 | 18.3 MHz |
-| gain_level | -9.5 dB +-0.5 dB | -17.4 .. -16.4 * dB | -16.77 | -16.67 | -16.83 | -16.76 | -16.65 | -16.81 | -9.54 dB (ideal 1/3; m = 2.185 -> -10.1 dB) |
+| gain_level | -9.5 dB +-0.5 dB | -10 .. -9 dB | -16.77 **FAIL** | -16.67 **FAIL** | -16.83 **FAIL** | -16.76 **FAIL** | -16.65 **FAIL** | -16.81 **FAIL** | -9.54 dB (ideal 1/3; m = 2.185 -> -10.1 dB) |
 | gain_flatness | +-0.5 dB up to 3 fp | <= 0.5 dB | 0.9211 **FAIL** | 3.232 **FAIL** | 0.7519 **FAIL** | 2.523 **FAIL** | 4.876 **FAIL** | 1.185 **FAIL** | compensated at one fp (Fig. 8a); not held over tuning |
 | phase_fp | -90 deg +-5 deg | <= 5 deg | 8.726 **FAIL** | 9.475 **FAIL** | 7.278 **FAIL** | 13.58 **FAIL** | 15.51 **FAIL** | 11.32 **FAIL** | -90 deg (Fig. 8a) |
 | thd | <= 3 % | <= 3 % | 1.015 | 2.041 | 0.5994 | 1.162 | 2.313 | 0.694 | 2.23 % at 90 mV, 5.5 MHz |
@@ -44,19 +43,18 @@ Per corner; the brief's figure and the 90 nm paper's (Metin et al., PTM 90 nm) a
 ## Specification (extracted layout)
 
 ```
-row            brief                limit             unit     tt        ss        ff        margin   result
--------------  -------------------  ----------------  -------  --------  --------  --------  -------  ------
-supply         0.9 V                0.855 .. 0.945    V        0.9       0.9       0.9       +0.045   pass  
-fp_low         2 to 20 MHz          <= 2              MHz      0.2766    0.1231    0.5789    +1.42    pass  
-fp_high        2 to 20 MHz          >= 20             MHz      27.15     24.45     30.19     +4.45    pass  
-gain_level     -9.5 dB +-0.5 dB     -17.4 .. -16.4 *  dB       -16.76    -16.65    -16.81    +0.252   pass  
-gain_flatness  +-0.5 dB up to 3 fp  <= 0.5            dB       2.523 !   4.876 !   1.185 !   -4.38    FAIL  
-phase_fp       -90 deg +-5 deg      <= 5              deg      13.58 !   15.51 !   11.32 !   -10.5    FAIL  
-thd            <= 3 %               <= 3              %        1.162     2.313     0.694     +0.687   pass  
-noise          <= 40 nV/rtHz        <= 40             nV/rtHz  14.45     14.71     14.22     +25.3    pass  
-idd            <= 250 uA            <= 250            uA       126.6     68        227.9     +22.1    pass  
-area           <= 0.02 mm2          <= 0.02           mm2      0.006521  0.006521  0.006521  +0.0135  pass  
-* limit revised from the brief's figure: see the row's 'revised' reason
+row            brief                limit      unit     tt        ss        ff        margin   result
+-------------  -------------------  ---------  -------  --------  --------  --------  -------  ------
+supply         0.9 V                = 0.9      V        0.9       0.9       0.9       +0       pass  
+fp_low         2 to 20 MHz          <= 2       MHz      0.2766    0.1231    0.5789    +1.42    pass  
+fp_high        2 to 20 MHz          >= 20      MHz      27.15     24.45     30.19     +4.45    pass  
+gain_level     -9.5 dB +-0.5 dB     -10 .. -9  dB       -16.76 !  -16.65 !  -16.81 !  -6.81    FAIL  
+gain_flatness  +-0.5 dB up to 3 fp  <= 0.5     dB       2.523 !   4.876 !   1.185 !   -4.38    FAIL  
+phase_fp       -90 deg +-5 deg      <= 5       deg      13.58 !   15.51 !   11.32 !   -10.5    FAIL  
+thd            <= 3 %               <= 3       %        1.162     2.313     0.694     +0.687   pass  
+noise          <= 40 nV/rtHz        <= 40      nV/rtHz  14.45     14.71     14.22     +25.3    pass  
+idd            <= 250 uA            <= 250     uA       126.6     68        227.9     +22.1    pass  
+area           <= 0.02 mm2          <= 0.02    mm2      0.006521  0.006521  0.006521  +0.0135  pass  
 ```
 
 ## Fitted small-signal parameters
