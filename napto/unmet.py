@@ -95,7 +95,8 @@ def rows_from_check(data: dict, spec: dict, where: str) -> dict:
             elif r.get("ok") is None and r.get("error") == "not judged here":
                 continue
             elif r.get("error"):
-                per[lab] = (f"failed ({r['error'].split(': ', 1)[-1][:60]})", None)
+                why = r["error"].split(": ", 1)[-1]
+                per[lab] = (f"failed ({why if len(why) <= 90 else why[:87] + '...'})", None)
             else:
                 v = judge(srow, r.get("value"))
                 per[lab] = (f"{v.value:.4g}" if v.value is not None else f"no number ({v.error})",
