@@ -13,6 +13,7 @@ import yaml
 
 from .conditions import parse_list
 from .errors import NaptoError, SimulationError
+from .files import run_folder, write_whole
 from .measure import crossing
 from .ngspice import Run, compose, run_many
 from .pdk import BUILD, pdk_root
@@ -83,7 +84,7 @@ def compare_corner(cond, spec, lim, design, short, model_scale=None, va_scale=No
         vap[k] *= f
     osdi = compile_va(apf.BLOCK / "veriloga" / "apf.va")
     wrap = wrapper("apf", [["VDD", "VSS", "IN", "VC", "OUT"], ["VDD", "VSS", "IN", "OUT", "VC"]],
-                   "apf_va", vap, BUILD / "veriloga" / f"apf_va_{lab}.spice")
+                   "apf_va", vap, run_folder(f"apf_va_{lab}") / "apf_va.spice")
     va_run = run_many([(f"agree_va_{lab}", compose(wrap, apf.BENCH / "ac.spice", cond.proc, cond.temp,
                                                     _bench_params(cond, spec),
                                                     {**ac_settings, "vcs": [p.vc for p in band]},
@@ -196,9 +197,8 @@ def outputs(name: str, view: str) -> tuple:
 
 
 def _write_json(path: Path, data: dict):
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps(data, indent=1))
-    tmp.replace(path)
+    from .files import run_folder, write_whole
+    write_whole(path, json.dumps(data, indent=1))
 
 
 def write_outputs(per, vaps, verdict, ok, view, text):
@@ -211,7 +211,7 @@ def write_outputs(per, vaps, verdict, ok, view, text):
                      for lab, rows in per.items()}}
     js, txt = outputs("apf", view)
     _write_json(js, data)
-    txt.write_text(text + "\n")
+    write_whole(txt, text + "\n")
     for lab, rows in per.items():
         _plot(rows, lab, view, out / f"apf_{view}_{lab}.png")
 
@@ -223,7 +223,7 @@ def write_osc_outputs(rows, verdict, ok, view, text):
             "verdict": {lab: {"worst": w, "ok": o} for lab, (w, o) in verdict.items()}, "rows": rows}
     js, txt = outputs("osc", view)
     _write_json(js, data)
-    txt.write_text(text + "\n")
+    write_whole(txt, text + "\n")
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -237,8 +237,8 @@ def write_osc_outputs(rows, verdict, ok, view, text):
     ax.set_xlabel("VC [V]"); ax.set_ylabel("oscillation frequency [MHz]"); ax.set_yscale("log")
     ax.grid(alpha=.3, which="both"); ax.legend(fontsize=6, ncol=3)
     fig.tight_layout()
-    fig.savefig(out / f"osc_frequency_{view}.png", dpi=110)
-    plt.close(fig)
+    from .plots import _save
+    _save(fig, out / f"osc_frequency_{view}.png", dpi=110)
 
 
 def _plot(rows, lab, view, path):
@@ -260,5 +260,5 @@ def _plot(rows, lab, view, path):
     a1.set_xlim(1e5, 1e9)
     fig.suptitle(f"apf @ {lab}: {view} (solid), Verilog-A (dashed), model (dotted)", fontsize=9)
     fig.tight_layout()
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    from .plots import _save
+    _save(fig, path, dpi=80)

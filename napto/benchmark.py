@@ -59,7 +59,7 @@ def light(cmds_light, spec, cands, jobs, naive_mode):
                           {**apf.read_design().params, **cands[i]}, "benchmark candidate")
             deck = apf.engine_deck(tt, spec, pfile, full_library=True).replace(".end\n", "")
             return parse_run(run_deck(f"bench_light_{i}", deck + ".control\n" + cmds_light
-                                      + "\n.endc\n.end\n", timeout=600))
+                                      + "\n.endc\n.end\n"))
         with ThreadPoolExecutor(jobs) as ex:
             res = list(ex.map(one, range(len(cands))))
     else:
@@ -78,7 +78,7 @@ def naive(cands, spec, cmds, jobs):
                       {**apf.read_design().params, **cands[i]}, "benchmark candidate")
         deck = apf.engine_deck(tt, spec, pfile, full_library=True).replace(".end\n", "")
         deck += ".control\n" + cmds + "\n.endc\n.end\n"
-        run = run_deck(f"bench_naive_{i}", deck, timeout=600)
+        run = run_deck(f"bench_naive_{i}", deck)
         d = apf.read_design(overrides=cands[i])
         return _metrics(apf.condition_results(*apf.split_engine_run(run), d, spec)[0])
     t0 = time.time()

@@ -36,7 +36,7 @@ def characterise_block(block: str, corners: str | None, short: bool, full: bool 
     c = spec["conditions"]
     names = corners or ",".join(c["corners_full"] if full else c["corners_ci"])
     conds = parse_list(names, c["vdd"])
-    labels = [k.full_label(c["vdd"]) for k in conds]
+    labels = [k.label for k in conds]
     print(f"napto: {block} ({view}), {len(conds)} condition(s), {'short' if short else 'full'} benches")
     if view not in VIEWS[block]:
         raise NaptoError(f"block {block} has no {view} view (it has {', '.join(VIEWS[block])})")
@@ -79,12 +79,13 @@ def per_vc_report(block, results, short, view="sch") -> str:
 
 
 def design_key(block: str) -> str:
-    """A short content key of the design a report was made on (its netlists and sizes)."""
+    """A short content key of the design a report was made on: its netlists and sizes, comment
+    lines left out (a regenerated netlist whose comments moved is the same design)."""
     from .blocks import apf
     files = [apf.NETLIST, apf.PARAMS] + ([block_module(block).NETLIST] if block != "apf" else [])
     h = hashlib.sha256()
     for f in files:
-        h.update(f.read_bytes())
+        h.update("\n".join(ln for ln in f.read_text().splitlines() if not ln.startswith("*")).encode())
     return h.hexdigest()[:12]
 
 
@@ -112,10 +113,4 @@ def write_report(block, spec, results, labels, short, view="sch", folder=None, n
                                          "rows": rows}, indent=1) + "\n")
 
 
-def _write_whole(path, text: str):
-    """Write *text* to *path* whole or not at all (a temporary file, then a rename)."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
-    return path
+from .files import write_whole as _write_whole  # noqa: E402  (the reports and tables above)

@@ -18,17 +18,16 @@ class Condition:
     proc: str
     temp: float
     vdd: float
+    nominal_vdd: float | None = None   # the spec's supply: a condition at another one says so
 
     @property
     def label(self) -> str:
+        """The condition's key everywhere (run names, results, reports): process, temperature
+        and, where it is not the nominal one, the supply."""
         s = self.proc
         if self.temp != NOMINAL_TEMP:
             s += f"@{self.temp:g}C"
-        return s
-
-    def full_label(self, nominal_vdd: float) -> str:
-        s = self.label
-        if abs(self.vdd - nominal_vdd) > 1e-9:
+        if self.nominal_vdd is not None and abs(self.vdd - self.nominal_vdd) > 1e-9:
             s += f"@{self.vdd:g}V"
         return s
 
@@ -49,7 +48,7 @@ def parse(text: str, vdd: float) -> Condition:
             v = float(m.group(1))
             if not 0.5 <= v <= 1.98:
                 raise NaptoError(f"supply {v} V outside 0.5..1.98 V")
-    return Condition(proc, temp, v)
+    return Condition(proc, temp, v, vdd)
 
 
 def parse_list(text: str, vdd: float) -> list:

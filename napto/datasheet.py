@@ -8,7 +8,7 @@ import numpy as np
 from .check import characterise_block, write_report
 from .errors import SimulationError
 from .measure import thd
-from .pdk import BUILD, REPO
+from .pdk import REPO
 from .spec import table
 from . import plots
 
@@ -62,9 +62,8 @@ def run_datasheet(block: str, corners: str | None) -> int:
                + ("PASS" if agree_ok else "FAIL") + "**.\n\n```\n" + agree_text + "```\n")
     DOCS.mkdir(parents=True, exist_ok=True)
     out = DOCS / f"{block}.md"
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text(md)
-    tmp.replace(out)
+    from .files import write_whole
+    write_whole(out, md)
     print(f"wrote {out.relative_to(REPO)} ({'all rows pass' if ok else 'some rows FAIL'}) "
           f"in {time.time() - t0:.1f} s")
     return 0
@@ -81,15 +80,16 @@ def _figures(mod, spec, labels, results, img):
         curves = []
         for p in fits[lab][::3]:
             try:
-                d = np.loadtxt(BUILD / "run" / f"apf_ac_{lab}" / f"ac_vc{p.vc:g}", skiprows=1)
-            except OSError:
+                d = np.loadtxt(results["_folders"][lab]["ac"] / f"ac_vc{p.vc:g}", skiprows=1)
+            except (OSError, KeyError):
                 continue
             curves.append((f"VC={p.vc:g} V, fp={p.fp / 1e6:.3g} MHz", d[:, 0], d[:, 1], d[:, 2], p.fp))
         if curves:
             figs["bode"] = plots.bode(curves, f"apf @ {lab}: gain and phase over VC",
                                       img / "apf_bode.png")
-    tpath = BUILD / "run" / f"apf_thd_{lab}" / "tran_out"
-    if tpath.is_file():
+    tfolder = results.get("_folders", {}).get(lab, {}).get("thd")
+    tpath = tfolder / "tran_out" if tfolder else None
+    if tpath is not None and tpath.is_file():
         t = spec["conditions"]["thd"]
         n, spc = t["cycles"], t["samples_per_cycle"]
         y = np.loadtxt(tpath, skiprows=1)[-(n * spc + 1):-1, 1]

@@ -6,8 +6,11 @@ body of one or more bench control scripts; the worker reads the output up to a
 sentinel.  The caller's `parse` runs in the worker's thread right after its task
 (the bench's wrdata files live in the worker's folder until the next task).
 
-A worker that dies or hangs is restarted and its task retried once; a second
-failure is returned as a SimulationError for that task, and the batch goes on.
+A worker that dies, or answers with something that is not a bench's output, is
+restarted and its task retried once; a second failure is returned as a
+SimulationError for that task, and the batch goes on. No limit is in seconds: each
+worker's ngspice runs with its iteration limits (napto.ngspice.LIMITS), and each
+worker has its own new run folder (napto.files.run_folder).
 """
 from __future__ import annotations
 
@@ -20,8 +23,8 @@ import time
 from pathlib import Path
 
 from .errors import NaptoError, SimulationError
-from .ngspice import FATAL, HARMLESS, SPICEINIT, Run, _parse_records, deck_params, ngspice_exe
-from .pdk import BUILD
+from .files import run_folder
+from .ngspice import FATAL, HARMLESS, SPICEINIT, Run, _parse_records, deck_params, ngspice_exe, tool_env
 
 SENTINEL = "@@napto-done@@"
 
@@ -44,22 +47,19 @@ def cores() -> int:
 
 
 class Worker:
-    def __init__(self, name: str, deck: str, timeout: float):
-        self.name, self.deck, self.timeout = name, deck, timeout
-        self.folder = BUILD / "engine" / name
+    def __init__(self, name: str, deck: str, exe: str | None = None):
+        self.name, self.deck, self.exe = name, deck, exe
         self.proc = None
         self.start()
 
     def start(self):
         self.close()
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
+        self.folder = run_folder(f"engine_{self.name}")
         (self.folder / "deck.spice").write_text(self.deck)
         shutil.copy(SPICEINIT, self.folder / ".spiceinit")
-        self.proc = subprocess.Popen([ngspice_exe(), "-p", "deck.spice"], cwd=self.folder,
+        self.proc = subprocess.Popen([self.exe or ngspice_exe(), "-p", "deck.spice"], cwd=self.folder,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1, env=tool_env())
         self.lines = queue.Queue()
         threading.Thread(target=self._pump, args=(self.proc, self.lines), daemon=True).start()
         self._exchange("", "load")  # wait for the deck to be parsed
@@ -76,13 +76,9 @@ class Worker:
             self.proc.stdin.flush()
         except (BrokenPipeError, OSError):
             raise SimulationError(f"{self.name}: ngspice worker died before {what}")
-        out, t_end = [], time.time() + self.timeout
+        out = []
         while True:
-            try:
-                line = self.lines.get(timeout=max(0.01, t_end - time.time()))
-            except queue.Empty:
-                raise SimulationError(f"{self.name}: ngspice worker hung in {what} "
-                                      f"(> {self.timeout:.0f} s)")
+            line = self.lines.get()   # ngspice ends every task: its own iteration limits bound it
             if line is None:
                 raise SimulationError(f"{self.name}: ngspice worker died in {what}")
             if line.strip() == SENTINEL:
@@ -109,7 +105,8 @@ class Worker:
             try:
                 self.proc.stdin.write("quit\n")
                 self.proc.stdin.flush()
-                self.proc.wait(timeout=2)
+                self.proc.stdin.close()
+                self.proc.wait()
             except Exception:
                 self.proc.kill()
                 self.proc.wait()
@@ -123,10 +120,10 @@ class Pool:
     corner); a worker whose deck differs is restarted with the new one.
     """
 
-    def __init__(self, deck_for, jobs: int | None = None, timeout: float = 120.0):
+    def __init__(self, deck_for, jobs: int | None = None, exe: str | None = None):
         if jobs is not None and jobs < 1:
             raise NaptoError("--jobs must be at least 1")
-        self.deck_for, self.timeout = deck_for, timeout
+        self.deck_for, self.exe = deck_for, exe
         self.jobs = jobs or cores()
         self.workers: list = [None] * self.jobs
         self.keys: list = [None] * self.jobs
@@ -136,7 +133,7 @@ class Pool:
         if self.workers[slot] is None or self.keys[slot] != key:
             if self.workers[slot] is not None:
                 self.workers[slot].close()
-            self.workers[slot] = Worker(f"w{slot}", self.deck_for(key), self.timeout)
+            self.workers[slot] = Worker(f"w{slot}", self.deck_for(key), self.exe)
             self.keys[slot] = key
         return self.workers[slot]
 
@@ -148,8 +145,8 @@ class Pool:
                 run = w.run(params, commands, what)
             except SimulationError as e:
                 if self.workers[slot] is not None and self.workers[slot].proc is not None \
-                        and self.workers[slot].proc.poll() is None and "hung" not in str(e) \
-                        and "died" not in str(e):
+                        and self.workers[slot].proc.poll() is None and "died" not in str(e) \
+                        and "garbled" not in str(e):
                     return e  # the simulation itself failed: no retry, the worker is fine
                 self.restarts += 1
                 if self.workers[slot] is not None:

@@ -37,7 +37,7 @@ def fit(cond, vcs):
     from .ngspice import run_many
     spec = apf.load_spec()
     design = apf.read_design()
-    lab = cond.full_label(spec["conditions"]["vdd"])
+    lab = cond.label
     pas, op = run_many([(f"fit_passives_{lab}", apf.passives_deck(cond, spec, design)),
                         (f"fit_op_{lab}", apf.op_deck(cond, spec, apf.fit_vcs(spec, vcs), design))])
     for r in (pas, op):
@@ -76,9 +76,8 @@ def run_fit(corner: str, vc: str) -> int:
         print("  ".join(f"{r[key] * sc:>10.4g}" for _, _, sc, key in COLUMNS))
     out = BUILD / "fit" / f"apf_{cond.label}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text(json.dumps({"block": "apf", "corner": cond.label, "points": rows}, indent=1))
-    tmp.replace(out)
+    from .files import write_whole
+    write_whole(out, json.dumps({"block": "apf", "corner": cond.label, "points": rows}, indent=1))
     png = _plot(rows, cond.label, out.with_suffix(".png"))
     print(f"wrote {out} and {png}")
     return 0
@@ -99,8 +98,5 @@ def _plot(rows, label, path):
     a2.grid(True, which="both", alpha=.3)
     fig.suptitle(f"apf fit @ {label}")
     fig.tight_layout()
-    tmp = path.with_suffix(".tmp.png")
-    fig.savefig(tmp, dpi=90)
-    plt.close(fig)
-    tmp.replace(path)
-    return path
+    from .plots import _save
+    return _save(fig, path, dpi=90)

@@ -35,14 +35,12 @@ def _tool(exe: str) -> str:
     return path
 
 
-def _magic(script: Path, work: Path, env: dict, marker: str, log: str, timeout=900) -> str:
+def _magic(script: Path, work: Path, env: dict, marker: str, log: str) -> str:
+    from .ngspice import tool_env
     rc = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     cmd = [_tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(script)]
-    try:
-        p = subprocess.run(cmd, cwd=work, env={**os.environ, **env}, capture_output=True, text=True,
-                           timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise NaptoError(f"magic {script.name} timed out after {timeout} s")
+    p = subprocess.run(cmd, cwd=work, env={**tool_env(), **env}, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     out = p.stdout + p.stderr
     (work / log).write_text(out)
     if marker not in out:
@@ -51,10 +49,19 @@ def _magic(script: Path, work: Path, env: dict, marker: str, log: str, timeout=9
     return out
 
 
+def _env() -> dict:
+    from .ngspice import tool_env
+    return tool_env()
+
+
+def cores() -> int:
+    from .engine import cores as _cores
+    return _cores()
+
+
 def _write_json(path: Path, data: dict):
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps(data, indent=1))
-    tmp.replace(path)
+    from .files import write_whole
+    write_whole(path, json.dumps(data, indent=1))
 
 
 # ---------------------------------------------------------------------- gds
@@ -91,7 +98,7 @@ def render(work: Path | None = None, png: Path | None = None, width: int = 900) 
     png = png or work / "apf.png"
     p = subprocess.run([_tool("klayout"), "-zz", "-rd", f"gds={work / 'apf.gds'}", "-rd", f"png={png}",
                         "-rd", f"width={width}", "-r", str(SRC / "render.py")],
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL, env=_env())
     if p.returncode != 0 or not png.is_file():
         raise NaptoError(f"klayout could not render {work / 'apf.gds'}")
     return png
@@ -113,8 +120,8 @@ def drc(work: Path | None = None) -> dict:
         rep.unlink()
     cmd = [_tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={work / 'apf.gds'}",
            "-rd", "top_cell=apf", "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1",
-           "-rd", "offgrid=1"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=1800)
+           "-rd", "offgrid=1", "-rd", f"thr={cores()}"]   # threads: this run's core budget
+    p = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=_env())
     (work / "drc_klayout.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not rep.is_file():
         raise NaptoError(f"KLayout DRC failed (see {work / 'drc_klayout.log'})")
@@ -171,7 +178,8 @@ def lvs(work: Path | None = None, netlist: Path = NETLIST, params: Path = PARAMS
     setup = pdk_root() / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
     rpt = work / "lvs.rpt"
     p = subprocess.run([_tool("netgen"), "-batch", "lvs", f"{work / 'apf.lvs.spice'} apf", f"{ref} apf",
-                        str(setup), str(rpt)], capture_output=True, text=True, timeout=600, cwd=work)
+                        str(setup), str(rpt)], capture_output=True, text=True, cwd=work,
+                       stdin=subprocess.DEVNULL, env=_env())
     log = p.stdout + p.stderr
     (work / "netgen.log").write_text(log)
     report = rpt.read_text() if rpt.is_file() else ""

@@ -106,9 +106,9 @@ def all_inside(stats: dict) -> bool:
 def _write(out):
     folder = BUILD / "mc"
     folder.mkdir(parents=True, exist_ok=True)
-    tmp = folder / "apf_mc.json.tmp"
-    tmp.write_text(json.dumps(out, indent=1))
-    tmp.replace(folder / "apf_mc.json")
+    from .files import write_whole
+    write_whole(folder / "apf_mc.json", json.dumps(out, indent=1))
+    from .plots import _save
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -123,8 +123,7 @@ def _write(out):
         a.set_title(f"{out['corner']}, {out['runs']} runs, seed {out['seed']}: yield {s['yield'] * 100:.0f} %",
                     fontsize=8)
         fig.tight_layout()
-        fig.savefig(folder / f"apf_mc_{rid}.png", dpi=80)
-        plt.close(fig)
+        _save(fig, folder / f"apf_mc_{rid}.png", dpi=80)
 
 
 def print_table(out) -> bool:

@@ -1,14 +1,17 @@
 """Run ngspice decks in batch and read back their results.
 
 One runner for every command: a deck is composed from the trimmed model include,
-the block netlist, a settings block and a bench file, written under build/run/,
-and run as `ngspice -b`.  Benches report scalars as lines
+the block netlist, a settings block and a bench file, written into a new folder of
+this process's own (napto.files.run_folder), and run as `ngspice -b` with one thread
+and the iteration limits of LIMITS: a run is bounded by counts (iterations, steps,
+the transient's simulated length), never by seconds.  Benches report scalars as lines
 ``RES key=value key=value ...`` and curves with ``wrdata``.  Anything that is
 not a clean run (non-zero exit, an error line, a convergence failure, a
 missing RES line) raises SimulationError: it is never read as a number.
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
@@ -18,9 +21,18 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import NaptoError, SimulationError
+from .files import run_folder
 from .pdk import BUILD, REPO, trimmed_include
 
 SPICEINIT = REPO / "blocks" / ".spiceinit"
+# ngspice's own count limits, stated in every deck: Newton iterations of an operating point
+# (itl1), of a DC sweep point (itl2) and of a transient time point (itl4); gmin and source
+# stepping (1: ngspice's adaptive stepping, itself bounded). A run that exceeds them stops with
+# "no convergence" or "timestep too small", which the runner reports as a failed simulation.
+LIMITS = {"itl1": 100, "itl2": 50, "itl4": 10, "gminsteps": 1, "srcsteps": 1}
+# the seed of a deck on a local-mismatch corner (<proc>_mm) unless the caller states another
+# (the spec files state it too: conditions.mm_seed); without it ngspice seeds from its process id
+MM_SEED = 1
 FATAL = re.compile(r"(no convergence|timestep too small|singular matrix|"
                    r"simulation\(s\) aborted|fatal error|out of bounds|could not find|unknown subckt|"
                    r"^error|\berror:)", re.I | re.M)
@@ -75,7 +87,8 @@ def header(block_netlist: Path, title: str, corner: str, temp: float, params: di
     trimmed include (the slow, naive way; used by the engine benchmark)."""
     from .pdk import full_library as _full
     models = f'.lib "{_full()}" {corner}' if full_library else f'.include "{trimmed_include(corner)}"'
-    lines = [f"* napto: {title}, corner {corner}, {temp} C", models]
+    lines = [f"* napto: {title}, corner {corner}, {temp} C", models,
+             ".options " + " ".join(f"{k}={v}" for k, v in LIMITS.items())]
     if sizes is not None:
         lines.append(f'.include "{sizes}"')
     lines += [f'.include "{block_netlist}"', f".temp {temp}"]
@@ -85,13 +98,18 @@ def header(block_netlist: Path, title: str, corner: str, temp: float, params: di
 
 def compose(block_netlist: Path, bench: Path, corner: str, temp: float,
             params: dict, settings: dict, fixture: Path | None = None,
-            sizes: Path | None = None, pre: list | None = None, bench_edit=None) -> str:
-    """The text of a runnable deck (*pre*: control commands run first, e.g. pre_osdi)."""
+            sizes: Path | None = None, pre: list | None = None, bench_edit=None,
+            seed: int | None = None) -> str:
+    """The text of a runnable deck (*pre*: control commands run first, e.g. pre_osdi). On a
+    local-mismatch corner the circuit is re-read with a stated seed (*seed*, else MM_SEED)
+    before any analysis, so the sample is the same on every run."""
     lines = header(block_netlist, f"{bench.stem} of {block_netlist.stem}", corner, temp, params, sizes)
     if fixture is not None:
         lines.append(f'.include "{fixture}"')
     lines.append(".control")
     lines += list(pre or [])
+    if corner.endswith("_mm"):
+        lines += [f"setseed {MM_SEED if seed is None else seed}", "mc_source"]
     lines += [f"set {k} = {_fmt(v)}" for k, v in settings.items()]
     lines.append(".endc")
     text = bench.read_text()
@@ -126,20 +144,23 @@ def _parse_records(log: str) -> list:
     return recs
 
 
-def run_deck(name: str, text: str, timeout: float = 300.0) -> Run:
-    """Write *text* to build/run/<name>/deck.spice, run it, check it, parse it."""
-    folder = BUILD / "run" / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+def tool_env() -> dict:
+    """The environment napto's tools run in: HOME is a folder of napto's own under build/, so no
+    tool reads or writes the user's dotfiles (ngspice's ~/.spiceinit, xschem's ~/.xschem, ...)."""
+    home = BUILD / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    return {**os.environ, "HOME": str(home), "OMP_NUM_THREADS": "1"}
+
+
+def run_deck(name: str, text: str) -> Run:
+    """Write *text* to a new run folder (deck.spice, beside the shared .spiceinit), run it,
+    check it, parse it."""
+    folder = run_folder(name)
     (folder / "deck.spice").write_text(text)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     t0 = time.time()
-    try:
-        p = subprocess.run([ngspice_exe(), "-b", "deck.spice"], cwd=folder, capture_output=True,
-                           text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice did not finish within {timeout:.0f} s")
+    p = subprocess.run([ngspice_exe(), "-b", "deck.spice"], cwd=folder, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL, env=tool_env())
     log = p.stdout + p.stderr
     (folder / "ngspice.log").write_text(log)
     run = Run(name, folder, _parse_records(log), log, time.time() - t0, deck_params(text))

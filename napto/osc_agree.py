@@ -11,15 +11,13 @@ import re
 
 from .errors import SimulationError
 from .ngspice import compose, run_many
-from .pdk import BUILD
+from .files import run_folder
 from .veriloga import compile_va, wrapper
 
 # the agreement needs only the frequency: a shorter record than the spec's benches (20 us), as
 # the extracted sections make each step costly. Start-up is under 6 us at every corner measured,
 # schematic or extracted sections (ss, VC 0.9, extracted: 6.0 us; docs/osc-analysis.md s.10)
 STARTUP_ALLOWANCE = 10e-6   # s
-TRAN_TIMEOUT = 900.0        # s: with the extracted sections one transient runs about 70 s alone, and
-                            # several times that beside a dozen others (the runner's 300 s was passed)
 CYCLES = 10
 
 
@@ -36,7 +34,7 @@ def va_netlist(lab: str, vc: float, apf_params: dict, amp_params: dict):
     """(netlist path, OSDI files) of the oscillator's Verilog-A view at one condition and VC."""
     from .blocks import apf, osc
     osdi = [compile_va(apf.BLOCK / "veriloga" / "apf.va"), compile_va(osc.BLOCK / "veriloga" / "osc_amp.va")]
-    folder = BUILD / "veriloga"
+    folder = run_folder(f"osc_va_{lab}_vc{vc:g}")
     tag = f"{lab}_vc{vc:g}"
     a = wrapper("apf", [["VDD", "VSS", "IN", "VC", "OUT"], ["VDD", "VSS", "IN", "OUT", "VC"]],
                 "apf_va", apf_params, folder / f"osc_apf_va_{tag}.spice")
@@ -73,7 +71,7 @@ def compare(conds, short: bool, design, progress=None, vcs=None, model_scale=Non
     cycles = CYCLES
     netlist = osc.NETLIST
     if design.netlist != apf.NETLIST:
-        netlist = osc.with_sections(design.netlist, BUILD / "agree" / "osc_with_extracted_apf.spice")
+        netlist = osc.with_sections(design.netlist, run_folder("osc_with_extracted_apf") / "osc.spice")
     jobs = []
     for cond in conds:
         lab = cond.label
@@ -111,10 +109,8 @@ def compare(conds, short: bool, design, progress=None, vcs=None, model_scale=Non
     for cond, v, pred, amp, vap in setups:
         tstop, tstep = osc.tran_times(spec, cycles, pred["f0"], STARTUP_ALLOWANCE)
         net, osdi = va_netlist(cond.label, v, vap, amp)
-        tran += [(f"oscagree_tran_{cond.label}_{v:g}", osc.tran_deck(cond, spec, v, tstop, tstep, netlist),
-                  TRAN_TIMEOUT),
-                 (f"oscagree_va_{cond.label}_{v:g}", va_tran_deck(cond, spec, v, net, osdi, tstop, tstep),
-                  TRAN_TIMEOUT)]
+        tran += [(f"oscagree_tran_{cond.label}_{v:g}", osc.tran_deck(cond, spec, v, tstop, tstep, netlist)),
+                 (f"oscagree_va_{cond.label}_{v:g}", va_tran_deck(cond, spec, v, net, osdi, tstop, tstep))]
     truns = iter(run_many(tran, progress=progress))
     for cond, v, pred, amp, vap in setups:
         tr, va = next(truns), next(truns)

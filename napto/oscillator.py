@@ -58,7 +58,5 @@ def _plot(m, vc, lab, path):
     fig.suptitle(f"osc @ {lab}, VC = {vc:g} V: {m['f0'] / 1e6:.3g} MHz, quadrature error {m['qerr']:.1f} deg",
                  fontsize=9)
     fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
-    return path
+    from .plots import _save
+    return _save(fig, path, dpi=80)

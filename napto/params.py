@@ -24,11 +24,7 @@ def read(path: Path) -> dict:
 
 
 def write(path: Path, values: dict, header: str) -> Path:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    from .files import write_whole
     lines = [f"* {ln}" for ln in header.splitlines()]
     lines += [f".param {k}={v:.6g}" for k, v in values.items()]
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text("\n".join(lines) + "\n")
-    tmp.replace(path)
-    return path
+    return write_whole(path, "\n".join(lines) + "\n")

@@ -9,6 +9,7 @@ committed.
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 from pathlib import Path
@@ -31,11 +32,19 @@ CORNER_MEANING = {
 FETS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt", "sky130_fd_pr__pfet_01v8_lvt")
 RES_WRAPPERS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 
+TRIM_VERSION = "2"   # what trimmed_include takes from the kit: change it when that changes
+
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
 
 
+KIT = "sky130A"   # the one process kit napto's blocks are drawn on
+
+
 def pdk_root() -> Path:
+    kit = os.environ.get("PDK", KIT)
+    if kit != KIT:
+        raise NaptoError(f"PDK={kit}: napto's blocks are drawn on {KIT} only (unset PDK or set PDK={KIT})")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise NaptoError("PDK_ROOT is not set: point it at the folder that holds sky130A")
@@ -71,18 +80,30 @@ def _subckt(text: str, name: str) -> str:
     return m.group(0)
 
 
+_TRIMMED: dict = {}
+
+
 def trimmed_include(corner: str) -> Path:
-    """Return the path of the trimmed include for *corner*, generating it if stale."""
+    """Return the path of the trimmed include for *corner*, generating it when its inputs changed.
+
+    Its name carries a content key of what it is made from (the kit's library, FET and resistor
+    model files, and what this generator takes from them), so a changed input makes a new file;
+    it is written under a unique temporary name and renamed, so processes never collide."""
     check_corner(corner)
+    if corner in _TRIMMED and _TRIMMED[corner].is_file():
+        return _TRIMMED[corner]
     lib = full_library()
     cont = lib.parent / "continuous"
-    out = BUILD / "models" / f"sky130_{corner}.spice"
-    if out.is_file() and out.stat().st_mtime >= lib.stat().st_mtime:
+    res_path = lib.parent / "rescap" / "sky130_fd_pr__model__res.model.spice"
+    lib_text, fet_text, res_model = lib.read_text(), (cont / "models_fet.spice").read_text(), res_path.read_text()
+    key = hashlib.sha256("\0".join([lib_text, fet_text, res_model, corner, repr(FETS), repr(RES_WRAPPERS),
+                                     TRIM_VERSION]).encode()).hexdigest()[:12]
+    out = BUILD / "models" / f"sky130_{corner}_{key}.spice"
+    if out.is_file():
+        _TRIMMED[corner] = out
         return out
-    lines = [f"* napto trimmed SKY130 model include, corner {corner}, generated from {lib}"]
-    fet_text = (cont / "models_fet.spice").read_text()
-    res_model = (lib.parent / "rescap" / "sky130_fd_pr__model__res.model.spice").read_text()
-    for line in _lib_section(lib.read_text(), corner):
+    lines = [f"* napto trimmed SKY130 model include, corner {corner}, generated from {lib} (key {key})"]
+    for line in _lib_section(lib_text, corner):
         s = line.strip()
         if s.startswith(".param"):
             lines.append(s)
@@ -96,8 +117,6 @@ def trimmed_include(corner: str) -> Path:
                 lines.append(f'.include "{cont / fname}"')
     lines += [_subckt(res_model, f"sky130_fd_pr__res_high_po_{w}") for w in RES_WRAPPERS]
     lines += [_subckt(res_model, f"sky130_fd_pr__res_xhigh_po_{w}") for w in RES_WRAPPERS]
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text("\n".join(lines) + "\n")
-    tmp.replace(out)
+    from .files import write_whole
+    _TRIMMED[corner] = write_whole(out, "\n".join(lines) + "\n")
     return out

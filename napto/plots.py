@@ -14,9 +14,9 @@ def _plt():
 
 
 def _save(fig, path: Path, dpi=80):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.stem + ".tmp.png")
-    fig.savefig(tmp, dpi=dpi)
+    from .files import temp_beside
+    tmp = temp_beside(path)
+    fig.savefig(tmp, dpi=dpi, format=path.suffix[1:] or "png")
     tmp.replace(path)
     _plt().close(fig)
     return path

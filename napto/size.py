@@ -318,7 +318,8 @@ def _report(ev, space, history, best, moo, seconds, seed) -> int:
                "unmet": unmet, "never_met": never,
                "history": [{"params": h["params"], "score": h["score"], **({"objectives": h["objectives"]}
                             if "objectives" in h else {})} for h in history]}
-    (out / "size.json").write_text(json.dumps(summary, indent=1, default=float))
+    from .files import write_whole
+    write_whole(out / "size.json", json.dumps(summary, indent=1, default=float))
     png = _plot(history, moo, out / ("pareto.png" if moo else "history.png"))
     print(f"wrote {pfile}, {out / 'size.json'} and {png}")
     return 0
@@ -344,7 +345,5 @@ def _plot(history, moo, path):
         a.set_xlabel("trial"); a.set_ylabel("spec violation score"); a.legend(fontsize=7)
     a.grid(True, which="both", alpha=.3)
     fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
-    return path
+    from .plots import _save
+    return _save(fig, path, dpi=80)

@@ -347,9 +347,7 @@ def run_unmet(blocks: str | None = None, build: Path | None = None) -> int:
     print(text)
     out = (build or BUILD) / "unmet"
     out.mkdir(parents=True, exist_ok=True)
-    for name, body in (("unmet.txt", text + "\n"),
-                       ("unmet.json", json.dumps([e.as_dict() for e in entries], indent=1))):
-        tmp = out / (name + ".tmp")
-        tmp.write_text(body)
-        tmp.replace(out / name)
+    from .files import write_whole
+    write_whole(out / "unmet.txt", text + "\n")
+    write_whole(out / "unmet.json", json.dumps([e.as_dict() for e in entries], indent=1))
     return 1 if entries else 0

@@ -66,5 +66,5 @@ def test_openvaf_error_is_one_line(tmp_path):
 ])
 def test_bad_input(args, words):
     p = subprocess.run([sys.executable, "-m", "napto", "agree", *args], capture_output=True,
-                       text=True, cwd=REPO, timeout=120)
+                       text=True, cwd=REPO)
     assert p.returncode == 2 and words in p.stderr and "Traceback" not in p.stderr

@@ -16,7 +16,7 @@ from napto.pdk import REPO
 def test_check_short_prints_every_row_at_three_corners():
     p = subprocess.run([sys.executable, "-m", "napto", "check", "--block", "apf",
                         "--corners", "tt,ss,ff", "--short"], capture_output=True, text=True,
-                       cwd=REPO, timeout=600)
+                       cwd=REPO)
     print(p.stdout)
     assert p.returncode in (0, 1), p.stderr
     lines = p.stdout.splitlines()

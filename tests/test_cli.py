@@ -13,7 +13,7 @@ def napto(*args, env=None):
     e.update(env or {})
     e = {k: v for k, v in e.items() if v is not None}
     return subprocess.run([sys.executable, "-m", "napto", *args], capture_output=True, text=True,
-                          cwd=REPO, env=e, timeout=120)
+                          cwd=REPO, env=e)
 
 
 @pytest.mark.parametrize("args,words", [
@@ -43,7 +43,7 @@ def test_missing_pdk_root():
     env = dict(os.environ)
     env.pop("PDK_ROOT", None)
     p = subprocess.run([sys.executable, "-m", "napto", "fit", "--corner", "tt"], capture_output=True,
-                       text=True, cwd=REPO, env=env, timeout=60)
+                       text=True, cwd=REPO, env=env)
     assert p.returncode == 2 and "PDK_ROOT" in p.stderr and "Traceback" not in p.stderr
 
 

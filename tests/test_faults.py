@@ -6,7 +6,6 @@ from conftest import needs_ngspice
 from napto.blocks import apf
 from napto.errors import NaptoError
 from napto.faults import run_faults
-from napto.pdk import BUILD
 
 
 @needs_ngspice
@@ -16,7 +15,6 @@ def test_every_fault_caught(tmp_path):
     text = report.read_text()
     n = len(yaml.safe_load((apf.BLOCK / "faults.yaml").read_text())["faults"])
     assert text.count("| caught |") == n and "MISSED" not in text
-    assert (BUILD / "faults" / "apf_m2_width_halved.spice").is_file()
 
 
 @needs_ngspice

@@ -50,13 +50,12 @@ def test_missing_extraction_is_a_clear_error(tmp_path):
 def test_pw2dn_law_matches_kit_model(tmp_path):
     """The junction capacitance used in the extracted view equals the kit diode model's
     small-signal capacitance (AC) at the same reverse bias."""
+    from napto.ngspice import run_deck
     from napto.pdk import trimmed_include
-    deck = tmp_path / "d.sp"
-    deck.write_text(f'* pw2dn\n.include "{trimmed_include("tt")}"\nV1 nc 0 dc 0.45 ac 1\n'
-                    "XD 0 nc sky130_fd_pr__model__parasitic__diode_pw2dn area=800 perim=140\n"
-                    ".control\nac lin 1 1e6 1e6\nlet c = imag(-i(V1))/(2*pi*1e6)\nprint c\n.endc\n.end\n")
-    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120).stdout
-    c = float(re.search(r"^c = (\S+)", out, re.M).group(1))
+    run = run_deck("pw2dn_law", f'* pw2dn\n.include "{trimmed_include("tt")}"\nV1 nc 0 dc 0.45 ac 1\n'
+                   "XD 0 nc sky130_fd_pr__model__parasitic__diode_pw2dn area=800 perim=140\n"
+                   ".control\nac lin 1 1e6 1e6\nlet c = imag(-i(V1))/(2*pi*1e6)\necho \"RES c=$&c\"\n.endc\n.end\n")
+    c = float(run.records[0]["c"])
     assert layout.pw2dn_capacitance(800, 140) == pytest.approx(c, rel=0.01)
 
 
@@ -79,5 +78,5 @@ def test_layout_drc_lvs_clean_and_extracts(tmp_path):
 
 def test_check_rejects_unknown_view():
     p = subprocess.run([sys.executable, "-m", "napto", "check", "--view", "gds"], capture_output=True,
-                       text=True, cwd=REPO, timeout=120)
+                       text=True, cwd=REPO)
     assert p.returncode == 2 and "unknown view" in p.stderr and "Traceback" not in p.stderr

@@ -101,7 +101,7 @@ def test_supply_corners_are_plus_minus_five_percent_and_keyed_apart():
         conds = parse_list(",".join(c["corners_full"]), c["vdd"])
         supplies = {k.vdd for k in conds}
         assert supplies <= {0.9, 0.855, 0.945} and {0.855, 0.945} <= supplies
-        labels = [k.full_label(c["vdd"]) for k in conds]
+        labels = [k.label for k in conds]   # the key of every result and run
         assert len(set(labels)) == len(labels)
 
 

@@ -1,24 +1,31 @@
 """The committed netlist is what xschem makes of the schematic, and holds only kit devices."""
-import shutil
+import re
 import subprocess
 
 import pytest
 
 from napto.blocks import apf
 from napto.netlist import read_subckt
+from napto.pdk import REPO
 
 KIT = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt",
        "sky130_fd_pr__res_high_po_1p41", "sky130_fd_pr__cap_mim_m3_1")
 
 
-@pytest.mark.skipif(not shutil.which("xschem"), reason="xschem is needed")
-def test_netlist_is_xschem_output(tmp_path):
-    subprocess.run(["make", "-s", "-C", str(apf.BLOCK), "-B", "netlist",
-                    f"OUT={tmp_path}", "--no-print-directory"], check=True, capture_output=True)
-    # make -B rewrote apf.spice in place: git must see no change
-    diff = subprocess.run(["git", "diff", "--exit-code", "--", str(apf.NETLIST)],
-                          cwd=apf.BLOCK, capture_output=True, text=True)
+@pytest.mark.parametrize("block", ["apf", "osc"])
+def test_netlist_is_xschem_output(tmp_path, block):
+    """The committed netlist is what `make netlist` makes of the schematic (with an empty HOME of
+    its own), and it holds no absolute path."""
+    folder = apf.BLOCK.parent / block
+    netlist = folder / f"{block}.spice"
+    subprocess.run(["make", "-s", "-C", str(folder), "-B", "netlist", f"OUT={tmp_path}",
+                    "--no-print-directory"], check=True, capture_output=True, stdin=subprocess.DEVNULL)
+    # make -B rewrote the netlist in place: git must see no change
+    diff = subprocess.run(["git", "diff", "--exit-code", "--", str(netlist)],
+                          cwd=folder, capture_output=True, text=True)
     assert diff.returncode == 0, diff.stdout
+    text = netlist.read_text()
+    assert str(REPO) not in text and not re.search(r"^\*\* sym_path: /", text, re.M)
 
 
 def test_only_real_kit_devices():

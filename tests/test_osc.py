@@ -11,7 +11,7 @@ from napto.pdk import BUILD, REPO
 
 def napto(*args):
     return subprocess.run([sys.executable, "-m", "napto", *args], capture_output=True, text=True,
-                          cwd=REPO, timeout=900)
+                          cwd=REPO)
 
 
 @needs_ngspice

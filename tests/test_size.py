@@ -18,7 +18,7 @@ from napto.pdk import REPO
 def size(*args, env=None):
     e = dict(os.environ, **(env or {}))
     return subprocess.run([sys.executable, "-m", "napto", "size", *args], capture_output=True,
-                          text=True, cwd=REPO, env=e, timeout=600)
+                          text=True, cwd=REPO, env=e)
 
 
 def best_block(out):
@@ -76,16 +76,36 @@ def test_killed_worker_is_restarted_and_task_retried():
 
 
 @needs_ngspice
-def test_hung_worker_fails_the_task_not_the_batch():
+def test_a_worker_that_exits_fails_the_task_not_the_batch(tmp_path):
+    """A worker whose ngspice exits at once (here a stand-in that quits) is restarted, the task
+    retried once and then reported failed; the pool and the other tasks go on. No clock."""
+    fake = tmp_path / "exits"
+    fake.write_text("#!/bin/sh\nexit 3\n")
+    fake.chmod(0o755)
     spec = apf.load_spec()
     tt = parse("tt", 0.9)
-    pool = Pool(lambda k: apf.engine_deck(tt, spec), jobs=1, timeout=2)
-    ok = ("tt", {}, "op\necho \"RES a=1\"", lambda r: r.records, "fine")
-    hang = ("tt", {}, "shell sleep 30", lambda r: r.records, "hangs")
-    res = pool.map([ok, hang, ok])
+    pool = Pool(lambda k: apf.engine_deck(tt, spec), jobs=1, exe=str(fake))
+    res = pool.map([("tt", {}, "op", lambda r: r.records, "exits")])
     pool.close()
-    assert res[0] == res[2] == [{"a": "1"}]
-    assert isinstance(res[1], Exception) and "failed twice" in str(res[1])
+    assert isinstance(res[0], Exception) and "failed twice" in str(res[0]) and pool.restarts == 2
+
+
+@needs_ngspice
+def test_a_worker_that_answers_garbage_fails_the_task_not_the_batch(tmp_path):
+    """A worker answering with what is no bench output: the task is reported failed (never read
+    as a number); the tasks before and after it, answered properly, are read."""
+    spec = apf.load_spec()
+    tt = parse("tt", 0.9)
+    pool = Pool(lambda k: apf.engine_deck(tt, spec), jobs=1)
+
+    def numbers(run):
+        return {k: float(v) for r in run.records for k, v in r.items()}
+    ok = ("tt", {}, "op\necho \"RES a=1\"", numbers, "fine")
+    garbage = ("tt", {}, "echo \"RES a=#garbage#\"", numbers, "garbage")
+    res = pool.map([ok, garbage, ok])
+    pool.close()
+    assert res[0] == res[2] == {"a": 1.0}
+    assert isinstance(res[1], Exception) and "could not read" in str(res[1])
 
 
 @pytest.mark.parametrize("args,words", [

@@ -12,7 +12,8 @@ VC     ?= 0.7
 ROOT   := $(abspath ../..)
 .PHONY: loopgain
 loopgain:
-	mkdir -p $(ROOT)/build/osc
-	$(ROOT)/.venv/bin/python -c "from napto.pdk import trimmed_include; trimmed_include('$(CORNER)')"
-	sed -e 's/CORNER/$(CORNER)/' -e 's/VCV/$(VC)/' bench/loopgain.spice > $(ROOT)/build/osc/loopgain_$(CORNER)_$(VC).spice
-	cd $(ROOT)/build/osc && ngspice -b loopgain_$(CORNER)_$(VC).spice 2>&1 | grep -E '^(f0|loop_gain|s1_deg|b_deg|s2_deg|g_deg) '
+	@d=$$(mkdir -p $(ROOT)/build/run && mktemp -d $(ROOT)/build/run/loopgain-XXXXXX) && \
+	m=$$($(ROOT)/.venv/bin/python -c "from napto.pdk import trimmed_include; print(trimmed_include('$(CORNER)'))") && \
+	sed -e "s|MODELS|$$m|" -e 's|ROOT|$(ROOT)|' -e 's/VCV/$(VC)/' bench/loopgain.spice > $$d/deck.spice && \
+	cp $(ROOT)/blocks/.spiceinit $$d/ && \
+	cd $$d && HOME=$$d ngspice -b deck.spice 2>&1 | grep -E '^(f0|loop_gain|s1_deg|b_deg|s2_deg|g_deg) '

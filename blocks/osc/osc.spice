@@ -12,7 +12,7 @@ XG VDD VSS RG OUTQ A1 RG VC AGC osc_amp
 .ends
 
 * expanding   symbol:  apf/apf.sym # of pins=5
-** sym_path: /work/main/blocks/apf/apf.sym
+** sym_path: blocks/apf/apf.sym
 ** generated from osc.sch by `make netlist` (xschem): do not edit
 .subckt apf VDD VSS IN VC OUT
 *.iopin VDD
@@ -61,7 +61,7 @@ XRD_2 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
 
 
 * expanding   symbol:  osc/osc_amp.sym # of pins=8
-** sym_path: /work/main/blocks/osc/osc_amp.sym
+** sym_path: blocks/osc/osc_amp.sym
 ** generated from osc.sch by `make netlist` (xschem): do not edit
 .subckt osc_amp VDD VSS INP INN OUT REF VC AGC
 *.iopin VDD
@@ -183,7 +183,7 @@ XCNB1 NB1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 
 
 * expanding   symbol:  osc/osc_bias.sym # of pins=4
-** sym_path: /work/main/blocks/osc/osc_bias.sym
+** sym_path: blocks/osc/osc_bias.sym
 ** generated from osc.sch by `make netlist` (xschem): do not edit
 .subckt osc_bias VDD VSS NB VB
 *.iopin VDD

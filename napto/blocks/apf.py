@@ -315,16 +315,18 @@ def characterise(conds: list, spec: dict, short: bool, progress=None, params_fil
     vcs = vc_grid(spec, short)
     jobs = []
     for c in conds:
-        lab = c.full_label(spec["conditions"]["vdd"])
+        lab = c.label
         jobs += [(f"apf_passives_{lab}", passives_deck(c, spec, design)),
                  (f"apf_op_{lab}", op_deck(c, spec, vcs, design)),
                  (f"apf_ac_{lab}", ac_deck(c, spec, vcs, design)),
                  (f"apf_noise_{lab}", noise_deck(c, spec, vcs, design))]
     runs = run_many(jobs, progress=progress)
-    results, fits, thd_jobs = {}, {}, []
+    results, fits, thd_jobs, folders = {}, {}, [], {}
     for i, c in enumerate(conds):
-        lab = c.full_label(spec["conditions"]["vdd"])
+        lab = c.label
         res, pts = condition_results(*runs[4 * i: 4 * i + 4], design, spec)
+        ac = runs[4 * i + 2]
+        folders[lab] = {"ac": ac.folder} if isinstance(ac, Run) else {}
         results[lab] = res
         if pts:
             fits[lab] = pts
@@ -336,9 +338,12 @@ def characterise(conds: list, spec: dict, short: bool, progress=None, params_fil
     if thd_jobs:
         for (lab, _), r in zip(thd_jobs, run_many([j for _, j in thd_jobs], progress=progress)):
             results[lab]["thd"] = r if isinstance(r, Exception) else _from_thd(r, spec, short)
+            if isinstance(r, Run):
+                folders[lab]["thd"] = r.folder
             if isinstance(r, Run) and isinstance(results[lab].get("vdd"), list):
                 results[lab]["vdd"] = results[lab]["vdd"] + supplies([r])
     results["_fits"] = fits
+    results["_folders"] = folders   # each condition's AC and THD run folders (curves for plots)
     return results
 
 

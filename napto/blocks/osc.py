@@ -160,9 +160,8 @@ def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
     design = apf.read_design(params_file)
     aspec = apf.load_spec()
     jobs, index = [], {}
-    key = lambda cond: cond.full_label(c["vdd"])  # noqa: E731  (process, temperature and supply)
     for cond in conds:
-        lab = key(cond)
+        lab = cond.label
         index[lab] = len(jobs)
         jobs += [(f"osc_passives_{lab}", apf.passives_deck(cond, aspec, design)),
                  (f"osc_fitop_{lab}", apf.op_deck(cond, aspec, apf.fit_vcs(aspec, vcs), design)),
@@ -173,7 +172,7 @@ def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
     runs = run_many(jobs, progress=progress)
     results, per_vc, tran_jobs = {}, {}, []
     for cond in conds:
-        lab = key(cond)
+        lab = cond.label
         i = index[lab]
         pas, op, slave, vcr = runs[i:i + 4]
         loops = runs[i + 4:i + 4 + len(vcs)]
@@ -204,11 +203,11 @@ def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
     mm_vc, n_mm = c["mismatch_vc"], c["mismatch_samples_short" if short else "mismatch_samples"]
     mm_jobs = []
     for cond in conds:
-        pred = per_vc.get(key(cond), {}).get(mm_vc, {}).get("pred")
+        pred = per_vc.get(cond.label, {}).get(mm_vc, {}).get("pred")
         if pred is None:
             continue
         times = tran_times(spec, MIN_CYCLES, pred["f0"], c["mismatch_allowance"])
-        mm_jobs += [(key(cond), (f"osc_mm_{key(cond)}_{k}", tran_deck(cond, spec, mm_vc, *times, mismatch_seed=k)))
+        mm_jobs += [(cond.label, (f"osc_mm_{cond.label}_{k}", tran_deck(cond, spec, mm_vc, *times, mismatch_seed=k)))
                     for k in range(1, n_mm + 1)]
     truns = run_many([j for _, j in tran_jobs] + [j for _, j in mm_jobs], progress=progress)
     mm_runs, truns = truns[len(tran_jobs):], truns[:len(tran_jobs)]

@@ -2,10 +2,11 @@
 * G's output loaded by a third section as S1 loads it; prints each 0-deg crossing (up to four: the
 * coupling corners' slow mode, the main mode, a parasitic mode above the band) with the loop gain
 * and each element's phase there. The main mode is where B and G lag least.
-* Run from build/osc by `make -C blocks/osc loopgain CORNER=ss VC=0.7`.
-.include "../models/sky130_CORNER.spice"
-.include "../../blocks/apf/apf_params.spice"
-.include "../../blocks/osc/osc.spice"
+* Run in a run folder of its own by `make -C blocks/osc loopgain CORNER=ss VC=0.7` (MODELS and ROOT
+* are put in by the Makefile: the trimmed model include and the repository).
+.include "MODELS"
+.include "ROOT/blocks/apf/apf_params.spice"
+.include "ROOT/blocks/osc/osc.spice"
 VDD vdd 0 0.9
 VSS vss 0 0
 VC vc 0 VCV

@@ -130,7 +130,7 @@ per-corner model include is generated under `build/models/` at run time.
   writes and that are committed (`docs/reports/*_full.json`); values are judged again against
   the spec's limits. It exits 0 when the list is empty, 1 when it is not, 2 on an error (a
   results file missing or not whole). `make unmet` runs it.
-- `faults` builds the planted faults of `blocks/apf/faults.yaml` under `build/faults/` and shows
+- `faults` builds the planted faults of `blocks/apf/faults.yaml` in run folders of their own (under `build/run/`) and shows
   each is caught by the check named for it (a spec row, LVS, or a DRC rule), for the right
   reason; netlist faults and layout faults (R1 unit shorted, VCR gate open, MiM spacing cut,
   M2's source drop open, deep n-well left out); report in `docs/faults.md`.
