@@ -12,10 +12,22 @@ Electronically Tunable MOSFET-C Voltage-Mode First-Order All-Pass Filter Design*
                  # section (schematic and extracted) at tt, ss, ff and writes docs/datasheet/apf.md
     make test    # the test suite; .ci/run calls exactly this
 
-Needs what the machine already has: python3 (3.11+), ngspice, xschem, Magic, netgen, KLayout,
-OpenVAF, and the sky130A kit under
-`$PDK_ROOT` (default `/opt/pdk`). Nothing of the kit is copied into the repository: a trimmed
-per-corner model include is generated under `build/models/` at run time.
+Needs python3 (3.11+), ngspice, xschem, Magic, netgen, KLayout, OpenVAF, and the sky130A kit
+under `$PDK_ROOT` (default `/opt/pdk`; `PDK`, if set, must be `sky130A`). `.ci/run` installs from
+Debian's packages whatever of these is missing and a package exists for; OpenVAF and the kit come
+from no registry, so a machine without them gets one line saying so. Nothing of the kit is copied
+into the repository: a trimmed per-corner model include is generated under `build/models/` at run
+time, named by a content key of the kit files it is made from.
+
+How runs are kept apart: each napto process owns a folder under `build/run/` and every ngspice
+deck, engine worker and planted fault gets a new folder inside it, so two commands in one
+checkout (a designer's check beside a helper's faults run) never share a deck. Reports, models
+and compiled Verilog-A are written whole under unique temporary names and renamed. Every deck
+states ngspice's iteration limits (`itl1`, `itl2`, `itl4`, gmin and source stepping) and runs one
+thread; no limit anywhere is in seconds (a run that exceeds a count is reported failed). A deck
+on a local-mismatch corner (`tt_mm`, ...) is re-read with the spec's stated seed (`mm_seed`).
+The tools run with HOME under `build/home/`, so none reads or writes your dotfiles; `make clean`
+removes all of `build/`.
 
 ## Where things are
 
