@@ -99,7 +99,7 @@ def _deck(bench: str, cond, spec: dict, settings: dict, design: "Design", fixtur
         from ..layout import retarget_probes
         edit = lambda text: retarget_probes(text, design.probes)  # noqa: E731
     return compose(design.netlist, BENCH / f"{bench}.spice", cond.proc, cond.temp, params, settings,
-                   BENCH / fixture, design.params_file, bench_edit=edit)
+                   BENCH / fixture, design.params_file, bench_edit=edit, seed=c.get("mm_seed"))
 
 
 def passives_deck(cond, spec, design: Design) -> str:

@@ -33,13 +33,12 @@ def bench_params(cond, spec, vc):
 
 def tran_deck(cond, spec, vc, tstop, tstep, netlist=NETLIST, mismatch_seed=None) -> str:
     """The start-up transient; with *mismatch_seed*, on the corner's local-mismatch models
-    (<proc>_mm), the circuit re-read with that seed before the run."""
-    proc, edit = cond.proc, None
-    if mismatch_seed is not None:
-        proc = cond.proc + "_mm"
-        edit = lambda text: text.replace("\ntran ", f"\nsetseed {mismatch_seed}\nmc_source\ntran ", 1)  # noqa: E731
+    (<proc>_mm), the circuit re-read with that seed before the run (a _mm corner given as the
+    condition itself takes the spec's stated mm_seed)."""
+    proc = cond.proc + "_mm" if mismatch_seed is not None else cond.proc
+    seed = mismatch_seed if mismatch_seed is not None else spec["conditions"].get("mm_seed")
     return compose(netlist, BENCH / "tran.spice", proc, cond.temp, bench_params(cond, spec, vc),
-                   {"tstep": tstep, "tstop": tstop}, BENCH / "tb_osc.spice", apf.PARAMS, bench_edit=edit)
+                   {"tstep": tstep, "tstop": tstop}, BENCH / "tb_osc.spice", apf.PARAMS, seed=seed)
 
 
 def loop_deck(cond, spec, vc, netlist=NETLIST) -> str:
@@ -47,7 +46,7 @@ def loop_deck(cond, spec, vc, netlist=NETLIST) -> str:
     return compose(netlist, BENCH / "loop.spice", cond.proc, cond.temp, bench_params(cond, spec, vc),
                    {"ppd": a["points_per_decade"], "fstart": a["fstart"], "fstop": a["fstop"],
                     "agc_levels": list(spec["conditions"]["agc_levels"])},
-                   BENCH / "tb_loop.spice", apf.PARAMS)
+                   BENCH / "tb_loop.spice", apf.PARAMS, seed=spec["conditions"].get("mm_seed"))
 
 
 def model_run(cond, spec, vc, short=True):
