@@ -81,7 +81,7 @@ def test_noise_above_resistor_floor(tt):
     _, res, pts = tt
     s = pts[0].section
     floor = math.sqrt(4 * K_B * 300 * (s.R1 * s.R2 / (s.R1 + s.R2))) * 1e9
-    assert floor < res["onoise"] < 3 * floor
+    assert all(floor < v < 3 * floor for v in res["onoise"])   # every VC in the band
 
 
 def test_thd_of_known_signal():

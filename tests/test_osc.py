@@ -1,4 +1,5 @@
 """The oscillator: `napto osc` runs and reports, bad input is refused, the check prints every row."""
+import re
 import subprocess
 import sys
 
@@ -78,12 +79,13 @@ def test_startup_ignores_the_power_up_transient(tmp_path):
 
 def test_mismatch_sample_deck():
     """A mismatch sample runs on the corner's _mm models, re-read with its own seed before the
-    transient; the nominal deck has neither."""
+    bench; the nominal deck has neither."""
     from napto.conditions import parse
     spec = osc.load_spec()
     cond = parse("ss", 0.9)
     deck = osc.tran_deck(cond, spec, 0.7, 5e-6, 1e-9, mismatch_seed=7)
-    assert "sky130_ss_mm.spice" in deck and "setseed 7\nmc_source\ntran " in deck
+    assert re.search(r"sky130_ss_mm_[0-9a-f]{12}\.spice", deck)
+    assert deck.index("setseed 7\nmc_source\n") < deck.index("\ntran ")
     plain = osc.tran_deck(cond, spec, 0.7, 5e-6, 1e-9)
     assert "_mm" not in plain and "mc_source" not in plain
 
