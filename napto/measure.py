@@ -44,6 +44,40 @@ def crossing(f, y, level):
     return float(10 ** lf)
 
 
+def complex_response(gdb, phdeg):
+    """The complex transfer from its gain in dB and phase in degrees."""
+    return 10 ** (np.asarray(gdb) / 20) * np.exp(1j * np.radians(np.asarray(phdeg)))
+
+
+def dominant_pole(f, H, f_lo, f_hi, order=3, iterations=8) -> float:
+    """The dominant (lowest) pole frequency in Hz of a measured response H(f), from a rational
+    fit of *order* over f_lo..f_hi (Sanathanan-Koerner iterations of Levy's linear least squares,
+    frequency scaled to the band's centre). The transistor's own pole: no model is assumed
+    beyond a rational transfer of that order. Raises SimulationError when the fit's lowest
+    pole is not a real pole in the left half plane inside ten times the band."""
+    f = np.asarray(f, dtype=float)
+    sel = (f >= f_lo) & (f <= f_hi)
+    if sel.sum() < 4 * (order + 1):
+        raise SimulationError(f"too few points ({sel.sum()}) between {f_lo:.3g} and {f_hi:.3g} Hz for a pole fit")
+    h = np.asarray(H)[sel]
+    w0 = 2 * np.pi * np.sqrt(f_lo * f_hi)
+    x = 2j * np.pi * f[sel] / w0
+    weight = np.ones(len(x))
+    for _ in range(iterations):
+        cols = [x ** k for k in range(order + 1)] + [-h * x ** k for k in range(1, order + 1)]
+        A = np.array(cols).T * weight[:, None]
+        b = h * weight
+        sol = np.linalg.lstsq(np.vstack([A.real, A.imag]), np.concatenate([b.real, b.imag]), rcond=None)[0]
+        den = np.concatenate([[1.0], sol[order + 1:]])
+        weight = 1 / np.maximum(np.abs(np.polyval(den[::-1], x)), 1e-30)
+    roots = np.roots(den[::-1]) * w0
+    p = min(roots, key=abs)
+    if not (p.real < 0 and abs(p.imag) <= 1e-3 * abs(p) and abs(p) / (2 * np.pi) <= 10 * f_hi):
+        raise SimulationError(f"no real dominant pole in the fit between {f_lo:.3g} and {f_hi:.3g} Hz "
+                              f"(lowest root {p:.4g} rad/s)")
+    return float(abs(p) / (2 * np.pi))
+
+
 def thd(samples, n_cycles, spc, harmonics=range(2, 10)):
     """THD (ratio) of a coherent record: n_cycles periods, spc samples per period, no window."""
     y = np.asarray(samples, dtype=float)

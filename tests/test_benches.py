@@ -20,7 +20,7 @@ K_B = 1.380649e-23
 def tt():
     spec = apf.load_spec()
     res = apf.characterise([parse("tt", 0.9)], spec, short=True)
-    return spec, res["tt"], res["_fits"]["tt"]
+    return spec, {**res["tt"], "_ac": res["_ac"]["tt"]}, res["_fits"]["tt"]
 
 
 @needs_ngspice
@@ -60,20 +60,35 @@ def test_fit_is_physical(tt):
 @needs_ngspice
 def test_model_phase_tracks_transistor(tt):
     # the fitted model and the transistor AC agree on the -90 degree frequency within 10 %
-    from napto.blocks.apf import measured_fp_crossing
-    from napto.ngspice import Run
-    from napto.pdk import BUILD
-    _, _, pts = tt
-    run = Run("apf_ac_tt", BUILD / "run" / "apf_ac_tt")
+    from napto.measure import crossing
+    _, res, pts = tt
+    f90 = {round(a.vc, 4): a.f90 for a in res["_ac"]}
     for p in pts:
         if not 2e6 <= p.fp <= 20e6:
             continue
         f = np.logspace(3, 9, 601)
         t = p.section.transfer(f)
-        from napto.measure import crossing
         f90_model = crossing(f, np.degrees(np.unwrap(np.angle(t))), -90)
-        f90_sim = measured_fp_crossing(run, p.vc)
-        assert f90_sim == pytest.approx(f90_model, rel=0.10)
+        assert f90[round(p.vc, 4)] == pytest.approx(f90_model, rel=0.10)
+
+
+@needs_ngspice
+def test_dominant_pole_is_ngspice_pole_zero(tt):
+    """The phase row reads the phase at the transistor's dominant pole, fitted from its own AC
+    response; ngspice's pole-zero analysis of the same netlist finds the same pole (0.5 %),
+    and the -90 degree frequency it is not (a swapped definition would fail)."""
+    spec, res, _ = tt
+    pz = apf.pz_poles(run_deck("pz_tt", apf.pz_deck(parse("tt", 0.9), spec, apf.vc_grid(spec, True),
+                                                    apf.read_design())))
+    checked = 0
+    for a in res["_ac"]:
+        real = [p for p in pz[a.vc] if p.real < 0 and abs(p.imag) <= 1e-3 * abs(p)]
+        dom = min(abs(p) for p in real) / (2 * math.pi)
+        assert a.pole == pytest.approx(dom, rel=0.005), a.vc
+        if 2e6 <= a.f90 <= 20e6:
+            assert abs(a.pole / a.f90 - 1) > 0.02        # the pole is not the -90 degree point here
+            checked += 1
+    assert checked >= 3
 
 
 @needs_ngspice
@@ -119,3 +134,13 @@ def test_fit_writes_table_json_and_png():
     data = json.loads((BUILD / "fit" / "apf_tt.json").read_text())
     assert [p["vc"] for p in data["points"]] == [0.5, 0.6, 0.7, 0.8, 0.9]
     assert (BUILD / "fit" / "apf_tt.png").stat().st_size > 1000
+
+
+def test_minus90_reads_a_crossing_or_the_sweep_end_it_lies_beyond():
+    f = np.logspace(3, 9, 241)
+    for fp in (1e5, 2e7):
+        ph = -2 * np.degrees(np.arctan(f / fp))                     # an all-pass's phase
+        assert apf.minus90(f, ph) == pytest.approx(fp, rel=1e-3)
+    assert apf.minus90(f, -2 * np.degrees(np.arctan(f / 10.0))) == f[0]     # fp below the sweep
+    assert apf.minus90(f, -2 * np.degrees(np.arctan(f / 1e11))) == f[-1]    # fp above the sweep
+    assert apf.minus90(f, 30 * np.sin(np.log(f))) is None                  # no all-pass at all

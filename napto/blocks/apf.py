@@ -2,13 +2,14 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from ..errors import NaptoError, SimulationError
-from ..measure import crossing, extreme, flatness, interp_log, thd
+from ..measure import complex_response, crossing, dominant_pole, extreme, flatness, interp_log, thd
 from ..model import Section
 from ..netlist import chain, fval, read_subckt
 from ..engine import control_body
@@ -137,6 +138,28 @@ def vcr_deck(cond, spec, vcs, design: Design) -> str:
                  design, "tb_vcr.spice")
 
 
+def pz_deck(cond, spec, vcs, design: Design) -> str:
+    return _deck("pz", cond, spec, {"vcs": list(vcs)}, design)
+
+
+def pz_poles(run: Run) -> dict:
+    """{VC: [poles, rad/s]} from the pole-zero bench's printout (each VC's block follows its
+    RES line)."""
+    out, vc = {}, None
+    for line in run.log.splitlines():
+        m = re.match(r"RES vc=(\S+) pz=done", line)
+        if m:
+            vc = float(m.group(1))
+            out[vc] = []
+            continue
+        m = re.match(r"pole\(\d+\) = (\S+?),(\S+)$", line.strip())
+        if m and vc is not None:
+            out[vc].append(complex(float(m.group(1)), float(m.group(2))))
+    if not out or not all(out.values()):
+        raise SimulationError(f"{run.name}: the pole-zero bench reported no poles")
+    return out
+
+
 def noise_deck(cond, spec, vcs, design: Design) -> str:
     return _deck("noise", cond, spec, noise_settings(spec, vcs), design)
 
@@ -260,21 +283,6 @@ def _lstsq_real(a, b):
     return [float(x) for x in np.linalg.lstsq(A / scale, B, rcond=None)[0] / scale]
 
 
-def vc_for_fp(points: list, f_target: float) -> float:
-    """VC at which the model's fp equals f_target (log interpolation between the two
-    sweep points that bracket it, searching down from the top of the sweep)."""
-    vcs = [p.vc for p in points]
-    fps = [p.fp for p in points]
-    for i in range(len(points) - 1, 0, -1):
-        lo, hi = fps[i - 1], fps[i]
-        if lo <= f_target <= hi and lo < hi:
-            x = (math.log(f_target) - math.log(lo)) / (math.log(hi) - math.log(lo))
-            return vcs[i - 1] + x * (vcs[i] - vcs[i - 1])
-    raise SimulationError(f"fp = {f_target / 1e6:g} MHz is not reached over VC "
-                          f"{vcs[0]:g}..{vcs[-1]:g} V (fp {min(fps) / 1e6:.3g}.."
-                          f"{max(fps) / 1e6:.3g} MHz)")
-
-
 def fit_vcs(spec: dict, vcs) -> list:
     """The VCs to run the op bench at for a fit of *vcs*: with the short grid added, as the
     shared Cyx needs a spread of Rmos (pick the asked points with `points_at`)."""
@@ -321,20 +329,24 @@ def characterise(conds: list, spec: dict, short: bool, progress=None, params_fil
                  (f"apf_ac_{lab}", ac_deck(c, spec, vcs, design)),
                  (f"apf_noise_{lab}", noise_deck(c, spec, vcs, design))]
     runs = run_many(jobs, progress=progress)
-    results, fits, thd_jobs, folders = {}, {}, [], {}
+    results, fits, thd_jobs, folders, acs = {}, {}, [], {}, {}
     for i, c in enumerate(conds):
         lab = c.label
-        res, pts = condition_results(*runs[4 * i: 4 * i + 4], design, spec)
+        res, pts, acp = condition_results(*runs[4 * i: 4 * i + 4], design, spec)
         ac = runs[4 * i + 2]
         folders[lab] = {"ac": ac.folder} if isinstance(ac, Run) else {}
         results[lab] = res
         if pts:
             fits[lab] = pts
-            try:
-                vc = vc_for_fp(pts, spec["conditions"]["thd_frequency"])
-                thd_jobs.append((lab, (f"apf_thd_{lab}", thd_deck(c, spec, vc, short, design))))
-            except SimulationError as e:
-                res["thd"] = e
+        if acp:
+            acs[lab] = acp
+        try:
+            if not acp:
+                raise ac if isinstance(ac, Exception) else SimulationError("no AC response")
+            vc = vc_for_f90(acp, spec["conditions"]["thd_frequency"])
+            thd_jobs.append((lab, (f"apf_thd_{lab}", thd_deck(c, spec, vc, short, design))))
+        except SimulationError as e:
+            res["thd"] = e
     if thd_jobs:
         for (lab, _), r in zip(thd_jobs, run_many([j for _, j in thd_jobs], progress=progress)):
             results[lab]["thd"] = r if isinstance(r, Exception) else _from_thd(r, spec, short)
@@ -342,34 +354,90 @@ def characterise(conds: list, spec: dict, short: bool, progress=None, params_fil
                 folders[lab]["thd"] = r.folder
             if isinstance(r, Run) and isinstance(results[lab].get("vdd"), list):
                 results[lab]["vdd"] = results[lab]["vdd"] + supplies([r])
-    results["_fits"] = fits
+    results["_fits"] = fits         # the model's fitted sections per VC (datasheet, agree)
+    results["_ac"] = acs            # the transistor's -90 degree frequency and pole per VC
     results["_folders"] = folders   # each condition's AC and THD run folders (curves for plots)
     return results
 
 
 MEASURES = ("vdd", "idd", "fp_min", "fp_max", "gain_dc", "flat_dev", "phase_err", "onoise")
+AC_MEASURES = ("fp_min", "fp_max", "gain_dc", "flat_dev", "phase_err", "onoise", "thd")
+POLE_BAND = (0.05, 10.0)   # x the -90 degree frequency: the band the dominant pole is fitted over
+
+
+@dataclass
+class AcPoint:
+    """The transistor's own response at one VC: its -90 degree frequency (None when the sweep
+    does not reach it) and its dominant pole (a fit of its own AC response, or the error)."""
+    vc: float
+    f: np.ndarray
+    gdb: np.ndarray
+    ph: np.ndarray
+    f90: float | None
+    pole: float | Exception | None = None
+
+
+def ac_points(ac: Run, vcs) -> list:
+    """The AC curves per VC, each with its -90 degree frequency and dominant pole."""
+    out = []
+    for v in vcs:
+        d = ac.data(f"ac_vc{v:g}")
+        f, gdb, ph = d[:, 0], d[:, 1], d[:, 2]
+        f90, pole = minus90(f, ph), None
+        if f90 is not None and f[0] < f90 < f[-1]:
+            try:
+                pole = dominant_pole(f, complex_response(gdb, ph), POLE_BAND[0] * f90,
+                                     min(POLE_BAND[1] * f90, f[-1]))
+            except SimulationError as e:
+                pole = SimulationError(f"{ac.name}, VC {v:g}: {e}")
+        out.append(AcPoint(float(v), f, gdb, ph, f90, pole))
+    return out
+
+
+def minus90(f, ph) -> float | None:
+    """The -90 degree frequency of a phase curve; where the sweep does not contain it, the end
+    of the sweep it lies beyond (the phase already past -90 degrees at the first point: the
+    start, an upper bound; still short of it at the last point: the end, a lower bound), so a
+    row reading it keeps the verdict the true value would give; None when the phase never
+    comes near (no all-pass response at all)."""
+    x = crossing(f, ph, -90.0)
+    if x is not None:
+        return x
+    if -180.0 <= ph[0] <= -90.0:
+        return float(f[0])
+    if -90.0 < ph[-1] <= 0.0 and np.all(np.diff(ph) <= 1e-9):
+        return float(f[-1])
+    return None
 
 
 def condition_results(pas, op, ac, nz, design: Design, spec: dict):
-    """Measured values at one condition from its passives, op, ac and noise runs
-    (each a Run, or the SimulationError it failed with; nz may be None)."""
+    """(measured values, the model's fitted points or None, the transistor's AC points or None)
+    at one condition from its passives, op, ac and noise runs (each a Run, or the
+    SimulationError it failed with; nz may be None).
+
+    The rows are the transistor's own: the tuning range is its -90 degree frequency over VC,
+    flatness runs up to 3 times that frequency, and the phase row reads the phase at its
+    dominant pole (a rational fit of its own AC response). The model's fit is made beside
+    them (datasheet, napto agree), and a fit that fails takes no row with it."""
     res = {"area": design.area_layout if design.area_layout is not None
            else area_estimate_mm2(design, spec["conditions"]["area_overhead"])}
-    for r in (pas, op):
-        if isinstance(r, Exception):
-            res.update({k: r for k in MEASURES + ("thd",)})
-            return res, None
-    try:
-        pts = fit_points(op, passives_from(pas), design, spec)
-    except SimulationError as e:
-        res.update({k: e for k in MEASURES + ("thd",)})
-        return res, None
-    res.update(_from_op(pts))
     res["vdd"] = supplies([pas, op, ac, nz])
-    res.update(_from_ac(ac, pts, spec))
+    res["idd"] = op if isinstance(op, Exception) else _idd(op)
+    pts = None
+    if not isinstance(pas, Exception) and not isinstance(op, Exception):
+        try:
+            pts = fit_points(op, passives_from(pas), design, spec)
+        except SimulationError:
+            pts = None
+    if isinstance(ac, Exception):
+        res.update({k: ac for k in AC_MEASURES})
+        return res, pts, None
+    vcs = sorted({num(r, "vc", ac.name) for r in ac.records if "vc" in r})
+    acp = ac_points(ac, vcs)
+    res.update(_from_ac(acp, spec))
     if nz is not None:
-        res["onoise"] = nz if isinstance(nz, Exception) else _from_noise(nz, pts, spec)
-    return res, pts
+        res["onoise"] = nz if isinstance(nz, Exception) else _from_noise(nz, acp, spec)
+    return res, pts, acp
 
 
 def supplies(runs) -> list:
@@ -378,38 +446,56 @@ def supplies(runs) -> list:
     return [r.param("vdd_v") for r in runs if isinstance(r, Run)]
 
 
-def _in_range(pts, spec):
+def _idd(op: Run) -> list:
+    vals = [num(r, "idd", op.name) * 1e6 for r in op.records if "idd" in r]
+    if not vals:
+        raise SimulationError(f"{op.name}: the op bench reported no supply current")
+    return vals
+
+
+def _in_band(acp, spec) -> list:
     lo, hi = spec["conditions"]["fp_band"]
-    return [p for p in pts if lo <= p.fp <= hi]
+    return [a for a in acp if a.f90 is not None and lo <= a.f90 <= hi]
 
 
-def _from_op(pts) -> dict:
-    fps = [p.fp for p in pts]
-    return {"idd": [p.op["idd"] * 1e6 for p in pts],
-            "fp_min": extreme(fps, min) / 1e6, "fp_max": extreme(fps, max) / 1e6}
-
-
-def _from_ac(ac, pts, spec) -> dict:
-    if isinstance(ac, Exception):
-        return {"gain_dc": ac, "flat_dev": ac, "phase_err": ac}
-    inr = _in_range(pts, spec)
-    if not inr:
+def _from_ac(acp, spec) -> dict:
+    f90s = [a.f90 for a in acp if a.f90 is not None]
+    if not f90s:
+        e = SimulationError("the phase does not reach -90 degrees at any VC of the sweep")
+        return {k: e for k in ("fp_min", "fp_max", "gain_dc", "flat_dev", "phase_err")}
+    out = {"fp_min": extreme(f90s, min) / 1e6, "fp_max": extreme(f90s, max) / 1e6}
+    inb = _in_band(acp, spec)
+    if not inb:
         e = SimulationError("no VC of the sweep puts fp inside the tuning band")
-        return {"gain_dc": e, "flat_dev": e, "phase_err": e}
+        return {**out, "gain_dc": e, "flat_dev": e, "phase_err": e}
     mult = spec["conditions"]["flatness_band"]
     g0s, devs, perr = [], [], []
-    for p in inr:
-        d = ac.data(f"ac_vc{p.vc:g}")
-        f, gdb, ph = d[:, 0], d[:, 1], d[:, 2]
-        g0, dev = flatness(f, gdb, mult * p.fp)
+    for a in inb:
+        g0, dev = flatness(a.f, a.gdb, mult * a.f90)
         g0s.append(g0)
         devs.append(dev)
-        perr.append(abs(interp_log(f, ph, p.fp) + 90.0))
-    return {"gain_dc": g0s, "flat_dev": devs, "phase_err": perr}
+        if isinstance(a.pole, Exception):
+            perr = a.pole
+        elif not isinstance(perr, Exception):
+            perr.append(abs(interp_log(a.f, a.ph, a.pole) + 90.0))
+    return {**out, "gain_dc": g0s, "flat_dev": devs, "phase_err": perr}
 
 
-def _from_noise(nz, pts, spec) -> float:
-    inr = {round(p.vc, 4) for p in _in_range(pts, spec)} or {round(p.vc, 4) for p in pts}
+def vc_for_f90(acp: list, f_target: float) -> float:
+    """VC at which the transistor's -90 degree frequency equals f_target (log interpolation
+    between the two sweep points that bracket it, searching down from the top of the sweep)."""
+    pts = [(a.vc, a.f90) for a in acp if a.f90 is not None]
+    for (v0, f0), (v1, f1) in reversed(list(zip(pts, pts[1:]))):
+        if f0 <= f_target <= f1 and f0 < f1:
+            x = (math.log(f_target) - math.log(f0)) / (math.log(f1) - math.log(f0))
+            return v0 + x * (v1 - v0)
+    fs = [f for _, f in pts]
+    raise SimulationError(f"fp = {f_target / 1e6:g} MHz is not reached over VC {acp[0].vc:g}..{acp[-1].vc:g} V"
+                          + (f" (fp {min(fs) / 1e6:.3g}..{max(fs) / 1e6:.3g} MHz)" if fs else ""))
+
+
+def _from_noise(nz, acp, spec) -> list:
+    inr = {round(a.vc, 4) for a in _in_band(acp, spec)} or {round(a.vc, 4) for a in acp}
     vals = [num(r, "onoise", nz.name) for r in nz.records if round(float(r["vc"]), 4) in inr]
     if not vals:
         raise SimulationError(f"{nz.name}: no noise result")
