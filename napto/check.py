@@ -25,7 +25,7 @@ def block_module(block):
 
 
 def characterise_block(block: str, corners: str | None, short: bool, full: bool = False,
-                       params_file=None, view: str = "sch"):
+                       params_file=None, view: str = "sch", netlist=None):
     """(module, spec, condition labels, results) for a block at the given conditions."""
     from .cli import progress
     from .ngspice import ngspice_exe
@@ -41,24 +41,38 @@ def characterise_block(block: str, corners: str | None, short: bool, full: bool 
     if view not in VIEWS[block]:
         raise NaptoError(f"block {block} has no {view} view (it has {', '.join(VIEWS[block])})")
     kw = {"view": view} if view != "sch" else {}
+    if netlist is not None:
+        if block != "apf":
+            raise NaptoError(f"--netlist is for apf attempts only (not {block})")
+        from pathlib import Path
+        if not Path(netlist).is_file():
+            raise NaptoError(f"netlist {netlist} not found")
+        kw["netlist"] = Path(netlist).resolve()
     results = mod.characterise(conds, spec, short, progress=progress, params_file=params_file, **kw)
     return mod, spec, conds, labels, results
 
 
 def run_check(block: str, corners: str | None, short: bool, full: bool, params_file=None,
-              view: str = "sch") -> int:
+              view: str = "sch", netlist=None) -> int:
     t0 = time.time()
     if view not in ("sch", "pex"):
         raise NaptoError(f"unknown view '{view}' (sch or pex)")
-    _, spec, _, labels, results = characterise_block(block, corners, short, full, params_file, view)
+    _, spec, _, labels, results = characterise_block(block, corners, short, full, params_file, view, netlist)
     text, ok = table(spec, results, labels)
     detail = per_vc_report(block, results, short, view)
     if detail:
         print(detail)
     print(text)
     print(f"{'PASS' if ok else 'FAIL'}: {block} ({view}) in {time.time() - t0:.1f} s")
+    if params_file is not None or netlist is not None:   # an attempt: its own report, never the block's
+        from pathlib import Path
+        tag = "_".join(Path(x).stem for x in (netlist, params_file) if x is not None)
+        out = write_report(block, spec, results, labels, short, view, folder=BUILD / "check" / "attempts",
+                           name=tag)
+        print(f"wrote {out.relative_to(REPO)} (an attempt's report: not read by napto unmet)")
+        return 0 if ok else 1
     write_report(block, spec, results, labels, short, view)
-    if full and not corners and params_file is None:
+    if full and not corners:
         out = write_report(block, spec, results, labels, short, view, folder=REPORTS, name="full")
         print(f"wrote {out.relative_to(REPO)} (the full corner set's report, committed; read by napto unmet)")
     return 0 if ok else 1

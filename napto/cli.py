@@ -18,7 +18,7 @@ def progress(i, n, name):
 
 def cmd_check(a):
     from .check import run_check
-    return run_check(a.block, a.corners, a.short, a.full, a.params, a.view)
+    return run_check(a.block, a.corners, a.short, a.full, a.params, a.view, a.netlist)
 
 
 def cmd_fit(a):
@@ -80,6 +80,7 @@ def build_parser():
     c.add_argument("--short", action="store_true", help="short benches (CI)")
     c.add_argument("--full", action="store_true", help="the spec's full corner set")
     c.add_argument("--params", default=None, help="size parameter file (default: the block's)")
+    c.add_argument("--netlist", default=None, help="an attempt's netlist in place of the block's (apf)")
     c.add_argument("--view", default="sch", help="sch (schematic netlist) or pex (extracted layout)")
     c.set_defaults(func=cmd_check)
     f = sub.add_parser("fit", help="extract Rmos(VC), RO, k and parasitics from ngspice")

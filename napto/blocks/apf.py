@@ -63,12 +63,13 @@ def read_design(params_file=None, overrides: dict | None = None, netlist=NETLIST
     _, devs = read_subckt(netlist, "apf")
     r1, r2 = chain(devs, "R1"), chain(devs, "R2")
     caps = [d for d in devs if "cap_mim" in d.model]
-    if not r1 or not r2 or len(caps) != 1:
-        raise NaptoError(f"{netlist}: expected chains XR1_n, XR2_n and one MiM cap")
+    main = [d for d in caps if d.name.upper() == "XC1"] or caps   # XC1 is C; other MiMs are additions
+    if not r1 or not r2 or len(main) != 1:
+        raise NaptoError(f"{netlist}: expected chains XR1_n, XR2_n and one MiM cap C (XC1)")
     lengths = {fval(d, "l", params=prm) for d in r1 + r2}
     if len(lengths) != 1:
         raise NaptoError(f"{netlist}: R1/R2 units must share one length (found {sorted(lengths)})")
-    c = caps[0]
+    c = main[0]
     return Design(len(r1), len(r2), lengths.pop(), fval(c, "w", params=prm), fval(c, "l", params=prm),
                   int(fval(c, "mf", fval(c, "m", 1.0))), devs, prm, params_file, Path(netlist))
 
@@ -77,10 +78,12 @@ def area_estimate_mm2(design: Design, overhead: float) -> float:
     """Sum of device footprints (um^2) times a routing/spacing overhead, in mm^2."""
     a, p = 0.0, design.params
     for d in design.devices:
-        if "nfet" in d.model:
+        if "fet" in d.model:
             a += fval(d, "w", params=p) * (fval(d, "l", params=p) + 2 * 0.29 + 0.5) * fval(d, "m", 1.0)
-        elif "res_high_po" in d.model:
-            a += (1.41 + 1.27) * (fval(d, "l", params=p) + 2 * 2.2)
+        elif "res_" in d.model and "_po" in d.model:
+            m = re.search(r"_(\d)p(\d+)$", d.model)
+            w = float(f"{m.group(1)}.{m.group(2)}") if m else 1.41
+            a += (w + 1.27) * (fval(d, "l", params=p) + 2 * 2.2) * fval(d, "m", 1.0)
         elif "cap_mim" in d.model:
             a += (fval(d, "w", params=p) + 2) * (fval(d, "l", params=p) + 2) * fval(d, "mf", 1.0)
     return a * overhead * 1e-6
