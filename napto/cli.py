@@ -33,7 +33,7 @@ def cmd_datasheet(a):
 
 def cmd_size(a):
     from .size import run_size
-    return run_size(a.trials, a.seed, a.jobs, a.moo, a.spec)
+    return run_size(a.trials, a.seed, a.jobs, a.moo, a.spec, space_path=a.space)
 
 
 def cmd_agree(a):
@@ -93,6 +93,7 @@ def build_parser():
     z.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
     z.add_argument("--moo", action="store_true", help="multi-objective (flatness, current, area)")
     z.add_argument("--spec", default=None, help="spec file (default: the block's spec.yaml)")
+    z.add_argument("--space", default=None, help="design space (default: blocks/apf/size.yaml)")
     z.set_defaults(func=cmd_size)
     g = sub.add_parser("agree", help="model and Verilog-A view against the transistor view")
     g.add_argument("--corners", default="tt,ss,ff")

@@ -45,6 +45,18 @@ def check_rows(spec: dict, spec_path):
     return [have[r] for r in SEARCHED_ROWS]
 
 
+def space_design(space: dict):
+    """(netlist, parameter file) the space sizes: the block's own, or the ones it names
+    (`netlist:`, `params:`, relative to blocks/apf/), e.g. a design attempt's topology."""
+    from .blocks import apf
+    net = apf.BLOCK / space["netlist"] if space.get("netlist") else apf.NETLIST
+    prm = apf.BLOCK / space["params"] if space.get("params") else apf.PARAMS
+    for f in (net, prm):
+        if not f.is_file():
+            raise NaptoError(f"the design space names {f}, which does not exist")
+    return net.resolve(), prm.resolve()
+
+
 def derive(space: dict, values: dict) -> dict:
     out = dict(values)
     for k, expr in (space.get("derived") or {}).items():
@@ -78,18 +90,23 @@ class Evaluator:
     def __init__(self, spec, space, conds, jobs, short_vcs):
         from .blocks import apf
         self.apf, self.spec, self.space = apf, spec, space
+        self.netlist, self.params = space_design(space)
         self.conds = {c.label: c for c in conds}
         self.vcs = apf.vc_grid(spec, short_vcs)
         self.cmds = apf.engine_commands(spec, self.vcs, noise=True)
-        self.pool = Pool(lambda key: apf.engine_deck(self.conds[key], spec), jobs)
+        self.pool = Pool(lambda key: apf.engine_deck(self.conds[key], spec, self.params, netlist=self.netlist),
+                         jobs)
         self.rows = check_rows(spec, apf.SPEC)
         self.count = 0
+
+    def design(self, overrides=None):
+        return self.apf.read_design(self.params, overrides=overrides, netlist=self.netlist)
 
     def batch(self, candidates: list, progress=None) -> list:
         tasks = []
         for i, cand in enumerate(candidates):
             params = derive(self.space, cand)
-            design = self.apf.read_design(overrides=params)
+            design = self.design(params)
 
             def parse_run(run, design=design):
                 return self.apf.condition_results(*self.apf.split_engine_run(run), design, self.spec)[0]
@@ -136,10 +153,10 @@ def seed_candidates(ev, space) -> list:
     """
     from scipy.optimize import brentq
     apf, spec = ev.apf, ev.spec
-    base = {k: apf.read_design().params[k] for k in space["variables"]}
+    base = {k: ev.design().params[k] for k in space["variables"]}
     cands = [base]
     try:
-        d = apf.read_design()
+        d = ev.design()
         fits = {}
         for lab in ("tt", "ss"):
             if lab not in ev.conds:
@@ -170,7 +187,8 @@ def seed_candidates(ev, space) -> list:
     return cands
 
 
-def run_size(trials: int, seed: int, jobs: int | None, moo: bool, spec_path=None, quiet=False) -> int:
+def run_size(trials: int, seed: int, jobs: int | None, moo: bool, spec_path=None, quiet=False,
+             space_path=None) -> int:
     from .blocks import apf
     if trials < 1:
         raise NaptoError("--trials must be at least 1")
@@ -185,7 +203,7 @@ def run_size(trials: int, seed: int, jobs: int | None, moo: bool, spec_path=None
     spec_path = Path(spec_path) if spec_path else apf.SPEC
     spec = load(spec_path)
     check_rows(spec, spec_path)
-    space = load_space(apf.BLOCK / "size.yaml")
+    space = load_space(Path(space_path) if space_path else apf.BLOCK / "size.yaml")
     conds = parse_list(",".join(space["corners"]), spec["conditions"]["vdd"])
     ev = Evaluator(spec, space, conds, jobs, short_vcs=False)
     t0 = time.time()
@@ -290,7 +308,7 @@ def _report(ev, space, history, best, moo, seconds, seed) -> int:
     from .params import write
     out = BUILD / "size"
     params = derive(space, best["params"])
-    full = {**ev.apf.read_design().params, **params}
+    full = {**ev.design().params, **params}
     pfile = write(out / "apf_params.spice", full,
                   f"apf sizes chosen by napto size ({'pymoo NSGA-II' if moo else 'Optuna TPE'}, seed {seed}, "
                   f"{len(history)} trials)\nuse: napto check --params {out / 'apf_params.spice'}")

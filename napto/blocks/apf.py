@@ -524,10 +524,10 @@ def measured_fp_crossing(ac: Run, vc: float):
 # ----------------------------------------------------------------------------------
 # the same benches through the persistent engine (sizing, benchmarks)
 
-def engine_deck(cond, spec: dict, params_file=None, full_library: bool = False) -> str:
+def engine_deck(cond, spec: dict, params_file=None, full_library: bool = False, netlist=None) -> str:
     """One deck holding the section's fixture and the unit passives, for `ngspice -p`."""
     c = spec["conditions"]
-    lines = header(NETLIST, "apf engine deck", cond.proc, cond.temp,
+    lines = header(Path(netlist or NETLIST), "apf engine deck", cond.proc, cond.temp,
                    {"vdd_v": cond.vdd, "vcm": cond.vdd / 2, "cl": c["load_cap"],
                     "vamp": c["thd_amplitude"], "fin": c["thd_frequency"]},
                    Path(params_file or PARAMS), full_library)
