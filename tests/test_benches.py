@@ -9,7 +9,7 @@ from conftest import needs_ngspice
 from napto.blocks import apf
 from napto.conditions import parse
 from napto.errors import SimulationError
-from napto.measure import thd
+from napto.measure import crossing, thd
 from napto.ngspice import run_deck
 from napto.spec import judge, table
 
@@ -144,3 +144,10 @@ def test_minus90_reads_a_crossing_or_the_sweep_end_it_lies_beyond():
     assert apf.minus90(f, -2 * np.degrees(np.arctan(f / 10.0))) == f[0]     # fp below the sweep
     assert apf.minus90(f, -2 * np.degrees(np.arctan(f / 1e11))) == f[-1]    # fp above the sweep
     assert apf.minus90(f, 30 * np.sin(np.log(f))) is None                  # no all-pass at all
+    # the zero leaves the right half plane (a notch, as at tt@-40C, VC 0.9): the phase falls to
+    # about -77 degrees, turns back up through the notch and only then falls through -90 degrees
+    # near the sweep's end; that late crossing is no fp
+    notch = -2 * np.degrees(np.arctan(f / 5e7)) * (f < 4e7) + (60 - 1.6e-7 * f) * (f >= 4e7)
+    assert crossing(f, notch, -90.0) is not None and apf.minus90(f, notch) is None
+    steady = -2 * np.degrees(np.arctan(f / 2e7)) + 0.5 * np.sin(np.log(f))   # ripple under 1 degree
+    assert apf.minus90(f, steady) == pytest.approx(2e7, rel=0.02)

@@ -380,6 +380,9 @@ class AcPoint:
     pole: float | Exception | None = None
 
 
+RISE_DEG = 1.0   # how far an all-pass's phase may turn back up (numerical ripple) before -90 degrees
+
+
 def ac_points(ac: Run, vcs) -> list:
     """The AC curves per VC, each with its -90 degree frequency and dominant pole."""
     out = []
@@ -398,12 +401,19 @@ def ac_points(ac: Run, vcs) -> list:
 
 
 def minus90(f, ph) -> float | None:
-    """The -90 degree frequency of a phase curve; where the sweep does not contain it, the end
-    of the sweep it lies beyond (the phase already past -90 degrees at the first point: the
-    start, an upper bound; still short of it at the last point: the end, a lower bound), so a
-    row reading it keeps the verdict the true value would give; None when the phase never
-    comes near (no all-pass response at all)."""
-    x = crossing(f, ph, -90.0)
+    """The -90 degree frequency of a phase curve, read only where the phase has fallen steadily
+    from the first point (an all-pass's: it never rises more than RISE_DEG above its lowest value
+    so far). Where the phase turns back up before -90 degrees, the section's zero has left the
+    right half plane (a notch, not an all-pass) and this VC has no fp: None, and a later crossing
+    of the rising curve is not read. Where the sweep does not contain the crossing, the end of
+    the sweep it lies beyond (the phase already past -90 degrees at the first point: the start,
+    an upper bound; still short of it at the last point: the end, a lower bound), so a row
+    reading it keeps the verdict the true value would give; None when the phase never comes
+    near (no all-pass response at all)."""
+    ph = np.asarray(ph, dtype=float)
+    rises = np.nonzero(ph > np.minimum.accumulate(ph) + RISE_DEG)[0]
+    end = int(rises[0]) if len(rises) else len(ph)      # the steady fall runs up to here
+    x = crossing(f[:end], ph[:end], -90.0)
     if x is not None:
         return x
     if -180.0 <= ph[0] <= -90.0:
