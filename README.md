@@ -170,14 +170,19 @@ and worker failure handling, and one-line errors for bad input.
 ## State of the design
 
 `make unmet` lists everything not met, with figures and recorded attempts; `docs/datasheet/apf.md`
-has the measured table. In short: the tuning range, THD, noise, current and area rows pass at
-tt, ss and ff; the gain level (-16.8 dB against the brief's -10 .. -9 dB), gain flatness up to
-3 fp and the phase at fp do not. `docs/hand-analysis.md` shows why: at 0.9 V the two
-stacked lvt devices run in weak inversion, and the buffer's input capacitance and output
-resistance bound the flatness at the top of the band for any sizing.
-After extraction the same rows pass and the same two fail, by more (tt: flatness 2.2 dB, phase
-17.6 deg); the datasheet's budget table shows what each class of parasitic costs (the
-capacitance of the routing and of M1's well most).
+has the measured table. The tuning range is read from the transistor's own AC response (its -90
+degree frequency over VC, at the VCs where the section is an all-pass: a VC whose phase turns back
+up before -90 degrees, as at -40 C with VC above 0.8 V, has no fp), and the phase row at its own
+dominant pole. In short, on the schematic the tuning range (0.12 .. 22.3 MHz at ss), THD, noise,
+current and area rows pass at tt, ss and ff; the gain level (-16.8 dB against the brief's
+-10 .. -9 dB), gain flatness up to 3 fp (1.35 / 3.74 / 0.74 dB at tt / ss / ff) and the phase at
+fp (8.5 / 8.3 / 7.3 deg) do not. `docs/hand-analysis.md` shows why: at 0.9 V the two stacked lvt
+devices run in weak inversion, and the buffer's input capacitance and output resistance bound the
+flatness at the top of the band. After extraction the same three fail by more (flatness 3.15 /
+6.85 / 1.72 dB, phase 11.8 / 13.1 / 10.4 deg) and the top of the tuning range misses at ss
+(19.96 MHz against 20); the datasheet's budget table shows what each class of parasitic costs (the
+capacitance of the routing and of M1's well most). The full corner set adds -40 C (flatness, THD,
+the top of the band at ss) and the current at sf and 85 C (`make unmet`).
 The oscillator runs from 1.20 to 15.8 MHz at tt (VC 0.5 to 0.9 V), and from 0.76 to 15.2 MHz at
 ss. Its quadrature error is below 0.04 deg at tt, ss and ff, its THD at most 7.6 %, and it starts
 in 30 of 30 local-mismatch samples (the `mismatch` row; their quadrature error stays below 3 deg).

@@ -10,12 +10,12 @@ Conditions: VDD = 0.9 V, input bias VDD/2, load 50 fF, VC swept 0.45..0.9 V (19 
 row            brief                limit      unit     tt        ss        ff        margin    result
 -------------  -------------------  ---------  -------  --------  --------  --------  --------  ------
 supply         0.9 V                = 0.9      V        0.9       0.9       0.9       +0        pass  
-fp_low         2 to 20 MHz          <= 2       MHz      0.2949    0.1323    0.6102    +1.39     pass  
-fp_high        2 to 20 MHz          >= 20      MHz      28.26     25.29     30.92     +5.29     pass  
+fp_low         2 to 20 MHz          <= 2       MHz      0.2753    0.1226    0.5785    +1.42     pass  
+fp_high        2 to 20 MHz          >= 20      MHz      24.28     22.31     26.71     +2.31     pass  
 gain_level     -9.5 dB +-0.5 dB     -10 .. -9  dB       -16.77 !  -16.67 !  -16.83 !  -6.83     FAIL  
-gain_flatness  +-0.5 dB up to 3 fp  <= 0.5     dB       0.9211 !  3.232 !   0.7519 !  -2.73     FAIL  
-phase_fp       -90 deg +-5 deg      <= 5       deg      8.726 !   9.475 !   7.278 !   -4.47     FAIL  
-thd            <= 3 %               <= 3       %        1.015     2.041     0.5994    +0.959    pass  
+gain_flatness  +-0.5 dB up to 3 fp  <= 0.5     dB       1.352 !   3.741 !   0.7439 !  -3.24     FAIL  
+phase_fp       -90 deg +-5 deg      <= 5       deg      8.537 !   8.338 !   7.308 !   -3.54     FAIL  
+thd            <= 3 %               <= 3       %        0.9952    1.971     0.5933    +1.03     pass  
 noise          <= 40 nV/rtHz        <= 40      nV/rtHz  14.4      14.67     14.17     +25.3     pass  
 idd            <= 250 uA            <= 250     uA       130.5     69.34     239.6     +10.4     pass  
 area           <= 0.02 mm2          <= 0.02    mm2      0.01291   0.01291   0.01291   +0.00709  pass  
@@ -30,13 +30,13 @@ Per corner; the brief's figure and the 90 nm paper's (Metin et al., PTM 90 nm) a
 | row | brief | limit | sch tt | sch ss | sch ff | pex tt | pex ss | pex ff | 90 nm paper |
 |---|---|---|---|---|---|---|---|---|---|
 | supply | 0.9 V | = 0.9 V | 0.9 | 0.9 | 0.9 | 0.9 | 0.9 | 0.9 | +-0.45 V (0.9 V total) |
-| fp_low | 2 to 20 MHz | <= 2 MHz | 0.2949 | 0.1323 | 0.6102 | 0.2766 | 0.1231 | 0.5789 | 0.103 MHz |
-| fp_high | 2 to 20 MHz | >= 20 MHz | 28.26 | 25.29 | 30.92 | 27.15 | 24.45 | 30.19 | 18.3 MHz |
+| fp_low | 2 to 20 MHz | <= 2 MHz | 0.2753 | 0.1226 | 0.5785 | 0.264 | 0.1175 | 0.5554 | 0.103 MHz |
+| fp_high | 2 to 20 MHz | >= 20 MHz | 24.28 | 22.31 | 26.71 | 21.72 | 19.96 **FAIL** | 23.93 | 18.3 MHz |
 | gain_level | -9.5 dB +-0.5 dB | -10 .. -9 dB | -16.77 **FAIL** | -16.67 **FAIL** | -16.83 **FAIL** | -16.76 **FAIL** | -16.65 **FAIL** | -16.81 **FAIL** | -9.54 dB (ideal 1/3; m = 2.185 -> -10.1 dB) |
-| gain_flatness | +-0.5 dB up to 3 fp | <= 0.5 dB | 0.9211 **FAIL** | 3.232 **FAIL** | 0.7519 **FAIL** | 2.523 **FAIL** | 4.876 **FAIL** | 1.185 **FAIL** | compensated at one fp (Fig. 8a); not held over tuning |
-| phase_fp | -90 deg +-5 deg | <= 5 deg | 8.726 **FAIL** | 9.475 **FAIL** | 7.278 **FAIL** | 13.58 **FAIL** | 15.51 **FAIL** | 11.32 **FAIL** | -90 deg (Fig. 8a) |
-| thd | <= 3 % | <= 3 % | 1.015 | 2.041 | 0.5994 | 1.162 | 2.313 | 0.694 | 2.23 % at 90 mV, 5.5 MHz |
-| noise | <= 40 nV/rtHz | <= 40 nV/rtHz | 14.4 | 14.67 | 14.17 | 14.45 | 14.71 | 14.22 | 15.47 nV/rtHz at 1 MHz (Tab. 3) |
+| gain_flatness | +-0.5 dB up to 3 fp | <= 0.5 dB | 1.352 **FAIL** | 3.741 **FAIL** | 0.7439 **FAIL** | 3.146 **FAIL** | 6.85 **FAIL** | 1.715 **FAIL** | compensated at one fp (Fig. 8a); not held over tuning |
+| phase_fp | -90 deg +-5 deg | <= 5 deg | 8.537 **FAIL** | 8.338 **FAIL** | 7.308 **FAIL** | 11.82 **FAIL** | 13.13 **FAIL** | 10.39 **FAIL** | -90 deg (Fig. 8a) |
+| thd | <= 3 % | <= 3 % | 0.9952 | 1.971 | 0.5933 | 1.119 | 2.204 | 0.6724 | 2.23 % at 90 mV, 5.5 MHz |
+| noise | <= 40 nV/rtHz | <= 40 nV/rtHz | 14.4 | 14.67 | 14.17 | 14.45 | 14.01 | 14.22 | 15.47 nV/rtHz at 1 MHz (Tab. 3) |
 | idd | <= 250 uA | <= 250 uA | 130.5 | 69.34 | 239.6 | 126.6 | 68 | 227.9 | 404 uA (364 uW / 0.9 V) |
 | area | <= 0.02 mm2 | <= 0.02 mm2 | 0.01291 | 0.01291 | 0.01291 | 0.006521 | 0.006521 | 0.006521 | 29.33 um2 (sum of W*L only) |
 
@@ -46,13 +46,13 @@ Per corner; the brief's figure and the 90 nm paper's (Metin et al., PTM 90 nm) a
 row            brief                limit      unit     tt        ss        ff        margin   result
 -------------  -------------------  ---------  -------  --------  --------  --------  -------  ------
 supply         0.9 V                = 0.9      V        0.9       0.9       0.9       +0       pass  
-fp_low         2 to 20 MHz          <= 2       MHz      0.2766    0.1231    0.5789    +1.42    pass  
-fp_high        2 to 20 MHz          >= 20      MHz      27.15     24.45     30.19     +4.45    pass  
+fp_low         2 to 20 MHz          <= 2       MHz      0.264     0.1175    0.5554    +1.44    pass  
+fp_high        2 to 20 MHz          >= 20      MHz      21.72     19.96 !   23.93     -0.0391  FAIL  
 gain_level     -9.5 dB +-0.5 dB     -10 .. -9  dB       -16.76 !  -16.65 !  -16.81 !  -6.81    FAIL  
-gain_flatness  +-0.5 dB up to 3 fp  <= 0.5     dB       2.523 !   4.876 !   1.185 !   -4.38    FAIL  
-phase_fp       -90 deg +-5 deg      <= 5       deg      13.58 !   15.51 !   11.32 !   -10.5    FAIL  
-thd            <= 3 %               <= 3       %        1.162     2.313     0.694     +0.687   pass  
-noise          <= 40 nV/rtHz        <= 40      nV/rtHz  14.45     14.71     14.22     +25.3    pass  
+gain_flatness  +-0.5 dB up to 3 fp  <= 0.5     dB       3.146 !   6.85 !    1.715 !   -6.35    FAIL  
+phase_fp       -90 deg +-5 deg      <= 5       deg      11.82 !   13.13 !   10.39 !   -8.13    FAIL  
+thd            <= 3 %               <= 3       %        1.119     2.204     0.6724    +0.796   pass  
+noise          <= 40 nV/rtHz        <= 40      nV/rtHz  14.45     14.01     14.22     +25.6    pass  
 idd            <= 250 uA            <= 250     uA       126.6     68        227.9     +22.1    pass  
 area           <= 0.02 mm2          <= 0.02    mm2      0.006521  0.006521  0.006521  +0.0135  pass  
 ```
@@ -140,11 +140,11 @@ The extracted netlist re-simulated with one class of parasitic taken out at a ti
 
 | netlist | gain flatness [dB] | phase error at fp [deg] |
 |---|---|---|
-| schematic netlist | 0.857 | 8.23 |
-| as extracted | 2.52 | 13.6 |
-| without the p-well / deep n-well junction | 2.44 | 12.5 |
-| without parasitic R (wires at 0.01 ohm) | 2.24 | 11.3 |
-| without parasitic C (junction kept) | 1.63 | 8.05 |
+| schematic netlist | 1.12 | 8.2 |
+| as extracted | 3.15 | 11.8 |
+| without the p-well / deep n-well junction | 3.03 | 10.7 |
+| without parasitic R (wires at 0.01 ohm) | 2.77 | 12.2 |
+| without parasitic C (junction kept) | 1.56 | 8.8 |
 
 ## Agreement: model and Verilog-A view against the schematic netlist
 
