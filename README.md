@@ -182,7 +182,8 @@ flatness at the top of the band. After extraction the same three fail by more (f
 6.85 / 1.72 dB, phase 11.8 / 13.1 / 10.4 deg) and the top of the tuning range misses at ss
 (19.96 MHz against 20); the datasheet's budget table shows what each class of parasitic costs (the
 capacitance of the routing and of M1's well most). The full corner set adds -40 C (flatness, THD,
-the top of the band at ss) and the current at sf and 85 C (`make unmet`).
+the top of the band at ss), the top of the band at ss and 85 C (19.4 MHz) and the current at sf
+and 85 C (`make unmet`).
 The oscillator runs from 1.20 to 15.8 MHz at tt (VC 0.5 to 0.9 V), and from 0.76 to 15.2 MHz at
 ss. Its quadrature error is below 0.04 deg at tt, ss and ff, its THD at most 7.6 %, and it starts
 in 30 of 30 local-mismatch samples (the `mismatch` row; their quadrature error stays below 3 deg).
