@@ -4,9 +4,11 @@ from __future__ import annotations
 import hashlib
 import json
 import time
+from pathlib import Path
 
 from .conditions import parse_list
 from .errors import NaptoError
+from .files import write_whole as _write_whole
 from .pdk import BUILD, REPO, pdk_root
 from .spec import load, row_verdicts, table
 
@@ -44,7 +46,6 @@ def characterise_block(block: str, corners: str | None, short: bool, full: bool 
     if netlist is not None:
         if block != "apf":
             raise NaptoError(f"--netlist is for apf attempts only (not {block})")
-        from pathlib import Path
         if not Path(netlist).is_file():
             raise NaptoError(f"netlist {netlist} not found")
         kw["netlist"] = Path(netlist).resolve()
@@ -65,7 +66,6 @@ def run_check(block: str, corners: str | None, short: bool, full: bool, params_f
     print(text)
     print(f"{'PASS' if ok else 'FAIL'}: {block} ({view}) in {time.time() - t0:.1f} s")
     if params_file is not None or netlist is not None:   # an attempt: its own report, never the block's
-        from pathlib import Path
         tag = "_".join(Path(x).stem for x in (netlist, params_file) if x is not None)
         out = write_report(block, spec, results, labels, short, view, folder=BUILD / "check" / "attempts",
                            name=tag)
@@ -126,5 +126,3 @@ def write_report(block, spec, results, labels, short, view="sch", folder=None, n
                                          "design": design_key(block), "conditions": labels,
                                          "rows": rows}, indent=1) + "\n")
 
-
-from .files import write_whole as _write_whole  # noqa: E402  (the reports and tables above)

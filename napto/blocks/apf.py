@@ -363,7 +363,6 @@ def characterise(conds: list, spec: dict, short: bool, progress=None, params_fil
     return results
 
 
-MEASURES = ("vdd", "idd", "fp_min", "fp_max", "gain_dc", "flat_dev", "phase_err", "onoise")
 AC_MEASURES = ("fp_min", "fp_max", "gain_dc", "flat_dev", "phase_err", "onoise", "thd")
 POLE_BAND = (0.05, 10.0)   # x the -90 degree frequency: the band the dominant pole is fitted over
 
@@ -523,12 +522,6 @@ def _from_thd(run, spec, short) -> float:
     y = d[-(n * spc + 1):-1, 1]
     ratio, _ = thd(y, n, spc)
     return ratio * 100.0
-
-
-def measured_fp_crossing(ac: Run, vc: float):
-    """The -90 degree frequency of the transistor AC curve at *vc* (or None)."""
-    d = ac.data(f"ac_vc{vc:g}")
-    return crossing(d[:, 0], d[:, 2], -90.0)
 
 
 # ----------------------------------------------------------------------------------
