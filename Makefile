@@ -3,7 +3,8 @@
 #   make test       the test suite (what CI runs)
 #   make check      spec table at tt, ss, ff (full benches)   CORNERS=... to change
 #   make check-full the full corner set (process, R/C, temperature, supply) of apf (schematic and
-#                   extracted) and osc; writes the committed reports docs/reports/*_full.json
+#                   extracted) and osc, and the agreement of both views at tt, ss, ff; writes the
+#                   committed reports docs/reports/*_full.json that napto unmet reads
 #   make unmet      the one list of figures not met and items not built (napto unmet)
 #   make fit        napto fit at CORNER (default tt)
 #   make netlist    regenerate blocks/apf/apf.spice from the xschem schematic
@@ -48,6 +49,8 @@ check-full: setup
 	-$(NAPTO) check --block apf --full
 	-$(NAPTO) check --block apf --full --view pex
 	-$(NAPTO) check --block osc --full
+	-$(NAPTO) agree --view sch
+	-$(NAPTO) agree --view pex
 
 .PHONY: unmet
 unmet: setup

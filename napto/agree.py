@@ -70,7 +70,8 @@ def compare_corner(cond, spec, lim, design, short, model_scale=None, va_scale=No
     pts = apf.fit_points(op, apf.passives_from(pas), design, spec)
     tr = curves(ac, vcs)
     lo, hi = spec["conditions"]["fp_band"]
-    f90_tr = {v: crossing(*tr[v][::2], -90.0) for v in vcs}
+    c = spec["conditions"]
+    f90_tr = {v: apf.allpass_fp(*tr[v], c["flatness_band"], c["allpass_window_db"])[0] for v in vcs}
     band = [p for p in pts if f90_tr[p.vc] and lo <= f90_tr[p.vc] <= hi]
     if len(band) < 2:
         raise SimulationError(f"{lab}: fewer than two VC points with the transistor fp in the band")
@@ -155,13 +156,18 @@ def run_agree(corners: str, view: str, short: bool, model_scale=None, va_scale=N
         per[c.label], vaps[c.label] = compare_corner(c, spec, lim, design, short, model_scale, va_scale)
     verdict, ok = judge(lim, per)
     text = table(per, verdict, lim, view)
-    write_outputs(per, vaps, verdict, ok, view, text)
+    # the agreement at every corner CI does not run is committed (docs/reports/), made by a full
+    # run at the spec's CI corners with no deliberate error (`make agree`, `make agree-pex`)
+    committed = not short and not model_scale and not va_scale and \
+        [c.label for c in conds] == [c.label for c in parse_list(",".join(spec["conditions"]["corners_ci"]),
+                                                                  spec["conditions"]["vdd"])]
+    write_outputs(per, vaps, verdict, ok, view, text, short, committed)
     if with_osc:
         print("  agree: oscillator ...", file=sys.stderr, flush=True)
         orows = osc_agree.compare(conds, short, design, model_scale=model_scale)
         overdict, ook = osc_agree.judge(lim["limits"]["osc_freq_error"], orows)
         otext = osc_agree.table(orows, overdict, lim["limits"]["osc_freq_error"], view)
-        write_osc_outputs(orows, overdict, ook, view, otext)
+        write_osc_outputs(orows, overdict, ook, view, otext, short, committed)
         text += "\n" + otext
         ok = ok and ook
     if not quiet:
@@ -201,28 +207,37 @@ def _write_json(path: Path, data: dict):
     write_whole(path, json.dumps(data, indent=1))
 
 
-def write_outputs(per, vaps, verdict, ok, view, text):
-    from .check import design_key
+def _write_results(name, view, data, short, committed):
+    """This run's agreement JSON (build/agree/), and the committed full one (docs/reports/)."""
+    from .check import REPORTS
+    from .keys import design_key
+    from .unmet import agreement_name
+    data = {"view": view, "short": short, "design": design_key("agree"), **data}
+    js, _ = outputs(name, view)
+    _write_json(js, data)
+    if committed:
+        _write_json(REPORTS / agreement_name(name, view), {k: v for k, v in data.items() if k != "seconds"})
+
+
+def write_outputs(per, vaps, verdict, ok, view, text, short=True, committed=False):
     out = BUILD / "agree"
     out.mkdir(parents=True, exist_ok=True)
-    data = {"view": view, "ok": ok, "design": design_key("apf"), "va_parameters": vaps,
+    data = {"ok": ok, "va_parameters": vaps,
             "verdict": {q: {lab: {"worst": w, "ok": o} for lab, (w, o) in d.items()} for q, d in verdict.items()},
             "rows": {lab: [{k: v for k, v in r.items() if k != "curves"} for r in rows]
                      for lab, rows in per.items()}}
     js, txt = outputs("apf", view)
-    _write_json(js, data)
+    _write_results("apf", view, data, short, committed)
     write_whole(txt, text + "\n")
     for lab, rows in per.items():
         _plot(rows, lab, view, out / f"apf_{view}_{lab}.png")
 
 
-def write_osc_outputs(rows, verdict, ok, view, text):
-    from .check import design_key
+def write_osc_outputs(rows, verdict, ok, view, text, short=True, committed=False):
     out = BUILD / "agree"
-    data = {"view": view, "ok": ok, "design": design_key("osc"),
-            "verdict": {lab: {"worst": w, "ok": o} for lab, (w, o) in verdict.items()}, "rows": rows}
+    data = {"ok": ok, "verdict": {lab: {"worst": w, "ok": o} for lab, (w, o) in verdict.items()}, "rows": rows}
     js, txt = outputs("osc", view)
-    _write_json(js, data)
+    _write_results("osc", view, data, short, committed)
     write_whole(txt, text + "\n")
     import matplotlib
     matplotlib.use("Agg")

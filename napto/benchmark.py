@@ -39,11 +39,21 @@ def candidates(space, n, seed=11):
 
 
 def _metrics(res):
-    """Each key's figure: a number as it is, a list (idd, flatness, phase, noise over VC) by its
-    largest value, a failure as NaN."""
+    """Each key's figure: a number as it is, a figure per VC (idd, fp, flatness, phase, noise) by
+    its largest value (fp_min by its smallest), a failure anywhere as NaN."""
     from .measure import extreme
-    return {k: (res[k] if isinstance(res[k], float) else extreme(res[k]) if isinstance(res[k], list)
-                else float("nan")) for k in KEYS if k in res}
+    from .spec import PerVC
+
+    def one(k, v):
+        if isinstance(v, float):
+            return v
+        if isinstance(v, PerVC):
+            vals = [x for x in v.values() if x is not None]
+            if any(isinstance(x, Exception) for x in vals):
+                return float("nan")
+            return extreme(vals, min if k == "fp_min" else max)
+        return extreme(v) if isinstance(v, list) else float("nan")
+    return {k: one(k, res[k]) for k in KEYS if k in res}
 
 
 def light(cmds_light, spec, cands, jobs, naive_mode):

@@ -1,7 +1,6 @@
 """`napto check`: run a block's benches at the given conditions and judge its spec."""
 from __future__ import annotations
 
-import hashlib
 import json
 import time
 from pathlib import Path
@@ -10,7 +9,8 @@ from .conditions import parse_list
 from .errors import NaptoError
 from .files import write_whole as _write_whole
 from .pdk import BUILD, REPO, pdk_root
-from .spec import load, row_verdicts, table
+from .keys import design_key
+from .spec import PerVC, load, row_verdicts, table, vc_key
 
 BLOCKS = ("apf", "osc")
 VIEWS = {"apf": ("sch", "pex"), "osc": ("sch",)}   # the views each block is judged in
@@ -92,25 +92,26 @@ def per_vc_report(block, results, short, view="sch") -> str:
     return f"per VC (worst of these in the table below; also {out.relative_to(BUILD.parent)}, {png.name}):\n{text}"
 
 
-def design_key(block: str) -> str:
-    """A short content key of the design a report was made on: its netlists and sizes, comment
-    lines left out (a regenerated netlist whose comments moved is the same design)."""
-    from .blocks import apf
-    files = [apf.NETLIST, apf.PARAMS] + ([block_module(block).NETLIST] if block != "apf" else [])
-    h = hashlib.sha256()
-    for f in files:
-        h.update("\n".join(ln for ln in f.read_text().splitlines() if not ln.startswith("*")).encode())
-    return h.hexdigest()[:12]
-
-
 def report_name(block, view="sch", short=False, name=None) -> str:
     return f"{block}{'_' + view if view != 'sch' else ''}{'_' + name if name else ''}{'_short' if short else ''}.json"
 
 
+def per_vc_json(pv: PerVC) -> dict:
+    """A per-VC figure as a report holds it: {VC: number, null (not judged there) or
+    {"error": why that VC has no figure}}."""
+    def one(v):
+        if isinstance(v, Exception):
+            return {"error": str(v).replace(f"{REPO}/", "")}
+        return None if v is None else float(v)
+    return {vc_key(vc): one(v) for vc, v in sorted(pv.items())}
+
+
 def write_report(block, spec, results, labels, short, view="sch", folder=None, name=None):
     """The judged rows as JSON, written whole: each row's value (the worst over its list),
-    margin, verdict and error per condition (value None where the row is not judged there).
-    No run time or host: a report rewritten on the same design is the same file."""
+    margin, verdict and error per condition (value None where the row is not judged there),
+    and for a figure measured per VC its value at every VC (`napto unmet` judges these again
+    and holds them against the spec's VC grid). No run time or host: a report rewritten on
+    the same design is the same file."""
     rows = []
     for row in spec["rows"]:
         per = {}
@@ -119,6 +120,9 @@ def write_report(block, spec, results, labels, short, view="sch", folder=None, n
                         {"value": None if v.value is None else float(v.value),
                          "margin": None if v.margin is None else float(v.margin),
                          "ok": bool(v.ok), "error": v.error.replace(f"{REPO}/", "")})
+            got = results.get(lab, {}).get(row["measure"])
+            if v is not None and isinstance(got, PerVC):
+                per[lab]["per_vc"] = per_vc_json(got)
         rows.append({"id": row["id"], "brief": row["brief"], "limit": row["limit"],
                      "unit": row["unit"], "results": per})
     out = (folder or BUILD / "check") / report_name(block, view, short, name)

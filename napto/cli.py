@@ -66,9 +66,9 @@ def cmd_unmet(a):
 
 
 def cmd_faults(a):
-    from .faults import run_faults
+    from .faults import results_path, run_faults
     from .pdk import REPO
-    return run_faults(a.block, REPO / "docs" / "faults.md")
+    return run_faults(a.block, REPO / "docs" / "faults.md", results_path(a.block))
 
 
 def build_parser():

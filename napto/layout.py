@@ -6,7 +6,10 @@ Every product goes under build/layout/<block>/ (or a fault's own folder): GDS,
 """
 from __future__ import annotations
 
+import ast
 import json
+import math
+import operator
 import os
 import re
 import shutil
@@ -62,6 +65,13 @@ def cores() -> int:
 def _write_json(path: Path, data: dict):
     from .files import write_whole
     write_whole(path, json.dumps(data, indent=1))
+
+
+def _write_verdict(path: Path, res: dict):
+    """A DRC or LVS verdict as its JSON: the verdict, with the block and the content key of the
+    layout design it was made on (napto unmet lists a verdict of another design as stale)."""
+    from .keys import design_key
+    _write_json(path, {"block": "apf", "design": design_key("layout"), **res})
 
 
 # ---------------------------------------------------------------------- gds
@@ -126,7 +136,7 @@ def drc(work: Path | None = None) -> dict:
     if p.returncode != 0 or not rep.is_file():
         raise NaptoError(f"KLayout DRC failed (see {work / 'drc_klayout.log'})")
     res = judge_drc(magic, klayout_counts(rep))
-    _write_json(work / "drc.json", res)
+    _write_verdict(work / "drc.json", res)
     return res
 
 
@@ -153,17 +163,64 @@ def print_drc(res: dict):
 
 # ---------------------------------------------------------------------- lvs
 
+_ARITH = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+_EXPR_MAX = 200     # characters of one size expression
+
+
+def size_expression(expr: str, prm: dict) -> float:
+    """The value of a size expression of the netlist ('apf_wr', '2*apf_wr', '(apf_wb - 1)/2'):
+    numbers, the size parameters (any case), + - * / and parentheses, nothing else (no names
+    of Python, no calls, no attributes). Anything else is a one-line error."""
+    text = expr.strip()
+    if not text or len(text) > _EXPR_MAX:
+        raise NaptoError(f"size expression '{expr}' is empty or longer than {_EXPR_MAX} characters")
+    try:
+        tree = ast.parse(text, mode="eval")
+    except (SyntaxError, ValueError):
+        raise NaptoError(f"size expression '{expr}' is not arithmetic")
+
+    def ev(n) -> float:
+        if isinstance(n, ast.Constant) and type(n.value) in (int, float):
+            return float(n.value)
+        if isinstance(n, ast.Name):
+            if n.id.lower() not in prm:
+                raise NaptoError(f"size expression '{expr}': no size parameter '{n.id}'")
+            return float(prm[n.id.lower()])
+        if isinstance(n, ast.BinOp) and type(n.op) in _ARITH:
+            a, b = ev(n.left), ev(n.right)
+            if isinstance(n.op, ast.Div) and b == 0:
+                raise NaptoError(f"size expression '{expr}' divides by zero")
+            return _ARITH[type(n.op)](a, b)
+        if isinstance(n, ast.UnaryOp) and isinstance(n.op, (ast.UAdd, ast.USub)):
+            v = ev(n.operand)
+            return -v if isinstance(n.op, ast.USub) else v
+        raise NaptoError(f"size expression '{expr}': only numbers, size parameters, + - * / and "
+                         f"parentheses are resolved ({type(n).__name__} is not)")
+    v = ev(tree.body)
+    if not math.isfinite(v):
+        raise NaptoError(f"size expression '{expr}' is not a finite number")
+    return v
+
+
 def reference_netlist(out: Path, netlist: Path = NETLIST, params: Path = PARAMS) -> Path:
-    """The schematic netlist with its size parameters resolved to numbers (netgen
-    compares numbers) and the simulation-only geometry parameters dropped."""
+    """The schematic netlist with its size expressions resolved to numbers (netgen compares
+    numbers: W='apf_wr' and W='2*apf_wr' alike, size_expression) and the simulation-only
+    geometry parameters dropped."""
     from .params import read as read_params
     prm = read_params(params)
     text = netlist.read_text()
-    for k, v in sorted(prm.items(), key=lambda kv: -len(kv[0])):
-        text = re.sub(rf"'{k}'", f"{v:g}", text, flags=re.I)
     text = re.sub(r"\s(ad|as|pd|ps|nrd|nrs)='[^']*'", "", text)
     text = re.sub(r"\s(sa|sb|sd|mult)=\S+", "", text)
-    if "'" in text.split(".subckt", 1)[-1]:
+
+    def resolve(line: str) -> str:
+        if line.lstrip().startswith("*"):
+            return line
+        try:
+            return re.sub(r"'([^']*)'", lambda mo: f"{size_expression(mo.group(1), prm):.12g}", line)
+        except NaptoError as e:
+            raise NaptoError(f"{netlist}: unresolved parameter expression left for LVS: {e}")
+    text = "\n".join(resolve(ln) for ln in text.split("\n"))
+    if "'" in "\n".join(ln for ln in text.split(".subckt", 1)[-1].splitlines() if not ln.lstrip().startswith("*")):
         raise NaptoError(f"{netlist}: unresolved parameter expression left for LVS")
     out.write_text(text)
     return out
@@ -207,7 +264,7 @@ def judge_lvs(log: str, report: str, work: Path | None = None) -> dict:
                  and not ln.startswith("No property ")]      # netgen's setup notes, not findings
         res["detail"] = lines[:12]
     if work is not None:
-        _write_json(work / "lvs.json", res)
+        _write_verdict(work / "lvs.json", res)
     return res
 
 

@@ -21,11 +21,8 @@ from .errors import NaptoError
 from .pdk import BUILD, pdk_root
 from .spec import judge
 
-MC_ROWS = ("gain_level", "gain_flatness", "phase_fp")
-
-
 def defaults() -> dict:
-    """runs, seed and corner of the Monte Carlo as the spec states them (CI runs these)."""
+    """runs, seed, corner and rows of the Monte Carlo as the spec states them (CI runs these)."""
     from .blocks import apf
     return dict(apf.load_spec()["conditions"]["mc"])
 
@@ -45,7 +42,7 @@ def run_mc(runs: int, seed: int, corner: str, jobs: int | None, quiet=False) -> 
     design = apf.read_design()
     vcs = apf.vc_grid(spec, True)
     cmds = apf.engine_commands(spec, vcs)
-    rows = [r for r in spec["rows"] if r["id"] in MC_ROWS]
+    rows = [r for r in spec["rows"] if r["id"] in spec["conditions"]["mc"]["rows"]]
     pool = Pool(lambda key: apf.engine_deck(cond if key == "mc" else nominal, spec), jobs)
     t0 = time.time()
     try:
@@ -69,9 +66,9 @@ def run_mc(runs: int, seed: int, corner: str, jobs: int | None, quiet=False) -> 
     if not quiet:
         print(file=sys.stderr)
     stats = {row["id"]: row_stats(row, results) for row in rows}
-    from .check import design_key
+    from .keys import design_key
     out = {"corner": corner, "runs": runs, "seed": seed, "seconds": time.time() - t0,
-           "design": design_key("apf"), "rows": stats}
+           "design": design_key("mc"), "rows": stats}
     _write(out)
     return out
 

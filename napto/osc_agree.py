@@ -107,7 +107,7 @@ def compare(conds, short: bool, design, progress=None, vcs=None, model_scale=Non
     # the transistor oscillator and its Verilog-A view, every VC of every corner at once
     tran = []
     for cond, v, pred, amp, vap in setups:
-        tstop, tstep = osc.tran_times(spec, cycles, pred["f0"], STARTUP_ALLOWANCE)
+        tstop, tstep = osc.tran_times(spec, cycles, pred["f0"], allowance=STARTUP_ALLOWANCE)
         net, osdi = va_netlist(cond.label, v, vap, amp)
         tran += [(f"oscagree_tran_{cond.label}_{v:g}", osc.tran_deck(cond, spec, v, tstop, tstep, netlist)),
                  (f"oscagree_va_{cond.label}_{v:g}", va_tran_deck(cond, spec, v, net, osdi, tstop, tstep))]

@@ -1,6 +1,6 @@
 """Load a block's spec.yaml and judge measured values against it.
 
-A row's limit is the brief's figure (or, for a project row, the figure it was first given):
+A row's limit is the specification's figure (or, for a project row, the figure it was first given):
 it never changes, and there is no 'revised' escape.  Every value a row is judged on must be a
 finite number: a NaN, an infinity or a missing value anywhere in a worst-of list fails the row
 ("no number"), it is never skipped.
@@ -19,6 +19,14 @@ REQUIRED = ("id", "name", "brief", "measure", "unit", "limit", "bench", "corners
 # where a row is judged: at every condition, or only where the supply is the nominal one
 # (the supply row: the +-5 % supply corners are judged by every other row there)
 ROW_CORNERS = ("all", "nominal_supply")
+# how a row reads a figure measured at every VC of the spec's grid (over_vc):
+#   min / max  the lowest / highest value over the grid (the tuning range's ends)
+#   every      the worst value over the grid
+#   band       the worst value over the VCs whose fp lies in the tuning band (the others are
+#              not judged; which they are is held against the fp of the same report)
+# A VC of the grid with no figure (not an all-pass, no oscillation) fails the row at that
+# condition. A row without over_vc takes one value or a list that is not per VC.
+OVER_VC = ("min", "max", "every", "band")
 
 
 def load(path) -> dict:
@@ -42,10 +50,51 @@ def load(path) -> dict:
             raise NaptoError(f"{path}: row {row['id']} limit is not a number")
         if "revised" in row:
             raise NaptoError(f"{path}: row {row['id']} carries 'revised': a limit never changes "
-                             "(the brief's figure, or a project row's first figure, is the limit)")
+                             "(the specification's figure, or a project row's first figure, is the limit)")
         if row["corners"] not in ROW_CORNERS:
             raise NaptoError(f"{path}: row {row['id']} corners must be one of {', '.join(ROW_CORNERS)}")
+        if row.get("over_vc", "every") not in OVER_VC:
+            raise NaptoError(f"{path}: row {row['id']} over_vc must be one of {', '.join(OVER_VC)}")
     return spec
+
+
+class PerVC(dict):
+    """A figure measured at each VC of the grid: {vc: number, None (not judged there: the VC's
+    fp lies outside the tuning band) or the exception that says why that VC has no figure}."""
+
+    def failures(self) -> list:
+        return [(vc, v) for vc, v in sorted(self.items()) if isinstance(v, Exception)]
+
+
+def vc_key(vc) -> str:
+    """A VC as a report's key: '0.5', '0.525' (four decimals at most)."""
+    return f"{round(float(vc), 4):g}"
+
+
+def per_vc_values(row: dict, pv: PerVC):
+    """The values of a per-VC figure that *row* judges, or the Verdict that fails it: a VC with
+    no figure, a VC left unjudged by a row that is not a band row, or no VC at all."""
+    bad = pv.failures()
+    if bad:
+        vc, e = bad[0]
+        more = f" (and {len(bad) - 1} more VC)" if len(bad) > 1 else ""
+        return Verdict(None, None, False, f"VC {vc_key(vc)}: {e}{more}")
+    way = row.get("over_vc", "every")
+    unjudged = [vc for vc, v in sorted(pv.items()) if v is None]
+    if unjudged and way != "band":
+        return Verdict(None, None, False, f"VC {vc_key(unjudged[0])}: not measured")
+    vals = [v for _, v in sorted(pv.items()) if v is not None]
+    if not vals:
+        return Verdict(None, None, False, "no VC of the grid has fp inside the tuning band"
+                       if way == "band" else "not measured at any VC")
+    nums = [_number(v) for v in vals]
+    if any(x is None for x in nums):
+        return vals   # judged below: a value that is not a number fails the row
+    if way == "min":
+        return [min(nums)]
+    if way == "max":
+        return [max(nums)]
+    return nums
 
 
 @dataclass
@@ -69,6 +118,10 @@ def judge(row: dict, measured) -> Verdict:
     Any value that is not a finite number (NaN, inf, None, anything else) fails the row."""
     if isinstance(measured, Exception):
         return Verdict(None, None, False, str(measured))
+    if isinstance(measured, PerVC):
+        measured = per_vc_values(row, measured)
+        if isinstance(measured, Verdict):
+            return measured
     if measured is None:
         return Verdict(None, None, False, "not measured")
     vals = list(measured) if isinstance(measured, (list, tuple)) else [measured]

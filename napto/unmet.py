@@ -1,40 +1,51 @@
 """`napto unmet`: the one list of what is not met yet.
 
-Every spec row that fails at any condition or view, with its figure at each condition where it
-fails, its limit, the brief's figure and the design attempts recorded for it
-(blocks/<block>/attempts.yaml); every Monte-Carlo row under 100 % yield and every agreement
-quantity past its limit; and every item of the brief (brief.yaml) that is not built.
+Judged against the specification, never against what a results file says of itself. Every spec
+row at every condition the spec names (`corners_ci` from this run's check under build/, and
+`corners_full` from the full corner set's committed reports in docs/reports/), at every VC of the
+spec's grid, in every view; every agreement quantity at every corner its limit names (this run's
+and the committed full agreement); every Monte-Carlo row with the spec's runs, seed and corner;
+DRC, LVS and the planted faults from their JSON results. Values are judged again here against
+the spec's limits, so a report cannot carry an eased verdict, and whether a row is judged at a
+condition (or a VC) is the spec's to say, not the file's.
 
-Built from the results the checks wrote: this run's JSON under build/ (check, mc, agree) and, for
-the conditions CI does not run, the full corner set's committed reports in docs/reports/
-(`make check-full`). Values are judged again here against the spec's limits, so a report cannot
-carry an eased verdict. A results file that is missing or not whole is an error (exit 2).
+What is absent, made for another design (its design key differs: napto/keys.py), dropped or not
+judged is an entry of the list ("not run", "stale", "VC 0.85: not an all-pass"), never a pass
+and never a note. A results file that exists but is not whole is an error (exit 2).
+
+Besides, every item of the manifest of deliverables (MANIFEST: blocks, cells, views, benches,
+faults, commands) that is not built, and the design attempts recorded for each failing row
+(blocks/<block>/attempts.yaml).
 """
 from __future__ import annotations
 
 import json
 import math
+import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
-from .errors import NaptoError
+from .conditions import parse
+from .errors import NaptoError, NoFigure
+from .keys import design_key
 from .pdk import BUILD, REPO
-from .spec import judge, limit_text
+from .spec import PerVC, applies, judge, limit_text, vc_key
 
 MANIFEST = REPO / "brief.yaml"
 
 
 @dataclass
 class Entry:
-    """One line of the list: a failing row (fails non-empty) or an item not built (missing)."""
+    """One line of the list: a failing row (fails non-empty) or an item not built, not run or
+    stale (missing)."""
     block: str
     view: str
     row: str
     limit: str = ""
-    brief: str = ""
+    what: str = ""        # the specification's figure of the row, or what the item is
     unit: str = ""
     fails: list = field(default_factory=list)      # [(condition, figure text)]
     worst: str = ""
@@ -47,10 +58,11 @@ class Entry:
 
 # ---------------------------------------------------------------------- reading results
 
-def read_json(path: Path) -> dict:
-    """A results file, whole: a missing file or one that is not complete JSON is an error."""
+def read_json(path: Path) -> dict | None:
+    """A results file, whole; None when it is absent (the list says "not run"). A file that is
+    not complete JSON is an error."""
     if not path.is_file():
-        raise NaptoError(f"results file {rel(path)} is missing")
+        return None
     try:
         data = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as e:
@@ -67,42 +79,80 @@ def rel(path: Path) -> str:
         return str(path)
 
 
-def check_result(block: str, view: str, build: Path) -> Path:
-    """This run's check result of (block, view): the newest of the full-bench and short files."""
-    from .check import report_name
-    cands = [build / "check" / report_name(block, view, short) for short in (False, True)]
-    have = [p for p in cands if p.is_file()]
-    if not have:
-        raise NaptoError(f"results file {rel(cands[1])} is missing "
-                         f"(run `napto check --block {block}{' --view ' + view if view != 'sch' else ''} --short`)")
-    return max(have, key=lambda p: p.stat().st_mtime)
+_KEYS: dict = {}   # today's design keys, computed once per list
 
 
-def rows_from_check(data: dict, spec: dict, where: str) -> dict:
-    """{row id: {condition: (verdict, source)}} from one check report, judged against *spec*."""
-    rows = {r["id"]: r for r in data.get("rows", []) if isinstance(r, dict) and "id" in r}
-    conds = data.get("conditions")
-    if not isinstance(conds, list) or not rows:
-        raise NaptoError(f"results file {where} has no conditions or rows")
-    out = {}
-    for srow in spec["rows"]:
-        got = rows.get(srow["id"], {}).get("results", {})
-        per = {}
-        for lab in conds:
-            r = got.get(lab)
-            if r is None:
-                per[lab] = ("no result", None)
-            elif r.get("ok") is None and r.get("error") == "not judged here":
-                continue
-            elif r.get("error"):
-                why = r["error"].split(": ", 1)[-1]
-                per[lab] = (f"failed ({why if len(why) <= 90 else why[:87] + '...'})", None)
-            else:
-                v = judge(srow, r.get("value"))
-                per[lab] = (f"{v.value:.4g}" if v.value is not None else f"no number ({v.error})",
-                            v.ok if not v.error else False)
-        out[srow["id"]] = per
+def stale(block, view, what, path, data, kind) -> list:
+    """A "stale" entry when *data* was made on another design than today's (key of *kind*)."""
+    if kind not in _KEYS:
+        _KEYS[kind] = design_key(kind)
+    key = _KEYS[kind]
+    if data.get("design") == key:
+        return []
+    return [Entry(block, view, what, missing=f"stale: {rel(path)} was made for another design "
+                                             f"(key {data.get('design')}, now {key}): rerun it")]
+
+
+def _cut(why: str) -> str:
+    """A reason, without the run's name before it (apf_ac_tt: ...), cut at 90 characters (marked)."""
+    why = re.sub(r"^\w+_\w+: ", "", str(why))
+    return why if len(why) <= 90 else why[:87] + "..."
+
+
+def labels_of(names, vdd: float) -> list:
+    """Condition labels as napto writes them (ss@-40C, tt@0.855V) from a spec's list."""
+    return [parse(str(n), vdd).label for n in names]
+
+
+def pervc_from(cell: dict):
+    """The PerVC a report cell holds, or None when it holds no per-VC figures."""
+    pv = cell.get("per_vc")
+    if not isinstance(pv, dict):
+        return None
+    out = PerVC()
+    for k, v in pv.items():
+        if isinstance(v, dict):
+            out[float(k)] = NoFigure(v.get("error", "no figure"))
+        elif v is None:
+            out[float(k)] = None
+        else:
+            out[float(k)] = float(v)
     return out
+
+
+def judge_cell(srow: dict, cell, grid: list, fp_at: dict | None, band) -> tuple[str, bool]:
+    """(figure text, ok) of one row at one condition from its report cell, judged here."""
+    if cell is None:
+        return "no result", False
+    if cell.get("ok") is None and cell.get("error") == "not judged here":
+        return "not judged, though the spec judges the row here", False
+    if "over_vc" in srow:
+        pv = pervc_from(cell)
+        if pv is None:
+            return ("failed (" + _cut(cell["error"]) + ")" if cell.get("error")
+                    else "no per-VC figures in the report"), False
+        want = {vc_key(v) for v in grid}
+        have = {vc_key(v) for v in pv}
+        if want - have:
+            return f"VC {', '.join(sorted(want - have, key=float))}: not run", False
+        if have - want:
+            return f"VC {', '.join(sorted(have - want, key=float))}: not on the spec's grid", False
+        if srow["over_vc"] == "band":
+            for vc, v in sorted(pv.items()):
+                if v is None and not _outside_band((fp_at or {}).get(vc_key(vc)), band):
+                    return f"VC {vc_key(vc)}: not judged, though its fp is not outside the band", False
+        v = judge(srow, pv)
+    elif cell.get("error"):
+        return f"failed ({_cut(cell['error'])})", False
+    else:
+        v = judge(srow, cell.get("value"))
+    if v.error:
+        return f"no number ({_cut(v.error)})", False
+    return f"{v.value:.4g}", v.ok
+
+
+def _outside_band(fp, band) -> bool:
+    return isinstance(fp, (int, float)) and band is not None and not band[0] <= fp * 1e6 <= band[1]
 
 
 # ---------------------------------------------------------------------- attempts
@@ -132,7 +182,7 @@ def attempts_text(att: dict, rid: str) -> str:
     return f"{n}" + (f" ({link})" if link else "") + (" OUT OF REACH" if oor else "")
 
 
-# ---------------------------------------------------------------------- items of the brief
+# ---------------------------------------------------------------------- items of the manifest
 
 def _napto_resolves(args: str) -> str | None:
     """None when `napto ARGS` parses and names things napto has; else why not."""
@@ -178,121 +228,286 @@ def unbuilt(manifest: Path = MANIFEST) -> list:
     try:
         items = yaml.safe_load(manifest.read_text())["items"]
     except (OSError, yaml.YAMLError, KeyError, TypeError) as e:
-        raise NaptoError(f"{rel(manifest)}: not a valid manifest of the brief's items ({e})")
+        raise NaptoError(f"{rel(manifest)}: not a valid manifest of deliverables ({e})")
     out = []
     for it in items:
         why = [w for w in (resolve(n) for n in it["needs"]) if w]
         if why:
-            out.append(Entry(it["block"], it["view"], it["id"], brief=it["what"],
+            out.append(Entry(it["block"], it["view"], it["id"], what=it["what"],
                              missing="not built: " + "; ".join(why)))
     return out
 
 
 # ---------------------------------------------------------------------- the list
 
-def spec_entries(block: str, build: Path, reports: Path) -> tuple[list, list]:
-    """(failing rows, notes) of one block over its views: this run's results, then the full
-    corner set's committed report for the conditions this run did not cover."""
-    from .check import VIEWS, block_module, design_key, report_name
+def spec_entries(block: str, build: Path, reports: Path) -> list:
+    """Failing rows and missing, stale or incomplete reports of one block over its views: this
+    run's check at the spec's CI conditions, the committed full corner set's at its full ones."""
+    from .check import VIEWS, block_module, report_name
     from .spec import load
-    spec = load(block_module(block).SPEC)
+    mod = block_module(block)
+    spec = load(mod.SPEC)
+    c = spec["conditions"]
     att = attempts(block)
-    key = design_key(block)
-    entries, notes = [], []
+    entries = []
     for view in VIEWS[block]:
-        path = check_result(block, view, build)
-        data = read_json(path)
-        per = rows_from_check(data, spec, rel(path))
-        sources = [rel(path)]
-        if data.get("design") != key:
-            notes.append(f"{rel(path)} was made on another design ({data.get('design')}, now {key}): rerun it")
-        full = reports / report_name(block, view, name="full")
-        if full.is_file():
-            fdata = read_json(full)
-            for rid, fper in rows_from_check(fdata, spec, rel(full)).items():
-                for lab, v in fper.items():
-                    per[rid].setdefault(lab, v)
-            sources.append(rel(full))
-            if fdata.get("design") != key:
-                notes.append(f"{rel(full)} is of another design ({fdata.get('design')}, now {key}): "
-                             "rerun `make check-full`")
-        else:
-            entries.append(Entry(block, view, "full corner set", brief="spec rows at every condition of corners_full",
-                                 missing=f"not run: {rel(full)} does not exist (`make check-full`)"))
-        for srow in spec["rows"]:
-            bad = [(lab, fig) for lab, (fig, ok) in per[srow["id"]].items() if ok is not True]
-            if not bad:
+        per = {r["id"]: [] for r in spec["rows"]}
+        sources = [("this run", labels_of(c["corners_ci"], c["vdd"]),
+                    [build / "check" / report_name(block, view, short) for short in (False, True)],
+                    f"napto check --block {block} --short{' --view ' + view if view != 'sch' else ''}"),
+                   ("full corner set", labels_of(c["corners_full"], c["vdd"]), [reports / report_name(block, view, name="full")],
+                    "make check-full")]
+        for what, want, paths, cmd in sources:
+            found = [(p, read_json(p)) for p in paths]
+            found = [(p, d) for p, d in found if d is not None]
+            if not found:
+                entries.append(Entry(block, view, what, what=f"spec rows at {', '.join(want)}",
+                                     missing=f"not run: {' or '.join(rel(p) for p in paths)} does not exist (`{cmd}`)"))
                 continue
-            nums = [(lab, float(fig)) for lab, fig in bad if _is_number(fig)]
-            worst = ""
-            if nums and len(nums) == len(bad):
-                lab, v = min(nums, key=lambda lv: judge(srow, lv[1]).margin)
-                worst = f"{v:.4g} ({lab})"
-            elif len(nums) < len(bad):
-                worst = "no number at " + ", ".join(lab for lab, fig in bad if not _is_number(fig))
-            entries.append(Entry(block, view, srow["id"], limit_text(srow), srow["brief"], srow["unit"],
-                                 bad, worst, attempts_text(att, srow["id"])))
-        notes.append(f"{block} {view}: {', '.join(sources)}")
-    return entries, notes
+            for path, data in found:
+                entries += stale(block, view, what, path, data, block)
+                entries += judge_report(block, view, what, spec, mod, path, data, want, per)
+        for srow in spec["rows"]:
+            bad = per[srow["id"]]
+            if bad:
+                entries.append(Entry(block, view, srow["id"], limit_text(srow), srow["brief"], srow["unit"],
+                                     bad, _worst(srow, bad), attempts_text(att, srow["id"])))
+    return entries
 
 
-def _is_number(text: str) -> bool:
-    try:
-        return math.isfinite(float(text))
-    except ValueError:
-        return False
-
-
-def mc_entries(build: Path) -> list:
-    """Monte-Carlo rows of the apf under 100 % yield (each run judged again here)."""
-    from .blocks import apf
-    from .montecarlo import row_stats
-    path = build / "mc" / "apf_mc.json"
-    data = read_json(path)
-    spec = {r["id"]: r for r in apf.load_spec()["rows"]}
-    att = attempts("apf")
+def judge_report(block, view, what, spec, mod, path, data, want, per) -> list:
+    """Judge one check report against the spec: its conditions, rows and VCs. Adds failures to
+    *per* ({row id: [(condition, figure)]}); returns entries for what the report lacks."""
+    # where a failing condition comes from: this run's short benches (no tag), this run's full
+    # benches, or the committed full corner set
+    tag = " [full]" if what != "this run" else ("" if data.get("short") else " [full benches]")
+    conds = data.get("conditions") if isinstance(data.get("conditions"), list) else []
+    rows = {r["id"]: r for r in data.get("rows", []) if isinstance(r, dict) and "id" in r}
     out = []
-    for rid, s in (data.get("rows") or {}).items():
-        if rid not in spec:
+    missing = [lab for lab in want if lab not in conds]
+    if missing:
+        out.append(Entry(block, view, what, what=f"spec rows at {', '.join(want)}",
+                         missing=f"not run at {', '.join(missing)} ({rel(path)})"))
+    grid = mod.vc_grid(spec, bool(data.get("short")))
+    band = spec["conditions"].get("fp_band")
+    fp_rows = [r["id"] for r in spec["rows"] if r.get("over_vc") in ("min", "max") and r["measure"].startswith("fp")]
+    for lab in want:
+        if lab not in conds:
             continue
-        n = int(s["n"])
-        runs = [{spec[rid]["measure"]: v} for v in s["values"]] + \
-               [NaptoError("run failed")] * (n - len(s["values"]))
-        st = row_stats(spec[rid], runs)
-        if st["yield"] == 1.0:
-            continue
-        cond = f"{data['corner']} x{n} (seed {data['seed']})"
-        fig = f"yield {st['yield'] * 100:.0f} %, worst {st['worst']:.4g}" if s["values"] else "every run failed"
-        out.append(Entry("apf", "sch mc", rid, limit_text(spec[rid]) + " in 100 % of runs", spec[rid]["brief"],
-                         spec[rid]["unit"], [(cond, fig)], fig, attempts_text(att, rid)))
+        fp_at = None
+        if fp_rows:
+            fp_at = (rows.get(fp_rows[0], {}).get("results", {}).get(lab) or {}).get("per_vc") or {}
+        for srow in spec["rows"]:
+            if not applies(srow, lab):
+                continue
+            cell = rows.get(srow["id"], {}).get("results", {}).get(lab)
+            fig, ok = judge_cell(srow, cell, grid, fp_at, band)
+            if not ok:
+                per[srow["id"]].append((lab + tag, fig))
     return out
 
 
-def agree_entries(build: Path) -> list:
-    """Agreement quantities past their limit at a judged corner (apf and osc, each view)."""
+def _worst(srow, bad) -> str:
+    nums = []
+    for lab, fig in bad:
+        try:
+            x = float(fig)
+        except ValueError:
+            continue
+        if math.isfinite(x):
+            nums.append((lab, x))
+    text = ""
+    if nums:
+        lab, v = min(nums, key=lambda lv: judge(srow, lv[1]).margin)
+        text = f"{v:.4g} ({lab})"
+    if len(nums) < len(bad):
+        labs = dict.fromkeys(lab for lab, fig in bad if (lab, _num(fig)) not in nums)
+        text += ("; " if text else "") + "no number at " + ", ".join(labs)
+    return text
+
+
+def _num(fig):
+    try:
+        return float(fig)
+    except ValueError:
+        return None
+
+
+def mc_entries(build: Path) -> list:
+    """Monte-Carlo rows of the apf: run with the spec's runs, seed and corner on today's design,
+    every row the spec names present, and every run inside the row's limit."""
+    from .blocks import apf
+    from .montecarlo import row_stats
+    spec = apf.load_spec()
+    want = spec["conditions"]["mc"]
+    rows = {r["id"]: r for r in spec["rows"]}
+    path = build / "mc" / "apf_mc.json"
+    data = read_json(path)
+    if data is None:
+        return [Entry("apf", "sch mc", "Monte Carlo", what=f"{', '.join(want['rows'])} over {want['runs']} runs",
+                      missing=f"not run: {rel(path)} does not exist (`napto mc`)")]
+    out = stale("apf", "sch mc", "Monte Carlo", path, data, "mc")
+    got = {k: data.get(k) for k in ("runs", "seed", "corner")}
+    if got != {k: want[k] for k in ("runs", "seed", "corner")}:
+        out.append(Entry("apf", "sch mc", "Monte Carlo", what="the spec's runs, seed and corner",
+                         missing=f"run with {got['runs']} runs, seed {got['seed']} at {got['corner']}; the spec "
+                                 f"states {want['runs']} runs, seed {want['seed']} at {want['corner']}"))
+    att = attempts("apf")
+    have = data.get("rows") or {}
+    for rid in want["rows"]:
+        srow = rows[rid]
+        s = have.get(rid)
+        if not isinstance(s, dict) or not isinstance(s.get("values"), list):
+            out.append(Entry("apf", "sch mc", rid, what=f"{rid} over {want['runs']} runs",
+                             missing=f"not run: {rel(path)} has no {rid} row"))
+            continue
+        n = int(s.get("n", 0))
+        vals = s["values"]
+        if n != want["runs"] or len(vals) > n:
+            out.append(Entry("apf", "sch mc", rid, what=f"{rid} over {want['runs']} runs",
+                             missing=f"{rid} holds {n} runs ({len(vals)} values); the spec states {want['runs']}"))
+        runs = [{srow["measure"]: v} for v in vals] + [NaptoError("run failed")] * max(0, n - len(vals))
+        st = row_stats(srow, runs)
+        if st["yield"] == 1.0:
+            continue
+        cond = f"{data.get('corner')} x{n} (seed {data.get('seed')})"
+        fig = f"yield {st['yield'] * 100:.0f} %, worst {st['worst']:.4g}" if vals else "every run failed"
+        out.append(Entry("apf", "sch mc", rid, limit_text(srow) + " in 100 % of runs", srow["brief"],
+                         srow["unit"], [(cond, fig)], fig, attempts_text(att, rid)))
+    return out
+
+
+def agreement_name(name: str, view: str) -> str:
+    """The committed full agreement report's file name (docs/reports/)."""
+    return f"agree_{name}_{view}_full.json"
+
+
+def agree_entries(build: Path, reports: Path, names=("apf", "osc")) -> list:
+    """Agreement quantities at every corner their limit names (a list of corners, or all: the
+    apf spec's CI corners), from this run's agreement and the committed full one; and the
+    oscillator's frequency rows judged on the oscillator with extracted sections."""
     from .agree import load_limits
     from .blocks import apf
     from .check import VIEWS
     lim = load_limits(apf.BLOCK)
+    c = apf.load_spec()["conditions"]
+    ci = labels_of(c["corners_ci"], c["vdd"])
     out = []
     for view in VIEWS["apf"]:
-        for name in ("apf", "osc"):
-            path = build / "agree" / f"{name}_{view}.json"
-            data = read_json(path)
-            verdict = data.get("verdict") or {}
-            per_q = verdict.items() if name == "apf" else [("osc_freq_error", verdict)]
-            for q, per_c in per_q:
+        for name in names:
+            block = "apf" if name == "apf" else "osc"
+            where = f"{view} agree"
+            files = [(build / "agree" / f"{name}_{view}.json", "this run"),
+                     (reports / agreement_name(name, view), "full")]
+            found = []
+            for path, what in files:
+                data = read_json(path)
+                if data is None:
+                    continue
+                out += stale(block, where, f"agreement ({what})", path, data, "agree")
+                found.append((path, what, data))
+            quantities = ["osc_freq_error"] if name == "osc" else \
+                [q for q in lim["limits"] if q != "osc_freq_error"]
+            for q in quantities:
                 L = lim["limits"][q]
-                bad = []
-                for lab, r in per_c.items():
-                    judged = L["corners"] == "all" or lab in L["corners"]
-                    w = r.get("worst")
-                    if judged and not (isinstance(w, (int, float)) and math.isfinite(w) and w <= L["max"]):
-                        bad.append((lab, f"{w:.3g}" if isinstance(w, (int, float)) else "no number"))
+                want = ci if L["corners"] == "all" else labels_of(L["corners"], c["vdd"])
+                bad, seen = [], set()
+                for path, what, data in found:
+                    verdict = data.get("verdict") or {}
+                    per_c = verdict if name == "osc" else verdict.get(q) or {}
+                    for lab in want:
+                        r = per_c.get(lab)
+                        if not isinstance(r, dict):
+                            continue
+                        seen.add(lab)
+                        w = r.get("worst")
+                        if not (isinstance(w, (int, float)) and math.isfinite(w) and w <= L["max"]):
+                            bad.append((lab + ("" if what == "this run" else " [full]"),
+                                        f"{w:.3g}" if isinstance(w, (int, float)) else "no number"))
+                unseen = [lab for lab in want if lab not in seen]
+                if unseen:
+                    out.append(Entry(block, where, q, what=f"{q} at {', '.join(want)}",
+                                     missing=f"not run at {', '.join(unseen)} (`napto agree --view {view}`; "
+                                             f"committed: {rel(files[1][0])})"))
                 if bad:
-                    out.append(Entry("apf" if name == "apf" else "osc", f"{view} agree", q,
-                                     f"<= {L['max']:g}", "model and Verilog-A within the limit of the transistor view",
+                    out.append(Entry(block, where, q, f"<= {L['max']:g}",
+                                     "model and Verilog-A within the limit of the transistor view",
                                      L["unit"], bad, bad[0][1]))
+            if name == "osc" and view != "sch":
+                out += osc_sections_entries(found, view)
+    return out
+
+
+def osc_sections_entries(found: list, view: str) -> list:
+    """The oscillator's frequency rows (f_low, f_high) judged on the transistor oscillator with
+    the extracted sections, which the agreement runs (its f_tr per VC and corner)."""
+    from .blocks import osc
+    spec = osc.load_spec()
+    rows = [r for r in spec["rows"] if r["measure"] in ("f_min", "f_max")]
+    per = {r["id"]: [] for r in rows}
+    for path, what, data in found:
+        grid = osc.vc_grid(spec, bool(data.get("short", True)))
+        for lab, rs in (data.get("rows") or {}).items():
+            pv = PerVC()
+            for r in rs:
+                f = r.get("f_tr")
+                pv[float(r["vc"])] = f / 1e6 if isinstance(f, (int, float)) and f > 0 else \
+                    NoFigure("; ".join(r.get("errors") or ["no oscillation"]))
+            cell = {"per_vc": {vc_key(k): (None if v is None else
+                                           {"error": str(v)} if isinstance(v, Exception) else v)
+                               for k, v in pv.items()}}
+            for srow in rows:
+                fig, ok = judge_cell(srow, cell, grid, None, None)
+                if not ok:
+                    per[srow["id"]].append((lab + ("" if what == "this run" else " [full]"), fig))
+    att = attempts("osc")
+    return [Entry("osc", f"{view} sections", srow["id"], limit_text(srow), srow["brief"], srow["unit"],
+                  per[srow["id"]], _worst(srow, per[srow["id"]]), attempts_text(att, srow["id"]))
+            for srow in rows if per[srow["id"]]]
+
+
+def layout_entries(build: Path) -> list:
+    """DRC, LVS and the planted faults of the apf, from their JSON results."""
+    import yaml as _yaml
+    from .blocks import apf
+    out = []
+    lay = build / "layout" / "apf"
+    for name, cmd in (("drc", "napto layout drc"), ("lvs", "napto layout lvs")):
+        path = lay / f"{name}.json"
+        data = read_json(path)
+        what = name.upper()
+        if data is None:
+            out.append(Entry("apf", "layout", what, what=f"apf {what} clean",
+                             missing=f"not run: {rel(path)} does not exist (`{cmd}`)"))
+            continue
+        out += stale("apf", "layout", what, path, data, "layout")
+        if data.get("clean") is not True:
+            if name == "drc":
+                figs = [(deck, f"{data.get(deck + '_total')} error(s): " +
+                         ", ".join(f"{k} ({v})" for k, v in sorted((data.get(deck) or {}).items())))
+                        for deck in ("magic", "klayout") if data.get(deck + "_total")]
+            else:
+                figs = [("netgen", ", ".join(k for k in ("mismatch", "property_errors", "pin_mismatch")
+                                             if data.get(k)) + ("" if data.get("match") else " no unique match")
+                         + (f" black boxes {data['black_boxes']}" if data.get("black_boxes") else ""))]
+            figs = figs or [("?", "not clean")]
+            out.append(Entry("apf", "layout", what, "clean", f"apf {what} clean", "", figs, figs[0][1]))
+    path = build / "faults" / "apf.json"
+    data = read_json(path)
+    if data is None:
+        return out + [Entry("apf", "sch", "planted faults", what="every planted fault caught",
+                            missing=f"not run: {rel(path)} does not exist (`napto faults --block apf`)")]
+    out += stale("apf", "sch", "planted faults", path, data, "faults")
+    want = [f["id"] for f in _yaml.safe_load((apf.BLOCK / "faults.yaml").read_text())["faults"]]
+    got = {f.get("id"): f for f in data.get("faults") or [] if isinstance(f, dict)}
+    notrun = [i for i in want if i not in got]
+    if notrun:
+        out.append(Entry("apf", "sch", "planted faults", what="every planted fault caught",
+                         missing=f"not run: {', '.join(notrun)} ({rel(path)})"))
+    missed = [(i, got[i].get("figure", "")) for i in want if i in got and got[i].get("caught") is not True]
+    if missed:
+        out.append(Entry("apf", "sch", "planted faults", "caught", "every planted fault caught", "",
+                         [(i, _cut(fig)) for i, fig in missed], f"{len(missed)} missed"))
     return out
 
 
@@ -305,34 +520,35 @@ def collect(build: Path = BUILD, reports: Path | None = None, manifest: Path = M
     for b in blocks:
         if b not in BLOCKS:
             raise NaptoError(f"unknown block '{b}' (known: {', '.join(BLOCKS)})")
-    entries, notes = [], []
+    _KEYS.clear()
+    entries = []
     for b in blocks:
-        e, n = spec_entries(b, build, reports)
-        entries += e
-        notes += n
+        entries += spec_entries(b, build, reports)
     if "apf" in blocks:
         entries += mc_entries(build)
-        entries += agree_entries(build)
+        entries += layout_entries(build)
+    entries += agree_entries(build, reports, [n for n in ("apf", "osc") if n in blocks])
     items = unbuilt(manifest)
     entries += [e for e in items if e.block in blocks or e.block not in BLOCKS]
+    notes = [f"this run's results: {rel(build)}; the full corner set's: {rel(reports)}"]
     return entries, notes
 
 
 def render(entries: list, notes: list) -> str:
     rows = [e for e in entries if not e.missing]
     items = [e for e in entries if e.missing]
-    L = [f"UNMET: {len(entries)} row(s): {len(rows)} figure(s) not met, {len(items)} item(s) not built or not run"]
+    L = [f"UNMET: {len(entries)} row(s): {len(rows)} figure(s) not met, {len(items)} item(s) not built, not run or stale"]
     if rows:
-        L += ["", "figures not met (block, view, row: limit [brief]; where it fails; worst; recorded attempts)"]
+        L += ["", "figures not met (block, view, row: limit [as specified]; where it fails; worst; recorded attempts)"]
         for e in rows:
             where = ", ".join(f"{lab} {fig}" for lab, fig in e.fails)
-            L.append(f"  {e.block:4s} {e.view:10s} {e.row:16s} {e.limit} {e.unit} [brief {e.brief}]")
+            L.append(f"  {e.block:4s} {e.view:10s} {e.row:16s} {e.limit} {e.unit} [{e.what}]")
             L.append(f"       fails at {len(e.fails)}: {where}")
             L.append(f"       worst {e.worst or '-'}; attempts {e.attempts or '0'}")
     if items:
-        L += ["", "not built or not run (block, view, item: what; why)"]
+        L += ["", "not built, not run or stale (block, view, item: what; why)"]
         for e in items:
-            L.append(f"  {e.block:5s} {e.view:7s} {e.row:18s} {e.brief}; {e.missing}")
+            L.append(f"  {e.block:5s} {e.view:7s} {e.row:18s} {e.what}; {e.missing}")
     if notes:
         L += ["", "read from:"] + [f"  {n}" for n in notes]
     return "\n".join(L)

@@ -40,7 +40,8 @@ def test_dc_gain_matches_resistor_divider(tt):
     s = pts[0].section
     r2 = s.R2 + s.RO / (1 + s.k)
     expect = 20 * math.log10(r2 / (s.R1 + r2))
-    assert res["gain_dc"][0] == pytest.approx(expect, abs=0.05)
+    first = next(v for _, v in sorted(res["gain_dc"].items()) if v is not None)   # lowest VC in the band
+    assert first == pytest.approx(expect, abs=0.05)
 
 
 @needs_ngspice
@@ -96,7 +97,8 @@ def test_noise_above_resistor_floor(tt):
     _, res, pts = tt
     s = pts[0].section
     floor = math.sqrt(4 * K_B * 300 * (s.R1 * s.R2 / (s.R1 + s.R2))) * 1e9
-    assert all(floor < v < 3 * floor for v in res["onoise"])   # every VC in the band
+    band = [v for v in res["onoise"].values() if v is not None]         # every VC in the band
+    assert band and all(floor < v < 3 * floor for v in band)
 
 
 def test_thd_of_known_signal():
@@ -136,18 +138,80 @@ def test_fit_writes_table_json_and_png():
     assert (BUILD / "fit" / "apf_tt.png").stat().st_size > 1000
 
 
-def test_minus90_reads_a_crossing_or_the_sweep_end_it_lies_beyond():
-    f = np.logspace(3, 9, 241)
-    for fp in (1e5, 2e7):
-        ph = -2 * np.degrees(np.arctan(f / fp))                     # an all-pass's phase
-        assert apf.minus90(f, ph) == pytest.approx(fp, rel=1e-3)
-    assert apf.minus90(f, -2 * np.degrees(np.arctan(f / 10.0))) == f[0]     # fp below the sweep
-    assert apf.minus90(f, -2 * np.degrees(np.arctan(f / 1e11))) == f[-1]    # fp above the sweep
-    assert apf.minus90(f, 30 * np.sin(np.log(f))) is None                  # no all-pass at all
-    # the zero leaves the right half plane (a notch, as at tt@-40C, VC 0.9): the phase falls to
-    # about -77 degrees, turns back up through the notch and only then falls through -90 degrees
-    # near the sweep's end; that late crossing is no fp
-    notch = -2 * np.degrees(np.arctan(f / 5e7)) * (f < 4e7) + (60 - 1.6e-7 * f) * (f >= 4e7)
-    assert crossing(f, notch, -90.0) is not None and apf.minus90(f, notch) is None
-    steady = -2 * np.degrees(np.arctan(f / 2e7)) + 0.5 * np.sin(np.log(f))   # ripple under 1 degree
-    assert apf.minus90(f, steady) == pytest.approx(2e7, rel=0.02)
+F = np.logspace(3, 9, 241)
+
+
+def allpass(fp, gain_db=-16.8):
+    """An ideal first-order all-pass: flat gain, phase -2 atan(f / fp)."""
+    return np.full(len(F), gain_db), -2 * np.degrees(np.arctan(F / fp))
+
+
+def fp_of(gdb, ph):
+    return apf.allpass_fp(F, gdb, ph, 3, 6.0)
+
+
+def test_fp_is_read_on_an_all_pass():
+    for fp in (1e4, 1e5, 2e7, 1e8):
+        assert fp_of(*allpass(fp))[0] == pytest.approx(fp, rel=1e-3)
+    g, ph = allpass(2e7)
+    assert fp_of(g, ph + 0.5 * np.sin(np.log(F)))[0] == pytest.approx(2e7, rel=0.02)   # ripple under 1 deg
+    g = g + 5.9 * (F > 3e7)                                                              # 5.9 dB: inside the window
+    assert fp_of(g, ph)[0] == pytest.approx(2e7, rel=1e-3)
+
+
+@pytest.mark.parametrize("case,words", [
+    ("below", "at the sweep's start"),            # fp below the sweep: no crossing read at its start
+    ("above", "no -90 degree crossing"),          # fp above the sweep: never the sweep's end
+    ("notch", "turns back up"),                   # the zero in the left half plane (tt@-40C, VC 0.9)
+    ("late_rise", "below 3 fp"),                  # crosses -90, then turns back up before 3 fp
+    ("lowpass", "the gain moves"),                # an R2 unit open: a low-pass whose phase crosses -90
+    ("window", "the gain moves"),                 # an all-pass phase with 6.1 dB of gain change
+    ("nothing", "turns back up"),                 # no all-pass response at all
+])
+def test_no_fp_where_the_response_is_not_an_all_pass(case, words):
+    g, ph = allpass(2e7)
+    if case == "below":
+        g, ph = allpass(10.0)
+    elif case == "above":
+        g, ph = allpass(1e11)
+    elif case == "notch":      # falls to about -77 deg, turns back up through the notch, crosses late
+        ph = -2 * np.degrees(np.arctan(F / 5e7)) * (F < 4e7) + (60 - 1.6e-7 * F) * (F >= 4e7)
+        assert crossing(F, ph, -90.0) is not None
+    elif case == "late_rise":
+        ph = np.where(F < 4e7, ph, ph[np.searchsorted(F, 4e7)] + 10 * np.log10(F / 4e7))
+    elif case == "lowpass":    # two real poles at 30 MHz: the phase crosses -90 near 30 MHz, gain falls
+        s = 1j * F / 3e7
+        h = 0.14 / (1 + s) ** 2
+        g, ph = 20 * np.log10(np.abs(h)), np.degrees(np.unwrap(np.angle(h)))
+        assert crossing(F, ph, -90.0) == pytest.approx(3e7, rel=0.02)
+    elif case == "window":
+        g = g - 6.1 * (F > 3e7)
+    else:
+        ph = 30 * np.sin(np.log(F))
+    fp, why = fp_of(g, ph)
+    assert fp is None and words in why, why
+
+
+def test_a_vc_with_no_fp_fails_the_fp_flatness_and_phase_rows():
+    """One VC of the sweep not an all-pass, the others fine: the fp, gain, flatness and phase
+    rows fail at that condition, naming the VC; noise and idd are untouched."""
+    spec = apf.load_spec()
+    vcs = [0.5, 0.6, 0.7]
+    acp = []
+    for vc, fp in zip(vcs, (1.5e6, 8e6, 15e6)):
+        g, ph = allpass(fp)
+        f90, why = fp_of(g, ph)
+        acp.append(apf.AcPoint(vc, F, g, ph, f90, fp, why))
+    res = apf._from_ac(acp, spec)
+    rows = {r["id"]: r for r in spec["rows"]}
+    assert all(judge(rows[k], res[rows[k]["measure"]]).ok is False for k in ("gain_level",))   # -16.8 dB
+    for rid in ("fp_low", "gain_flatness", "phase_fp"):
+        assert judge(rows[rid], res[rows[rid]["measure"]]).ok, rid
+    g, ph = allpass(15e6)
+    ph = np.where(F < 1e7, ph, ph[np.searchsorted(F, 1e7)] + 20 * np.log10(F / 1e7))   # turns back up
+    f90, why = fp_of(g, ph)
+    acp[2] = apf.AcPoint(0.7, F, g, ph, f90, None, why)
+    res = apf._from_ac(acp, spec)
+    for rid in ("fp_low", "fp_high", "gain_level", "gain_flatness", "phase_fp"):
+        v = judge(rows[rid], res[rows[rid]["measure"]])
+        assert not v.ok and v.error.startswith("VC 0.7: not an all-pass"), (rid, v.error)

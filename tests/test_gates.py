@@ -13,21 +13,7 @@ from napto.montecarlo import all_inside, row_stats
 from napto.ngspice import Run, deck_params
 from napto.spec import judge, table
 
-STEP = 1e-6   # relative: "just" past / inside a limit
-
-
-def sides(row):
-    """(label, value just inside, value just past) for each side of the row's limit."""
-    lim = row["limit"]
-    d = lambda x: STEP * max(abs(x), 1.0)  # noqa: E731
-    out = []
-    if "min" in lim:
-        inside = lim["min"] if lim.get("max") == lim["min"] else lim["min"] + d(lim["min"])
-        out.append(("min", inside, lim["min"] - d(lim["min"])))
-    if "max" in lim:
-        inside = lim["max"] if lim.get("min") == lim["max"] else lim["max"] - d(lim["max"])
-        out.append(("max", inside, lim["max"] + d(lim["max"])))
-    return out
+from synthetic import STEP, sides
 
 
 def every_side():

@@ -93,3 +93,81 @@ def test_klayout_report_clean():
     assert sum(counts.values()) == 0
     res = layout.judge_drc({}, counts)
     assert res["clean"] is True and res["klayout_total"] == 0
+
+
+# ---------------------------------------------------------------------- LVS reference netlist
+
+PRM = {"apf_wr": 3.25, "apf_wb": 900.0, "apf_lr": 0.9}
+
+
+@pytest.mark.parametrize("expr,value", [
+    ("apf_wr", 3.25), ("APF_WR", 3.25), ("2*apf_wr", 6.5), ("1.5 * apf_wr", 4.875),
+    ("(apf_wb - 100)/2", 400.0), ("-apf_lr + 1", 0.1), ("apf_wb/apf_wr/2", 900.0 / 3.25 / 2), ("18", 18.0),
+])
+def test_size_expressions_resolve(expr, value):
+    assert layout.size_expression(expr, PRM) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("expr,match", [
+    ("apf_xx", "no size parameter"),
+    ("__import__('os').system('true')", "only numbers"),
+    ("apf_wr.real", "only numbers"),
+    ("apf_wr**2", "only numbers"),
+    ("int(apf_wr)", "only numbers"),
+    ("apf_wr if 1 else 2", "only numbers"),
+    ("2*(apf_wr", "not arithmetic"),
+    ("1u", "not arithmetic"),
+    ("apf_wr/0", "divides by zero"),
+    ("1e308*1e308", "not a finite number"),
+    ("", "empty"),
+    ("+".join(["1"] * 150), "longer than"),
+])
+def test_an_unresolvable_size_expression_is_one_line(expr, match):
+    from napto.errors import NaptoError
+    with pytest.raises(NaptoError, match=match) as e:
+        layout.size_expression(expr, PRM)
+    assert "\n" not in str(e.value)
+
+
+def test_reference_netlist_resolves_arithmetic(tmp_path):
+    """netgen gets numbers: W='2*apf_wr' becomes 6.5; the committed netlist is resolved whole
+    and the simulation-only geometry parameters are dropped."""
+    from napto.params import read
+    prm = read(layout.PARAMS)
+    ref = layout.reference_netlist(tmp_path / "ref.spice").read_text()
+    body = [ln for ln in ref.splitlines() if not ln.startswith("*")]
+    assert not any("'" in ln for ln in body)
+    assert not any(k in ref for k in (" ad=", " as=", " pd=", " ps=", " nrd=", " nrs=", " mult="))
+    m3 = next(ln for ln in body if ln.startswith("XM3 "))
+    assert f"W={prm['apf_wr']:.12g}" in m3 and f"L={prm['apf_lr']:.12g}" in m3
+    text = layout.NETLIST.read_text().replace("W='apf_wr' nf=1", "W='2*apf_wr' nf=1")
+    assert text != layout.NETLIST.read_text()
+    (tmp_path / "f.spice").write_text(text)
+    ref = layout.reference_netlist(tmp_path / "ref2.spice", tmp_path / "f.spice").read_text()
+    m3 = next(ln for ln in ref.splitlines() if ln.startswith("XM3 "))
+    assert f"W={2 * prm['apf_wr']:.12g}" in m3
+
+
+def test_reference_netlist_refuses_an_expression_it_cannot_resolve(tmp_path):
+    from napto.errors import NaptoError
+    for bad in ("W='apf_wr*apf_nope'", "W='open(1)'"):
+        (tmp_path / "f.spice").write_text(layout.NETLIST.read_text().replace("W='apf_wr'", bad))
+        with pytest.raises(NaptoError, match="unresolved parameter expression left for LVS") as e:
+            layout.reference_netlist(tmp_path / "ref.spice", tmp_path / "f.spice")
+        assert "\n" not in str(e.value)
+
+
+# ---------------------------------------------------------------------- verdict JSON
+
+def test_verdicts_carry_the_block_and_the_layout_design_key(tmp_path):
+    import json
+    from napto.keys import design_key
+    res = layout.judge_lvs((CASES / "lvs_clean.log").read_text(), "", tmp_path)
+    data = json.loads((tmp_path / "lvs.json").read_text())
+    assert data["block"] == "apf" and data["design"] == design_key("layout")
+    assert {k: v for k, v in data.items() if k not in ("block", "design")} == res
+    drc = layout.judge_drc({"m1.1": 1}, {})
+    layout._write_verdict(tmp_path / "drc.json", drc)
+    data = json.loads((tmp_path / "drc.json").read_text())
+    assert data["block"] == "apf" and data["design"] == design_key("layout") and data["clean"] is False
+    assert [p.name for p in tmp_path.iterdir() if p.name.startswith(".")] == []

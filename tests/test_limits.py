@@ -77,6 +77,7 @@ def test_apf_conditions_are_the_brief_and_reach_the_decks():
     c = spec["conditions"]
     assert c["vdd"] == 0.9
     assert c["fp_band"] == [2.0e6, 20.0e6] and c["flatness_band"] == 3
+    assert c["allpass_window_db"] == 6
     assert c["thd_amplitude"] == 0.06 and c["thd_frequency"] == 5.0e6
     assert c["noise_frequency"] == 1.0e6
     assert c["load_cap"] == 50e-15
@@ -118,7 +119,7 @@ def test_ci_and_full_corner_sets():
 
 def test_monte_carlo_defaults_are_the_spec_and_ci_uses_them():
     c = apf.load_spec()["conditions"]["mc"]
-    assert c == {"runs": 30, "seed": 1, "corner": "tt_mm"}
+    assert c == {"runs": 30, "seed": 1, "corner": "tt_mm", "rows": ["gain_level", "gain_flatness", "phase_fp"]}
     assert montecarlo.defaults() == c
     ci = (pdk.REPO / ".ci" / "run").read_text()
     assert re.search(r"\$N mc\s*$", ci, re.M), "CI runs the Monte Carlo with the spec's runs and seed"
@@ -163,3 +164,34 @@ def test_trimmed_include_carries_the_section_parameter_sets(corner):
 
 def test_views_each_block_is_judged_in():
     assert check.VIEWS == {"apf": ("sch", "pex"), "osc": ("sch",)}
+
+
+# how each row reads a figure measured per VC: the tuning range's ends, the worst over the grid,
+# or the worst over the VCs whose fp is in the band (the spec's wording of each row)
+OVER_VC = {"apf": {"fp_low": "min", "fp_high": "max", "gain_level": "band", "gain_flatness": "band",
+                   "phase_fp": "band", "noise": "band", "idd": "every"},
+           "osc": {"f_low": "min", "f_high": "max", "quadrature": "every", "startup": "every",
+                   "amplitude": "every", "idd": "every", "thd": "every", "tracking": "every", "model": "every"}}
+
+
+def test_rows_read_per_vc_figures_as_the_spec_says():
+    for mod in (apf, osc):
+        spec = mod.load_spec()
+        got = {r["id"]: r["over_vc"] for r in spec["rows"] if "over_vc" in r}
+        assert got == OVER_VC[spec["block"]]
+
+
+def test_the_all_pass_reading_takes_the_spec_window(monkeypatch):
+    """The AC points read fp with the spec's flatness band and all-pass window."""
+    seen = []
+    monkeypatch.setattr(apf, "allpass_fp", lambda f, g, ph, mult, win: seen.append((mult, win)) or (None, "x"))
+
+    class _Run:
+        name = "ac"
+
+        def data(self, _):
+            import numpy as np
+            return np.array([[1e3, 0.0, 0.0], [1e4, 0.0, -1.0]])
+    apf.ac_points(_Run(), [0.5], apf.load_spec())
+    c = apf.load_spec()["conditions"]
+    assert seen == [(c["flatness_band"], c["allpass_window_db"])]

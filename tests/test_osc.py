@@ -122,3 +122,59 @@ def test_per_vc_table_and_plot(tmp_path):
     assert "the oscillator did not start" in rows["0.50"] and "9.000" not in rows["0.50"]
     assert text.index("0.50") < text.index("0.70")  # VC order
     assert osc.per_vc_plot(per_vc, tmp_path / "vc.png").stat().st_size > 1000
+
+
+def _entries(fails=None, no_pred=None, no_fp=None):
+    """Per-VC entries as characterise leaves them: every VC oscillating at fp_slave / 1.2, the
+    model within 1 %, unless a VC is named to fail its transient, its model or its slave's fp."""
+    from napto.errors import NoFigure, SimulationError
+    out = {}
+    for v, f in {0.5: 1.5e6, 0.6: 4e6, 0.7: 9e6, 0.8: 12.5e6, 0.9: 16e6}.items():
+        e = {"fp_slave": 1.2 * f, "fp_slave_why": "", "pred": {"f0": 1.01 * f}}
+        m = {"f0": f, "amp_i": 4e-3, "amp_q": 4e-3, "qerr": 0.1, "t_start": 1e-6, "thd_i": 5.0, "idd": 400e-6}
+        if v == fails:
+            e["error"] = NoFigure(f"osc_tran_ss_{v:g}: the oscillator did not start (output swing 0.1 mV)")
+        else:
+            e["m"] = m
+        if v == no_pred:
+            del e["pred"]
+            e["pred_error"] = SimulationError("the loop gain never reaches one")
+        if v == no_fp:
+            e["fp_slave"], e["fp_slave_why"] = None, "not an all-pass: the phase turns back up"
+        out[v] = e
+    return out
+
+
+def test_a_vc_that_does_not_start_fails_every_row_judged_there():
+    from napto.spec import judge
+    spec = osc.load_spec()
+    per_vc_rows = [r for r in spec["rows"] if "over_vc" in r]
+    good = osc._summarise(_entries(), _entries())
+    for r in per_vc_rows + [next(r for r in spec["rows"] if r["id"] == "tracking_locked")]:
+        assert judge(r, good[r["measure"]]).ok, r["id"]
+    res = osc._summarise(_entries(fails=0.9), _entries())
+    for r in per_vc_rows:
+        v = judge(r, res[r["measure"]])
+        assert not v.ok and v.error.startswith("VC 0.9:") and "did not start" in v.error, (r["id"], v.error)
+    assert isinstance(res["track_lock_err"], Exception) and "did not start" in str(res["track_lock_err"])
+    # the model alone fails where it has no prediction; the transistor oscillator still ran there
+    res = osc._summarise(_entries(no_pred=0.6), _entries())
+    bad = {r["id"] for r in per_vc_rows if not judge(r, res[r["measure"]]).ok}
+    assert bad == {"model"} and "loop gain never reaches one" in judge(
+        next(r for r in spec["rows"] if r["id"] == "model"), res["model_err"]).error
+    # a slave section that is not an all-pass at a VC fails both tracking rows
+    res = osc._summarise(_entries(no_fp=0.7), _entries())
+    bad = {r["id"] for r in per_vc_rows if not judge(r, res[r["measure"]]).ok}
+    assert bad == {"tracking"} and isinstance(res["track_lock_err"], Exception)
+    # and at tt: the reference has no oscillation at one VC
+    res = osc._summarise(_entries(), _entries(fails=0.5))
+    assert "at tt" in judge(next(r for r in spec["rows"] if r["id"] == "tracking"), res["track_err"]).error
+
+
+def test_transient_length_where_the_model_has_no_prediction():
+    """The transient runs at every VC: sized by the model, else the slave's fp, else the band."""
+    e = _entries(no_pred=0.6, no_fp=0.5)
+    del e[0.5]["pred"]
+    assert osc._f_guess(e, 0.7, (2e6, 20e6)) == (e[0.7]["pred"]["f0"],) * 2
+    assert osc._f_guess(e, 0.6, (2e6, 20e6)) == (e[0.6]["fp_slave"],) * 2
+    assert osc._f_guess(e, 0.5, (2e6, 20e6)) == (2e6, 20e6)

@@ -8,14 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from ..errors import NaptoError, SimulationError
-from ..measure import complex_response, crossing, dominant_pole, extreme, flatness, interp_log, thd
+from ..errors import NaptoError, NoFigure, SimulationError
+from ..measure import complex_response, crossing, dominant_pole, flatness, interp_log, thd
 from ..model import Section
 from ..netlist import chain, fval, read_subckt
 from ..engine import control_body
 from ..ngspice import Run, compose, header, num, run_many
 from ..params import read as read_params
 from ..pdk import REPO
+from ..spec import PerVC
 
 BLOCK = REPO / "blocks" / "apf"
 NETLIST = BLOCK / "apf.spice"
@@ -369,57 +370,78 @@ POLE_BAND = (0.05, 10.0)   # x the -90 degree frequency: the band the dominant p
 
 @dataclass
 class AcPoint:
-    """The transistor's own response at one VC: its -90 degree frequency (None when the sweep
-    does not reach it) and its dominant pole (a fit of its own AC response, or the error)."""
+    """The transistor's own response at one VC: its -90 degree frequency (None when the response
+    is not an all-pass there: *why* says how), and its dominant pole (a fit of its own AC
+    response, or the error)."""
     vc: float
     f: np.ndarray
     gdb: np.ndarray
     ph: np.ndarray
     f90: float | None
     pole: float | Exception | None = None
+    why: str = ""
+
+    def no_fp(self) -> NoFigure:
+        return NoFigure(self.why)
 
 
-RISE_DEG = 1.0   # how far an all-pass's phase may turn back up (numerical ripple) before -90 degrees
+RISE_DEG = 1.0        # how far an all-pass's phase may turn back up (numerical ripple)
+START_DEG = 45.0      # the phase at the sweep's first point must lie within this of 0 degrees
 
 
-def ac_points(ac: Run, vcs) -> list:
-    """The AC curves per VC, each with its -90 degree frequency and dominant pole."""
+def ac_points(ac: Run, vcs, spec: dict) -> list:
+    """The AC curves per VC, each with its -90 degree frequency (all-pass reading) and dominant
+    pole."""
+    c = spec["conditions"]
     out = []
     for v in vcs:
         d = ac.data(f"ac_vc{v:g}")
         f, gdb, ph = d[:, 0], d[:, 1], d[:, 2]
-        f90, pole = minus90(f, ph), None
-        if f90 is not None and f[0] < f90 < f[-1]:
+        f90, why = allpass_fp(f, gdb, ph, c["flatness_band"], c["allpass_window_db"])
+        pole = None
+        if f90 is not None:
             try:
                 pole = dominant_pole(f, complex_response(gdb, ph), POLE_BAND[0] * f90,
                                      min(POLE_BAND[1] * f90, f[-1]))
             except SimulationError as e:
                 pole = SimulationError(f"{ac.name}, VC {v:g}: {e}")
-        out.append(AcPoint(float(v), f, gdb, ph, f90, pole))
+        out.append(AcPoint(float(v), f, gdb, ph, f90, pole, why))
     return out
 
 
-def minus90(f, ph) -> float | None:
-    """The -90 degree frequency of a phase curve, read only where the phase has fallen steadily
-    from the first point (an all-pass's: it never rises more than RISE_DEG above its lowest value
-    so far). Where the phase turns back up before -90 degrees, the section's zero has left the
-    right half plane (a notch, not an all-pass) and this VC has no fp: None, and a later crossing
-    of the rising curve is not read. Where the sweep does not contain the crossing, the end of
-    the sweep it lies beyond (the phase already past -90 degrees at the first point: the start,
-    an upper bound; still short of it at the last point: the end, a lower bound), so a row
-    reading it keeps the verdict the true value would give; None when the phase never comes
-    near (no all-pass response at all)."""
-    ph = np.asarray(ph, dtype=float)
+def allpass_fp(f, gdb, ph, mult: float, window_db: float):
+    """(fp, "") where the response is an all-pass, else (None, why not).
+
+    fp is the frequency where the phase falls through -90 degrees, read only on an all-pass
+    response: the phase starts near 0 (within START_DEG at the sweep's first point) and falls
+    steadily (never rising more than RISE_DEG above its lowest value so far) through -90 degrees
+    and on up to *mult* times that frequency, and the gain up to there stays within *window_db*
+    of its value at the first point. Otherwise that VC has no fp: a phase that turns back up
+    (the zero has left the right half plane: a notch), a gain that falls away (a low-pass whose
+    phase also crosses -90 degrees) or a crossing outside the sweep (never the sweep's end)."""
+    f, gdb, ph = (np.asarray(x, dtype=float) for x in (f, gdb, ph))
+    if abs(ph[0]) > START_DEG:
+        return None, (f"not an all-pass: the phase is {ph[0]:.0f} deg at the sweep's start "
+                      f"({f[0]:.3g} Hz): fp below the sweep, or no all-pass response")
     rises = np.nonzero(ph > np.minimum.accumulate(ph) + RISE_DEG)[0]
     end = int(rises[0]) if len(rises) else len(ph)      # the steady fall runs up to here
     x = crossing(f[:end], ph[:end], -90.0)
-    if x is not None:
-        return x
-    if -180.0 <= ph[0] <= -90.0:
-        return float(f[0])
-    if -90.0 < ph[-1] <= 0.0 and np.all(np.diff(ph) <= 1e-9):
-        return float(f[-1])
-    return None
+    if x is None:
+        if end < len(ph):
+            return None, (f"not an all-pass: the phase turns back up at {f[end] / 1e6:.4g} MHz "
+                          f"({ph[end]:.0f} deg) before reaching -90 deg")
+        return None, f"no -90 degree crossing in the sweep (phase {ph[-1]:.0f} deg at {f[-1]:.3g} Hz)"
+    top = mult * x
+    if top > f[-1]:
+        return None, f"the sweep ends below {mult:g} fp ({top / 1e6:.4g} MHz)"
+    if end < len(ph) and f[end] <= top:
+        return None, (f"not an all-pass: the phase turns back up at {f[end] / 1e6:.4g} MHz, "
+                      f"below {mult:g} fp ({top / 1e6:.4g} MHz)")
+    dev = float(np.max(np.abs(gdb[f <= top] - gdb[0])))
+    if dev > window_db:
+        return None, (f"not an all-pass: the gain moves {dev:.3g} dB from its DC value below "
+                      f"{mult:g} times the -90 degree frequency ({x / 1e6:.4g} MHz; window {window_db:g} dB)")
+    return x, ""
 
 
 def condition_results(pas, op, ac, nz, design: Design, spec: dict):
@@ -445,7 +467,7 @@ def condition_results(pas, op, ac, nz, design: Design, spec: dict):
         res.update({k: ac for k in AC_MEASURES})
         return res, pts, None
     vcs = sorted({num(r, "vc", ac.name) for r in ac.records if "vc" in r})
-    acp = ac_points(ac, vcs)
+    acp = ac_points(ac, vcs, spec)
     res.update(_from_ac(acp, spec))
     if nz is not None:
         res["onoise"] = nz if isinstance(nz, Exception) else _from_noise(nz, acp, spec)
@@ -458,39 +480,50 @@ def supplies(runs) -> list:
     return [r.param("vdd_v") for r in runs if isinstance(r, Run)]
 
 
-def _idd(op: Run) -> list:
-    vals = [num(r, "idd", op.name) * 1e6 for r in op.records if "idd" in r]
+def _idd(op: Run) -> PerVC:
+    vals = PerVC({num(r, "vc", op.name): num(r, "idd", op.name) * 1e6 for r in op.records if "idd" in r})
     if not vals:
         raise SimulationError(f"{op.name}: the op bench reported no supply current")
     return vals
 
 
-def _in_band(acp, spec) -> list:
+def _in_band(a: AcPoint, spec) -> bool:
     lo, hi = spec["conditions"]["fp_band"]
-    return [a for a in acp if a.f90 is not None and lo <= a.f90 <= hi]
+    return a.f90 is not None and lo <= a.f90 <= hi
+
+
+def _banded(acp, spec, figure) -> PerVC:
+    """A figure at each VC of the sweep: figure(a) where fp is in the band, None (not judged) where
+    it lies outside, NoFigure where the response is not an all-pass, the SimulationError where
+    the figure could not be read."""
+    out = PerVC()
+    for a in acp:
+        if a.f90 is None:
+            out[a.vc] = a.no_fp()
+        elif not _in_band(a, spec):
+            out[a.vc] = None
+        else:
+            try:
+                out[a.vc] = figure(a)
+            except SimulationError as e:
+                out[a.vc] = e
+    return out
 
 
 def _from_ac(acp, spec) -> dict:
-    f90s = [a.f90 for a in acp if a.f90 is not None]
-    if not f90s:
-        e = SimulationError("the phase does not reach -90 degrees at any VC of the sweep")
-        return {k: e for k in ("fp_min", "fp_max", "gain_dc", "flat_dev", "phase_err")}
-    out = {"fp_min": extreme(f90s, min) / 1e6, "fp_max": extreme(f90s, max) / 1e6}
-    inb = _in_band(acp, spec)
-    if not inb:
-        e = SimulationError("no VC of the sweep puts fp inside the tuning band")
-        return {**out, "gain_dc": e, "flat_dev": e, "phase_err": e}
+    """The AC rows' figures per VC: fp (the -90 degree frequency, every VC), and over the VCs
+    whose fp is in the band: DC gain, flatness up to 3 fp, |phase + 90| at the dominant pole."""
     mult = spec["conditions"]["flatness_band"]
-    g0s, devs, perr = [], [], []
-    for a in inb:
-        g0, dev = flatness(a.f, a.gdb, mult * a.f90)
-        g0s.append(g0)
-        devs.append(dev)
+    fp = PerVC({a.vc: (a.f90 / 1e6 if a.f90 is not None else a.no_fp()) for a in acp})
+
+    def phase(a):
         if isinstance(a.pole, Exception):
-            perr = a.pole
-        elif not isinstance(perr, Exception):
-            perr.append(abs(interp_log(a.f, a.ph, a.pole) + 90.0))
-    return {**out, "gain_dc": g0s, "flat_dev": devs, "phase_err": perr}
+            raise a.pole
+        return abs(interp_log(a.f, a.ph, a.pole) + 90.0)
+    return {"fp_min": fp, "fp_max": fp,
+            "gain_dc": _banded(acp, spec, lambda a: flatness(a.f, a.gdb, mult * a.f90)[0]),
+            "flat_dev": _banded(acp, spec, lambda a: flatness(a.f, a.gdb, mult * a.f90)[1]),
+            "phase_err": _banded(acp, spec, phase)}
 
 
 def vc_for_f90(acp: list, f_target: float) -> float:
@@ -506,12 +539,15 @@ def vc_for_f90(acp: list, f_target: float) -> float:
                           + (f" (fp {min(fs) / 1e6:.3g}..{max(fs) / 1e6:.3g} MHz)" if fs else ""))
 
 
-def _from_noise(nz, acp, spec) -> list:
-    inr = {round(a.vc, 4) for a in _in_band(acp, spec)} or {round(a.vc, 4) for a in acp}
-    vals = [num(r, "onoise", nz.name) for r in nz.records if round(float(r["vc"]), 4) in inr]
-    if not vals:
-        raise SimulationError(f"{nz.name}: no noise result")
-    return [v * 1e9 for v in vals]
+def _from_noise(nz, acp, spec) -> PerVC:
+    """Output noise (nV/rtHz) at every VC whose fp is in the band."""
+    got = {round(float(r["vc"]), 4): num(r, "onoise", nz.name) * 1e9 for r in nz.records if "onoise" in r}
+
+    def noise(a):
+        if round(a.vc, 4) not in got:
+            raise SimulationError(f"{nz.name}: no noise result at VC {a.vc:g}")
+        return got[round(a.vc, 4)]
+    return _banded(acp, spec, noise)
 
 
 def _from_thd(run, spec, short) -> float:

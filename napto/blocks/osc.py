@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from ..errors import NaptoError, SimulationError
-from ..measure import extreme, thd
+from ..errors import NaptoError, NoFigure, SimulationError
+from ..measure import thd
 from ..ngspice import Run, compose, run_many
 from ..pdk import REPO
+from ..spec import PerVC
 from . import apf
 
 BLOCK = REPO / "blocks" / "osc"
@@ -23,6 +24,11 @@ MIN_CYCLES = 5  # settled cycles needed for frequency, quadrature and THD
 def load_spec() -> dict:
     from ..spec import load
     return load(SPEC)
+
+
+def vc_grid(spec: dict, short: bool) -> list:
+    """The VCs every per-VC row is measured at (short: CI's benches)."""
+    return list(spec["conditions"]["vc_points_short" if short else "vc_points"])
 
 
 def bench_params(cond, spec, vc):
@@ -86,7 +92,7 @@ def measure(run: Run, spec: dict, cycles: int | None = None) -> dict:
     mid = 0.5 * (vi[half].max() + vi[half].min())
     pp_last = vi[half].max() - vi[half].min()
     if pp_last < c["min_amplitude"] * 2:
-        raise SimulationError(f"{run.name}: the oscillator did not start "
+        raise NoFigure(f"{run.name}: the oscillator did not start "
                               f"(output swing {pp_last * 1e3:.3g} mV peak-to-peak)")
     up = np.nonzero((vi[:-1] < mid) & (vi[1:] >= mid))[0]
     tc = t[up] + (mid - vi[up]) / (vi[up + 1] - vi[up]) * (t[1] - t[0])
@@ -151,13 +157,17 @@ def check_vc(vc: float) -> float:
 # characterisation for `napto check --block osc`
 
 def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
-    from ..measure import crossing
+    """Every bench at every VC of the grid and every condition: the slave section's AC (its fp by
+    the all-pass reading), the model's prediction, and the transistor oscillator's transient,
+    which runs at every VC whatever the model predicts (its length and step sized from the
+    prediction, else from the slave's fp, else from the tuning band's ends)."""
     from .osc_model import predict, sat_deck
     c = spec["conditions"]
-    vcs = c["vc_points_short" if short else "vc_points"]
+    vcs = vc_grid(spec, short)
     cycles = c["cycles_short" if short else "cycles"]
     design = apf.read_design(params_file)
     aspec = apf.load_spec()
+    a = aspec["conditions"]
     jobs, index = [], {}
     for cond in conds:
         lab = cond.label
@@ -169,43 +179,50 @@ def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
         jobs += [(f"osc_loop_{lab}_{v:g}", loop_deck(cond, spec, v)) for v in vcs]
         jobs += [(f"osc_sat_{lab}_{v:g}", sat_deck(cond, spec, v)) for v in vcs]
     runs = run_many(jobs, progress=progress)
-    results, per_vc, tran_jobs = {}, {}, []
+    results, per_vc, tran_jobs, guesses = {}, {}, [], {}
     for cond in conds:
         lab = cond.label
         i = index[lab]
         pas, op, slave, vcr = runs[i:i + 4]
         loops = runs[i + 4:i + 4 + len(vcs)]
         sats = runs[i + 4 + len(vcs):i + 4 + 2 * len(vcs)]
-        res = results.setdefault(lab, {})
-        bad = next((r for r in (pas, op, slave, vcr) if isinstance(r, Exception)), None)
-        if bad:
-            res.update({k: bad for k in MEASURES})
-            continue
-        fitted = apf.fit_points(op, apf.passives_from(pas), design, aspec)
-        law = apf.vcr_law_with_dibl(fitted, vcr, cond.temp)
-        pts = {round(p.vc, 4): p for p in fitted}
+        entries = per_vc.setdefault(lab, {})
+        law, pts, model_error = None, {}, None
+        try:
+            for r in (pas, op, vcr):
+                if isinstance(r, Exception):
+                    raise r
+            fitted = apf.fit_points(op, apf.passives_from(pas), design, aspec)
+            law = apf.vcr_law_with_dibl(fitted, vcr, cond.temp)
+            pts = {round(p.vc, 4): p for p in fitted}
+        except SimulationError as e:
+            model_error = e
         for v, lr, sr in zip(vcs, loops, sats):
-            entry = per_vc.setdefault(lab, {}).setdefault(v, {})
-            d = slave.data(f"ac_vc{v:g}")
-            entry["fp_slave"] = crossing(d[:, 0], d[:, 2], -90.0)
-            if isinstance(lr, Exception) or isinstance(sr, Exception):
-                entry["error"] = lr if isinstance(lr, Exception) else sr
-                continue
+            entry = entries.setdefault(v, {})
+            if isinstance(slave, Exception):
+                entry["fp_slave"], entry["fp_slave_why"] = None, f"slave AC: {slave}"
+            else:
+                d = slave.data(f"ac_vc{v:g}")
+                entry["fp_slave"], entry["fp_slave_why"] = apf.allpass_fp(
+                    d[:, 0], d[:, 1], d[:, 2], a["flatness_band"], a["allpass_window_db"])
             try:
+                if law is None:
+                    raise model_error
+                for r in (lr, sr):
+                    if isinstance(r, Exception):
+                        raise r
                 entry["pred"] = predict(pts[round(v, 4)].section, lr, sr, law, v, cond.temp)
             except SimulationError as e:
-                entry["error"] = e
-                continue
+                entry["pred_error"] = e
+        guesses[lab] = {v: _f_guess(entries, v, a["fp_band"]) for v in vcs}
+        for v in vcs:
             tran_jobs.append(((lab, v), (f"osc_tran_{lab}_{v:g}",
-                                         tran_deck(cond, spec, v, *tran_times(spec, cycles, entry["pred"]["f0"])))))
+                                         tran_deck(cond, spec, v, *tran_times(spec, cycles, *guesses[lab][v])))))
     # local mismatch: does the oscillator still start?  N seeded samples at one VC per corner
     mm_vc, n_mm = c["mismatch_vc"], c["mismatch_samples_short" if short else "mismatch_samples"]
     mm_jobs = []
     for cond in conds:
-        pred = per_vc.get(cond.label, {}).get(mm_vc, {}).get("pred")
-        if pred is None:
-            continue
-        times = tran_times(spec, MIN_CYCLES, pred["f0"], c["mismatch_allowance"])
+        times = tran_times(spec, MIN_CYCLES, *guesses[cond.label][mm_vc], allowance=c["mismatch_allowance"])
         mm_jobs += [(cond.label, (f"osc_mm_{cond.label}_{k}", tran_deck(cond, spec, mm_vc, *times, mismatch_seed=k)))
                     for k in range(1, n_mm + 1)]
     truns = run_many([j for _, j in tran_jobs] + [j for _, j in mm_jobs], progress=progress)
@@ -229,52 +246,91 @@ def characterise(conds, spec, short, progress=None, params_file=None) -> dict:
             entry["error"] = e
     for lab, entries in per_vc.items():
         results[lab] = _summarise(entries, per_vc.get("tt"))
-        results[lab]["mm_yield"] = (100.0 * sum(mm[lab]) / len(mm[lab]) if mm.get(lab) else
-                                    SimulationError(f"no mismatch samples at VC {mm_vc:g} (no prediction there)"))
+        results[lab]["mm_yield"] = 100.0 * sum(mm[lab]) / len(mm[lab])
     results["_per_vc"] = per_vc
     return results
+
+
+def _f_guess(entries: dict, v: float, band) -> tuple:
+    """(frequency that sets the transient's length, frequency that sets its step) at VC *v*: the
+    model's prediction; where the model has none, the slave section's fp; where that is missing
+    too, the highest fp of the condition for the step and the tuning band's low end for the
+    length (a long, fine record that any frequency in the band fits)."""
+    e = entries[v]
+    if e.get("pred"):
+        return e["pred"]["f0"], e["pred"]["f0"]
+    if e.get("fp_slave"):
+        return e["fp_slave"], e["fp_slave"]
+    fps = [x["fp_slave"] for x in entries.values() if x.get("fp_slave")]
+    return band[0], max(fps + [band[1]])
 
 
 MEASURES = ("f_min", "f_max", "qerr", "t_start_us", "amp_q_mv", "idd_ua", "thd_i", "track_err",
             "track_lock_err", "model_err", "mm_yield")
 
 
-def tran_times(spec, cycles, f_guess, allowance=None):
+def tran_times(spec, cycles, f_guess, f_step=None, allowance=None):
+    """(tstop, tstep) of a transient that holds *cycles* settled cycles at f_guess, sampled for
+    f_step (f_guess unless given)."""
     c = spec["conditions"]
     allowance = c["startup_allowance"] if allowance is None else allowance
     tstop = c["supply_ramp"] * 2 + allowance + 1.5 * (cycles + c["settle_cycles"] + 5) / f_guess
-    return tstop, 1.0 / (f_guess * c["samples_per_cycle"])
+    return tstop, 1.0 / ((f_step or f_guess) * c["samples_per_cycle"])
 
 
 def _summarise(entries: dict, tt_entries) -> dict:
-    errs = [e["error"] for e in entries.values() if "error" in e]
-    ok = {v: e for v, e in entries.items() if "m" in e}
-    if errs and not ok:
-        return {k: errs[0] for k in MEASURES}
-    res = {}
-    if errs:  # some VC did not oscillate: the rows that need every VC report it
-        for k in ("f_min", "qerr", "t_start_us", "amp_q_mv", "thd_i"):
-            res[k] = errs[0]
-    m = {v: e["m"] for v, e in ok.items()}
-    res.setdefault("f_min", extreme([x["f0"] for x in m.values()], min) / 1e6)
-    res["f_max"] = extreme([x["f0"] for x in m.values()], max) / 1e6
-    res.setdefault("qerr", [x["qerr"] for x in m.values()])
-    res.setdefault("t_start_us", [x["t_start"] * 1e6 for x in m.values()])
-    res.setdefault("amp_q_mv", [x["amp_q"] * 1e3 for x in m.values()])
-    res["idd_ua"] = [x["idd"] * 1e6 for x in m.values()]
-    res.setdefault("thd_i", [x["thd_i"] for x in m.values()])
-    res["model_err"] = [abs(ok[v]["pred"]["f0"] / m[v]["f0"] - 1) * 100 for v in m]
-    if tt_entries:
-        # {vc: (f_osc, fp_slave)} here and at tt; both tracking rows read these
-        here = {v: (m[v]["f0"], ok[v].get("fp_slave")) for v in m}
-        ref = {v: (t["m"]["f0"], t.get("fp_slave")) for v, t in tt_entries.items() if "m" in t}
-        tr = [abs((fp / f) / (ref[v][1] / ref[v][0]) - 1) * 100
-              for v, (f, fp) in here.items() if fp and v in ref and ref[v][1]]
-        res["track_err"] = tr if tr else SimulationError("no VC oscillates at both this corner and tt")
-        res["track_lock_err"] = locked_tracking(here, ref)
-    else:
+    """The rows' figures at one condition, each per VC (spec over_vc): a VC whose oscillator did
+    not start (or whose transient failed) is a failure of every row judged at that VC; the model
+    row fails where the model has no prediction; the tracking rows where the slave section has no
+    fp or tt has no oscillation at that VC."""
+    def per(fig):
+        out = PerVC()
+        for v, e in sorted(entries.items()):
+            if "m" not in e:
+                out[v] = e.get("error", SimulationError("no transient"))
+                continue
+            try:
+                out[v] = fig(v, e)
+            except SimulationError as x:
+                out[v] = x
+        return out
+
+    def model(v, e):
+        if "pred" not in e:
+            raise SimulationError(f"model: {e.get('pred_error', 'no prediction')}")
+        return abs(e["pred"]["f0"] / e["m"]["f0"] - 1) * 100
+
+    res = {"f_min": per(lambda v, e: e["m"]["f0"] / 1e6)}
+    res["f_max"] = res["f_min"]
+    res["qerr"] = per(lambda v, e: e["m"]["qerr"])
+    res["t_start_us"] = per(lambda v, e: e["m"]["t_start"] * 1e6)
+    res["amp_q_mv"] = per(lambda v, e: e["m"]["amp_q"] * 1e3)
+    res["idd_ua"] = per(lambda v, e: e["m"]["idd"] * 1e6)
+    res["thd_i"] = per(lambda v, e: e["m"]["thd_i"])
+    res["model_err"] = per(model)
+    if not tt_entries:
         res["track_err"] = res["track_lock_err"] = SimulationError(
             "tracking is judged against tt: include tt in the corners")
+        return res
+
+    def ratio(e, where):
+        if "m" not in e:
+            raise SimulationError(f"{where}: {e.get('error', 'no transient')}")
+        if not e.get("fp_slave"):
+            raise NoFigure(f"{where}: slave section {e.get('fp_slave_why') or 'has no fp'}")
+        return e["fp_slave"] / e["m"]["f0"]
+
+    res["track_err"] = per(lambda v, e: abs(ratio(e, "here") / ratio(tt_entries.get(v, {}), "at tt") - 1) * 100)
+    # a master locked to a frequency: both sweeps whole (every VC oscillates, every slave has fp)
+    try:
+        def pair(e, where):
+            r = ratio(e, where)
+            return e["m"]["f0"], r * e["m"]["f0"]
+        here = {v: pair(e, f"VC {v:g}") for v, e in entries.items()}
+        ref = {v: pair(e, f"VC {v:g} at tt") for v, e in tt_entries.items()}
+        res["track_lock_err"] = locked_tracking(here, ref)
+    except SimulationError as x:
+        res["track_lock_err"] = x
     return res
 
 

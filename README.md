@@ -68,7 +68,11 @@ removes all of `build/`.
 - `check` runs the benches at each condition (in parallel, one ngspice process per deck) and
   prints the spec table: row, brief figure, project limit, the measured value per corner,
   the worst margin and pass/fail; it exits 1 if any row fails, 2 on an error. A failed or
-  non-converged simulation is printed as `FAILED*` with its reason, never as a number.
+  non-converged simulation is printed as `FAILED*` with its reason, never as a number. A figure
+  measured at every VC (`over_vc` in the spec: the tuning range's ends, the worst over the grid,
+  or the worst over the VCs whose fp is in the band) fails its row at a condition where any VC of
+  the grid has no figure: a section that is not an all-pass there, an oscillator that does not
+  start. The JSON report holds each such figure at every VC.
   Conditions are `proc[@TEMPC][@VDDV]`, e.g. `ss@-40C@0.855V`; `--full` runs the spec's
   full set (process, R/C corners, -40/27/85 C, supply ±5 %).
 - For the oscillator, `check` first prints its figures at every VC and corner: frequency with
@@ -132,23 +136,46 @@ removes all of `build/`.
   added from the layout's well area with the kit's pw2dn law). `napto check --view pex` runs the
   same benches on it; the area row is then the layout's bounding box. Products in
   `build/layout/apf/`.
-- `unmet` prints the one list of what is not met yet: every spec row that fails at any
-  condition or view, with its figure at each failing condition, its limit, the brief's figure
-  and the design attempts recorded for it (`blocks/<block>/attempts.yaml`, links into docs/);
-  every Monte-Carlo row under 100 % yield and every agreement quantity past its limit; and every
-  item of the brief (`brief.yaml`: blocks, cells, views, benches, faults, commands, the next
-  release) that is not built. It reads this run's JSON under `build/` (check, mc, agree) and,
-  for the conditions CI does not run, the full corner set's reports that `make check-full`
-  writes and that are committed (`docs/reports/*_full.json`); values are judged again against
-  the spec's limits. It exits 0 when the list is empty, 1 when it is not, 2 on an error (a
-  results file missing or not whole). `make unmet` runs it.
-- `faults` builds the planted faults of `blocks/apf/faults.yaml` in run folders of their own (under `build/run/`) and shows
-  each is caught by the check named for it (a spec row, LVS, or a DRC rule), for the right
-  reason; netlist faults and layout faults (R1 unit shorted, VCR gate open, MiM spacing cut,
-  M2's source drop open, deep n-well left out); report in `docs/faults.md`.
+- `unmet` prints the one list of what is not met yet, judged against the spec, never against
+  what a results file says of itself. It reads this run's JSON under `build/` (check, mc, agree,
+  DRC, LVS, faults) and the committed full corner set's reports (`docs/reports/`, written by
+  `make check-full`: `apf_full.json`, `apf_pex_full.json`, `osc_full.json`, `agree_*_full.json`),
+  and lists:
+  - every spec row that fails at any condition the spec names (`corners_ci` from this run,
+    `corners_full` from the committed reports) or at any VC of the spec's grid, in every view, with
+    its figure at each failing condition, its limit (the specification's figure) and the design attempts
+    recorded for it (`blocks/<block>/attempts.yaml`, links into docs/). Whether a row is judged at
+    a condition, and at which VCs, is the spec's to say: a cell a report marks "not judged here",
+    a VC missing from the grid, or a band row's VC left out though its fp lies in the band, fails;
+  - the oscillator's frequency range with the extracted sections (the agreement's transistor
+    oscillator), as the view `pex sections`;
+  - every agreement quantity at every corner its limit names (`blocks/apf/agree.yaml`; `all`
+    means the spec's CI corners: tt from this run, ss and ff from the committed agreement);
+  - every Monte-Carlo row the spec names (`conditions.mc.rows`) under 100 % yield, and a Monte
+    Carlo run with other runs, seed or corner than the spec's;
+  - DRC and LVS that are not clean, and planted faults that are missed;
+  - whatever is absent ("not run"), made on another design ("stale": each report carries a design
+    key of its netlists, sizes, benches, the spec's conditions and the measuring code,
+    `napto/keys.py`), and every item of the manifest of deliverables (blocks, cells, views,
+    benches, faults, commands, the next release) that is not built.
+  It exits 0 when the list is empty, 1 when it is not, 2 on an error (a results file that exists
+  but is not whole). `make unmet` runs it.
+- `faults` builds the planted faults of `blocks/apf/faults.yaml` in run folders of their own
+  (under `build/run/`) and shows each is caught by the check named for it, for the right reason:
+  a spec row catches a fault by a flip (it passes on the good design and fails on the faulty one),
+  by a margin (the good design already fails it, and the fault makes it worse by more than the
+  fault's stated `worse_by`, itself above the Monte-Carlo spread of that figure), or because the
+  faulty circuit has no figure at all (not an all-pass); a failed simulation is never a catch.
+  LVS catches the layout faults and a netlist change the layout does not follow (the VCR widened
+  in the netlist only, which no spec row sees); a DRC rule the spacing fault. Netlist faults (M2
+  halved, M1's bulk on the substrate, an R2 unit shorted or open, the VCR's gate grounded or
+  widened) and layout faults (R1 unit shorted, VCR gate open, MiM spacing cut, M2's source drop
+  open, deep n-well left out). Report in `docs/faults.md`, results in `build/faults/apf.json`
+  (read by `unmet`).
 
 Make targets: `make check`, `make check-short`, `make check-full` (apf schematic and extracted,
-osc; writes the committed `docs/reports/*_full.json`), `make unmet`, `make fit CORNER=ss`,
+osc, and the agreement of both views at tt, ss, ff; writes the committed `docs/reports/*_full.json`),
+`make unmet`, `make fit CORNER=ss`,
 `make size`, `make bench-engine`, `make agree`, `make agree-pex`, `make mc N=500`, `make faults`, `make datasheet`,
 `make netlist`, `make gds`, `make drc`, `make lvs`, `make pex` (extraction, then the spec table
 after extraction; a failing row is printed and does not stop `make all`), `make clean`.
@@ -157,11 +184,12 @@ after extraction; a failing row is printed and does not stop `make all`), `make 
 
 `.ci/run` prints the design's status whole (apf spec tables of the schematic and of the
 extracted layout at the spec's CI corners, the osc table, the Monte Carlo with the spec's runs
-and seed, the agreement of both views at tt), builds the unmet list from those results, then
-runs the gates: DRC clean on both decks, LVS clean, every planted fault caught, and
-`make test`. It ends with the summary, the unmet list whole with its row count, and the tests'
-closing line. A row the design does not meet is not a gate (it is in the unmet list); an error
-while producing the status or the list (exit 2, a traceback) fails CI.
+and seed, the agreement of both views at tt), runs the gates (DRC clean on both decks, LVS clean,
+every planted fault caught: each writes its JSON result), builds the unmet list from all of
+these and the committed full reports, then runs `make test`. It ends with the summary, the
+unmet list whole with its row count, and the tests' closing line. A row the design does not meet
+is not a gate (it is in the unmet list); an error while producing the status or the list (exit 2,
+a traceback) fails CI.
 The tests gate on what must hold: the model against the nodal solve,
 the trimmed models against the full library, bench sanity, agreement at tt, every planted
 fault caught, Monte-Carlo reproducibility and the gain level in every run, sizing determinism
@@ -171,9 +199,11 @@ and worker failure handling, and one-line errors for bad input.
 
 `make unmet` lists everything not met, with figures and recorded attempts; `docs/datasheet/apf.md`
 has the measured table. The tuning range is read from the transistor's own AC response (its -90
-degree frequency over VC, at the VCs where the section is an all-pass: a VC whose phase turns back
-up before -90 degrees, as at -40 C with VC above 0.8 V, has no fp), and the phase row at its own
-dominant pole. In short, on the schematic the tuning range (0.12 .. 22.3 MHz at ss), THD, noise,
+degree frequency over VC), only where the section is an all-pass: the phase starts near 0, falls
+steadily through -90 degrees and on to 3 fp, and the gain up to 3 fp stays within 6 dB of its DC
+value (`allpass_window_db`). A VC where it is not (at -40 C above VC 0.7 V the zero leaves the right
+half plane and the gain dips into a notch) has no fp, and the fp, gain, flatness and phase rows
+fail at that condition. The phase row is read at the transistor's own dominant pole. In short, on the schematic the tuning range (0.12 .. 22.3 MHz at ss), THD, noise,
 current and area rows pass at tt, ss and ff; the gain level (-16.8 dB against the brief's
 -10 .. -9 dB), gain flatness up to 3 fp (1.35 / 3.74 / 0.74 dB at tt / ss / ff) and the phase at
 fp (8.5 / 8.3 / 7.3 deg) do not. `docs/hand-analysis.md` shows why: at 0.9 V the two stacked lvt
