@@ -71,8 +71,14 @@ def compare_corner(cond, spec, lim, design, short, model_scale=None, va_scale=No
     tr = curves(ac, vcs)
     lo, hi = spec["conditions"]["fp_band"]
     c = spec["conditions"]
-    f90_tr = {v: apf.allpass_fp(*tr[v], c["flatness_band"], c["allpass_window_db"])[0] for v in vcs}
+    read = {v: apf.allpass_fp(*tr[v], c["flatness_band"], c["allpass_window_db"]) for v in vcs}
+    f90_tr = {v: fp for v, (fp, _) in read.items()}
     band = [p for p in pts if f90_tr[p.vc] and lo <= f90_tr[p.vc] <= hi]
+    # a VC whose transistor response is not an all-pass has no fp to agree with: it fails every
+    # quantity there, unless its -90 degree crossing (read plainly) lies outside the band
+    def outside(x):
+        return x is not None and not lo <= x <= hi
+    lost = [p.vc for p in pts if f90_tr[p.vc] is None and not outside(crossing(tr[p.vc][0], tr[p.vc][2], -90.0))]
     if len(band) < 2:
         raise SimulationError(f"{lab}: fewer than two VC points with the transistor fp in the band")
     # behavioural model (optionally with a deliberately wrong parameter)
@@ -109,7 +115,9 @@ def compare_corner(cond, spec, lim, design, short, model_scale=None, va_scale=No
                      "va_gain_error": float(np.max(np.abs(g_v[sel] - g_t[sel]))),
                      "va_phase_error": float(np.max(np.abs(ph_v[sel] - ph_t[sel]))),
                      "curves": (f, g_t, ph_t, 20 * np.log10(np.abs(t_m)), ph_m, g_v, ph_v)})
-    return rows, vap
+    rows += [{"vc": v, "fp_tr": None, "fp_model": None, "fp_model_error": float("inf"), "fp_va": None,
+              "va_gain_error": float("inf"), "va_phase_error": float("inf"), "why": read[v][1]} for v in lost]
+    return sorted(rows, key=lambda r: r["vc"]), vap
 
 
 def _bench_params(cond, spec):
@@ -185,6 +193,9 @@ def table(per, verdict, lim, view) -> str:
         L.append(f"  {'VC':>6} {'fp ' + view:>10} {'fp model':>10} {'err %':>7} {'fp VA':>10} "
                  f"{'VA dB':>7} {'VA deg':>7}")
         for r in rows:
+            if r["fp_tr"] is None:
+                L.append(f"  {r['vc']:6.3f} {'-':>10}  no fp: {r.get('why', '')}")
+                continue
             fva = f"{r['fp_va'] / 1e6:10.4g}" if r["fp_va"] else f"{'-':>10}"
             L.append(f"  {r['vc']:6.3f} {r['fp_tr'] / 1e6:10.4g} {r['fp_model'] / 1e6:10.4g} "
                      f"{r['fp_model_error']:7.2f} {fva} {r['va_gain_error']:7.3f} {r['va_phase_error']:7.2f}")
@@ -203,7 +214,6 @@ def outputs(name: str, view: str) -> tuple:
 
 
 def _write_json(path: Path, data: dict):
-    from .files import run_folder, write_whole
     write_whole(path, json.dumps(data, indent=1))
 
 
@@ -261,6 +271,7 @@ def _plot(rows, lab, view, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    rows = [r for r in rows if r.get("curves")]
     pick = rows[:: max(1, len(rows) // 3)][:3]
     for r in pick:
         f, g_t, ph_t, g_m, ph_m, g_v, ph_v = r["curves"]

@@ -37,6 +37,24 @@ def test_veriloga_with_wrong_ro_fails():
 
 
 @needs_ngspice
+def test_a_vc_that_is_not_an_all_pass_fails_the_agreement(monkeypatch):
+    """A VC of the grid whose transistor response has no fp (planted here at VC 0.8 V, fp 17.9 MHz,
+    inside the band) is not dropped from the band: it fails every agreement quantity there."""
+    from napto.blocks import apf
+    real = apf.allpass_fp
+
+    def planted(f, g, ph, mult, win):
+        fp, why = real(f, g, ph, mult, win)
+        return (None, "planted: not an all-pass") if fp and 15e6 < fp < 20e6 else (fp, why)
+    monkeypatch.setattr(apf, "allpass_fp", planted)
+    assert run_agree("tt", "sch", short=True, quiet=True, with_osc=False) == 1
+    data = json.loads((BUILD / "agree" / "apf_sch.json").read_text())
+    lost = [r for r in data["rows"]["tt"] if r["fp_tr"] is None]
+    assert [r["vc"] for r in lost] == [0.8] and "planted" in lost[0]["why"]
+    assert all(not data["verdict"][q]["tt"]["ok"] for q in ("fp_model_error", "va_gain_error", "va_phase_error"))
+
+
+@needs_ngspice
 def test_oscillator_views_fail_when_wrong():
     """The oscillator's model with C 10 % high, and its Verilog-A view with the amplifier's
     output poles 4x slower, each miss the transistor oscillator by more than the 5 % limit;

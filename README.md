@@ -201,18 +201,20 @@ and worker failure handling, and one-line errors for bad input.
 has the measured table. The tuning range is read from the transistor's own AC response (its -90
 degree frequency over VC), only where the section is an all-pass: the phase starts near 0, falls
 steadily through -90 degrees and on to 3 fp, and the gain up to 3 fp stays within 6 dB of its DC
-value (`allpass_window_db`). A VC where it is not (at -40 C above VC 0.7 V the zero leaves the right
-half plane and the gain dips into a notch) has no fp, and the fp, gain, flatness and phase rows
-fail at that condition. The phase row is read at the transistor's own dominant pole. In short, on the schematic the tuning range (0.12 .. 22.3 MHz at ss), THD, noise,
-current and area rows pass at tt, ss and ff; the gain level (-16.8 dB against the brief's
+value (`allpass_window_db`). A VC where it is not has no fp, and the fp, gain, flatness, phase
+and noise rows fail at that condition: at -40 C from VC 0.675 (ss), 0.725 (tt) and 0.8 V (ff) up
+(the zero leaves the right half plane and the gain dips into a notch), at fs at VC 0.9 V (the gain
+moves 6.8 dB), and after extraction at ss from VC 0.875 V up (6.2 and 6.85 dB). The phase row is
+read at the transistor's own dominant pole. In short, on the schematic the tuning range (0.12 ..
+22.3 MHz at ss), THD, noise, current and area rows pass at tt, ss and ff; the gain level (-16.8 dB against the specification's
 -10 .. -9 dB), gain flatness up to 3 fp (1.35 / 3.74 / 0.74 dB at tt / ss / ff) and the phase at
 fp (8.5 / 8.3 / 7.3 deg) do not. `docs/hand-analysis.md` shows why: at 0.9 V the two stacked lvt
 devices run in weak inversion, and the buffer's input capacitance and output resistance bound the
 flatness at the top of the band. After extraction the same three fail by more (flatness 3.15 /
-6.85 / 1.72 dB, phase 11.8 / 13.1 / 10.4 deg) and the top of the tuning range misses at ss
-(19.96 MHz against 20); the datasheet's budget table shows what each class of parasitic costs (the
+1.72 dB, phase 11.8 / 10.4 deg at tt / ff) and at ss the section is no all-pass at the top of the
+band (above); the datasheet's budget table shows what each class of parasitic costs (the
 capacitance of the routing and of M1's well most). The full corner set adds -40 C (flatness, THD,
-the top of the band at ss), the top of the band at ss and 85 C (19.4 MHz) and the current at sf
+the top of the band), fs (VC 0.9 V), the top of the band at ss and 85 C (19.4 MHz) and the current at sf
 and 85 C (`make unmet`).
 The oscillator runs from 1.20 to 15.8 MHz at tt (VC 0.5 to 0.9 V), and from 0.76 to 15.2 MHz at
 ss. Its quadrature error is below 0.04 deg at tt, ss and ff, its THD at most 7.6 %, and it starts
@@ -241,12 +243,18 @@ corner set adds more (`make unmet`).
 
 The model predicts the oscillator's frequency within 4.3 % at every VC and corner (full check),
 and the Verilog-A view within 4.3 % (`napto agree`, schematic). With the extracted sections the
-figures are 4.4 % and 4.97 % (ff, VC 0.9: 0.03 point inside the limit), and the top of the band at
-ss is 14.25 MHz (f_high is judged on the schematic; the sections' extracted fp is 3 % lower). Both take the amplitude control from the loop bench,
+figures are 4.4 % and 4.97 % (ff, VC 0.9: 0.03 point inside the limit), and the top of the band
+with the extracted sections is 14.84 / 14.25 MHz at tt / ss: the unmet list judges f_low and
+f_high on that oscillator too (view `pex sections`), and both miss the 15 MHz row. Both take the
+amplitude control from the loop bench,
 which steps a current drawn from each cell's AGC pin: the model's frequency is where the
 controlled loop gain is one, and the Verilog-A amplifier (no detector of its own) is fitted at the
-level where the cell runs. The rest of the full corner set (sf, fs, -40 / 85 C, supply) was not
-rerun with this cell (s.12.3 has the previous cell's).
+level where the cell runs. Over the rest of the full corner set (`docs/reports/osc_full.json`, every
+VC simulated whatever the model predicts) the oscillator does not start at fs (VC 0.5, 0.8, 0.85,
+0.9 V) nor at 0.855 V (VC 0.8 to 0.9 V), and at -40 C its records at VC 0.8 and 0.85 V hold too few
+cycles to measure; f_low is 2.95 MHz at sf and 2.28 MHz at 85 C, f_high 13.9 MHz at 85 C and 14.8
+MHz at 0.945 V, the current 791 / 839 / 614 uA at sf / 85 C / 0.945 V, and 90 / 40 / 40 % of the
+mismatch samples start at sf / fs / 0.855 V.
 The other amplifier directions are measured in `docs/osc-analysis.md` and were not kept:
 - amplitude control from one signal, on stage 1's tail (s.11.4): THD 1.3-2.1 %, but start-up 13-22 us;
 - a coupling before every stage (s.7): it has a slow mode, s.10.2;

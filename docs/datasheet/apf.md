@@ -30,13 +30,13 @@ Per corner; the brief's figure and the 90 nm paper's (Metin et al., PTM 90 nm) a
 | row | brief | limit | sch tt | sch ss | sch ff | pex tt | pex ss | pex ff | 90 nm paper |
 |---|---|---|---|---|---|---|---|---|---|
 | supply | 0.9 V | = 0.9 V | 0.9 | 0.9 | 0.9 | 0.9 | 0.9 | 0.9 | +-0.45 V (0.9 V total) |
-| fp_low | 2 to 20 MHz | <= 2 MHz | 0.2753 | 0.1226 | 0.5785 | 0.264 | 0.1175 | 0.5554 | 0.103 MHz |
-| fp_high | 2 to 20 MHz | >= 20 MHz | 24.28 | 22.31 | 26.71 | 21.72 | 19.96 **FAIL** | 23.93 | 18.3 MHz |
-| gain_level | -9.5 dB +-0.5 dB | -10 .. -9 dB | -16.77 **FAIL** | -16.67 **FAIL** | -16.83 **FAIL** | -16.76 **FAIL** | -16.65 **FAIL** | -16.81 **FAIL** | -9.54 dB (ideal 1/3; m = 2.185 -> -10.1 dB) |
-| gain_flatness | +-0.5 dB up to 3 fp | <= 0.5 dB | 1.352 **FAIL** | 3.741 **FAIL** | 0.7439 **FAIL** | 3.146 **FAIL** | 6.85 **FAIL** | 1.715 **FAIL** | compensated at one fp (Fig. 8a); not held over tuning |
-| phase_fp | -90 deg +-5 deg | <= 5 deg | 8.537 **FAIL** | 8.338 **FAIL** | 7.308 **FAIL** | 11.82 **FAIL** | 13.13 **FAIL** | 10.39 **FAIL** | -90 deg (Fig. 8a) |
+| fp_low | 2 to 20 MHz | <= 2 MHz | 0.2753 | 0.1226 | 0.5785 | 0.264 | failed | 0.5554 | 0.103 MHz |
+| fp_high | 2 to 20 MHz | >= 20 MHz | 24.28 | 22.31 | 26.71 | 21.72 | failed | 23.93 | 18.3 MHz |
+| gain_level | -9.5 dB +-0.5 dB | -10 .. -9 dB | -16.77 **FAIL** | -16.67 **FAIL** | -16.83 **FAIL** | -16.76 **FAIL** | failed | -16.81 **FAIL** | -9.54 dB (ideal 1/3; m = 2.185 -> -10.1 dB) |
+| gain_flatness | +-0.5 dB up to 3 fp | <= 0.5 dB | 1.352 **FAIL** | 3.741 **FAIL** | 0.7439 **FAIL** | 3.146 **FAIL** | failed | 1.715 **FAIL** | compensated at one fp (Fig. 8a); not held over tuning |
+| phase_fp | -90 deg +-5 deg | <= 5 deg | 8.537 **FAIL** | 8.338 **FAIL** | 7.308 **FAIL** | 11.82 **FAIL** | failed | 10.39 **FAIL** | -90 deg (Fig. 8a) |
 | thd | <= 3 % | <= 3 % | 0.9952 | 1.971 | 0.5933 | 1.119 | 2.204 | 0.6724 | 2.23 % at 90 mV, 5.5 MHz |
-| noise | <= 40 nV/rtHz | <= 40 nV/rtHz | 14.4 | 14.67 | 14.17 | 14.45 | 14.01 | 14.22 | 15.47 nV/rtHz at 1 MHz (Tab. 3) |
+| noise | <= 40 nV/rtHz | <= 40 nV/rtHz | 14.4 | 14.67 | 14.17 | 14.45 | failed | 14.22 | 15.47 nV/rtHz at 1 MHz (Tab. 3) |
 | idd | <= 250 uA | <= 250 uA | 130.5 | 69.34 | 239.6 | 126.6 | 68 | 227.9 | 404 uA (364 uW / 0.9 V) |
 | area | <= 0.02 mm2 | <= 0.02 mm2 | 0.01291 | 0.01291 | 0.01291 | 0.006521 | 0.006521 | 0.006521 | 29.33 um2 (sum of W*L only) |
 
@@ -46,15 +46,22 @@ Per corner; the brief's figure and the 90 nm paper's (Metin et al., PTM 90 nm) a
 row            brief                limit      unit     tt        ss        ff        margin   result
 -------------  -------------------  ---------  -------  --------  --------  --------  -------  ------
 supply         0.9 V                = 0.9      V        0.9       0.9       0.9       +0       pass  
-fp_low         2 to 20 MHz          <= 2       MHz      0.264     0.1175    0.5554    +1.44    pass  
-fp_high        2 to 20 MHz          >= 20      MHz      21.72     19.96 !   23.93     -0.0391  FAIL  
-gain_level     -9.5 dB +-0.5 dB     -10 .. -9  dB       -16.76 !  -16.65 !  -16.81 !  -6.81    FAIL  
-gain_flatness  +-0.5 dB up to 3 fp  <= 0.5     dB       3.146 !   6.85 !    1.715 !   -6.35    FAIL  
-phase_fp       -90 deg +-5 deg      <= 5       deg      11.82 !   13.13 !   10.39 !   -8.13    FAIL  
+fp_low         2 to 20 MHz          <= 2       MHz      0.264     FAILED*   0.5554    +1.44    FAIL  
+fp_high        2 to 20 MHz          >= 20      MHz      21.72     FAILED*   23.93     +1.72    FAIL  
+gain_level     -9.5 dB +-0.5 dB     -10 .. -9  dB       -16.76 !  FAILED*   -16.81 !  -6.81    FAIL  
+gain_flatness  +-0.5 dB up to 3 fp  <= 0.5     dB       3.146 !   FAILED*   1.715 !   -2.65    FAIL  
+phase_fp       -90 deg +-5 deg      <= 5       deg      11.82 !   FAILED*   10.39 !   -6.82    FAIL  
 thd            <= 3 %               <= 3       %        1.119     2.204     0.6724    +0.796   pass  
-noise          <= 40 nV/rtHz        <= 40      nV/rtHz  14.45     14.01     14.22     +25.6    pass  
+noise          <= 40 nV/rtHz        <= 40      nV/rtHz  14.45     FAILED*   14.22     +25.6    FAIL  
 idd            <= 250 uA            <= 250     uA       126.6     68        227.9     +22.1    pass  
 area           <= 0.02 mm2          <= 0.02    mm2      0.006521  0.006521  0.006521  +0.0135  pass  
+simulations that failed (not read as numbers):
+  fp_low @ ss: VC 0.875: not an all-pass: the gain moves 6.18 dB from its DC value below 3 times the -90 degree frequency (18.54 MHz; window 6 dB) (and 1 more VC)
+  fp_high @ ss: VC 0.875: not an all-pass: the gain moves 6.18 dB from its DC value below 3 times the -90 degree frequency (18.54 MHz; window 6 dB) (and 1 more VC)
+  gain_level @ ss: VC 0.875: not an all-pass: the gain moves 6.18 dB from its DC value below 3 times the -90 degree frequency (18.54 MHz; window 6 dB) (and 1 more VC)
+  gain_flatness @ ss: VC 0.875: not an all-pass: the gain moves 6.18 dB from its DC value below 3 times the -90 degree frequency (18.54 MHz; window 6 dB) (and 1 more VC)
+  phase_fp @ ss: VC 0.875: not an all-pass: the gain moves 6.18 dB from its DC value below 3 times the -90 degree frequency (18.54 MHz; window 6 dB) (and 1 more VC)
+  noise @ ss: VC 0.875: not an all-pass: the gain moves 6.18 dB from its DC value below 3 times the -90 degree frequency (18.54 MHz; window 6 dB) (and 1 more VC)
 ```
 
 ## Fitted small-signal parameters
@@ -267,19 +274,19 @@ tt:
 
 ss:
       VC     fp pex   fp model   err %      fp VA   VA dB  VA deg
-   0.600      2.874      2.879    0.16      2.877   0.011    0.08
-   0.625      3.992      4.006    0.36      4.005   0.011    0.21
-   0.650      5.275      5.306    0.59      5.307   0.011    0.39
-   0.675      6.676      6.732    0.83      6.733   0.015    0.57
-   0.700      8.148      8.238    1.10      8.238   0.019    0.76
-   0.725      9.656      9.787    1.36      9.786   0.026    0.98
-   0.750      11.17      11.36    1.62      11.35   0.052    1.22
-   0.775      12.68      12.92    1.89      12.92   0.089    1.50
-   0.800      14.18      14.48    2.15      14.48   0.141    1.84
-   0.825      15.65      16.03    2.44      16.04   0.196    2.27
-   0.850       17.1      17.57    2.71       17.6   0.281    2.79
-   0.875      18.54      19.09    2.98      19.15   0.369    3.42
-   0.900      19.96       20.6    3.20      20.71   0.472    4.21
+   0.600      2.874      2.879    0.16      2.878   0.018    0.08
+   0.625      3.992      4.006    0.36      4.005   0.021    0.20
+   0.650      5.275      5.306    0.59      5.305   0.025    0.37
+   0.675      6.676      6.732    0.83      6.731   0.028    0.55
+   0.700      8.148      8.238    1.10      8.237   0.032    0.76
+   0.725      9.656      9.787    1.36      9.787   0.037    1.00
+   0.750      11.17      11.36    1.62      11.36   0.044    1.26
+   0.775      12.68      12.92    1.89      12.93   0.081    1.58
+   0.800      14.18      14.48    2.15      14.49   0.138    1.96
+   0.825      15.65      16.03    2.44      16.06   0.196    2.42
+   0.850       17.1      17.57    2.71      17.62   0.288    2.98
+   0.875          -  no fp: not an all-pass: the gain moves 6.18 dB from its DC value below 3 times the -90 degree frequency (18.54 MHz; window 6 dB)
+   0.900          -  no fp: not an all-pass: the gain moves 6.85 dB from its DC value below 3 times the -90 degree frequency (19.96 MHz; window 6 dB)
 
 ff:
       VC     fp pex   fp model   err %      fp VA   VA dB  VA deg
@@ -298,9 +305,9 @@ ff:
    0.825         20      20.35    1.77      20.46   0.168    1.63
 
 summary (worst over the band):
-  fp_model_error   limit 5 %    tt 2.93 ok  ss 3.2  ff 1.77
-  va_gain_error    limit 0.5 dB   tt 0.177 ok  ss 0.472 ok  ff 0.168 ok
-  va_phase_error   limit 3 deg  tt 2.7 ok  ss 4.21 FAIL  ff 1.67 ok
+  fp_model_error   limit 5 %    tt 2.93 ok  ss inf  ff 1.77
+  va_gain_error    limit 0.5 dB   tt 0.177 ok  ss inf FAIL  ff 0.168 ok
+  va_phase_error   limit 3 deg  tt 2.7 ok  ss inf FAIL  ff 1.67 ok
 
 oscillator (transistor: osc.spice with the extracted apf cells; model: fitted sections, the amplifier's AC and large-signal benches; Verilog-A: apf_va + osc_amp_va):
 
