@@ -448,14 +448,10 @@ def osc_sections_entries(found: list, view: str) -> list:
     for path, what, data in found:
         grid = osc.vc_grid(spec, bool(data.get("short", True)))
         for lab, rs in (data.get("rows") or {}).items():
-            pv = PerVC()
-            for r in rs:
-                f = r.get("f_tr")
-                pv[float(r["vc"])] = f / 1e6 if isinstance(f, (int, float)) and f > 0 else \
-                    NoFigure("; ".join(r.get("errors") or ["no oscillation"]))
-            cell = {"per_vc": {vc_key(k): (None if v is None else
-                                           {"error": str(v)} if isinstance(v, Exception) else v)
-                               for k, v in pv.items()}}
+            # each VC's frequency in MHz, or why the oscillator has none there (a report cell's form)
+            cell = {"per_vc": {vc_key(r["vc"]): r["f_tr"] / 1e6 if isinstance(r.get("f_tr"), (int, float))
+                               and r["f_tr"] > 0 else {"error": "; ".join(r.get("errors") or ["no oscillation"])}
+                               for r in rs}}
             for srow in rows:
                 fig, ok = judge_cell(srow, cell, grid, None, None)
                 if not ok:
@@ -468,7 +464,6 @@ def osc_sections_entries(found: list, view: str) -> list:
 
 def layout_entries(build: Path) -> list:
     """DRC, LVS and the planted faults of the apf, from their JSON results."""
-    import yaml as _yaml
     from .blocks import apf
     out = []
     lay = build / "layout" / "apf"
@@ -498,7 +493,7 @@ def layout_entries(build: Path) -> list:
         return out + [Entry("apf", "sch", "planted faults", what="every planted fault caught",
                             missing=f"not run: {rel(path)} does not exist (`napto faults --block apf`)")]
     out += stale("apf", "sch", "planted faults", path, data, "faults")
-    want = [f["id"] for f in _yaml.safe_load((apf.BLOCK / "faults.yaml").read_text())["faults"]]
+    want = [f["id"] for f in yaml.safe_load((apf.BLOCK / "faults.yaml").read_text())["faults"]]
     got = {f.get("id"): f for f in data.get("faults") or [] if isinstance(f, dict)}
     notrun = [i for i in want if i not in got]
     if notrun:
