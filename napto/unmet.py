@@ -270,9 +270,15 @@ def spec_entries(block: str, build: Path, reports: Path) -> list:
         for srow in spec["rows"]:
             bad = per[srow["id"]]
             if bad:
-                entries.append(Entry(block, view, srow["id"], limit_text(srow), srow["brief"], srow["unit"],
-                                     bad, _worst(srow, bad), attempts_text(att, srow["id"])))
+                entries.append(row_entry(block, view, srow, bad, _worst(srow, bad), att))
     return entries
+
+
+def row_entry(block, view, srow, fails, worst, att, limit_note="") -> Entry:
+    """The list's line for a spec row that fails: its limit, the specification's figure as the
+    spec row states it, its unit, where it fails, its worst figure and its recorded attempts."""
+    return Entry(block, view, srow["id"], limit_text(srow) + limit_note, srow["brief"], srow["unit"],
+                 fails, worst, attempts_text(att, srow["id"]))
 
 
 def judge_report(block, view, what, spec, mod, path, data, want, per) -> list:
@@ -372,8 +378,7 @@ def mc_entries(build: Path) -> list:
             continue
         cond = f"{data.get('corner')} x{n} (seed {data.get('seed')})"
         fig = f"yield {st['yield'] * 100:.0f} %, worst {st['worst']:.4g}" if vals else "every run failed"
-        out.append(Entry("apf", "sch mc", rid, limit_text(srow) + " in 100 % of runs", srow["brief"],
-                         srow["unit"], [(cond, fig)], fig, attempts_text(att, rid)))
+        out.append(row_entry("apf", "sch mc", srow, [(cond, fig)], fig, att, " in 100 % of runs"))
     return out
 
 
@@ -457,8 +462,7 @@ def osc_sections_entries(found: list, view: str) -> list:
                 if not ok:
                     per[srow["id"]].append((lab + ("" if what == "this run" else " [full]"), fig))
     att = attempts("osc")
-    return [Entry("osc", f"{view} sections", srow["id"], limit_text(srow), srow["brief"], srow["unit"],
-                  per[srow["id"]], _worst(srow, per[srow["id"]]), attempts_text(att, srow["id"]))
+    return [row_entry("osc", f"{view} sections", srow, per[srow["id"]], _worst(srow, per[srow["id"]]), att)
             for srow in rows if per[srow["id"]]]
 
 
