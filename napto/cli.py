@@ -51,7 +51,7 @@ def cmd_mc(a):
     d = defaults()
     pick = lambda v, k: d[k] if v is None else v  # noqa: E731
     return 0 if print_table(run_mc(pick(a.runs, "runs"), pick(a.seed, "seed"), pick(a.corner, "corner"),
-                                   a.jobs)) else 1
+                                   a.jobs, params_file=a.params, netlist=a.netlist)) else 1
 
 
 def cmd_layout(a):
@@ -110,6 +110,8 @@ def build_parser():
     m.add_argument("--seed", type=int, default=None, help="default: the spec's")
     m.add_argument("--corner", default=None, help="default: the spec's (a _mm corner)")
     m.add_argument("--jobs", type=int, default=None)
+    m.add_argument("--params", default=None, help="a design attempt's size parameter file")
+    m.add_argument("--netlist", default=None, help="a design attempt's netlist in place of the block's")
     m.set_defaults(func=cmd_mc)
     ly = sub.add_parser("layout", help="apf layout: gds, drc, lvs or pex (products in build/layout/apf)")
     ly.add_argument("step", choices=["gds", "drc", "lvs", "pex"])

@@ -29,7 +29,8 @@ CORNER_MEANING = {
     "ll": ("tt", "low", "low"), "hh": ("tt", "high", "high"),
     "hl": ("tt", "high", "low"), "lh": ("tt", "low", "high"),
 }
-FETS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt", "sky130_fd_pr__pfet_01v8_lvt")
+FETS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt", "sky130_fd_pr__pfet_01v8_lvt",
+        "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 RES_WRAPPERS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 
 TRIM_VERSION = "2"   # what trimmed_include takes from the kit: change it when that changes

@@ -16,9 +16,10 @@ import yaml
 from .errors import NaptoError
 
 REQUIRED = ("id", "name", "brief", "measure", "unit", "limit", "bench", "corners")
-# where a row is judged: at every condition, or only where the supply is the nominal one
-# (the supply row: the +-5 % supply corners are judged by every other row there)
-ROW_CORNERS = ("all", "nominal_supply")
+# where a row is judged: at every condition, only where the supply is the nominal one (the
+# supply row: the +-5 % supply corners are judged by every other row there), or only by the
+# Monte Carlo at the spec's conditions.mc (a row judged across sections: fp_match)
+ROW_CORNERS = ("all", "nominal_supply", "mc")
 # how a row reads a figure measured at every VC of the spec's grid (over_vc):
 #   min / max  the lowest / highest value over the grid (the tuning range's ends)
 #   every      the worst value over the grid
@@ -147,7 +148,9 @@ def judge(row: dict, measured) -> Verdict:
 
 
 def applies(row: dict, label: str) -> bool:
-    """Whether *row* is judged at the condition *label* (proc[@TEMPC][@VDDV])."""
+    """Whether *row* is judged at the condition *label* (proc[@TEMPC][@VDDV]) by napto check."""
+    if row["corners"] == "mc":
+        return False
     return row["corners"] == "all" or not label.endswith("V")
 
 
@@ -184,8 +187,9 @@ def table(spec: dict, results: dict, labels: list) -> tuple[str, bool]:
                 worst = v.margin if worst is None else min(worst, v.margin)
             ok &= v.ok
         all_ok &= ok
+        verdict = "napto mc" if row["corners"] == "mc" else "pass" if ok else "FAIL"
         lines.append([row["id"], row["brief"], limit_text(row), row["unit"]] + cells +
-                     ["-" if worst is None else f"{worst:+.3g}", "pass" if ok else "FAIL"])
+                     ["-" if worst is None else f"{worst:+.3g}", verdict])
     widths = [max(len(str(r[i])) for r in [head] + lines) for i in range(len(head))]
     fmt = lambda r: "  ".join(str(c).ljust(w) for c, w in zip(r, widths))  # noqa: E731
     out = [fmt(head), fmt(["-" * w for w in widths])] + [fmt(r) for r in lines]

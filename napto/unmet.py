@@ -343,7 +343,7 @@ def mc_entries(build: Path) -> list:
     """Monte-Carlo rows of the apf: run with the spec's runs, seed and corner on today's design,
     every row the spec names present, and every run inside the row's limit."""
     from .blocks import apf
-    from .montecarlo import row_stats
+    from .montecarlo import ACROSS, judge_across, row_stats
     spec = apf.load_spec()
     want = spec["conditions"]["mc"]
     rows = {r["id"]: r for r in spec["rows"]}
@@ -363,6 +363,21 @@ def mc_entries(build: Path) -> list:
     for rid in want["rows"]:
         srow = rows[rid]
         s = have.get(rid)
+        cond = f"{data.get('corner')} x{want['runs']} (seed {data.get('seed')})"
+        if srow["measure"] in ACROSS:   # judged across the runs (fp_match): again from the runs' fp
+            if not isinstance(s, dict) or not isinstance(s.get("fp_runs"), dict):
+                out.append(Entry("apf", "sch mc", rid, what=f"{rid} over {want['runs']} runs",
+                                 missing=f"not run: {rel(path)} has no {rid} row"))
+                continue
+            short = [k for k, v in s["fp_runs"].items() if not isinstance(v, list) or len(v) != want["runs"]]
+            if short:
+                out.append(Entry("apf", "sch mc", rid, what=f"{rid} over {want['runs']} runs",
+                                 missing=f"{rid} holds another number of runs than {want['runs']} at VC {short[0]}"))
+            v = judge_across(srow, s, spec["conditions"]["fp_band"])
+            if not v.ok:
+                fig = f"{v.value:.4g}" if v.error == "" else f"no number ({_cut(v.error)})"
+                out.append(row_entry("apf", "sch mc", srow, [(cond, fig)], fig, att, " (worst VC in band)"))
+            continue
         if not isinstance(s, dict) or not isinstance(s.get("values"), list):
             out.append(Entry("apf", "sch mc", rid, what=f"{rid} over {want['runs']} runs",
                              missing=f"not run: {rel(path)} has no {rid} row"))
@@ -376,7 +391,6 @@ def mc_entries(build: Path) -> list:
         st = row_stats(srow, runs)
         if st["yield"] == 1.0:
             continue
-        cond = f"{data.get('corner')} x{n} (seed {data.get('seed')})"
         fig = f"yield {st['yield'] * 100:.0f} %, worst {st['worst']:.4g}" if vals else "every run failed"
         out.append(row_entry("apf", "sch mc", srow, [(cond, fig)], fig, att, " in 100 % of runs"))
     return out

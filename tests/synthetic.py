@@ -96,12 +96,43 @@ def write_full(reports, plant=None, only=None):
     write_checks(None, plant, short=False, folder=reports, name="full", which="corners_full", only=only)
 
 
+def match_row(spread=None, runs=None, nominal=None):
+    """A row judged across the runs (fp_match) as napto mc stores it: the nominal fp per VC of the
+    short grid (default: 1 MHz at the lowest VC, then in the band, 30 MHz at the highest) and each
+    run's fp, made so that the spread at each in-band VC is spread[vc] (default: just inside)."""
+    import math
+    from napto.montecarlo import ACROSS
+    mc = spec_of("apf")["conditions"]["mc"]
+    n = runs or mc["runs"]
+    r = next(x for x in spec_of("apf")["rows"] if x["measure"] in ACROSS)
+    g = grid("apf", True)
+    nominal = nominal or {vc: (1.0 if i == 0 else 30.0 if i == len(g) - 1 else 2.5 + 2 * i)
+                          for i, vc in enumerate(g)}
+    z = [(-1) ** i for i in range(n)]                       # mean 0 for even n
+    mean = sum(z) / n
+    sd = math.sqrt(sum((x - mean) ** 2 for x in z) / (n - 1))
+    z = [(x - mean) / sd for x in z]                         # std 1 (ddof 1), mean 0
+    runs_fp = {}
+    for vc, f0 in nominal.items():
+        target = (spread or {}).get(vc, inside(r))
+        a = target / (100 * math.sqrt(2))
+        runs_fp[vc] = [None if f0 is None else f0 * (1 + a * x) for x in z]
+    from napto.spec import vc_key
+    return {"n": n, "errors": 0, "across": True, "unit": r["unit"], "limit": r["limit"],
+            "fp_nominal": {vc_key(v): f for v, f in nominal.items()},
+            "fp_runs": {vc_key(v): f for v, f in runs_fp.items()}}
+
+
 def mc_rows(values_by_row=None, runs=None):
+    from napto.montecarlo import ACROSS
     mc = spec_of("apf")["conditions"]["mc"]
     n = runs or mc["runs"]
     out = {}
     for rid in mc["rows"]:
         r = row("apf", rid)
+        if r["measure"] in ACROSS:
+            out[rid] = (values_by_row or {}).get(rid) or match_row(runs=n)
+            continue
         vals = (values_by_row or {}).get(rid, [inside(r)] * n)
         out[rid] = {"n": n, "values": vals, "unit": r["unit"], "limit": r["limit"]}
     return out

@@ -25,8 +25,11 @@ def tt():
 
 @needs_ngspice
 def test_every_row_measured(tt):
+    """Every row napto check judges has a number (fp_match is the Monte Carlo's: tests/test_mc.py)."""
     spec, res, _ = tt
     for row in spec["rows"]:
+        if row["corners"] == "mc":
+            continue
         v = judge(row, res.get(row["measure"]))
         assert not v.error, (row["id"], v.error)
         assert math.isfinite(v.value)

@@ -24,6 +24,9 @@ def test_check_short_prints_every_row_at_three_corners():
     assert all(c in head.split() for c in ("tt", "ss", "ff", "brief", "limit", "margin"))
     for row in apf.load_spec()["rows"]:
         ln = next(ln for ln in lines if ln.startswith(row["id"] + " "))
+        if row["corners"] == "mc":          # the Monte Carlo's row: named, judged by napto mc
+            assert ln.rstrip().endswith("napto mc") and "n/a" in ln, ln
+            continue
         assert "FAILED" not in ln, ln
         nums = re.findall(r"(?<![\w.])-?\d+(?:\.\d+)?(?:e[-+]?\d+)?(?= |$| !)", ln.split(row["unit"], 1)[1])
         assert len(nums) >= 3, ln

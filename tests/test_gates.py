@@ -20,6 +20,8 @@ def every_side():
     for mod in (apf, osc):
         spec = mod.load_spec()
         for row in spec["rows"]:
+            if row["corners"] == "mc":     # judged by the Monte Carlo only: test_fp_match_gate
+                continue
             for side, inside, past in sides(row):
                 yield pytest.param(spec, row, inside, past, id=f"{spec['block']}-{row['id']}-{side}")
 
@@ -58,6 +60,22 @@ def test_the_supply_row_reads_the_supply_each_deck_ran_with():
     text, ok = table({**spec, "rows": [row]}, {"tt": {"vdd": vals}, "tt@0.855V": {"vdd": [0.855]}},
                      ["tt", "tt@0.855V"])
     assert not ok and "n/a" in text
+
+
+def test_fp_match_gate_just_inside_passes_just_past_fails_at_any_one_vc():
+    """The matching row, judged across the Monte-Carlo runs as napto mc and napto unmet judge it:
+    every in-band VC just inside passes; one VC just past (the others inside) fails, at each VC."""
+    from synthetic import match_row
+    from napto.montecarlo import judge_across
+    row = next(r for r in apf.load_spec()["rows"] if r["id"] == "fp_match")
+    band = apf.load_spec()["conditions"]["fp_band"]
+    (_, inside, past), = sides(row)
+    assert judge_across(row, match_row(), band).ok
+    for vc in apf.vc_grid(apf.load_spec(), True)[1:-1]:
+        v = judge_across(row, match_row({vc: past}), band)
+        assert not v.ok and v.value == pytest.approx(past, rel=1e-9), vc
+    assert all_inside({"fp_match": {"across": True, "ok": True, "errors": 0}})
+    assert not all_inside({"fp_match": {"across": True, "ok": False, "errors": 0}})
 
 
 # ------------------------------------------------------------------ agreement limits

@@ -40,12 +40,14 @@ def rows(spec):
     return {r["id"]: r for r in spec["rows"]}
 
 
-def test_apf_rows_are_the_brief_and_nothing_else():
+def test_apf_rows_are_the_specification_and_first_limits_and_nothing_else():
     r = rows(apf.load_spec())
-    assert sorted(r) == sorted(BRIEF_APF) and len(apf.load_spec()["rows"]) == len(BRIEF_APF)
-    for rid, lim in BRIEF_APF.items():
+    want = {**BRIEF_APF, **FIRST["apf"]}
+    assert sorted(r) == sorted(want) and len(apf.load_spec()["rows"]) == len(want)
+    for rid, lim in want.items():
         assert r[rid]["limit"] == lim, rid
         assert "revised" not in r[rid]
+    assert r["fp_match"]["corners"] == "mc" and r["fp_match"]["over_vc"] == "band"
 
 
 def test_osc_rows_brief_and_first_limits():
@@ -119,7 +121,8 @@ def test_ci_and_full_corner_sets():
 
 def test_monte_carlo_defaults_are_the_spec_and_ci_uses_them():
     c = apf.load_spec()["conditions"]["mc"]
-    assert c == {"runs": 30, "seed": 1, "corner": "tt_mm", "rows": ["gain_level", "gain_flatness", "phase_fp"]}
+    assert c == {"runs": 30, "seed": 1, "corner": "tt_mm",
+                 "rows": ["gain_level", "gain_flatness", "phase_fp", "fp_match"]}
     assert montecarlo.defaults() == c
     ci = (pdk.REPO / ".ci" / "run").read_text()
     assert re.search(r"\$N mc\s*$", ci, re.M), "CI runs the Monte Carlo with the spec's runs and seed"
@@ -169,7 +172,7 @@ def test_views_each_block_is_judged_in():
 # how each row reads a figure measured per VC: the tuning range's ends, the worst over the grid,
 # or the worst over the VCs whose fp is in the band (the spec's wording of each row)
 OVER_VC = {"apf": {"fp_low": "min", "fp_high": "max", "gain_level": "band", "gain_flatness": "band",
-                   "phase_fp": "band", "noise": "band", "idd": "every"},
+                   "phase_fp": "band", "noise": "band", "idd": "every", "fp_match": "band"},
            "osc": {"f_low": "min", "f_high": "max", "quadrature": "every", "startup": "every",
                    "amplitude": "every", "idd": "every", "thd": "every", "tracking": "every", "model": "every"}}
 

@@ -20,7 +20,7 @@ from napto import check, unmet
 from napto.blocks import apf, osc
 from napto.errors import NaptoError, NoFigure
 from napto.pdk import REPO
-from napto.spec import PerVC, table
+from napto.spec import PerVC, table, vc_key
 from synthetic import (MODULES, agree_limits, condition, figure, grid, inside, labels, mc_rows, osc_rows, row,
                        sides, write_agree, write_checks, write_everything, write_full, write_layout, write_mc)
 
@@ -59,13 +59,17 @@ def test_all_inside_lists_only_unbuilt_items(build):
 
 def table_verdicts(block, res, labs):
     text, _ = table(MODULES[block].load_spec(), res, labs)
+    judged = {r["id"] for r in MODULES[block].load_spec()["rows"] if r["corners"] != "mc"}
     return {ln.split()[0]: ln.rstrip().endswith("pass") for ln in text.splitlines()[2:] if ln.split()
-            and ln.split()[0] in {r["id"] for r in MODULES[block].load_spec()["rows"]}}
+            and ln.split()[0] in judged}
 
 
 def every_row_side():
+    """Every row napto check judges (a row judged only by the Monte Carlo has its own test)."""
     for block, mod in MODULES.items():
         for r in mod.load_spec()["rows"]:
+            if r["corners"] == "mc":
+                continue
             for side, _, past in sides(r):
                 yield pytest.param(block, r["id"], past, id=f"{block}-{r['id']}-{side}")
 
@@ -98,7 +102,7 @@ def test_one_condition_just_past_fails_the_row_in_the_table_and_the_list(build, 
 def per_vc_rows():
     for block, mod in MODULES.items():
         for r in mod.load_spec()["rows"]:
-            if "over_vc" not in r:
+            if "over_vc" not in r or r["corners"] == "mc":
                 continue
             yield pytest.param(block, r["id"], None, id=f"{block}-{r['id']}-nofigure")
             if r["over_vc"] in ("every", "band"):
@@ -209,7 +213,7 @@ def test_a_vc_missing_from_the_grid_is_not_run(build):
         r["results"]["ff"].get("per_vc", {}).pop(last, None)
     path.write_text(json.dumps(data))
     e = rows_of(collect(build))
-    per_vc = {r["id"] for r in apf.load_spec()["rows"] if "over_vc" in r}
+    per_vc = {r["id"] for r in apf.load_spec()["rows"] if "over_vc" in r and r["corners"] != "mc"}
     assert {k[2] for k in e} == per_vc
     assert all(f"VC {last}: not run" in x.fails[0][1] for x in e.values())
 
@@ -254,6 +258,36 @@ def test_monte_carlo_is_held_against_the_spec(build):
     assert missing(collect(build), "stale:")
     (build / "mc" / "apf_mc.json").unlink()
     assert missing(collect(build), "not run:")
+
+
+def test_fp_match_one_vc_just_past_fails_the_rest_pass(build):
+    """fp_match is judged again from the runs' fp: one in-band VC just past the limit fails the row
+    while every other VC is just inside; just inside everywhere passes; a VC whose nominal fp lies
+    outside the band is not judged, however wide its spread; a run with no fp at an in-band VC
+    fails it (no number); a report holding another number of runs is an entry."""
+    from synthetic import match_row
+    fm = row("apf", "fp_match")
+    g = grid("apf", True)
+    (_, ok_v, past), = sides(fm)
+    write_mc(build, mc_rows({"fp_match": match_row()}))
+    assert rows_of(collect(build)) == {}
+    for vc in g[1:-1]:                                         # every in-band VC in turn
+        write_mc(build, mc_rows({"fp_match": match_row({vc: past})}))
+        e = rows_of(collect(build))
+        assert ("apf", "sch mc", "fp_match") in e, vc
+        assert f"{past:.4g}" in e[("apf", "sch mc", "fp_match")].worst
+    write_mc(build, mc_rows({"fp_match": match_row({g[0]: 50.0, g[-1]: 50.0})}))   # outside the band
+    assert ("apf", "sch mc", "fp_match") not in rows_of(collect(build))
+    m = match_row()
+    m["fp_runs"][vc_key(g[3])][5] = None                       # one run without fp at one VC
+    write_mc(build, mc_rows({"fp_match": m}))
+    assert "no number" in rows_of(collect(build))[("apf", "sch mc", "fp_match")].worst
+    m = match_row()
+    m["fp_runs"][vc_key(g[2])] = m["fp_runs"][vc_key(g[2])][:-1]
+    write_mc(build, mc_rows({"fp_match": m}))
+    assert missing(collect(build), "another number of runs")
+    write_mc(build, {k: v for k, v in mc_rows().items() if k != "fp_match"})
+    assert missing(collect(build), "no fp_match row")
 
 
 def test_agreement_every_quantity_at_every_corner_its_limit_names(build):

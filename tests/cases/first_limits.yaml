@@ -1,5 +1,7 @@
 # The first limit each project row and each agreement limit was given (read from the commit
 # that added it; a limit never changes). tests/test_limits.py holds the spec files against this.
+apf:
+  fp_match: {max: 1.0}           # the commit that added the Monte-Carlo matching row
 osc:
   # the brief's own rows of the oscillator (2..15 MHz, quadrature 3 deg) are held in the test
   startup: {max: 2.0}            # ce35015

@@ -61,7 +61,7 @@ removes all of `build/`.
     napto agree --corners tt,ss,ff --view sch|pex [--short]
     napto osc --vc 0.7 --cycles 40 [--corner tt]
     napto check --block osc --corners tt,ss,ff [--short]
-    napto mc [--runs 30 --seed 1 --corner tt_mm]       (defaults: the spec's conditions.mc)
+    napto mc [--runs 30 --seed 1 --corner tt_mm] [--netlist N] [--params P]   (defaults: the spec's conditions.mc)
     napto faults --block apf
     napto unmet [--block apf,osc] [--results build]
 
@@ -122,9 +122,15 @@ removes all of `build/`.
   frequency (sections from the apf fit, the two amplifiers from their AC bench at each level of
   the amplitude control, the limiter level and the VCR's describing function for the settled swing;
   `napto/blocks/osc_model.py`); PNG of I/Q and the Lissajous figure under `build/osc/`.
-- `mc` is a fixed-seed local-mismatch Monte Carlo (`tt_mm`) of the rows where matching matters
-  (gain level, flatness, phase at fp): mean, sigma, worst, yield, histograms under `build/mc/`.
-  Run r uses seed + r, so the numbers do not depend on `--jobs`.
+- `mc` is a fixed-seed local-mismatch Monte Carlo (`tt_mm`) of the rows where matching matters.
+  Each run is one section. Gain level, flatness and phase at fp are judged in every run (mean,
+  sigma, worst, yield, histograms under `build/mc/`); `fp_match`, the 1-sigma spread of fp between
+  two sections (sqrt(2) std/mean of fp over the runs, at every VC whose nominal fp is in the band),
+  is judged across them and printed per VC beside a second estimate made another way: the spread
+  of the VCR's effective threshold (V(X) + vth, from each run's operating point) times the nominal
+  d ln fp/dVC. Run r uses seed + r, so the numbers do not depend on `--jobs`. With `--netlist`
+  and/or `--params` it runs a design attempt (`blocks/apf/attempts/`) and writes its report under
+  `build/mc/attempts/`, which `napto unmet` never reads.
 - `layout` draws the section (`gds`: Magic, the kit's device generators, every wire drawn by
   the script: buffer pair as 18-finger devices, M1 in an isolated p-well in deep n-well with
   its n-well ring, the native VCR, R1/R2 as 28 interleaved res_high_po units between two
@@ -151,8 +157,9 @@ removes all of `build/`.
     oscillator), as the view `pex sections`;
   - every agreement quantity at every corner its limit names (`blocks/apf/agree.yaml`; `all`
     means the spec's CI corners: tt from this run, ss and ff from the committed agreement);
-  - every Monte-Carlo row the spec names (`conditions.mc.rows`) under 100 % yield, and a Monte
-    Carlo run with other runs, seed or corner than the spec's;
+  - every Monte-Carlo row the spec names (`conditions.mc.rows`) under 100 % yield (fp_match:
+    past its limit at any in-band VC, judged again from the runs' fp the report keeps), and a
+    Monte Carlo run with other runs, seed or corner than the spec's;
   - DRC and LVS that are not clean, and planted faults that are missed;
   - whatever is absent ("not run"), made on another design ("stale": each report carries a design
     key of its netlists, sizes, benches, the spec's conditions and the measuring code,
