@@ -1,0 +1,38 @@
+* Attempt 3 (apf_level): M2's body AC-coupled to its gate: MiM XCB (30 um, ~1.9 pF) from Y to BP, BP biased
+* at ~0.40 V by a high-resistance divider (4 x 350 um res_xhigh_po_0p35, Rth ~1 Mohm); matched M1 = M2 = 190/0.35 um,
+* k = (gm2 + r gmb2)/gm1 ~1.13 (0.92 at DC), m = 8/4 = 2, C = 6.0 pF, lead MiM 5.5 um, VCR 1.6/0.9 um.
+* Sizes in apf_level_params.spice (blocks/apf/attempts/level/FINDINGS.md).
+.subckt apf VDD VSS IN VC OUT
+*.iopin VDD
+*.iopin VSS
+*.ipin IN
+*.ipin VC
+*.opin OUT
+XM1 VDD VDD X X sky130_fd_pr__nfet_01v8_lvt L='apf_lb1' W='apf_wb1' nf='apf_nfb1' ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM2 X Y VSS BP sky130_fd_pr__nfet_01v8_lvt L='apf_lb' W='apf_wb' nf='apf_nfb' ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM3 Y VC X VSS sky130_fd_pr__nfet_03v3_nvt L='apf_lr' W='apf_wr' nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XC1 Y IN sky130_fd_pr__cap_mim_m3_1 W='apf_cw' L='apf_cw' MF=1 m=1
+XC2 X OUT sky130_fd_pr__cap_mim_m3_1 W='apf_cl' L='apf_cl' MF=1 m=1
+XR2_1 r2n1 X VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XR2_2 r2n2 r2n1 VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XR2_3 r2n3 r2n2 VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XR2_4 OUT r2n3 VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XR1_1 r1n1 IN VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XR1_2 r1n2 r1n1 VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XR1_3 r1n3 r1n2 VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XR1_4 r1n4 r1n3 VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XR1_5 r1n5 r1n4 VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XR1_6 r1n6 r1n5 VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XR1_7 r1n7 r1n6 VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XR1_8 OUT r1n7 VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XRD_1 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XRD_2 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L='apf_ru' mult=1 m=1
+XRB_1 VDD bt1 VSS sky130_fd_pr__res_xhigh_po_0p35 L='apf_rbl' mult=1 m=1
+XRB_2 bt1 BP VSS sky130_fd_pr__res_xhigh_po_0p35 L='apf_rbl' mult=1 m=1
+XRB_3 BP bb1 VSS sky130_fd_pr__res_xhigh_po_0p35 L='apf_rbl' mult=1 m=1
+XRB_4 bb1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L='apf_rbl' mult=1 m=1
+XCB Y BP sky130_fd_pr__cap_mim_m3_1 W='apf_cb' L='apf_cb' MF=1 m=1
+.ends

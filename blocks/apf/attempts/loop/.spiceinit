@@ -1,0 +1,2 @@
+set ngbehavior=hsa
+set ng_nomodcheck

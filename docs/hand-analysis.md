@@ -110,11 +110,11 @@ Why the paper does not see this: its 90 nm buffer biases at Vgs = 0.45 V with vt
 |---|---|---|
 | bulk tie of M1 (isolated p-well) | k 0.816 -> 0.962, trip point at VDD/2 at every corner, linear IVB | yes |
 | channel length | L = 0.15: fT x1.6 but k = 0.87 (gds) and ff current 3.9x tt (464 uA); L = 0.5/1.0: fT x0.7/0.3 | L = 0.35 |
-| current density | fixed by Vgs = VDD/2 in a two-device stack; W scales gm and Cin together, so fT, and the bound of section 4, do not depend on W | W set by the ff current (213 uA) |
-| body bias | forward body bias of M2 (bulk to Y, DTMOS) would give k = n > 1, a real gain compensation, and remove cgb from Cin; but the p-well/source junction of M2 is then forward biased 0.45 V from the high-impedance node Y, fed only through Rmos (up to 0.5 Mohm): tens of mV offset at 27 C, hundreds at 85 C | no |
-| k compensation (eq. 13-14, W2 > W1) | in weak inversion gm2/gm1 = Id2/Id1 = 1 whatever W2/W1: the ratio only shifts the trip point by n Vt ln(W2/W1) | no lever here |
+| current density | fixed by Vgs = VDD/2 in a two-device stack *with both bulks on their sources*; W scales gm and Cin together, so fT and the bound of section 4 do not depend on W. Wrong once M2's threshold is moved: forward body bias of M2 (below) raises the current density about 2.5x, so the same current needs 375 instead of 900 um and fT rises about 2.4x (docs/apf-attempts.md, A01-A02) | W set by the ff current (213 uA) in the committed block |
+| body bias | bulk of M2 tied to Y (DTMOS): k = n > 1, but the p-well/source junction is forward biased 0.45 V from the high-impedance node Y, fed only through Rmos (up to 0.5 Mohm): tens of mV offset at 27 C, hundreds at 85 C. A *separate* well bias of M2 (its own isolated p-well at +0.36 V from a low-impedance source) has none of that and is the lever that moved flatness and phase (A01-A02, A11); a body only AC-coupled to Y gives k = 1.13 (A07) | DTMOS no; a biased well yes (the recorded attempts) |
+| k compensation (the MOSFET-C all-pass paper, Sec. 4.1, eqs. (13)-(14), W2 > W1) | while both devices are in weak inversion gm2/gm1 = 1 whatever W2/W1. Wrong as a general statement: an M1 narrow and long enough to leave weak inversion (40/1.0 against 750/0.35 um, IC 1.7-3.7) gives k = 1.4-1.66, at the price of M2's current density and fT (A05) | costs more than it gives (A04-A07) |
 | m compensation (eq. 15-16) | compensates both RO and x: m = 6 (24/4 units), flat at mid band | yes |
-| a compensation that tracks VC | the HF error 4 RO/Rmos follows Rmos; an m or k that tracks VC needs a second tuned element, outside the brief's topology | not in this release |
+| a compensation that tracks VC | the HF error 4 RO/Rmos follows Rmos; a second VCR across R2 makes m follow it (A22: flatness 0.33 dB at tt), but RO moves 2x with the corner and nothing then offsets the buffer's phase lag | no (A22-A23) |
 | R values | R2 = 4 x 2.58 kohm: RO/R2 = 3 %; the R chains' own substrate capacitance (43 fF on R1) made a distributed RC at 18 MHz with 20 um units, so units are 10 um | R2 = 10.3 kohm |
 | C | C = 1.02 pF (one MiM cell 22.4 x 22.4 um): a = 1.7, m = 6; a larger C lowers m (level up) but raises RO/Rmos (flatness down), section 4 | 1 pF |
 
@@ -212,3 +212,27 @@ the figures per corner and a budget of the loss by parasitic class. What the ext
   Y (the met4 tab and the top plate's fringe over the bottom plate), of which the kit's
   perimeter term covers about 18 fF. The fit adds this wiring capacitance to C, so the model's
   pole 2/(C Rmos) sees the C the layout has (model fp error at tt: 8.3 % without, 4.4 % with).
+
+## After the recorded design attempts (no limit moved)
+
+`docs/apf-attempts.md` records the attempts on every failing row, each a netlist and size file
+under `blocks/apf/attempts/`, with its figures at tt, ss and ff and its Monte Carlo. Where they
+proved this page wrong, the table of section 5 says so; in short:
+
+- **Flatness and phase are set by the buffer's fT, and fT is not fixed.** Forward body bias of
+  M2 from a low-impedance bias raises the current density, a 375 um buffer carries the current of
+  the 900 um one, and a lead MiM across R2 cancels the rest of the buffer's delay: phase at fp
+  2.1/2.1/2.5 deg (the row met at tt, ss, ff), flatness 0.47/0.73/0.85 dB (A02).
+- **The gain level is reachable alone, not with the other rows.** m = 2 with k x = 1 holds
+  -9.2 .. -9.4 dB (A07), but at m = 2 the high-frequency error grows as (fp/fT) k^2/(k^2 - 1) and
+  THD as (x Vin/Vov)^2: flatness 1.6-5.7 dB, THD 5-17 % (A04-A07).
+- **The current needs a reference.** A replica loop on the well bias, driving BP through a native
+  follower, keeps the section an all-pass at -40 C and the current under 250 uA at 18 of the 19
+  conditions (A11); forward bias can only raise the current, so the hot corners need the buffer
+  small enough and a reference that does not rise with temperature.
+- **Matching is the VCR's threshold over the band's slope.** fp_match = sqrt(2) sigma_Vth
+  |d ln fp/dVC|; the low end of the band sits in moderate inversion (about 17 /V), so 1 % there
+  needs about 340 um2 of VCR. A fixed poly resistor across the VCR takes a share of the
+  conductance at the low end (A16-A17, A20-A21: 0.81 % on the committed shape, 1.26 % on A02's);
+  what is left is the R1/R2 chains' own mismatch.
+
