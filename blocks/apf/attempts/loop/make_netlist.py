@@ -28,14 +28,21 @@ def rchain(prefix, a, b, n, model, length):
             for i in range(n)]
 
 
+# the buffer's replica at 1/N, XMR2 in the well BP with its gate on its drain (as the VCR makes
+# Y = X at DC): the part both loops share
+REPLICA = [
+    "* replica of the buffer at 1/N (XMR2 in the well BP, gate = drain)",
+    fet("XMR1", "VDD", "VDD", "XR", "XR", LVT, "apf_bwr", "apf_lb"),
+    fet("XMR2", "XR", "XR", "VSS", "BP", LVT, "apf_bwr", "apf_lb"),
+]
+
+
 def replica_loop(out):
     """Replica of the buffer at 1/N (XMR1 over XMR2, XMR2 in the well BP, gate = drain as the
     VCR makes Y = X at DC); XMN copies the replica current and sinks it from the loop node OUT,
     XMPO sources the reference mirror current into it."""
     return [
-        "* replica of the buffer at 1/N (XMR2 in the well BP, gate = drain)",
-        fet("XMR1", "VDD", "VDD", "XR", "XR", LVT, "apf_bwr", "apf_lb"),
-        fet("XMR2", "XR", "XR", "VSS", "BP", LVT, "apf_bwr", "apf_lb"),
+        *REPLICA,
         "* sense: copies the replica current (same well) and sinks it from the loop node",
         fet("XMN", out, "XR", "VSS", "BP", LVT, "apf_bwn", "apf_bln2"),
         "* reference mirror output into the loop node",
@@ -78,9 +85,7 @@ def loop_res():
     replica's XR, so its drain-voltage error stays fixed); XMPC mirrors it into the error node GE,
     the native XMS sinks the reference from GE."""
     return [
-        "* replica of the buffer at 1/N (XMR2 in the well BP, gate = drain)",
-        fet("XMR1", "VDD", "VDD", "XR", "XR", LVT, "apf_bwr", "apf_lb"),
-        fet("XMR2", "XR", "XR", "VSS", "BP", LVT, "apf_bwr", "apf_lb"),
+        *REPLICA,
         "* sense: copies the replica current (same well) into a PMOS diode, mirrored into the error node GE",
         fet("XMN", "PD", "XR", "VSS", "BP", LVT, "apf_bwn", "apf_lb"),
         fet("XMPD", "PD", "PD", "VDD", "VDD", PLVT, "apf_bwpd", "apf_blp"),
