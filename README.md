@@ -41,6 +41,7 @@ removes all of `build/`.
 | benches: ngspice control scripts, fixtures | `blocks/apf/bench/` (`op`, `ac`, `noise`, `thd`, `passives`) |
 | datasheet (generated) | `docs/datasheet/apf.md` |
 | hand analysis: why the failing rows fail | `docs/hand-analysis.md` |
+| design attempts on the failing rows (netlists, sizes, benches; `make -C blocks/apf/attempts` reruns them); the chosen one's xschem schematic | `docs/apf-attempts.md`, `blocks/apf/attempts/`, `blocks/apf/attempts/chosen/apf_chosen.sch` |
 | oscillator: schematic, spec, benches | `blocks/osc/` (`osc.sch`, `osc_amp.sch`, `osc_bias.sch`, `spec.yaml`, `bench/`) |
 | oscillator: hand analysis, measured state | `docs/osc-analysis.md` |
 | Verilog-A views, agreement limits | `blocks/apf/veriloga/apf.va`, `blocks/osc/veriloga/osc_amp.va`, `blocks/apf/agree.yaml` |
@@ -223,6 +224,14 @@ band (above); the datasheet's budget table shows what each class of parasitic co
 capacitance of the routing and of M1's well most). The full corner set adds -40 C (flatness, THD,
 the top of the band), fs (VC 0.9 V), the top of the band at ss and 85 C (19.4 MHz) and the current at sf
 and 85 C (`make unmet`).
+Two sections do not match: over the Monte Carlo fp spreads 10.8 % (VC 0.55) to 2.8 % (VC 0.8)
+between two sections (`fp_match`, limit 1 %), the VCR's threshold over the band's slope.
+`docs/apf-attempts.md` records 29 design attempts on these rows. The chosen one (A27, an xschem
+schematic under `blocks/apf/attempts/chosen/`, not yet the block: its layout comes next) holds the
+current (37-247 uA) and an all-pass at every VC at all 19 conditions of the full set and meets
+phase at fp at tt, ss and ff (4.6 / 2.2 / 4.8 deg); flatness (1.12 / 0.06 / 1.87 dB), the level
+(m = 6 kept: -10 .. -9 dB holds only alone, A07) and fp_match (6.6 %, its per-section bias loop)
+still fail.
 The oscillator runs from 1.20 to 15.8 MHz at tt (VC 0.5 to 0.9 V), and from 0.76 to 15.2 MHz at
 ss. Its quadrature error is below 0.04 deg at tt, ss and ff, its THD at most 7.6 %, and it starts
 in 30 of 30 local-mismatch samples (the `mismatch` row; their quadrature error stays below 3 deg).

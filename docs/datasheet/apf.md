@@ -7,18 +7,19 @@ Conditions: VDD = 0.9 V, input bias VDD/2, load 50 fF, VC swept 0.45..0.9 V (19 
 ## Specification (schematic view)
 
 ```
-row            brief                limit      unit     tt        ss        ff        margin    result
--------------  -------------------  ---------  -------  --------  --------  --------  --------  ------
-supply         0.9 V                = 0.9      V        0.9       0.9       0.9       +0        pass  
-fp_low         2 to 20 MHz          <= 2       MHz      0.2753    0.1226    0.5785    +1.42     pass  
-fp_high        2 to 20 MHz          >= 20      MHz      24.28     22.31     26.71     +2.31     pass  
-gain_level     -9.5 dB +-0.5 dB     -10 .. -9  dB       -16.77 !  -16.67 !  -16.83 !  -6.83     FAIL  
-gain_flatness  +-0.5 dB up to 3 fp  <= 0.5     dB       1.352 !   3.741 !   0.7439 !  -3.24     FAIL  
-phase_fp       -90 deg +-5 deg      <= 5       deg      8.537 !   8.338 !   7.308 !   -3.54     FAIL  
-thd            <= 3 %               <= 3       %        0.9952    1.971     0.5933    +1.03     pass  
-noise          <= 40 nV/rtHz        <= 40      nV/rtHz  14.4      14.67     14.17     +25.3     pass  
-idd            <= 250 uA            <= 250     uA       130.5     69.34     239.6     +10.4     pass  
-area           <= 0.02 mm2          <= 0.02    mm2      0.01291   0.01291   0.01291   +0.00709  pass  
+row            brief                 limit      unit     tt        ss        ff        margin    result  
+-------------  --------------------  ---------  -------  --------  --------  --------  --------  --------
+supply         0.9 V                 = 0.9      V        0.9       0.9       0.9       +0        pass    
+fp_low         2 to 20 MHz           <= 2       MHz      0.2753    0.1226    0.5785    +1.42     pass    
+fp_high        2 to 20 MHz           >= 20      MHz      24.28     22.31     26.71     +2.31     pass    
+gain_level     -9.5 dB +-0.5 dB      -10 .. -9  dB       -16.77 !  -16.67 !  -16.83 !  -6.83     FAIL    
+gain_flatness  +-0.5 dB up to 3 fp   <= 0.5     dB       1.352 !   3.741 !   0.7439 !  -3.24     FAIL    
+phase_fp       -90 deg +-5 deg       <= 5       deg      8.537 !   8.338 !   7.308 !   -3.54     FAIL    
+thd            <= 3 %                <= 3       %        0.9952    1.971     0.5933    +1.03     pass    
+noise          <= 40 nV/rtHz         <= 40      nV/rtHz  14.4      14.67     14.17     +25.3     pass    
+idd            <= 250 uA             <= 250     uA       130.5     69.34     239.6     +10.4     pass    
+area           <= 0.02 mm2           <= 0.02    mm2      0.01291   0.01291   0.01291   +0.00709  pass    
+fp_match       (project row) <= 1 %  <= 1       %        n/a       n/a       n/a       -         napto mc
 ```
 
 Verdict: **FAIL**. Every limit is the brief's figure and never changes; a row the design misses stays failing here and in the unmet list (`make unmet`), with the design attempts recorded for it (`blocks/apf/attempts.yaml`); why the failing rows fail: [docs/hand-analysis.md](../hand-analysis.md).
@@ -39,22 +40,24 @@ Per corner; the brief's figure and the 90 nm paper's (Metin et al., PTM 90 nm) a
 | noise | <= 40 nV/rtHz | <= 40 nV/rtHz | 14.4 | 14.67 | 14.17 | 14.45 | failed | 14.22 | 15.47 nV/rtHz at 1 MHz (Tab. 3) |
 | idd | <= 250 uA | <= 250 uA | 130.5 | 69.34 | 239.6 | 126.6 | 68 | 227.9 | 404 uA (364 uW / 0.9 V) |
 | area | <= 0.02 mm2 | <= 0.02 mm2 | 0.01291 | 0.01291 | 0.01291 | 0.006521 | 0.006521 | 0.006521 | 29.33 um2 (sum of W*L only) |
+| fp_match | (project row) <= 1 % | <= 1 % | n/a | n/a | n/a | n/a | n/a | n/a | - |
 
 ## Specification (extracted layout)
 
 ```
-row            brief                limit      unit     tt        ss        ff        margin   result
--------------  -------------------  ---------  -------  --------  --------  --------  -------  ------
-supply         0.9 V                = 0.9      V        0.9       0.9       0.9       +0       pass  
-fp_low         2 to 20 MHz          <= 2       MHz      0.264     FAILED*   0.5554    +1.44    FAIL  
-fp_high        2 to 20 MHz          >= 20      MHz      21.72     FAILED*   23.93     +1.72    FAIL  
-gain_level     -9.5 dB +-0.5 dB     -10 .. -9  dB       -16.76 !  FAILED*   -16.81 !  -6.81    FAIL  
-gain_flatness  +-0.5 dB up to 3 fp  <= 0.5     dB       3.146 !   FAILED*   1.715 !   -2.65    FAIL  
-phase_fp       -90 deg +-5 deg      <= 5       deg      11.82 !   FAILED*   10.39 !   -6.82    FAIL  
-thd            <= 3 %               <= 3       %        1.119     2.204     0.6724    +0.796   pass  
-noise          <= 40 nV/rtHz        <= 40      nV/rtHz  14.45     FAILED*   14.22     +25.6    FAIL  
-idd            <= 250 uA            <= 250     uA       126.6     68        227.9     +22.1    pass  
-area           <= 0.02 mm2          <= 0.02    mm2      0.006521  0.006521  0.006521  +0.0135  pass  
+row            brief                 limit      unit     tt        ss        ff        margin   result  
+-------------  --------------------  ---------  -------  --------  --------  --------  -------  --------
+supply         0.9 V                 = 0.9      V        0.9       0.9       0.9       +0       pass    
+fp_low         2 to 20 MHz           <= 2       MHz      0.264     FAILED*   0.5554    +1.44    FAIL    
+fp_high        2 to 20 MHz           >= 20      MHz      21.72     FAILED*   23.93     +1.72    FAIL    
+gain_level     -9.5 dB +-0.5 dB      -10 .. -9  dB       -16.76 !  FAILED*   -16.81 !  -6.81    FAIL    
+gain_flatness  +-0.5 dB up to 3 fp   <= 0.5     dB       3.146 !   FAILED*   1.715 !   -2.65    FAIL    
+phase_fp       -90 deg +-5 deg       <= 5       deg      11.82 !   FAILED*   10.39 !   -6.82    FAIL    
+thd            <= 3 %                <= 3       %        1.119     2.204     0.6724    +0.796   pass    
+noise          <= 40 nV/rtHz         <= 40      nV/rtHz  14.45     FAILED*   14.22     +25.6    FAIL    
+idd            <= 250 uA             <= 250     uA       126.6     68        227.9     +22.1    pass    
+area           <= 0.02 mm2           <= 0.02    mm2      0.006521  0.006521  0.006521  +0.0135  pass    
+fp_match       (project row) <= 1 %  <= 1       %        n/a       n/a       n/a       -        napto mc
 simulations that failed (not read as numbers):
   fp_low @ ss: VC 0.875: not an all-pass: the gain moves 6.18 dB from its DC value below 3 times the -90 degree frequency (18.54 MHz; window 6 dB) (and 1 more VC)
   fp_high @ ss: VC 0.875: not an all-pass: the gain moves 6.18 dB from its DC value below 3 times the -90 degree frequency (18.54 MHz; window 6 dB) (and 1 more VC)
