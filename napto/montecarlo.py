@@ -142,7 +142,8 @@ def _fp(res, vc):
     """A run's fp (MHz) at one VC, or None where the run failed or has no fp there."""
     if isinstance(res, Exception):
         return None
-    v = (res.get("fp_min") or {}).get(vc) if isinstance(res.get("fp_min"), dict) else None
+    fp = res.get("fp_min")
+    v = fp.get(vc) if isinstance(fp, dict) else None
     return float(v) if isinstance(v, (int, float)) and math.isfinite(v) else None
 
 

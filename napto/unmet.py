@@ -363,7 +363,7 @@ def mc_entries(build: Path) -> list:
     for rid in want["rows"]:
         srow = rows[rid]
         s = have.get(rid)
-        cond = f"{data.get('corner')} x{want['runs']} (seed {data.get('seed')})"
+        label = lambda n: f"{data.get('corner')} x{n} (seed {data.get('seed')})"  # noqa: E731
         if srow["measure"] in ACROSS:   # judged across the runs (fp_match): again from the runs' fp
             if not isinstance(s, dict) or not isinstance(s.get("fp_runs"), dict):
                 out.append(Entry("apf", "sch mc", rid, what=f"{rid} over {want['runs']} runs",
@@ -376,7 +376,8 @@ def mc_entries(build: Path) -> list:
             v = judge_across(srow, s, spec["conditions"]["fp_band"])
             if not v.ok:
                 fig = f"{v.value:.4g}" if v.error == "" else f"no number ({_cut(v.error)})"
-                out.append(row_entry("apf", "sch mc", srow, [(cond, fig)], fig, att, " (worst VC in band)"))
+                held = max((len(v) for v in s["fp_runs"].values() if isinstance(v, list)), default=0)
+                out.append(row_entry("apf", "sch mc", srow, [(label(held), fig)], fig, att, " (worst VC in band)"))
             continue
         if not isinstance(s, dict) or not isinstance(s.get("values"), list):
             out.append(Entry("apf", "sch mc", rid, what=f"{rid} over {want['runs']} runs",
@@ -392,7 +393,7 @@ def mc_entries(build: Path) -> list:
         if st["yield"] == 1.0:
             continue
         fig = f"yield {st['yield'] * 100:.0f} %, worst {st['worst']:.4g}" if vals else "every run failed"
-        out.append(row_entry("apf", "sch mc", srow, [(cond, fig)], fig, att, " in 100 % of runs"))
+        out.append(row_entry("apf", "sch mc", srow, [(label(n), fig)], fig, att, " in 100 % of runs"))
     return out
 
 
