@@ -22,7 +22,7 @@ in_copy() {
 # apply_diff DIR FILE: a case's diff (deliberate test bug) applied to the copy DIR; a diff that
 # no longer applies is an error of the case, never a pass
 apply_diff() {
-  ( cd "$1" && git apply --whitespace=nowarn "$2" ) ||
+  ( cd "$1" && patch -p1 --forward --silent --no-backup-if-mismatch < "$2" ) ||
     { echo "CI: $2 does not apply to the copy"; return 2; }
 }
 
