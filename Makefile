@@ -11,6 +11,8 @@
 #   make gds        the apf layout (Magic script blocks/apf/layout/apf.tcl) -> build/layout/apf/apf.gds
 #   make drc        Magic drc(full) and KLayout sky130A_mr.drc (FEOL, BEOL, off-grid): counts per rule
 #   make lvs        netgen (kit setup): extracted layout against the schematic netlist
+#   make lef        the LEF view (Magic lef.tcl, pins at the port labels, obstructions) -> build/layout/apf/apf.lef,
+#                   checked against the GDS by KLayout (lef_check.py: size, pins, layers, places, obstructions)
 #   make pex        extracted R+C netlist, then `napto check --view pex` at tt, ss, ff
 #   make agree      model and Verilog-A (section, oscillator) against the schematic; agree-pex: extracted
 #   make clean      remove build/
@@ -92,7 +94,7 @@ mc: setup
 faults: setup
 	$(NAPTO) faults --block apf
 
-.PHONY: gds drc lvs pex
+.PHONY: gds drc lvs lef pex
 gds: setup
 	$(NAPTO) layout gds
 
@@ -101,6 +103,9 @@ drc: gds
 
 lvs: gds
 	$(NAPTO) layout lvs
+
+lef: gds
+	$(NAPTO) layout lef
 
 # the spec table after extraction is printed; a failing row is shown (and in the
 # datasheet), it does not stop `make all` from writing the datasheet

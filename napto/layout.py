@@ -1,5 +1,6 @@
 """Layout glue for the apf block: GDS (Magic), DRC (Magic full + KLayout deck),
-LVS (Magic extraction + netgen), parasitic extraction for the benches.
+LVS (Magic extraction + netgen), the LEF view (Magic, checked against the GDS by KLayout),
+parasitic extraction for the benches.
 
 Every product goes under build/layout/<block>/ (or a fault's own folder): GDS,
 .mag, extraction, reports.  Each step writes a small JSON summary beside them.
@@ -68,7 +69,7 @@ def _write_json(path: Path, data: dict):
 
 
 def _write_verdict(path: Path, res: dict):
-    """A DRC or LVS verdict as its JSON: the verdict, with the block and the content key of the
+    """A DRC, LVS or LEF verdict as its JSON: the verdict, with the block and the content key of the
     layout design it was made on (napto unmet lists a verdict of another design as stale)."""
     from .keys import design_key
     _write_json(path, {"block": "apf", "design": design_key("layout"), **res})
@@ -276,6 +277,79 @@ def print_lvs(res: dict):
         print(f"    {ln.strip()}")
 
 
+# ---------------------------------------------------------------------- lef
+
+def lef(work: Path | None = None, ports: list = PORTS) -> dict:
+    """Write the LEF view from the drawn layout (Magic, lef.tcl) and check it against the GDS
+    (check_lef). The products of an earlier run are removed first: only this run's count."""
+    work = work or workdir()
+    layout_info(work)
+    if not (work / "apf.gds").is_file():
+        raise NaptoError(f"no GDS in {work}: run `make gds` first")
+    out = work / "apf.lef"
+    for f in (out, work / "lef.json", work / "lef_check.json"):
+        f.unlink(missing_ok=True)
+    _magic(SRC / "lef.tcl", work, {"APF_LEF": out.name}, "APF_LEF_OK", "lef.log")
+    if not out.is_file() or out.stat().st_size == 0:
+        raise NaptoError(f"magic lef.tcl wrote no LEF ({work / 'lef.log'})")
+    return check_lef(out, work / "apf.gds", work, ports)
+
+
+def check_lef(lef_path: Path, gds_path: Path, work: Path | None = None, ports: list = PORTS) -> dict:
+    """The LEF against the GDS, by KLayout (lef_check.py: the macro's size and place against the
+    bounding box, each port's pin, layer and place against its label and shape, obstructions over
+    every routing layer drawn). Clean only when KLayout ran, wrote its findings this run and found
+    none. With *work*, the verdict is written to lef.json there."""
+    facts = (work or lef_path.parent) / "lef_check.json"
+    facts.unlink(missing_ok=True)
+    kmap = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.map"
+    cmd = [_tool("klayout"), "-b", "-rd", f"gds={gds_path}", "-rd", f"lef={lef_path}",
+           "-rd", f"ports={','.join(ports)}", "-rd", f"map={kmap}", "-rd", f"out={facts}",
+           "-r", str(SRC / "lef_check.py")]
+    p = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=_env())
+    log = facts.with_suffix(".log")
+    log.write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or not facts.is_file():
+        raise NaptoError(f"KLayout could not check {lef_path.name} against {gds_path.name} "
+                         f"(exit {p.returncode}, {'no' if not facts.is_file() else 'a'} result; see {log})")
+    try:
+        data = json.loads(facts.read_text())
+    except json.JSONDecodeError:
+        raise NaptoError(f"KLayout's LEF check wrote no whole result ({facts})")
+    if not isinstance(data, dict) or not isinstance(data.get("findings"), list):
+        raise NaptoError(f"KLayout's LEF check wrote no list of findings ({facts})")
+    res = judge_lef(data, ports)
+    if work is not None:
+        _write_verdict(work / "lef.json", res)
+    return res
+
+
+def judge_lef(data: dict, ports: list = PORTS) -> dict:
+    """The verdict on the check's result: clean only with no finding, every port a pin and a SIZE."""
+    findings = [str(f) for f in data["findings"]]
+    pins = data.get("pins") or {}
+    if not findings and (sorted(pins) != sorted(ports) or not data.get("size_um")):
+        findings.append("the check reports no finding but not every pin or no SIZE")
+    res = {"lef": data.get("lef"), "macro": data.get("macro"), "size_um": data.get("size_um"),
+           "bbox_um": data.get("bbox_um"),
+           "pins": {k: {"layer": ",".join(v.get("layers", [])), "direction": v.get("direction"),
+                        "use": v.get("use"), "rects": v.get("rects")} for k, v in pins.items()},
+           "gds_ports": data.get("gds_ports"), "obs_layers": data.get("obs_layers"),
+           "routing_layers": data.get("routing_layers"), "findings": findings}
+    res["clean"] = not findings
+    return res
+
+
+def print_lef(res: dict) -> str:
+    """One line: what the LEF holds when it matches the GDS, else what does not match."""
+    if not res["clean"]:
+        return f"apf LEF does not match the GDS: {'; '.join(res['findings'])}"
+    w, h = res["size_um"]
+    pins = " ".join(f"{k}({v['layer']})" for k, v in res["pins"].items())
+    return (f"apf LEF matches the GDS: {res['lef']}  SIZE {w:.3f} BY {h:.3f} um, pins {pins}, "
+            f"obstructions on {' '.join(res['obs_layers'])}")
+
+
 # ---------------------------------------------------------------------- pex
 
 def pex(work: Path | None = None) -> dict:
@@ -427,6 +501,10 @@ def run_layout(step: str, work: Path | None = None) -> int:
         res = lvs(work)
         print_lvs(res)
         print(f"  report: {work / 'lvs.rpt'}")
+        return 0 if res["clean"] else 1
+    if step == "lef":
+        res = lef(work)
+        print(print_lef(res))
         return 0 if res["clean"] else 1
     res = pex(work)
     print(f"apf extracted: {res['netlist']}  ({res['parasitic_r']} R, {res['parasitic_c']} C, "
