@@ -1,6 +1,6 @@
 """Design keys: a short content key of everything that decides a reported figure.
 
-A report (check, Monte Carlo, agreement, DRC, LVS, planted faults) carries the key of what it
+A report (check, Monte Carlo, agreement, DRC, LVS, LEF, planted faults) carries the key of what it
 was made on: the netlists and sizes, the benches, the spec's conditions and the code that
 measures. `napto unmet` recomputes the key and lists a report whose key differs as stale, so a
 figure made on another design, bench, condition set or measurement never counts. SPICE comment

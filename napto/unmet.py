@@ -5,7 +5,7 @@ row at every condition the spec names (`corners_ci` from this run's check under 
 `corners_full` from the full corner set's committed reports in docs/reports/), at every VC of the
 spec's grid, in every view; every agreement quantity at every corner its limit names (this run's
 and the committed full agreement); every Monte-Carlo row with the spec's runs, seed and corner;
-DRC, LVS and the planted faults from their JSON results. Values are judged again here against
+DRC, LVS, the LEF view's check against the GDS and the planted faults from their JSON results. Values are judged again here against
 the spec's limits, so a report cannot carry an eased verdict, and whether a row is judged at a
 condition (or a VC) is the spec's to say, not the file's.
 
@@ -481,22 +481,29 @@ def osc_sections_entries(found: list, view: str) -> list:
             for srow in rows if per[srow["id"]]]
 
 
+LAYOUT_CHECKS = (("drc", "napto layout drc", "apf DRC clean"), ("lvs", "napto layout lvs", "apf LVS clean"),
+                 ("lef", "napto layout lef", "apf LEF written from the layout and matching its GDS"))
+
+
 def layout_entries(build: Path) -> list:
-    """DRC, LVS and the planted faults of the apf, from their JSON results."""
+    """DRC, LVS, the LEF view and the planted faults of the apf, from their JSON results."""
     from .blocks import apf
     out = []
     lay = build / "layout" / "apf"
-    for name, cmd in (("drc", "napto layout drc"), ("lvs", "napto layout lvs")):
+    for name, cmd, brief in LAYOUT_CHECKS:
         path = lay / f"{name}.json"
         data = read_json(path)
         what = name.upper()
         if data is None:
-            out.append(Entry("apf", "layout", what, what=f"apf {what} clean",
+            out.append(Entry("apf", "layout", what, what=brief,
                              missing=f"not run: {rel(path)} does not exist (`{cmd}`)"))
             continue
         out += stale("apf", "layout", what, path, data, "layout")
         if data.get("clean") is not True:
-            if name == "drc":
+            if name == "lef":
+                figs = [("GDS", _cut(f)) for f in (data.get("findings") or [])
+                        if isinstance(f, str)][:4]
+            elif name == "drc":
                 figs = [(deck, f"{data.get(deck + '_total')} error(s): " +
                          ", ".join(f"{k} ({v})" for k, v in sorted((data.get(deck) or {}).items())))
                         for deck in ("magic", "klayout") if data.get(deck + "_total")]
@@ -505,7 +512,7 @@ def layout_entries(build: Path) -> list:
                                              if data.get(k)) + ("" if data.get("match") else " no unique match")
                          + (f" black boxes {data['black_boxes']}" if data.get("black_boxes") else ""))]
             figs = figs or [("?", "not clean")]
-            out.append(Entry("apf", "layout", what, "clean", f"apf {what} clean", "", figs, figs[0][1]))
+            out.append(Entry("apf", "layout", what, "clean", brief, "", figs, figs[0][1]))
     path = build / "faults" / "apf.json"
     data = read_json(path)
     if data is None:

@@ -185,8 +185,9 @@ def write_agree(folder, short=True, corners=None, worst=None, osc_worst=None, os
             path.write_text(json.dumps(data))
 
 
-def write_layout(build, drc=None, lvs=None, faults=None):
-    """DRC, LVS and planted-fault results: clean and every fault caught unless told otherwise."""
+def write_layout(build, drc=None, lvs=None, faults=None, lef=None):
+    """DRC, LVS, LEF and planted-fault results: clean, matching and every fault caught unless told
+    otherwise."""
     import yaml
     lay = build / "layout" / "apf"
     lay.mkdir(parents=True, exist_ok=True)
@@ -198,6 +199,9 @@ def write_layout(build, drc=None, lvs=None, faults=None):
     lv.update(lvs or {})
     (lay / "drc.json").write_text(json.dumps(dr))
     (lay / "lvs.json").write_text(json.dumps(lv))
+    lf = {"macro": "apf", "size_um": [79.69, 81.83], "findings": [], "clean": True, "design": key}
+    lf.update(lef or {})
+    (lay / "lef.json").write_text(json.dumps(lf))
     ids = [f["id"] for f in yaml.safe_load((apf.BLOCK / "faults.yaml").read_text())["faults"]]
     fl = [{"id": i, "caught": True, "figure": "caught"} for i in ids]
     data = {"block": "apf", "design": design_key("faults"), "faults": fl, "all_caught": True}

@@ -359,6 +359,31 @@ def test_layout_and_faults_not_run_stale_or_missed(build):
     assert missing(collect(build), "not run:")
 
 
+def test_manifest_names_the_lef_view_and_it_is_built():
+    items = {i["id"]: i for i in yaml.safe_load(unmet.MANIFEST.read_text())["items"]}
+    lef = items["apf.lef"]
+    assert lef["block"] == "apf" and lef["view"] in ("lef", "layout")
+    for need in ({"napto": "layout lef"}, {"make": "lef"}, {"file": "blocks/apf/layout/lef.tcl"},
+                 {"file": "blocks/apf/layout/lef_check.py"}):
+        assert need in lef["needs"], need
+        assert unmet.resolve(need) is None, need
+    assert "apf.lef" not in {e.row for e in unmet.unbuilt()}
+
+
+def test_lef_not_run_stale_or_not_matching_is_listed(build):
+    (build / "layout" / "apf" / "lef.json").unlink()
+    e = missing(collect(build), "not run:")
+    assert [x.row for x in e] == ["LEF"] and "napto layout lef" in e[0].missing
+    write_layout(build, lef={"design": "0123456789ab"})
+    assert [x.row for x in missing(collect(build), "stale:")] == ["LEF"]
+    write_layout(build, lef={"clean": False, "findings": ["pin VC is missing from the LEF"]})
+    e = rows_of(collect(build))
+    assert list(e) == [("apf", "layout", "LEF")]
+    assert e[("apf", "layout", "LEF")].fails == [("GDS", "pin VC is missing from the LEF")]
+    write_layout(build, lef={"clean": None})                 # no verdict is not a match
+    assert list(rows_of(collect(build))) == [("apf", "layout", "LEF")]
+
+
 def test_half_written_results_are_errors(build):
     text = (build / "mc" / "apf_mc.json").read_text()
     (build / "mc" / "apf_mc.json").write_text(text[: len(text) // 2])
