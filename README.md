@@ -38,6 +38,7 @@ removes all of `build/`.
 | netlist used by simulation and LVS, made from the schematic | `blocks/apf/apf.spice` (`make netlist`) |
 | layout script (Magic Tcl, reads `apf_params.spice` and the netlist's unit counts) | `blocks/apf/layout/apf.tcl`, `geometry.tcl` |
 | DRC, extraction scripts; layout picture | `blocks/apf/layout/drc.tcl`, `extract.tcl`; `docs/datasheet/img/apf_layout.png` |
+| LEF view: Magic script, KLayout check against the GDS | `blocks/apf/layout/lef.tcl`, `lef_check.py` |
 | benches: ngspice control scripts, fixtures | `blocks/apf/bench/` (`op`, `ac`, `noise`, `thd`, `passives`) |
 | datasheet (generated) | `docs/datasheet/apf.md` |
 | hand analysis: why the failing rows fail | `docs/hand-analysis.md` |
@@ -48,14 +49,14 @@ removes all of `build/`.
 | sizing space, planted faults | `blocks/apf/size.yaml`, `blocks/apf/faults.yaml` |
 | behavioural model: paper eqs. (5)-(21) and a nodal solve | `napto/model/allpass.py`, `napto/model/nodal.py` |
 | runner (one for every command), trimmed models | `napto/ngspice.py`, `napto/pdk.py` |
-| layout glue: GDS, DRC counts, LVS verdict, extracted view for the benches | `napto/layout.py` |
+| layout glue: GDS, DRC counts, LVS verdict, LEF view and its check, extracted view for the benches | `napto/layout.py` |
 | block benches and measurements | `napto/blocks/apf.py`, `napto/measure.py` |
 | tests, test inputs the project writes, files from elsewhere | `tests/`, `tests/cases/`, `tests/fixtures/` |
 
 ## Commands
 
     napto check --block apf [--corners tt,ss,ff] [--short] [--full] [--view sch|pex]
-    napto layout gds|drc|lvs|pex
+    napto layout gds|drc|lvs|lef|pex
     napto fit --corner tt --vc 0.45:0.9:10
     napto datasheet --block apf [--corners ...]
     napto size --trials 60 --seed 3 [--moo] [--jobs N]
@@ -138,14 +139,22 @@ removes all of `build/`.
   dummies, the MiM cell, one met3 bus track per net), checks it (`drc`: Magic `drc(full)` and
   KLayout `sky130A_mr.drc` with FEOL, BEOL and off-grid, counts per rule, non-zero exit on any;
   `lvs`: netgen with the kit's setup, failing on a mismatch, a property error or a black box of
-  our own) and extracts it (`pex`: R and C; the netlist gets the schematic's port order, the
+  our own), writes its LEF view (`lef`: Magic `lef write -pinonly` from the drawn layout, each
+  port a pin on the area of its label on the met3 bus track, with its direction and use, and
+  every other drawn shape an obstruction; then checked against the GDS by KLayout: the macro's
+  SIZE and ORIGIN are the layout's bounding box to half a database unit, its pins are the cell's
+  ports VDD VSS IN VC OUT, no more and no fewer, each on the layer of its port's label and inside
+  that label's shape, no obstruction over a pin, and every routing layer drawn has obstructions
+  that, with the pins, cover all of it; verdict in `lef.json`, non-zero exit and one line on any
+  mismatch, and a failure when Magic or KLayout does not run or writes nothing this run, the
+  earlier products removed first) and extracts it (`pex`: R and C; the netlist gets the schematic's port order, the
   fingers are oriented like the schematic's devices, and the p-well / deep n-well junction is
   added from the layout's well area with the kit's pw2dn law). `napto check --view pex` runs the
   same benches on it; the area row is then the layout's bounding box. Products in
   `build/layout/apf/`.
 - `unmet` prints the one list of what is not met yet, judged against the spec, never against
   what a results file says of itself. It reads this run's JSON under `build/` (check, mc, agree,
-  DRC, LVS, faults) and the committed full corner set's reports (`docs/reports/`, written by
+  DRC, LVS, LEF, faults) and the committed full corner set's reports (`docs/reports/`, written by
   `make check-full`: `apf_full.json`, `apf_pex_full.json`, `osc_full.json`, `agree_*_full.json`),
   and lists:
   - every spec row that fails at any condition the spec names (`corners_ci` from this run,
@@ -161,7 +170,8 @@ removes all of `build/`.
   - every Monte-Carlo row the spec names (`conditions.mc.rows`) under 100 % yield (fp_match:
     past its limit at any in-band VC, judged again from the runs' fp the report keeps), and a
     Monte Carlo run with other runs, seed or corner than the spec's;
-  - DRC and LVS that are not clean, and planted faults that are missed;
+  - DRC and LVS that are not clean, a LEF view that does not match the GDS, and planted faults
+    that are missed;
   - whatever is absent ("not run"), made on another design ("stale": each report carries a design
     key of its netlists, sizes, benches, the spec's conditions and the measuring code,
     `napto/keys.py`), and every item of the manifest of deliverables (blocks, cells, views,
@@ -185,7 +195,7 @@ Make targets: `make check`, `make check-short`, `make check-full` (apf schematic
 osc, and the agreement of both views at tt, ss, ff; writes the committed `docs/reports/*_full.json`),
 `make unmet`, `make fit CORNER=ss`,
 `make size`, `make bench-engine`, `make agree`, `make agree-pex`, `make mc N=500`, `make faults`, `make datasheet`,
-`make netlist`, `make gds`, `make drc`, `make lvs`, `make pex` (extraction, then the spec table
+`make netlist`, `make gds`, `make drc`, `make lvs`, `make lef`, `make pex` (extraction, then the spec table
 after extraction; a failing row is printed and does not stop `make all`), `make clean`.
 
 ## CI
@@ -193,7 +203,7 @@ after extraction; a failing row is printed and does not stop `make all`), `make 
 `.ci/run` prints the design's status whole (apf spec tables of the schematic and of the
 extracted layout at the spec's CI corners, the osc table, the Monte Carlo with the spec's runs
 and seed, the agreement of both views at tt), runs the gates (DRC clean on both decks, LVS clean,
-every planted fault caught: each writes its JSON result), builds the unmet list from all of
+the LEF view matching the GDS, every planted fault caught: each writes its JSON result), builds the unmet list from all of
 these and the committed full reports, then runs `make test`. It ends with the summary, the
 unmet list whole with its row count, and the tests' closing line. A row the design does not meet
 is not a gate (it is in the unmet list); an error while producing the status or the list (exit 2,
