@@ -148,7 +148,8 @@ removes all of `build/`.
   that, with the pins, cover all of it; verdict in `lef.json`, non-zero exit and one line on any
   mismatch, and a failure when Magic or KLayout does not run or writes nothing this run, the
   earlier products removed first) and extracts it (`pex`: R and C; the netlist gets the
-  schematic's port order, the fingers are oriented like the schematic's devices, and the p-well / deep n-well junction is
+  schematic's port order, the fingers are oriented like the schematic's devices, and the
+  p-well / deep n-well junction is
   added from the layout's well area with the kit's pw2dn law). `napto check --view pex` runs the
   same benches on it; the area row is then the layout's bounding box. Products in
   `build/layout/apf/`.
@@ -204,7 +205,8 @@ after extraction; a failing row is printed and does not stop `make all`), `make 
 extracted layout at the spec's CI corners, the osc table, the Monte Carlo with the spec's runs
 and seed, the agreement of both views at tt), runs the gates (DRC clean on both decks, LVS clean,
 the LEF view matching the GDS, every planted fault caught: each writes its JSON result), builds
-the unmet list from all of these and the committed full reports, then runs `make test`. It ends with the summary, the
+the unmet list from all of these and the committed full reports, then runs `make test`. It
+ends with the summary, the
 unmet list whole with its row count, and the tests' closing line. A row the design does not meet
 is not a gate (it is in the unmet list); an error while producing the status or the list (exit 2,
 a traceback) fails CI.
