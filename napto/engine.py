@@ -24,7 +24,7 @@ from pathlib import Path
 
 from .errors import NaptoError, SimulationError
 from .files import run_folder
-from .ngspice import FATAL, HARMLESS, SPICEINIT, Run, _parse_records, deck_params, ngspice_exe, tool_env
+from .ngspice import FATAL, HARMLESS, SPICEINIT, Run, _parse_records, ngspice_exe, tool_env
 
 SENTINEL = "@@napto-done@@"
 
@@ -92,8 +92,7 @@ class Worker:
         bad = [ln for ln in log.splitlines() if FATAL.search(ln) and not HARMLESS.search(ln)]
         if bad:
             raise SimulationError(f"{what}: simulation failed ({bad[0].strip()})")
-        run = Run(what, self.folder, _parse_records(log), log, time.time() - t0,
-                  {**deck_params(self.deck), **{k: float(v) for k, v in params.items()}})
+        run = Run(what, self.folder, _parse_records(log), log, time.time() - t0)
         for rec in run.records:
             for k, v in rec.items():
                 if v == "" or v.lower() in ("nan", "inf", "-inf"):

@@ -47,13 +47,6 @@ class Run:
     records: list = field(default_factory=list)
     log: str = ""
     seconds: float = 0.0
-    params: dict = field(default_factory=dict)   # the deck's numeric .param values, as it ran
-
-    def param(self, key: str) -> float:
-        """A numeric parameter the deck ran with (e.g. vdd_v), read from the deck itself."""
-        if key not in self.params:
-            raise SimulationError(f"{self.name}: the deck sets no numeric parameter '{key}'")
-        return self.params[key]
 
     def data(self, fname: str):
         """Columns of a wrdata file (with vector names on the first line)."""
@@ -163,7 +156,7 @@ def run_deck(name: str, text: str) -> Run:
                        text=True, stdin=subprocess.DEVNULL, env=tool_env())
     log = p.stdout + p.stderr
     (folder / "ngspice.log").write_text(log)
-    run = Run(name, folder, _parse_records(log), log, time.time() - t0, deck_params(text))
+    run = Run(name, folder, _parse_records(log), log, time.time() - t0)
     bad = [ln for ln in log.splitlines() if FATAL.search(ln) and not HARMLESS.search(ln)]
     if p.returncode != 0 or bad:
         why = bad[0].strip() if bad else f"exit code {p.returncode}"

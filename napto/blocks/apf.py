@@ -356,8 +356,7 @@ def characterise(conds: list, spec: dict, short: bool, progress=None, params_fil
             results[lab]["thd"] = r if isinstance(r, Exception) else _from_thd(r, spec, short)
             if isinstance(r, Run):
                 folders[lab]["thd"] = r.folder
-            if isinstance(r, Run) and isinstance(results[lab].get("vdd"), list):
-                results[lab]["vdd"] = results[lab]["vdd"] + supplies([r])
+            results[lab]["vdd"] = supplies([r], results[lab]["vdd"])
     results["_fits"] = fits         # the model's fitted sections per VC (datasheet, agree)
     results["_ac"] = acs            # the transistor's -90 degree frequency and pole per VC
     results["_folders"] = folders   # each condition's AC and THD run folders (curves for plots)
@@ -455,7 +454,7 @@ def condition_results(pas, op, ac, nz, design: Design, spec: dict):
     them (datasheet, napto agree), and a fit that fails takes no row with it."""
     res = {"area": design.area_layout if design.area_layout is not None
            else area_estimate_mm2(design, spec["conditions"]["area_overhead"])}
-    res["vdd"] = supplies([pas, op, ac, nz])
+    res["vdd"] = supplies([op, ac, nz])
     res["idd"] = op if isinstance(op, Exception) else _idd(op)
     pts = None
     if not isinstance(pas, Exception) and not isinstance(op, Exception):
@@ -474,10 +473,26 @@ def condition_results(pas, op, ac, nz, design: Design, spec: dict):
     return res, pts, acp
 
 
-def supplies(runs) -> list:
-    """The supply (vdd_v) each finished bench deck ran with, read from the deck itself: the
-    supply row judges these, so a bench run at another supply fails it."""
-    return [r.param("vdd_v") for r in runs if isinstance(r, Run)]
+def supplies(runs, before=()):
+    """The supply across the block's supply pins, V(VDD) - V(VSS), as each bench deck that
+    powers the block applied it (its `vsup` records: op, ac and noise at each VC's operating
+    point, thd at its lowest and highest over the transient), after the values *before*. The
+    supply row judges these, so a bench run at another supply fails it. A deck that failed or
+    reported no supply voltage makes the row's error (no figure, never a pass); None is a bench
+    not run. (The passives deck holds no block and no supply.)"""
+    if isinstance(before, Exception):
+        return before
+    out = list(before)
+    for r in runs:
+        if isinstance(r, Exception):
+            return SimulationError(f"no supply voltage: {r}")
+        if r is None:
+            continue
+        got = [num(rec, "vsup", r.name) for rec in r.records if "vsup" in rec]
+        if not got:
+            return SimulationError(f"{r.name}: the bench reported no supply voltage")
+        out += got
+    return out
 
 
 def _idd(op: Run) -> PerVC:
@@ -588,7 +603,7 @@ def engine_commands(spec: dict, vcs, noise: bool = False) -> str:
 def split_engine_run(run: Run):
     """The passives, op, ac and noise views of one engine run."""
     def part(pred):
-        return Run(run.name, run.folder, [r for r in run.records if pred(r)], run.log, params=run.params)
+        return Run(run.name, run.folder, [r for r in run.records if pred(r)], run.log)
     pas = part(lambda r: "runit" in r or "cunit" in r)
     op = part(lambda r: "idd" in r or "yr" in r)
     ac = part(lambda r: "file" in r)

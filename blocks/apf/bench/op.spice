@@ -1,4 +1,5 @@
-* Operating point per VC: supply current, node voltages, and the small-signal
+* Operating point per VC: supply current, the supply applied across the block's
+* supply pins (V(VDD) - V(VSS)), node voltages, and the small-signal
 * values `napto fit` turns into Rmos, RO and k; then AC points at f_probes
 * with the internal nodes Y and X probed, from which napto solves the nodal
 * equations (least squares over the probes) for the effective capacitances at
@@ -9,7 +10,7 @@ foreach v $vcs
   alter vc dc=$v
   op
   let idd = -i(vdd)
-  let vsup = v(vdd)
+  let vsup = v(vdd) - v(vss)
   let vx = v(xdut.x)
   let vy = v(xdut.y)
   let vo = v(out)
@@ -20,7 +21,7 @@ foreach v $vcs
   let gm2 = @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
   let gds2 = @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
   let vth2 = @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vth]
-  echo "RES vc=$v idd=$&idd vdd=$&vsup vx=$&vx vy=$&vy vout=$&vo gds3=$&gds3 vth3=$&vth3 gm1=$&gm1 gds1=$&gds1 gm2=$&gm2 gds2=$&gds2 vth2=$&vth2"
+  echo "RES vc=$v idd=$&idd vsup=$&vsup vx=$&vx vy=$&vy vout=$&vo gds3=$&gds3 vth3=$&vth3 gm1=$&gm1 gds1=$&gds1 gm2=$&gm2 gds2=$&gds2 vth2=$&vth2"
   foreach fq $f_probes
   ac lin 1 $fq $fq
   let yr = real(v(xdut.y))

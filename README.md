@@ -75,7 +75,12 @@ removes all of `build/`.
   the grid has no figure: a section that is not an all-pass there, an oscillator that does not
   start. The JSON report holds each such figure at every VC.
   Conditions are `proc[@TEMPC][@VDDV]`, e.g. `ss@-40C@0.855V`; `--full` runs the spec's
-  full set (process, R/C corners, -40/27/85 C, supply ±5 %).
+  full set (process, R/C corners, -40/27/85 C, supply ±5 %). The apf's supply row reads the
+  supply as the benches applied it, not the condition's setting: every deck that powers the
+  block (op, ac and noise at each VC's operating point, thd at its lowest and highest over the
+  transient) prints V(VDD) - V(VSS), and the row judges each of them, so a fixture that drives
+  another supply fails it; a deck that failed or printed no supply leaves the row no figure
+  (it fails). The passives deck holds no block and no supply; the oscillator has no supply row.
 - For the oscillator, `check` first prints its figures at every VC and corner: frequency with
   the model's prediction beside it, the slave's fp and fp / f, amplitude, quadrature error,
   start-up, THD and current. The rows take their worst. The table and a PNG of frequency,

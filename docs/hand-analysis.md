@@ -150,7 +150,7 @@ about 0.3 V at the top and 0.1 V near 2 MHz: 60 mV input amplitude is inside it.
 
 | row | brief | decision | limit |
 |---|---|---|---|
-| supply | 0.9 V | confirmed; every bench deck's own supply parameter is judged at the nominal conditions, and the full set's ±5 % supply corners are judged by every other row | = 0.9 V |
+| supply | 0.9 V | confirmed; the supply every bench deck applied across the block's pins (V(VDD) - V(VSS)) is judged at the nominal conditions, and the full set's ±5 % supply corners are judged by every other row | = 0.9 V |
 | fp_low, fp_high | 2 to 20 MHz | confirmed | fp_min <= 2, fp_max >= 20 MHz |
 | gain_level | -9.5 dB ±0.5 dB | **not met** (section 4): the level is -20 log10(1 + m) and m = 2/(k x) is forced by the buffer's input capacitance; -9.5 dB needs x = 1, i.e. Cin << C, which the fT bound of section 4 forbids at 0.9 V in SKY130 for this topology and these levers (x <= 0.4 for any C that keeps RO/Rmos below the flatness floor). The design sets m = 6 (C = 1 pF): level -20 log10(7) = -16.9 dB. A window around -16.9 dB was used at the first milestone and is withdrawn: a limit never changes, so the row is judged at the brief's figure, fails, and stays in the unmet list (`make unmet`) with its figures and its recorded attempts | -10 .. -9 dB |
 | gain_flatness | ±0.5 dB up to 3 fp | confirmed as written: section 4 shows the top of the band cannot meet it at ss and at low temperature, and the row stays and reports it | <= 0.5 dB |
