@@ -1,17 +1,19 @@
 """Bench sanity: the short benches at tt give physical numbers that agree with independent checks."""
 import json
 import math
+import re
+import shutil
 
 import numpy as np
 import pytest
 
 from conftest import needs_ngspice
 from napto.blocks import apf
-from napto.conditions import parse
+from napto.conditions import parse, parse_list
 from napto.errors import SimulationError
 from napto.measure import crossing, thd
-from napto.ngspice import run_deck
-from napto.spec import judge, table
+from napto.ngspice import header, run_deck
+from napto.spec import judge, row_verdicts, table
 
 K_B = 1.380649e-23
 
@@ -102,6 +104,115 @@ def test_noise_above_resistor_floor(tt):
     floor = math.sqrt(4 * K_B * 300 * (s.R1 * s.R2 / (s.R1 + s.R2))) * 1e9
     band = [v for v in res["onoise"].values() if v is not None]         # every VC in the band
     assert band and all(floor < v < 3 * floor for v in band)
+
+
+# ------------------------------------------------------------------ the supply the benches applied
+
+BENCH = apf.BENCH                 # the project's benches (a test may point apf.BENCH at a copy)
+VDD_LINE = "VDD vdd 0 {vdd_v}\n"
+
+
+def planted_bench(tmp_path, factor):
+    """A copy of the apf benches whose fixture drives the supply at *factor* x vdd_v."""
+    dst = tmp_path / f"bench_{factor:g}"
+    shutil.copytree(BENCH, dst)
+    fx = dst / "tb_apf.spice"
+    assert fx.read_text().count(VDD_LINE) == 1
+    fx.write_text(fx.read_text().replace(VDD_LINE, f"VDD vdd 0 {{vdd_v*{factor:g}}}\n"))
+    return dst
+
+
+def supply_verdicts(labels="tt,ss,ff"):
+    spec = apf.load_spec()
+    row = next(r for r in spec["rows"] if r["id"] == "supply")
+    conds = parse_list(labels, spec["conditions"]["vdd"])
+    res = apf.characterise(conds, spec, short=True)
+    return res, row_verdicts(row, res, [c.label for c in conds])
+
+
+@needs_ngspice
+@pytest.mark.parametrize("factor", [1.0, 1.1, 1.001, 0.999])
+def test_supply_row_reads_the_supply_the_fixture_applied(tmp_path, monkeypatch, factor):
+    """The fixture's supply source at factor x vdd_v: the supply row reads 0.9 x factor V at every
+    condition, from every deck that powers the block (op, ac and noise at each VC, thd over its
+    transient), and fails unless factor is 1 (1.001 and 0.999: just past the limit each side)."""
+    monkeypatch.setattr(apf, "BENCH", planted_bench(tmp_path, factor))
+    res, verdicts = supply_verdicts()
+    n_vc = len(apf.vc_grid(apf.load_spec(), True))
+    for lab, v in verdicts.items():
+        assert not v.error, (lab, v.error)
+        assert v.value == pytest.approx(0.9 * factor, abs=1e-9) and v.ok is (factor == 1.0), lab
+        assert res[lab]["vdd"] == pytest.approx([0.9 * factor] * (3 * n_vc + 2), abs=1e-9), lab
+
+
+@needs_ngspice
+@pytest.mark.parametrize("bench,lab,factor", [("op", "tt", 0.999), ("ac", "ss", 1.001),
+                                              ("noise", "ff", 0.999), ("thd", "ss", 1.001)])
+def test_one_deck_of_one_condition_off_fails_that_condition_only(tmp_path, monkeypatch, bench, lab, factor):
+    fixture = str(apf.BENCH / "tb_apf.spice")
+    planted = str(planted_bench(tmp_path, factor) / "tb_apf.spice")
+    make, done = getattr(apf, f"{bench}_deck"), []
+
+    def deck(cond, *a, **k):
+        text = make(cond, *a, **k)
+        if cond.label != lab:
+            return text
+        done.append(text.count(fixture))
+        return text.replace(fixture, planted)
+    monkeypatch.setattr(apf, f"{bench}_deck", deck)
+    _, verdicts = supply_verdicts()
+    assert done == [1]
+    for at, v in verdicts.items():
+        want = 0.9 * factor if at == lab else 0.9
+        assert not v.error and v.value == pytest.approx(want, abs=1e-9) and v.ok is (at != lab), at
+
+
+@needs_ngspice
+def test_a_bench_that_reports_no_supply_fails_the_row(tmp_path, monkeypatch):
+    dst = tmp_path / "bench"
+    shutil.copytree(BENCH, dst)
+    noise = dst / "noise.spice"
+    assert " vsup=$vsup_op" in noise.read_text()
+    noise.write_text(noise.read_text().replace(" vsup=$vsup_op", ""))
+    monkeypatch.setattr(apf, "BENCH", dst)
+    _, verdicts = supply_verdicts("tt")
+    v = verdicts["tt"]
+    assert not v.ok and v.value is None and "apf_noise_tt: the bench reported no supply voltage" in v.error
+
+
+def independent_op(vdds, vc=0.6, vcm=0.45):
+    """{supply: (V(VDD) - V(VSS), supply current)} of the section at tt from one plain `.op` deck
+    (the kit's full library, literal sources, no bench fixture, no control script): one section
+    per supply, each on nodes of its own."""
+    lines = header(apf.NETLIST, "independent op", "tt", 27.0, {}, apf.PARAMS, full_library=True)
+    for i, v in enumerate(vdds):
+        lines += [f"VDD{i} vdd{i} 0 {v!r}", f"VSS{i} vss{i} 0 0", f"VC{i} vc{i} 0 {vc}", f"VIN{i} in{i} 0 {vcm}",
+                  f"XDUT{i} vdd{i} vss{i} in{i} vc{i} out{i} apf"]
+    log = run_deck("independent_op", "\n".join(lines + [".op", ".end"]) + "\n").log
+    got = {k.lower(): float(x) for k, x in re.findall(r"^\s*(\S+)\s+([-+]?\d\.\d+e[-+]\d+)\s*$", log, re.M)}
+    return {v: (got[f"vdd{i}"] - got[f"vss{i}"], -got[f"vdd{i}#branch"]) for i, v in enumerate(vdds)}
+
+
+@needs_ngspice
+def test_the_supply_the_op_bench_reports_is_the_one_it_ran_at(tmp_path, monkeypatch):
+    """The op bench's supply (vsup) and current, with the fixture as it is and with its source at
+    1.1 x vdd_v, against an independent `.op` deck: the section at the reported supply draws the
+    bench's current; at the spec's supply it does not where the fixture moved the supply
+    (130.45 uA at 0.9 V, 382.1 uA at 0.99 V, the input at 0.45 V in both)."""
+    spec = apf.load_spec()
+    bench = {}
+    for factor in (1.0, 1.1):
+        monkeypatch.setattr(apf, "BENCH", planted_bench(tmp_path, factor))
+        run = run_deck("op_tt", apf.op_deck(parse("tt", 0.9), spec, [0.6], apf.read_design()))
+        rec = next(r for r in run.records if "idd" in r)
+        bench[factor] = float(rec["vsup"]), float(rec["idd"])
+    ind = independent_op([0.9, 0.99])
+    for factor, (vsup, idd) in bench.items():
+        assert vsup == pytest.approx(0.9 * factor, abs=1e-9)
+        v, i = ind[round(vsup, 6)]
+        assert v == pytest.approx(vsup, abs=1e-9) and idd == pytest.approx(i, rel=1e-3), factor
+    assert ind[0.9][1] == pytest.approx(130.45e-6, rel=1e-3) and ind[0.99][1] == pytest.approx(382.1e-6, rel=1e-3)
+    assert abs(bench[1.1][1] / ind[0.9][1] - 1) > 0.5
 
 
 def test_thd_of_known_signal():

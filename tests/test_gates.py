@@ -8,9 +8,8 @@ import pytest
 
 from napto import agree, faults, osc_agree
 from napto.blocks import apf, osc
-from napto.conditions import parse
 from napto.montecarlo import all_inside, row_stats
-from napto.ngspice import Run, deck_params
+from napto.ngspice import Run
 from napto.spec import judge, table
 
 from synthetic import STEP, sides
@@ -43,21 +42,32 @@ def test_spec_row_just_inside_passes_just_past_fails(spec, row, inside, past):
     assert judge(row, [inside]).ok and not judge(row, [past]).ok
 
 
-def test_the_supply_row_reads_the_supply_each_deck_ran_with():
-    """A bench deck composed at another supply fails the supply row at a nominal condition."""
+def test_the_supply_row_reads_the_supply_each_deck_reported():
+    """The supply row judges the supply every bench deck reported (its vsup records): one deck
+    just past the limit among decks at it fails the row; a deck that reported no supply, or
+    failed, leaves the row no figure (it fails, never passes)."""
+    from napto.errors import SimulationError
     spec = apf.load_spec()
     row = next(r for r in spec["rows"] if r["id"] == "supply")
-    design = apf.read_design()
-    vcs = apf.vc_grid(spec, True)
-    runs = []
-    for vdd in (0.9, 0.9, 0.9001):
-        text = apf.op_deck(parse(f"tt@{vdd}V", 0.9), spec, vcs, design)
-        runs.append(Run("op", None, params=deck_params(text)))
-    vals = apf.supplies(runs)
-    assert vals == [0.9, 0.9, 0.9001]
-    assert judge(row, vals[:2]).ok and not judge(row, vals).ok
+
+    def run(name, *vsups):
+        return Run(name, None, [{"vc": "0.6", "vsup": f"{v:g}"} for v in vsups] + [{"vc": "0.6", "idd": "1e-4"}])
+    good = [run("op", 0.9, 0.9), run("ac", 0.9), None]       # None: a bench not run (no noise)
+    vals = apf.supplies(good)
+    assert vals == [0.9, 0.9, 0.9] and judge(row, vals).ok
+    assert apf.supplies([run("thd", 0.9, 0.9)], vals) == [0.9] * 5
+    for off in (0.9 * 1.001, 0.9 * 0.999):
+        vals = apf.supplies(good + [run("noise", 0.9, off)])
+        assert vals[-1] == pytest.approx(off) and not judge(row, vals).ok
+    for bad, words in ((Run("noise", None, [{"vc": "0.6", "onoise": "1e-8"}]), "noise: the bench reported no supply"),
+                       (SimulationError("apf_ac_tt: simulation failed"), "no supply voltage: apf_ac_tt")):
+        got = apf.supplies(good + [bad])
+        assert isinstance(got, SimulationError) and words in str(got)
+        v = judge(row, got)
+        assert not v.ok and v.value is None and words in v.error
+        assert apf.supplies([run("thd", 0.9)], got) is got     # a later deck never clears it
     # the row is judged at nominal conditions only; its n/a never hides a failure elsewhere
-    text, ok = table({**spec, "rows": [row]}, {"tt": {"vdd": vals}, "tt@0.855V": {"vdd": [0.855]}},
+    text, ok = table({**spec, "rows": [row]}, {"tt": {"vdd": [0.9, 0.9001]}, "tt@0.855V": {"vdd": [0.855]}},
                      ["tt", "tt@0.855V"])
     assert not ok and "n/a" in text
 
