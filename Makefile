@@ -26,7 +26,7 @@ STAMP   := $(VENV)/.installed
 
 .PHONY: all setup test check check-short check-full fit datasheet netlist clean
 
-all: setup gds drc lvs pex datasheet
+all: setup gds drc lvs lef pex datasheet
 
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
