@@ -9,8 +9,8 @@ Electronically Tunable MOSFET-C Voltage-Mode First-Order All-Pass Filter Design*
 
     make all     # makes .venv (pinned numpy, scipy, matplotlib, PyYAML, optuna, pymoo, pytest),
                  # draws the apf layout, runs DRC and LVS, writes and checks its LEF, extracts it,
-                 # characterises the
-                 # section (schematic and extracted) at tt, ss, ff and writes docs/datasheet/apf.md
+                 # characterises the section (schematic and extracted) at tt, ss, ff and
+                 # writes docs/datasheet/apf.md
     make test    # the test suite; .ci/run calls exactly this
 
 Needs python3 (3.11+), ngspice, xschem, Magic, netgen, KLayout, OpenVAF, and the sky130A kit
