@@ -199,7 +199,13 @@ unmet list whole with its row count, and the tests' closing line. A row the desi
 is not a gate (it is in the unmet list); an error while producing the status or the list (exit 2,
 a traceback) fails CI.
 The tests gate on what must hold: the model against the nodal solve,
-the trimmed models against the full library, bench sanity, agreement at tt, every planted
+the trimmed models against the full library, bench sanity, every figure of the apf spec table
+that `napto check --short` reports at tt, ss and ff (at every VC of the grid and as the row's
+value) against decks of the tests' own (`tests/test_figures_apf.py`: the kit's full library, an
+own bench and own readings: `.tf` DC gain, `.pz` poles for the phase at fp, the -90 degree
+crossing on a 200-point-per-decade sweep, a transient with ngspice's Fourier, and the layout's
+bounding box read by KLayout; each tolerance stated there, all far inside a factor of 2 or a
+change of sign), agreement at tt, every planted
 fault caught, Monte-Carlo reproducibility and the gain level in every run, sizing determinism
 and worker failure handling, and one-line errors for bad input.
 
