@@ -17,6 +17,7 @@ import json
 import re
 import shutil
 import time
+from pathlib import Path
 
 import yaml
 
@@ -387,6 +388,8 @@ def run_faults(block: str = "apf", report=None, results=None) -> int:
     from .keys import design_key
     if block != "apf":
         raise NaptoError(f"no planted faults for block '{block}'")
+    if results:     # a run that stops (a check whose tool did not run) leaves no old verdict behind
+        Path(results).unlink(missing_ok=True)
     pdk_root()
     spec = apf.load_spec()
     rows = {r["id"]: r for r in spec["rows"]}

@@ -3,6 +3,12 @@ LVS (Magic extraction + netgen), parasitic extraction for the benches.
 
 Every product goes under build/layout/<block>/ (or a fault's own folder): GDS,
 .mag, extraction, reports.  Each step writes a small JSON summary beside them.
+
+A step whose tool did not run fails: each step removes its old products (report, verdict
+JSON, extracted netlist) before its tool runs, checks the tool's exit status, and reads only
+a report this run wrote, whole, with its final line (netgen's final result, Magic's end
+marker, KLayout's whole report database, the GDS stream's end record); anything less is a
+one-line error saying the step did not run, and no verdict is written.
 """
 from __future__ import annotations
 
@@ -24,6 +30,8 @@ from .pdk import BUILD, REPO, pdk_root
 SRC = REPO / "blocks" / "apf" / "layout"
 NETLIST = REPO / "blocks" / "apf" / "apf.spice"
 PARAMS = REPO / "blocks" / "apf" / "apf_params.spice"
+# the cell's interface: the schematic's `.subckt apf` line, in its order (benches, the oscillator
+# and the Verilog-A view connect by position); the layout defines its ports in this order
 PORTS = ["VDD", "VSS", "IN", "VC", "OUT"]
 
 
@@ -31,24 +39,57 @@ def workdir(name: str = "apf") -> Path:
     return BUILD / "layout" / name
 
 
-def _tool(exe: str) -> str:
+def did_not_run(step: str, why: str) -> NaptoError:
+    """The one-line error of a step whose tool did not run (or wrote no whole report)."""
+    return NaptoError(f"{step} did not run: {why}")
+
+
+def _tool(exe: str, step: str | None = None) -> str:
     path = shutil.which(exe)
     if not path:
-        raise NaptoError(f"{exe} not found on PATH")
+        raise did_not_run(step, f"{exe} not found on PATH") if step else NaptoError(f"{exe} not found on PATH")
     return path
 
 
-def _magic(script: Path, work: Path, env: dict, marker: str, log: str) -> str:
-    from .ngspice import tool_env
-    rc = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    cmd = [_tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(script)]
-    p = subprocess.run(cmd, cwd=work, env={**tool_env(), **env}, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+def _clear(work: Path, *names: str):
+    """Remove a step's old products from *work* before its tool runs (files or folders, glob
+    patterns): a report this run did not write is no evidence."""
+    for name in names:
+        for p in work.glob(name):
+            if p.is_dir() and not p.is_symlink():
+                shutil.rmtree(p)
+            else:
+                p.unlink(missing_ok=True)
+
+
+def _status(rc: int) -> str:
+    return f"killed by signal {-rc}" if rc < 0 else f"exit status {rc}"
+
+
+def _last_line(out: str) -> str:
+    return ([ln.strip() for ln in out.splitlines() if ln.strip()][-1:] or ["no output"])[0][:200]
+
+
+def _run(step: str, exe: str, args: list, work: Path, log: str, env: dict | None = None) -> str:
+    """Run a tool for *step* in *work*, its output kept in work/log; a non-zero exit status (a
+    crash, a signal) is a step that did not run. Returns stdout + stderr."""
+    p = subprocess.run([_tool(exe, step)] + args, cwd=work, env={**_env(), **(env or {})},
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
     out = p.stdout + p.stderr
     (work / log).write_text(out)
-    if marker not in out:
-        last = [ln for ln in out.splitlines() if ln.strip()][-1:] or ["no output"]
-        raise NaptoError(f"magic {script.name} failed ({work / log}): {last[0]}")
+    if p.returncode != 0:
+        raise did_not_run(step, f"{exe} ended with {_status(p.returncode)} ({work / log}): {_last_line(out)}")
+    return out
+
+
+def _magic(step: str, script: Path, work: Path, env: dict, marker: str, log: str) -> str:
+    """Magic in batch on *script*; the script ends by printing *marker* at the start of a line.
+    Magic exits 0 even when its script stops on an error, so the marker is the evidence that
+    the script ran to its end."""
+    rc = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    out = _run(step, "magic", ["-dnull", "-noconsole", "-rcfile", str(rc), str(script)], work, log, env)
+    if not re.search(rf"^{re.escape(marker)}\b", out, re.M):
+        raise did_not_run(step, f"magic stopped before the end of {script.name} ({work / log}): {_last_line(out)}")
     return out
 
 
@@ -78,22 +119,38 @@ def _write_verdict(path: Path, res: dict):
 
 def gds(work: Path | None = None, fault_tcl: Path | None = None, params: Path = PARAMS,
         netlist: Path = NETLIST) -> dict:
-    """Draw the layout; returns {gds, bbox, area_mm2, pwell_area, pwell_perim}."""
+    """Draw the layout; returns {gds, design (the layout design key), bbox, area_mm2, pwell_area,
+    pwell_perim}, also written to work/layout.json. A Magic that fails, or a GDS not written whole,
+    is a GDS step that did not run (old products removed first)."""
     work = work or workdir()
     work.mkdir(parents=True, exist_ok=True)
-    for f in work.glob("*.mag"):
-        f.unlink()
+    _clear(work, "*.mag", "apf.gds", "layout.json", "gds.log", "apf.png")
     env = {"APF_PARAMS": str(params), "APF_NETLIST": str(netlist), "APF_OUT": "apf",
-           "APF_FAULT": str(fault_tcl or "")}
-    out = _magic(SRC / "apf.tcl", work, env, "APF_LAYOUT_OK", "gds.log")
-    bb = re.search(r"APF_BBOX (\S+) (\S+) (\S+) (\S+)", out)
-    pw = re.search(r"APF_PWELL (\S+) (\S+)", out)
+           "APF_FAULT": str(fault_tcl or ""), "APF_PORTS": " ".join(PORTS)}
+    out = _magic("GDS", SRC / "apf.tcl", work, env, "APF_LAYOUT_OK", "gds.log")
+    bb = re.search(r"^APF_BBOX (\S+) (\S+) (\S+) (\S+)$", out, re.M)
+    pw = re.search(r"^APF_PWELL (\S+) (\S+)$", out, re.M)
+    if not bb or not pw:
+        raise did_not_run("GDS", f"magic printed no bounding box or p-well ({work / 'gds.log'})")
+    gds_whole(work / "apf.gds", "GDS")
     x1, y1, x2, y2 = (float(v) for v in bb.groups())
-    info = {"gds": str(work / "apf.gds"), "bbox_um": [x1, y1, x2, y2],
+    from .keys import design_key
+    info = {"gds": str(work / "apf.gds"), "design": design_key("layout"), "bbox_um": [x1, y1, x2, y2],
             "area_mm2": (x2 - x1) * (y2 - y1) * 1e-6,
             "pwell_area_um2": float(pw.group(1)), "pwell_perim_um": float(pw.group(2))}
     _write_json(work / "layout.json", info)
     return info
+
+
+def gds_whole(path: Path, step: str):
+    """A GDS stream written whole: it ends with its ENDLIB record (00 04 04 00), zero padding
+    allowed after it; else the step did not run."""
+    data = path.read_bytes() if path.is_file() else b""
+    if not data:
+        raise did_not_run(step, f"magic wrote no {path.name} ({path.parent})")
+    body = data.rstrip(b"\0")
+    if not (body.endswith(b"\x00\x04\x04") and len(data) > len(body)):
+        raise did_not_run(step, f"{path} does not end with its end-of-library record (cut short)")
 
 
 def layout_info(work: Path | None = None) -> dict:
@@ -106,11 +163,11 @@ def layout_info(work: Path | None = None) -> dict:
 def render(work: Path | None = None, png: Path | None = None, width: int = 900) -> Path:
     work = work or workdir()
     png = png or work / "apf.png"
-    p = subprocess.run([_tool("klayout"), "-zz", "-rd", f"gds={work / 'apf.gds'}", "-rd", f"png={png}",
-                        "-rd", f"width={width}", "-r", str(SRC / "render.py")],
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL, env=_env())
-    if p.returncode != 0 or not png.is_file():
-        raise NaptoError(f"klayout could not render {work / 'apf.gds'}")
+    png.unlink(missing_ok=True)
+    _run("GDS picture", "klayout", ["-zz", "-rd", f"gds={work / 'apf.gds'}", "-rd", f"png={png}",
+                                    "-rd", f"width={width}", "-r", str(SRC / "render.py")], work, "render.log")
+    if not png.is_file() or png.stat().st_size == 0:
+        raise did_not_run("GDS picture", f"klayout wrote no {png}")
     return png
 
 
@@ -120,29 +177,50 @@ def drc(work: Path | None = None) -> dict:
     """Magic drc(full) and the KLayout deck (FEOL, BEOL, off-grid): counts per rule."""
     work = work or workdir()
     layout_info(work)
-    out = _magic(SRC / "drc.tcl", work, {}, "DRC_TOTAL", "drc_magic.log")
-    magic = {}
-    for m in re.finditer(r"^DRC (\d+) (.+)$", out, re.M):
-        magic[m.group(2).strip()] = magic.get(m.group(2).strip(), 0) + int(m.group(1))
-    deck = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
     rep = work / "drc_klayout.lyrdb"
-    if rep.exists():
-        rep.unlink()
-    cmd = [_tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={work / 'apf.gds'}",
-           "-rd", "top_cell=apf", "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1",
-           "-rd", "offgrid=1", "-rd", f"thr={cores()}"]   # threads: this run's core budget
-    p = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=_env())
-    (work / "drc_klayout.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0 or not rep.is_file():
-        raise NaptoError(f"KLayout DRC failed (see {work / 'drc_klayout.log'})")
-    res = judge_drc(magic, klayout_counts(rep))
+    _clear(work, "drc.json", "drc_magic.log", rep.name, "drc_klayout.log")
+    out = _magic("DRC (Magic)", SRC / "drc.tcl", work, {}, "DRC_TOTAL", "drc_magic.log")
+    magic = magic_counts(out)
+    deck = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    _run("DRC (KLayout)", "klayout",
+         ["-b", "-r", str(deck), "-rd", f"input={work / 'apf.gds'}", "-rd", "top_cell=apf",
+          "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+          "-rd", f"thr={cores()}"], work, "drc_klayout.log")   # threads: this run's core budget
+    if not rep.is_file():
+        raise did_not_run("DRC (KLayout)", f"klayout wrote no report {rep} ({work / 'drc_klayout.log'})")
+    res = judge_drc(magic, klayout_counts(rep, top="apf"))
     _write_verdict(work / "drc.json", res)
     return res
 
 
-def klayout_counts(lyrdb_path: Path) -> dict:
-    """Errors per rule (category) in a KLayout report database (.lyrdb): one per item."""
-    root = ET.parse(lyrdb_path).getroot()
+def magic_counts(out: str) -> dict:
+    """Errors per rule in the Magic DRC script's output ("DRC <count> <rule>" lines), which
+    must end with its total ("DRC_TOTAL <n>", the sum of the counts); else the DRC did not run."""
+    total = re.findall(r"^DRC_TOTAL (\d+)\s*$", out, re.M)
+    if len(total) != 1:
+        raise did_not_run("DRC (Magic)", "its output has no final DRC_TOTAL line")
+    magic = {}
+    for m in re.finditer(r"^DRC (\d+) (.+)$", out, re.M):
+        magic[m.group(2).strip()] = magic.get(m.group(2).strip(), 0) + int(m.group(1))
+    if sum(magic.values()) != int(total[0]):
+        raise did_not_run("DRC (Magic)", f"its counts per rule add up to {sum(magic.values())}, "
+                          f"not its total {total[0]} (output cut short)")
+    return magic
+
+
+def klayout_counts(lyrdb_path: Path, top: str | None = None) -> dict:
+    """Errors per rule (category) in a KLayout report database (.lyrdb): one per item. The
+    report must be whole (parsed to its closing tag) with its item list, and name *top* as its
+    top cell where given; else the DRC did not run."""
+    try:
+        root = ET.parse(lyrdb_path).getroot()
+    except (OSError, ET.ParseError) as e:
+        raise did_not_run("DRC (KLayout)", f"its report {lyrdb_path} is not a whole report database ({e})")
+    if root.tag != "report-database" or root.find("items") is None:
+        raise did_not_run("DRC (KLayout)", f"its report {lyrdb_path} holds no item list")
+    if top is not None and (root.findtext("top-cell") or "").strip() != top:
+        raise did_not_run("DRC (KLayout)", f"its report {lyrdb_path} is not of the cell {top} "
+                          f"(top cell {(root.findtext('top-cell') or '').strip() or 'none'})")
     return dict(Counter((i.findtext("category") or "?").strip("'") for i in root.iter("item")))
 
 
@@ -226,35 +304,86 @@ def reference_netlist(out: Path, netlist: Path = NETLIST, params: Path = PARAMS)
     return out
 
 
+def subckt_ports(text: str, cell: str = "apf") -> list[str] | None:
+    """The ports, in order, of subcircuit *cell* in a SPICE netlist (continuation lines joined),
+    or None when the netlist holds no such subcircuit closed by its .ends."""
+    body = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b([^\n]*)$(.*?)^\.ends\b", body, re.M | re.S | re.I)
+    if not m:
+        return None
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def extract(work: Path, mode: str) -> Path:
+    """Magic's extraction of the layout in *work*, from scratch: mode lvs gives apf.lvs.spice
+    (devices), pex apf.pex.spice (R and C, of the flattened copy apf_flat). The netlist must be
+    this run's and hold the top cell's subcircuit whole (.subckt to .ends); else the extraction
+    did not run."""
+    name, top = {"lvs": ("apf.lvs.spice", "apf"), "pex": ("apf.pex.spice", "apf_flat")}[mode]
+    step, out = f"extraction ({mode})", work / name
+    _clear(work, name, f"ext_{mode}", f"extract_{mode}.log")
+    (work / f"ext_{mode}").mkdir()
+    _magic(step, SRC / "extract.tcl", work, {"APF_EXTRACT": mode}, "APF_EXTRACT_OK", f"extract_{mode}.log")
+    if not out.is_file():
+        raise did_not_run(step, f"magic wrote no {out} ({work / f'extract_{mode}.log'})")
+    if subckt_ports(out.read_text(), top) is None:
+        raise did_not_run(step, f"{out} holds no whole subcircuit {top} (.subckt to .ends)")
+    return out
+
+
 def lvs(work: Path | None = None, netlist: Path = NETLIST, params: Path = PARAMS) -> dict:
+    """The layout in *work* extracted and compared by netgen (the kit's setup) with *netlist*;
+    the verdict (judge_lvs) written to work/lvs.json. Old products are removed first, and a
+    netgen that fails or writes no whole report of this run is an LVS that did not run."""
     work = work or workdir()
     layout_info(work)
-    (work / "ext_lvs").mkdir(exist_ok=True)
-    _magic(SRC / "extract.tcl", work, {"APF_EXTRACT": "lvs"}, "APF_EXTRACT_OK", "extract_lvs.log")
-    ref = reference_netlist(work / "apf.ref.spice", netlist, params)
-    setup = pdk_root() / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
     rpt = work / "lvs.rpt"
-    p = subprocess.run([_tool("netgen"), "-batch", "lvs", f"{work / 'apf.lvs.spice'} apf", f"{ref} apf",
-                        str(setup), str(rpt)], capture_output=True, text=True, cwd=work,
-                       stdin=subprocess.DEVNULL, env=_env())
-    log = p.stdout + p.stderr
-    (work / "netgen.log").write_text(log)
-    report = rpt.read_text() if rpt.is_file() else ""
-    return judge_lvs(log, report, work)
+    _clear(work, "lvs.json", rpt.name, "netgen.log", "apf.ref.spice")
+    ext = extract(work, "lvs")
+    ref = reference_netlist(work / "apf.ref.spice", netlist, params)
+    ref_ports = subckt_ports(ref.read_text(), "apf")
+    if ref_ports is None:
+        raise NaptoError(f"{netlist}: no subcircuit apf (.subckt apf ... .ends) to compare the layout with")
+    setup = pdk_root() / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    log = _run("LVS", "netgen", ["-batch", "lvs", f"{ext} apf", f"{ref} apf", str(setup), str(rpt)],
+               work, "netgen.log")
+    if not rpt.is_file():
+        raise did_not_run("LVS", f"netgen wrote no report {rpt} ({work / 'netgen.log'}: {_last_line(log)})")
+    return judge_lvs(log, rpt.read_text(), (subckt_ports(ext.read_text(), "apf"), ref_ports), work)
 
 
-def judge_lvs(log: str, report: str, work: Path | None = None) -> dict:
-    """LVS passes only on a unique match with no property errors, equal pins and
-    no black box other than the kit's own devices."""
+def final_result(report: str) -> list[str] | None:
+    """netgen's final comparison result: the lines of its report after the last "Final result:"
+    (the first is the verdict), or None when the report has none (netgen stopped before it)."""
+    if "Final result:" not in report:
+        return None
+    lines = [ln.strip() for ln in report.rsplit("Final result:", 1)[1].splitlines() if ln.strip()]
+    return lines or None
+
+
+def judge_lvs(log: str, report: str, ports: tuple, work: Path | None = None) -> dict:
+    """LVS passes only on a unique match (netgen's final result) with no property errors, equal
+    pins in the same order and no black box other than the kit's own devices. *report*: netgen's
+    report of this run, which must hold its final result (else LVS did not run, and no verdict is
+    written); *ports*: (the extracted subcircuit's ports, the reference netlist's), in order: the
+    cell's interface is positional (benches, the oscillator and the Verilog-A view connect by
+    position), while netgen matches pins by name."""
+    final = final_result(report)
+    if final is None:
+        raise did_not_run("LVS", "netgen's report holds no final result (netgen stopped before its end)")
+    lay, ref = (list(p) if p is not None else None for p in ports)
     text = log + "\n" + report
     boxes = set(re.findall(r"cell (\S+) is a placeholder", text))
     own_boxes = sorted(b for b in boxes if not b.startswith("sky130_fd_pr__"))
-    res = {"match": "Circuits match uniquely" in log or "Circuits match uniquely" in report,
+    order = lay is not None and lay == ref
+    res = {"match": bool(re.fullmatch(r"Circuits match uniquely( with (port|property) errors)?\.", final[0])),
            "property_errors": "Property errors were found" in text or "with property errors" in text,
-           "pin_mismatch": bool(re.search(r"pin.*(mismatch|matching failed)|Cell pin lists .*altered", text,
-                                          re.I)),
+           "pin_mismatch": not order or bool(re.search(
+               r"pin.*(mismatch|matching failed)|failed pin matching|Cell pin lists .*(altered|do not match)|"
+               r"with port errors", text, re.I)),
            "black_boxes": own_boxes,
-           "mismatch": "Netlists do not match" in text or "Circuits do not match" in text}
+           "mismatch": "Netlists do not match" in text or "Circuits do not match" in text,
+           "ports": {"layout": lay, "schematic": ref}}
     res["clean"] = (res["match"] and not res["property_errors"] and not res["pin_mismatch"]
                     and not res["black_boxes"] and not res["mismatch"])
     if not res["clean"]:
@@ -262,7 +391,13 @@ def judge_lvs(log: str, report: str, work: Path | None = None) -> dict:
                  if re.search(r"mismatch|do not match|property|circuit1:|Net:|Instance:|no matching|"
                               r"pin matching|port errors", ln, re.I)
                  and not ln.startswith("No property ")]      # netgen's setup notes, not findings
-        res["detail"] = lines[:12]
+        first = [f"Final result: {final[0]}"] if not res["match"] else []
+        if not order:
+            first.append(f"pin order differs: layout {' '.join(lay or ['(no subcircuit)'])}, "
+                         f"schematic {' '.join(ref or ['(no subcircuit)'])}")
+        if own_boxes:
+            first.append(f"black boxes of our own (cells netgen compared by their pins only): {', '.join(own_boxes)}")
+        res["detail"] = list(dict.fromkeys(first + lines))[:12]
     if work is not None:
         _write_verdict(work / "lvs.json", res)
     return res
@@ -280,16 +415,16 @@ def print_lvs(res: dict):
 
 def pex(work: Path | None = None) -> dict:
     """Extract R and C; write apf.pex.sim.spice: subcircuit `apf` with the
-    schematic's port order, plus the isolated p-well / deep n-well junction
-    (kit diode model pw2dn, area and perimeter from the layout)."""
+    interface's port order (the extraction's own, which must be the same), plus the
+    isolated p-well / deep n-well junction (kit diode model pw2dn, area and perimeter
+    from the layout)."""
     work = work or workdir()
     info = layout_info(work)
-    (work / "ext_pex").mkdir(exist_ok=True)
-    _magic(SRC / "extract.tcl", work, {"APF_EXTRACT": "pex"}, "APF_EXTRACT_OK", "extract_pex.log")
-    raw = (work / "apf.pex.spice").read_text()
+    _clear(work, "pex.json", "apf.pex.sim.spice")
+    raw = extract(work, "pex").read_text()
     text, probes, stats = simulation_netlist(raw, info)
-    out = work / "apf.pex.sim.spice"
-    out.write_text(text)
+    from .files import write_whole
+    out = write_whole(work / "apf.pex.sim.spice", text)
     res = {"netlist": str(out), "probes": probes, **stats}
     _write_json(work / "pex.json", res)
     return res
@@ -309,8 +444,9 @@ def simulation_netlist(raw: str, info: dict) -> tuple[str, dict, dict]:
     if not m:
         raise NaptoError("extraction wrote no subcircuit")
     ports = m.group(2).split()
-    if sorted(ports) != sorted(PORTS):
-        raise NaptoError(f"extracted ports {ports} differ from the schematic's {PORTS}")
+    if ports != PORTS:    # the layout defines its ports in the interface's order (port indices)
+        raise NaptoError(f"extracted ports {' '.join(ports)} are not the interface's {' '.join(PORTS)}, "
+                         "in that order")
     lines = [ln for ln in m.group(3).splitlines() if ln.strip()]
     nets = {t.split(".")[0] for ln in lines for t in ln.split()[1:3]}
     for need in ("X", "Y"):

@@ -155,6 +155,13 @@ def test_the_fault_file_states_its_margins():
     assert short["caught_by"] == "gain_level" and short["worse_by"] >= 1.0
     wide = next(f for f in faults if f["id"] == "vcr_widened_netlist_only")
     assert wide["caught_by"] == ["lvs"] and wide["lvs_why"] == "property" and wide["rows_expected"] == "blind"
+    # LVS alone: a W just past the netgen setup's 1 % tolerance, and two ports swapped in order
+    past = next(f for f in faults if f["id"] == "vcr_w_just_past_tolerance")
+    assert past["caught_by"] == ["lvs"] and past["lvs_why"] == "property"
+    assert any("W='1.02*apf_wr'" in replace for _, replace in past["edits"])
+    swap = next(f for f in faults if f["id"] == "ports_in_vc_swapped")
+    assert swap["caught_by"] == ["lvs"] and swap["lvs_why"] == "pins"
+    assert swap["edits"] == [[".subckt apf VDD VSS IN VC OUT", ".subckt apf VDD VSS VC IN OUT"]]
     assert any(r["id"] == "fp_high" for r in spec["rows"])
 
 
@@ -204,7 +211,9 @@ def test_every_fault_caught(tmp_path):
         assert e["how"] and all(h in HOWS for h in e["how"].split(", ")), e["how"]
     how = {e["id"]: e["how"] for e in data["faults"]}
     assert how["r2_segment_shorted"] == "margin" and how["r2_unit_open"] == "no figure"
-    assert how["vcr_widened_netlist_only"] == "lvs"
+    assert how["vcr_widened_netlist_only"] == how["vcr_w_just_past_tolerance"] == how["ports_in_vc_swapped"] == "lvs"
+    why = {e["id"]: e["checks"][-1]["why"] for e in data["faults"]}
+    assert why["vcr_w_just_past_tolerance"] == "LVS: property" and why["ports_in_vc_swapped"] == "LVS: pins"
     assert [p.name for p in tmp_path.iterdir() if p.name.startswith(".")] == []   # no temporary left
 
 

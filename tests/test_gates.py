@@ -141,6 +141,10 @@ def test_a_failed_simulation_is_not_a_catch():
      "mismatch", False),    # LVS fails, but not for the reason the fault states
     ({"clean": False, "match": True, "mismatch": False, "property_errors": True, "pin_mismatch": False},
      "property", True),
+    ({"clean": False, "match": True, "mismatch": False, "property_errors": False, "pin_mismatch": True},
+     "pins", True),         # the same pins in another order: a unique match, pins out of order
+    ({"clean": False, "match": True, "mismatch": False, "property_errors": False, "pin_mismatch": True},
+     "property", False),
 ])
 def test_lvs_fault_caught_for_its_reason(res, why, caught):
     assert faults._lvs_check(res, why)[0] is caught

@@ -10,7 +10,14 @@ judge_lvs, stored as one text: stdout, stderr, a newline, the report. To remake 
         $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl pin.rpt >pin.out 2>pin.err
     { cat pin.out pin.err; echo; cat pin.rpt; } > ../lvs_pin_mismatch.log; rm pin.out pin.err pin.rpt
 
-The other three fixtures are excerpts.
+The other fixtures are excerpts (lvs_symmetries.log: a match that is not unique;
+lvs_port_errors.log: a unique match with port errors), each holding netgen's final result.
+judge_lvs also compares the ports in order (netgen matches them by name): the extracted
+subcircuit's against the reference netlist's.
+
+LVS of the drawn layout (a copy, not redrawn) against the schematic netlist with one device's W
+just past the kit setup's 1 % tolerance (2 %: fails on properties), just inside it (0.5 %:
+passes), and with two ports swapped on the `.subckt apf` line (fails on pins).
 
 DRC: judge_drc on counts per rule, and klayout_counts on real KLayout reports of the kit's
 deck (drc_one_error.lyrdb: one met1 rectangle 0.10 um wide, one m1.1 error; drc_clean.lyrdb:
@@ -19,9 +26,11 @@ deck (drc_one_error.lyrdb: one met1 rectangle 0.10 um wide, one m1.1 error; drc_
 import pytest
 
 from napto import layout
+from napto.errors import NaptoError
 from napto.pdk import REPO
 
 CASES = REPO / "tests" / "cases"
+SAME = (layout.PORTS, layout.PORTS)       # the extracted ports and the reference's, in the same order
 
 
 # ---------------------------------------------------------------------- LVS
@@ -34,7 +43,7 @@ CASES = REPO / "tests" / "cases"
     ("lvs_own_black_box.log", False, "black_boxes"),
 ])
 def test_lvs_gate(case, clean, flag):
-    res = layout.judge_lvs((CASES / case).read_text(), "")
+    res = layout.judge_lvs("", (CASES / case).read_text(), SAME)
     assert res["clean"] is clean
     if clean:
         assert res["match"] and not res["pin_mismatch"] and not res["mismatch"]
@@ -53,6 +62,87 @@ def test_lvs_gate(case, clean, flag):
         assert res["match"]                                      # "match uniquely" is not enough
     if flag == "black_boxes":
         assert res["black_boxes"] == ["apf_unit"]                # the kit's own devices are allowed
+
+
+TERMS = ("match", "property_errors", "pin_mismatch", "black_boxes", "mismatch")
+BAD = {"match": False, "property_errors": True, "pin_mismatch": True, "black_boxes": ["apf_unit"], "mismatch": True}
+SWAPPED = ["VDD", "VSS", "VC", "IN", "OUT"]
+
+
+@pytest.mark.parametrize("case,ports,term", [
+    ("lvs_symmetries.log", SAME, "match"),                      # a match, but not a unique one
+    ("lvs_property_errors.log", SAME, "property_errors"),
+    ("lvs_clean.log", (layout.PORTS, SWAPPED), "pin_mismatch"),   # same pins by name, another order
+    ("lvs_port_errors.log", SAME, "pin_mismatch"),              # netgen: unique match with port errors
+    ("lvs_own_black_box.log", SAME, "black_boxes"),
+])
+def test_each_lvs_term_alone_fails_the_verdict(case, ports, term):
+    res = layout.judge_lvs("", (CASES / case).read_text(), ports)
+    assert [t for t in TERMS if res[t] == BAD[t]] == [term], res
+    assert res["clean"] is False and res["detail"]
+
+
+def test_lvs_compares_the_ports_in_order():
+    """netgen matches pins by name: the verdict compares the extracted subcircuit's ports with
+    the reference's in order, and says how they differ."""
+    clean = (CASES / "lvs_clean.log").read_text()
+    assert layout.judge_lvs("", clean, SAME)["clean"] is True
+    for lay, ref in ((layout.PORTS, SWAPPED), (SWAPPED, layout.PORTS), (layout.PORTS, layout.PORTS[:-1]),
+                     (None, layout.PORTS)):
+        res = layout.judge_lvs("", clean, (lay, ref))
+        assert res["clean"] is False and res["pin_mismatch"] and res["match"]
+        assert res["detail"][0].startswith("pin order differs: layout ")
+        assert res["ports"] == {"layout": lay, "schematic": ref}
+    res = layout.judge_lvs("", clean, (layout.PORTS, SWAPPED))
+    assert res["detail"][0] == "pin order differs: layout VDD VSS IN VC OUT, schematic VDD VSS VC IN OUT"
+
+
+@pytest.mark.parametrize("report", [
+    "",                                                          # no report at all
+    "Subcircuit summary:\nNetlists match uniquely.\n",           # cut short before its final result
+    "Cell pin lists are equivalent.\n\nFinal result: \n\n",       # the final result, empty
+])
+def test_lvs_without_a_final_result_did_not_run(report):
+    """The verdict is read from this run's report, which must hold netgen's final result: a
+    match printed elsewhere (stdout) is no evidence."""
+    with pytest.raises(NaptoError, match="LVS did not run") as e:
+        layout.judge_lvs("Final result: Circuits match uniquely.\n", report, SAME)
+    assert "\n" not in str(e.value)
+
+
+def test_subcircuit_ports_in_order():
+    text = "* x\n.subckt sub a b\n.ends\n.subckt apf VDD VSS\n+ IN VC\n+ OUT\nR1 IN OUT 1\n.ends apf\n"
+    assert layout.subckt_ports(text, "apf") == ["VDD", "VSS", "IN", "VC", "OUT"]
+    assert layout.subckt_ports(text, "sub") == ["a", "b"]
+    assert layout.subckt_ports(text, "ap") is None
+    assert layout.subckt_ports(".subckt apf VDD VSS IN VC OUT\nR1 IN OUT 1\n", "apf") is None   # no .ends
+    assert layout.subckt_ports(layout.NETLIST.read_text(), "apf") == layout.PORTS    # the interface
+
+
+def _lvs_of_edit(work, find, replace):
+    text = layout.NETLIST.read_text()
+    assert text.count(find) == 1
+    (work / "edited.spice").write_text(text.replace(find, replace))
+    return layout.lvs(work, netlist=work / "edited.spice")
+
+
+VCR = "XM3 Y VC X VSS sky130_fd_pr__nfet_03v3_nvt L='apf_lr' W='apf_wr'"
+
+
+@pytest.mark.parametrize("find,replace,clean,term", [
+    (VCR, VCR.replace("W='apf_wr'", "W='1.02*apf_wr'"), False, "property_errors"),   # just past 1 %
+    (VCR, VCR.replace("W='apf_wr'", "W='1.005*apf_wr'"), True, None),               # just inside
+    (".subckt apf VDD VSS IN VC OUT", ".subckt apf VDD VSS VC IN OUT", False, "pin_mismatch"),
+])
+def test_lvs_of_the_drawn_layout_against_an_edited_netlist(layout_work, find, replace, clean, term):
+    res = _lvs_of_edit(layout_work, find, replace)
+    assert res["clean"] is clean, res
+    if term:
+        assert [t for t in TERMS if res[t] == BAD[t]] == [term], res
+    if term == "property_errors":
+        assert any("cutoff=1%" in ln for ln in res["detail"])
+    if term == "pin_mismatch":
+        assert res["ports"] == {"layout": layout.PORTS, "schematic": SWAPPED}
 
 
 def test_lvs_fixtures_are_real_netgen_runs():
@@ -162,7 +252,7 @@ def test_reference_netlist_refuses_an_expression_it_cannot_resolve(tmp_path):
 def test_verdicts_carry_the_block_and_the_layout_design_key(tmp_path):
     import json
     from napto.keys import design_key
-    res = layout.judge_lvs((CASES / "lvs_clean.log").read_text(), "", tmp_path)
+    res = layout.judge_lvs("", (CASES / "lvs_clean.log").read_text(), SAME, tmp_path)
     data = json.loads((tmp_path / "lvs.json").read_text())
     assert data["block"] == "apf" and data["design"] == design_key("layout")
     assert {k: v for k, v in data.items() if k not in ("block", "design")} == res

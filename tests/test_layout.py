@@ -17,7 +17,7 @@ CASES = REPO / "tests" / "cases"
 @pytest.mark.parametrize("case,clean", [("lvs_clean.log", True), ("lvs_property_errors.log", False),
                                         ("lvs_own_black_box.log", False)])
 def test_lvs_verdict(case, clean):
-    res = layout.judge_lvs((CASES / case).read_text(), "")
+    res = layout.judge_lvs("", (CASES / case).read_text(), (layout.PORTS, layout.PORTS))
     assert res["clean"] is clean
     if case == "lvs_property_errors.log":
         assert res["match"] and res["property_errors"]      # "match uniquely" is not enough

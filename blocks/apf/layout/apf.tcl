@@ -2,6 +2,7 @@
 #
 # Run by `make gds` (Magic batch):
 #   APF_PARAMS=blocks/apf/apf_params.spice APF_NETLIST=blocks/apf/apf.spice \
+#   APF_PORTS="VDD VSS IN VC OUT" \
 #   APF_OUT=build/layout/apf magic -dnull -noconsole -rcfile $PDK_ROOT/.../sky130A.magicrc apf.tcl
 #
 # Sizes come from apf_params.spice (the one source the schematic also reads);
@@ -130,11 +131,20 @@ lappend pins [list Y  [dict get $c1 top_x] [dict get $c1 top_y]]
 # resistor array exits
 foreach e [dict get $r exits] { lappend pins $e }
 
-bus $pins $tracks $xl {VDD VSS IN VC OUT}
+# the cell's ports in the order of its interface (APF_PORTS: the schematic's `.subckt apf` line,
+# which benches, the oscillator and the Verilog-A view connect by position): port index k+1 for
+# the k-th, so the extracted subcircuit lists them in that order
+set ports $::env(APF_PORTS)
+if {[lsort $ports] ne [lsort {VDD VSS IN VC OUT}]} {
+    puts stderr "apf.tcl: APF_PORTS must name VDD VSS IN VC OUT (got $ports)"
+    exit 2
+}
+bus $pins $tracks $xl $ports
 
 # ---------------------------------------------------------------- pins
-foreach n {VDD VSS IN VC OUT} {
-    pin $n $xl [dict get $tracks $n]
+set k 0
+foreach n $ports {
+    pin $n $xl [dict get $tracks $n] [incr k]
 }
 # internal nets named for the benches' probes (not ports), on their first drop
 foreach p $pins {

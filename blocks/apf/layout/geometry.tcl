@@ -326,11 +326,12 @@ proc bus {pins tracks xl ports} {
     }
 }
 
-# a label on the met3 track at its left end; a port unless internal
-proc pin {net x y {port 1}} {
+# a label on the met3 track at its left end; a port with the index given (its place in the
+# cell's interface, from 1), or an internal net's name (index 0)
+proc pin {net x y index} {
     box [s $x]um [s [expr {$y - 0.25}]]um [s [expr {$x + 0.5}]]um [s [expr {$y + 0.25}]]um
     label $net c metal3
-    if {$port} { port make }
+    if {$index > 0} { port make $index }
 }
 
 # erase one layer inside a window (planted layout faults)
