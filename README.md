@@ -135,14 +135,23 @@ removes all of `build/`.
 - `layout` draws the section (`gds`: Magic, the kit's device generators, every wire drawn by
   the script: buffer pair as 18-finger devices, M1 in an isolated p-well in deep n-well with
   its n-well ring, the native VCR, R1/R2 as 28 interleaved res_high_po units between two
-  dummies, the MiM cell, one met3 bus track per net), checks it (`drc`: Magic `drc(full)` and
-  KLayout `sky130A_mr.drc` with FEOL, BEOL and off-grid, counts per rule, non-zero exit on any;
-  `lvs`: netgen with the kit's setup, failing on a mismatch, a property error or a black box of
-  our own) and extracts it (`pex`: R and C; the netlist gets the schematic's port order, the
-  fingers are oriented like the schematic's devices, and the p-well / deep n-well junction is
-  added from the layout's well area with the kit's pw2dn law). `napto check --view pex` runs the
-  same benches on it; the area row is then the layout's bounding box. Products in
-  `build/layout/apf/`.
+  dummies, the MiM cell, one met3 bus track per net, the ports defined in the order of the cell's
+  interface `VDD VSS IN VC OUT`), checks it (`drc`: Magic `drc(full)` and KLayout
+  `sky130A_mr.drc` with FEOL, BEOL and off-grid, counts per rule, non-zero exit on any; `lvs`:
+  netgen with the kit's setup, whose W and L tolerance is 1 %, failing on anything but a unique
+  match, on a property error, on a black box of our own, and on pins that differ by name or by
+  order: netgen matches pins by name, so the step also compares the extracted subcircuit's port
+  list with the schematic netlist's `.subckt apf` line, in order, since benches, the oscillator
+  and the Verilog-A view connect by position) and extracts it (`pex`: R and C; the extraction's
+  port order must be the interface's, the fingers are oriented like the schematic's devices, and
+  the p-well / deep n-well junction is added from the layout's well area with the kit's pw2dn
+  law). A step whose tool did not run fails: each step removes its old report, verdict JSON and
+  extracted netlist before its tool runs, checks the tool's exit status and reads only a whole
+  report of this run (netgen's final result, Magic's last line and DRC total, KLayout's whole
+  report database, the GDS stream's end record); anything less is one line saying the step did
+  not run, exit 2, and no verdict left (`napto unmet` then lists it as not run). `napto check
+  --view pex` runs the same benches on the extraction; the area row is then the layout's bounding
+  box. Products in `build/layout/apf/`.
 - `unmet` prints the one list of what is not met yet, judged against the spec, never against
   what a results file says of itself. It reads this run's JSON under `build/` (check, mc, agree,
   DRC, LVS, faults) and the committed full corner set's reports (`docs/reports/`, written by
@@ -175,9 +184,11 @@ removes all of `build/`.
   fault's stated `worse_by`, itself above the Monte-Carlo spread of that figure), or because the
   faulty circuit has no figure at all (not an all-pass); a failed simulation is never a catch.
   LVS catches the layout faults and a netlist change the layout does not follow (the VCR widened
-  in the netlist only, which no spec row sees); a DRC rule the spacing fault. Netlist faults (M2
-  halved, M1's bulk on the substrate, an R2 unit shorted or open, the VCR's gate grounded or
-  widened) and layout faults (R1 unit shorted, VCR gate open, MiM spacing cut, M2's source drop
+  in the netlist only, which no spec row sees; the VCR's W 2 % wider, just past the netgen setup's
+  1 % tolerance; IN and VC swapped on the `.subckt apf` line); a DRC rule the spacing fault. A
+  check whose tool did not run stops the run with its one line (neither caught nor missed). Netlist
+  faults (M2 halved, M1's bulk on the substrate, an R2 unit shorted or open, the VCR's gate grounded
+  or widened, its W 2 % wider, two ports swapped) and layout faults (R1 unit shorted, VCR gate open, MiM spacing cut, M2's source drop
   open, deep n-well left out). Report in `docs/faults.md`, results in `build/faults/apf.json`
   (read by `unmet`).
 
