@@ -161,13 +161,20 @@ def layout_info(work: Path | None = None) -> dict:
 
 
 def render(work: Path | None = None, png: Path | None = None, width: int = 900) -> Path:
+    from .files import temp_beside
     work = work or workdir()
     png = png or work / "apf.png"
-    png.unlink(missing_ok=True)
-    _run("GDS picture", "klayout", ["-zz", "-rd", f"gds={work / 'apf.gds'}", "-rd", f"png={png}",
-                                    "-rd", f"width={width}", "-r", str(SRC / "render.py")], work, "render.log")
-    if not png.is_file() or png.stat().st_size == 0:
-        raise did_not_run("GDS picture", f"klayout wrote no {png}")
+    tmp = temp_beside(png)       # the picture of this run, renamed into place only when written
+    tmp.unlink()
+    try:
+        _run("GDS picture", "klayout", ["-zz", "-rd", f"gds={work / 'apf.gds'}", "-rd", f"png={tmp}",
+                                        "-rd", f"width={width}", "-r", str(SRC / "render.py")], work,
+             "render.log")
+        if not tmp.is_file() or tmp.stat().st_size == 0:
+            raise did_not_run("GDS picture", f"klayout wrote no picture of {work / 'apf.gds'}")
+        os.replace(tmp, png)
+    finally:
+        tmp.unlink(missing_ok=True)
     return png
 
 

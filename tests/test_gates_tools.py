@@ -238,3 +238,12 @@ def test_gds_must_end_with_its_end_record(tmp_path, drawn_layout):
     for bad in (data[:-4], data[: len(data) // 2], b""):
         p.write_bytes(bad)
         did_not_run("GDS", layout.gds_whole, p, "GDS")
+
+
+@pytest.mark.parametrize("kind", ["crash", "silent"])
+def test_a_picture_klayout_did_not_draw_fails(layout_work, tmp_path, monkeypatch, kind):
+    """The GDS step's picture: a KLayout that crashes or draws nothing is one line, and no file of
+    its own is left (the picture is renamed into place only when written)."""
+    stand_in(tmp_path, monkeypatch, "klayout", KLAYOUT[kind])
+    did_not_run("GDS picture", layout.render, layout_work, tmp_path / "pic.png")
+    assert [p.name for p in tmp_path.iterdir() if "pic" in p.name] == []
