@@ -11,6 +11,8 @@ A fault is caught on a spec row only by a **flip** (the row passes on the good d
 | r2_segment_shorted | netlist | one R2 unit shorted by metal (its two ends on one net; m moves from 24/4 to 24/3) | gain_level | caught | margin: worse by 2.13 dB > worse_by 1 > spread 0.078 dB | gain_level = -18.91 dB (good -16.77, limit -10 .. -9 dB) |
 | vcr_gate_grounded | netlist | the VCR's gate on VSS instead of VC (no tuning) | fp_high | caught | no figure: the faulty circuit has no fp_high figure (the good design's is 24.28 MHz) | fp_high: no figure: VC 0.45: not an all-pass: the phase is -180 deg at the sweep's start (1e+03 Hz): fp below the sweep, or no all-pass response (and 9 more VC) (good 24.28 MHz, limit >= 20 MHz) |
 | vcr_widened_netlist_only | netlist | the VCR (XM3) at 1.5 times its width in the schematic netlist only, the layout unchanged: no spec row sees it (the passing rows still pass, the failing ones get no worse), so only LVS, the layout against the netlist, can | lvs | caught | no spec row sees it, as stated; LVS: property | no spec row sees it, as stated (passing rows pass, failing rows are no worse); LVS: property (w circuit1: 3.25 circuit2: 4.875 (delta=40%, cutoff=1%)) |
+| vcr_w_just_past_tolerance | netlist | the VCR (XM3) 2 % wider in the schematic netlist only, the layout unchanged: just past the 1 % W and L tolerance of the kit's netgen setup, so LVS must report property errors (0.5 % lies inside it and passes) | lvs | caught | LVS: property | LVS: property (w circuit1: 3.25 circuit2: 3.315 (delta=1.98%, cutoff=1%)) |
+| ports_in_vc_swapped | netlist | IN and VC swapped on the schematic's `.subckt apf` line, the layout unchanged: every instance (benches, the oscillator, the Verilog-A view connect by position) would drive VC with the signal and IN with the control voltage. netgen matches pins by name and calls the netlists equivalent; the LVS step compares the order of the ports with the layout's | lvs | caught | LVS: pins | LVS: pins (pin order differs: layout VDD VSS IN VC OUT, schematic VDD VSS VC IN OUT) |
 | r2_unit_open | netlist | one R2 unit open (XR2_2's end moved from r2n1 to a node of its own): X no longer reaches OUT, the section is a low-pass from IN through R1, not an all-pass | fp_high | caught | no figure: the faulty circuit has no fp_high figure (the good design's is 24.28 MHz) | fp_high: no figure: VC 0.45: not an all-pass: the gain moves 20.8 dB from its DC value below 3 times the -90 degree frequency (147.8 MHz; window 6 dB) (and 9 more VC) (good 24.28 MHz, limit >= 20 MHz) |
 | r1_segment_shorted_layout | layout | one R1 unit shorted by a met1 strap across its two ends, in the layout (m 24/4 -> 23/4) | lvs, gain_flatness | caught | LVS: mismatch; margin: worse by 0.944 dB > worse_by 0.5 > spread 0.24 dB | LVS: mismatch (Circuit 1 contains 9 devices, Circuit 2 contains 7 devices. *** MISMATCH ***; Circuit 1 contains 8 nets, Circuit 2 contains 7 nets. *** MISMATCH ***); extracted: gain_flatness = 4.09 dB (good 3.146, limit <= 0.5 dB) |
 | vcr_gate_open_layout | layout | the via from the VC drop to the VCR's gate left out (gate floating) | lvs, fp_high | caught | LVS: mismatch; no figure: the faulty circuit has no fp_high figure (the good design's is 21.72 MHz) | LVS: mismatch (VC \|(no matching pin)); extracted: fp_high: no figure: VC 0.5: not an all-pass: the phase turns back up at 0.001122 MHz (-11 deg) before reaching -90 deg (and 8 more VC) (good 21.72 MHz, limit >= 20 MHz) |
