@@ -429,11 +429,10 @@ def lef(work: Path | None = None, ports: list = PORTS) -> dict:
     if not (work / "apf.gds").is_file():
         raise NaptoError(f"no GDS in {work}: run `make gds` first")
     out = work / "apf.lef"
-    for f in (out, work / "lef.json", work / "lef_check.json"):
-        f.unlink(missing_ok=True)
-    _magic(SRC / "lef.tcl", work, {"APF_LEF": out.name}, "APF_LEF_OK", "lef.log")
+    _clear(work, out.name, "lef.json", "lef_check.json")
+    _magic("LEF", SRC / "lef.tcl", work, {"APF_LEF": out.name}, "APF_LEF_OK", "lef.log")
     if not out.is_file() or out.stat().st_size == 0:
-        raise NaptoError(f"magic lef.tcl wrote no LEF ({work / 'lef.log'})")
+        raise did_not_run("LEF", f"magic lef.tcl wrote no LEF ({work / 'lef.log'})")
     return check_lef(out, work / "apf.gds", work, ports)
 
 
@@ -445,15 +444,14 @@ def check_lef(lef_path: Path, gds_path: Path, work: Path | None = None, ports: l
     facts = (work or lef_path.parent) / "lef_check.json"
     facts.unlink(missing_ok=True)
     kmap = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.map"
-    cmd = [_tool("klayout"), "-b", "-rd", f"gds={gds_path}", "-rd", f"lef={lef_path}",
-           "-rd", f"ports={','.join(ports)}", "-rd", f"map={kmap}", "-rd", f"out={facts}",
-           "-r", str(SRC / "lef_check.py")]
-    p = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=_env())
     log = facts.with_suffix(".log")
-    log.write_text(p.stdout + p.stderr)
-    if p.returncode != 0 or not facts.is_file():
-        raise NaptoError(f"KLayout could not check {lef_path.name} against {gds_path.name} "
-                         f"(exit {p.returncode}, {'no' if not facts.is_file() else 'a'} result; see {log})")
+    _run("LEF check (KLayout)", "klayout", ["-b", "-rd", f"gds={gds_path}", "-rd", f"lef={lef_path}",
+                                           "-rd", f"ports={','.join(ports)}", "-rd", f"map={kmap}",
+                                           "-rd", f"out={facts}", "-r", str(SRC / "lef_check.py")],
+         facts.parent, log.name)
+    if not facts.is_file():
+        raise did_not_run("LEF check (KLayout)", f"klayout wrote no result checking {lef_path.name} "
+                                                 f"against {gds_path.name} (see {log})")
     try:
         data = json.loads(facts.read_text())
     except json.JSONDecodeError:

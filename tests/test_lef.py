@@ -208,8 +208,8 @@ def old_products(work, gds=b"not a GDS"):
 
 
 @pytest.mark.parametrize("body,words", [
-    ("exit 1\n", "magic lef.tcl failed"),                       # Magic does not run
-    ("echo APF_LEF_OK\n", "magic lef.tcl wrote no LEF"),        # runs, says done, writes nothing
+    ("exit 1\n", "LEF did not run: magic ended with exit status 1"),   # Magic does not run
+    ("echo APF_LEF_OK\n", "LEF did not run: magic lef.tcl wrote no LEF"),  # says done, writes nothing
 ])
 def test_magic_that_does_not_run_fails(tmp_path, monkeypatch, body, words):
     work = tmp_path / "apf"
@@ -223,8 +223,8 @@ def test_magic_that_does_not_run_fails(tmp_path, monkeypatch, body, words):
 
 @needs_ngspice
 @pytest.mark.parametrize("body,words", [
-    ("exit 1\n", "exit 1, no result"),                          # KLayout does not run
-    ("exit 0\n", "exit 0, no result"),                          # runs, writes nothing
+    ("exit 1\n", "did not run: klayout ended with exit status 1"),   # KLayout does not run
+    ("exit 0\n", "did not run: klayout wrote no result"),            # runs, writes nothing
     ('for a; do case "$a" in out=*) echo "{" > "${a#out=}";; esac; done\n', "no whole result"),
 ])
 def test_klayout_that_does_not_run_fails(drawn, tmp_path, monkeypatch, capsys, body, words):
