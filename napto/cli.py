@@ -62,7 +62,10 @@ def cmd_layout(a):
 def cmd_unmet(a):
     from .unmet import run_unmet
     from pathlib import Path
-    return run_unmet(a.block, Path(a.results) if a.results else None)
+    if a.gate and a.add_met:
+        from .errors import NaptoError
+        raise NaptoError("--gate and --add-met are two uses: give one")
+    return run_unmet(a.block, Path(a.results) if a.results else None, a.gate, a.add_met)
 
 
 def cmd_faults(a):
@@ -122,6 +125,11 @@ def build_parser():
     u = sub.add_parser("unmet", help="the one list of figures not met and items not built")
     u.add_argument("--block", default=None, help="e.g. apf or apf,osc (default: every block)")
     u.add_argument("--results", default=None, help="the build folder the checks wrote into (default: build/)")
+    u.add_argument("--gate", action="store_true",
+                   help="only what was met at the last landing (blocks/<block>/met.yaml) and is missed or "
+                        "not run now: exit 1 when there is any, 0 when none")
+    u.add_argument("--add-met", action="store_true",
+                   help="add every cell met now to blocks/<block>/met.yaml (never removes one)")
     u.set_defaults(func=cmd_unmet)
     d = sub.add_parser("datasheet", help="characterise a block and write docs/datasheet/<block>.md")
     d.add_argument("--block", default="apf")

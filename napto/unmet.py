@@ -16,6 +16,12 @@ and never a note. A results file that exists but is not whole is an error (exit 
 Besides, every item of the manifest of deliverables (MANIFEST: blocks, cells, views, benches,
 faults, commands) that is not built, and the design attempts recorded for each failing row
 (blocks/<block>/attempts.yaml).
+
+Every figure judged on the way (a row, an agreement quantity or a Monte-Carlo row of a block's
+view at one condition, from this run or from the committed full reports) is also kept as a Cell,
+which the ledger of what is met (napto/met.py) holds against: a cell met at the last landing and
+missed now, or not run now, is the list's section "met at the last landing, missed now", and
+`napto unmet --gate` fails on it.
 """
 from __future__ import annotations
 
@@ -54,6 +60,40 @@ class Entry:
 
     def as_dict(self) -> dict:
         return dict(self.__dict__)
+
+
+# where a judged figure comes from: this run's results (build/, what CI runs) or the committed
+# full corner set's reports (docs/reports/); the ledger of what is met keeps the two apart, as
+# their benches differ (CI's short VC grid and cycles, the full set's full ones)
+CI, FULL = "ci", "full"
+
+
+@dataclass(frozen=True)
+class Cell:
+    """One judged figure: *row* (a spec row, an agreement quantity, a Monte-Carlo row) of
+    *block*'s *view* at the condition *cond* from *source* (CI or FULL); *label* is the condition
+    as the list prints it, *fig* the figure, *ok* whether it is met, *stale* whether the results
+    file was made on another design."""
+    block: str
+    view: str
+    row: str
+    source: str
+    cond: str
+    label: str
+    fig: str
+    ok: bool
+    limit: str = ""
+    stale: bool = False
+
+    @property
+    def key(self) -> tuple:
+        return (self.block, self.view, self.row, self.source, self.cond)
+
+
+def keep(cells, *args, **kw) -> None:
+    """Add a Cell to *cells* (None: the caller keeps none)."""
+    if cells is not None:
+        cells.append(Cell(*args, **kw))
 
 
 # ---------------------------------------------------------------------- reading results
@@ -240,9 +280,10 @@ def unbuilt(manifest: Path = MANIFEST) -> list:
 
 # ---------------------------------------------------------------------- the list
 
-def spec_entries(block: str, build: Path, reports: Path) -> list:
+def spec_entries(block: str, build: Path, reports: Path, cells: list | None = None) -> list:
     """Failing rows and missing, stale or incomplete reports of one block over its views: this
-    run's check at the spec's CI conditions, the committed full corner set's at its full ones."""
+    run's check at the spec's CI conditions, the committed full corner set's at its full ones.
+    Every judged cell is added to *cells*."""
     from .check import VIEWS, block_module, report_name
     from .spec import load
     mod = block_module(block)
@@ -265,8 +306,9 @@ def spec_entries(block: str, build: Path, reports: Path) -> list:
                                      missing=f"not run: {' or '.join(rel(p) for p in paths)} does not exist (`{cmd}`)"))
                 continue
             for path, data in found:
-                entries += stale(block, view, what, path, data, block)
-                entries += judge_report(block, view, what, spec, mod, path, data, want, per)
+                old = stale(block, view, what, path, data, block)
+                entries += old
+                entries += judge_report(block, view, what, spec, mod, path, data, want, per, cells, bool(old))
         for srow in spec["rows"]:
             bad = per[srow["id"]]
             if bad:
@@ -281,9 +323,10 @@ def row_entry(block, view, srow, fails, worst, att, limit_note="") -> Entry:
                  fails, worst, attempts_text(att, srow["id"]))
 
 
-def judge_report(block, view, what, spec, mod, path, data, want, per) -> list:
+def judge_report(block, view, what, spec, mod, path, data, want, per, cells=None, is_stale=False) -> list:
     """Judge one check report against the spec: its conditions, rows and VCs. Adds failures to
-    *per* ({row id: [(condition, figure)]}); returns entries for what the report lacks."""
+    *per* ({row id: [(condition, figure)]}) and every judged cell to *cells*; returns entries for
+    what the report lacks."""
     # where a failing condition comes from: this run's short benches (no tag), this run's full
     # benches, or the committed full corner set
     tag = " [full]" if what != "this run" else ("" if data.get("short") else " [full benches]")
@@ -308,6 +351,8 @@ def judge_report(block, view, what, spec, mod, path, data, want, per) -> list:
                 continue
             cell = rows.get(srow["id"], {}).get("results", {}).get(lab)
             fig, ok = judge_cell(srow, cell, grid, fp_at, band)
+            keep(cells, block, view, srow["id"], CI if what == "this run" else FULL, lab, lab + tag, fig, ok,
+                 f"{limit_text(srow)} {srow['unit']}", is_stale)
             if not ok:
                 per[srow["id"]].append((lab + tag, fig))
     return out
@@ -339,9 +384,10 @@ def _num(fig):
         return None
 
 
-def mc_entries(build: Path) -> list:
+def mc_entries(build: Path, cells: list | None = None) -> list:
     """Monte-Carlo rows of the apf: run with the spec's runs, seed and corner on today's design,
-    every row the spec names present, and every run inside the row's limit."""
+    every row the spec names present, and every run inside the row's limit. Each row judged is a
+    cell at the spec's Monte-Carlo corner (missed when the run is not the spec's)."""
     from .blocks import apf
     from .montecarlo import ACROSS, judge_across, row_stats
     spec = apf.load_spec()
@@ -354,7 +400,15 @@ def mc_entries(build: Path) -> list:
                       missing=f"not run: {rel(path)} does not exist (`napto mc`)")]
     out = stale("apf", "sch mc", "Monte Carlo", path, data, "mc")
     got = {k: data.get(k) for k in ("runs", "seed", "corner")}
-    if got != {k: want[k] for k in ("runs", "seed", "corner")}:
+    spec_run = got == {k: want[k] for k in ("runs", "seed", "corner")}
+    is_stale = bool(out)
+    label = lambda n: f"{data.get('corner')} x{n} (seed {data.get('seed')})"  # noqa: E731
+
+    def cell(srow, fig, ok, n):
+        keep(cells, "apf", "sch mc", srow["id"], CI, want["corner"], label(n),
+             fig if spec_run else f"{fig}; not the spec's run", ok and spec_run,
+             f"{limit_text(srow)} {srow['unit']}", is_stale)
+    if not spec_run:
         out.append(Entry("apf", "sch mc", "Monte Carlo", what="the spec's runs, seed and corner",
                          missing=f"run with {got['runs']} runs, seed {got['seed']} at {got['corner']}; the spec "
                                  f"states {want['runs']} runs, seed {want['seed']} at {want['corner']}"))
@@ -363,7 +417,6 @@ def mc_entries(build: Path) -> list:
     for rid in want["rows"]:
         srow = rows[rid]
         s = have.get(rid)
-        label = lambda n: f"{data.get('corner')} x{n} (seed {data.get('seed')})"  # noqa: E731
         if srow["measure"] in ACROSS:   # judged across the runs (fp_match): again from the runs' fp
             if not isinstance(s, dict) or not isinstance(s.get("fp_runs"), dict):
                 out.append(Entry("apf", "sch mc", rid, what=f"{rid} over {want['runs']} runs",
@@ -374,9 +427,11 @@ def mc_entries(build: Path) -> list:
                 out.append(Entry("apf", "sch mc", rid, what=f"{rid} over {want['runs']} runs",
                                  missing=f"{rid} holds another number of runs than {want['runs']} at VC {short[0]}"))
             v = judge_across(srow, s, spec["conditions"]["fp_band"])
+            fig = f"{v.value:.4g}" if v.error == "" else f"no number ({_cut(v.error)})"
+            held = max((len(v) for v in s["fp_runs"].values() if isinstance(v, list)), default=0)
+            cell(srow, fig + (f"; runs other than {want['runs']} at VC {short[0]}" if short else ""),
+                 v.ok and not short, held)
             if not v.ok:
-                fig = f"{v.value:.4g}" if v.error == "" else f"no number ({_cut(v.error)})"
-                held = max((len(v) for v in s["fp_runs"].values() if isinstance(v, list)), default=0)
                 out.append(row_entry("apf", "sch mc", srow, [(label(held), fig)], fig, att, " (worst VC in band)"))
             continue
         if not isinstance(s, dict) or not isinstance(s.get("values"), list):
@@ -390,9 +445,11 @@ def mc_entries(build: Path) -> list:
                              missing=f"{rid} holds {n} runs ({len(vals)} values); the spec states {want['runs']}"))
         runs = [{srow["measure"]: v} for v in vals] + [NaptoError("run failed")] * max(0, n - len(vals))
         st = row_stats(srow, runs)
+        fig = f"yield {st['yield'] * 100:.0f} %, worst {st['worst']:.4g}" if vals else "every run failed"
+        cell(srow, fig + (f"; {n} runs, not {want['runs']}" if n != want["runs"] or len(vals) > n else ""),
+             st["yield"] == 1.0 and n == want["runs"] and len(vals) <= n, n)
         if st["yield"] == 1.0:
             continue
-        fig = f"yield {st['yield'] * 100:.0f} %, worst {st['worst']:.4g}" if vals else "every run failed"
         out.append(row_entry("apf", "sch mc", srow, [(label(n), fig)], fig, att, " in 100 % of runs"))
     return out
 
@@ -402,10 +459,11 @@ def agreement_name(name: str, view: str) -> str:
     return f"agree_{name}_{view}_full.json"
 
 
-def agree_entries(build: Path, reports: Path, names=("apf", "osc")) -> list:
+def agree_entries(build: Path, reports: Path, names=("apf", "osc"), cells: list | None = None) -> list:
     """Agreement quantities at every corner their limit names (a list of corners, or all: the
     apf spec's CI corners), from this run's agreement and the committed full one; and the
-    oscillator's frequency rows judged on the oscillator with extracted sections."""
+    oscillator's frequency rows judged on the oscillator with extracted sections. Every quantity
+    judged at a corner is added to *cells*."""
     from .agree import load_limits
     from .blocks import apf
     from .check import VIEWS
@@ -424,15 +482,16 @@ def agree_entries(build: Path, reports: Path, names=("apf", "osc")) -> list:
                 data = read_json(path)
                 if data is None:
                     continue
-                out += stale(block, where, f"agreement ({what})", path, data, "agree")
-                found.append((path, what, data))
+                old = stale(block, where, f"agreement ({what})", path, data, "agree")
+                out += old
+                found.append((path, what, data, bool(old)))
             quantities = ["osc_freq_error"] if name == "osc" else \
                 [q for q in lim["limits"] if q != "osc_freq_error"]
             for q in quantities:
                 L = lim["limits"][q]
                 want = ci if L["corners"] == "all" else labels_of(L["corners"], c["vdd"])
                 bad, seen = [], set()
-                for path, what, data in found:
+                for path, what, data, is_stale in found:
                     verdict = data.get("verdict") or {}
                     per_c = verdict if name == "osc" else verdict.get(q) or {}
                     for lab in want:
@@ -441,9 +500,13 @@ def agree_entries(build: Path, reports: Path, names=("apf", "osc")) -> list:
                             continue
                         seen.add(lab)
                         w = r.get("worst")
-                        if not (isinstance(w, (int, float)) and math.isfinite(w) and w <= L["max"]):
-                            bad.append((lab + ("" if what == "this run" else " [full]"),
-                                        f"{w:.3g}" if isinstance(w, (int, float)) else "no number"))
+                        ok = isinstance(w, (int, float)) and math.isfinite(w) and w <= L["max"]
+                        fig = f"{w:.3g}" if isinstance(w, (int, float)) else "no number"
+                        src = CI if what == "this run" else FULL
+                        keep(cells, block, where, q, src, lab, lab + ("" if src == CI else " [full]"), fig, ok,
+                             f"<= {L['max']:g} {L['unit']}", is_stale)
+                        if not ok:
+                            bad.append((lab + ("" if src == CI else " [full]"), fig))
                 unseen = [lab for lab in want if lab not in seen]
                 if unseen:
                     out.append(Entry(block, where, q, what=f"{q} at {', '.join(want)}",
@@ -454,18 +517,18 @@ def agree_entries(build: Path, reports: Path, names=("apf", "osc")) -> list:
                                      "model and Verilog-A within the limit of the transistor view",
                                      L["unit"], bad, bad[0][1]))
             if name == "osc" and view != "sch":
-                out += osc_sections_entries(found, view)
+                out += osc_sections_entries(found, view, cells)
     return out
 
 
-def osc_sections_entries(found: list, view: str) -> list:
+def osc_sections_entries(found: list, view: str, cells: list | None = None) -> list:
     """The oscillator's frequency rows (f_low, f_high) judged on the transistor oscillator with
     the extracted sections, which the agreement runs (its f_tr per VC and corner)."""
     from .blocks import osc
     spec = osc.load_spec()
     rows = [r for r in spec["rows"] if r["measure"] in ("f_min", "f_max")]
     per = {r["id"]: [] for r in rows}
-    for path, what, data in found:
+    for path, what, data, is_stale in found:
         grid = osc.vc_grid(spec, bool(data.get("short", True)))
         for lab, rs in (data.get("rows") or {}).items():
             # each VC's frequency in MHz, or why the oscillator has none there (a report cell's form)
@@ -474,6 +537,9 @@ def osc_sections_entries(found: list, view: str) -> list:
                                for r in rs}}
             for srow in rows:
                 fig, ok = judge_cell(srow, cell, grid, None, None)
+                src = CI if what == "this run" else FULL
+                keep(cells, "osc", f"{view} sections", srow["id"], src, lab,
+                     lab + ("" if src == CI else " [full]"), fig, ok, f"{limit_text(srow)} {srow['unit']}", is_stale)
                 if not ok:
                     per[srow["id"]].append((lab + ("" if what == "this run" else " [full]"), fig))
     att = attempts("osc")
@@ -525,33 +591,50 @@ def layout_entries(build: Path) -> list:
     return out
 
 
-def collect(build: Path = BUILD, reports: Path | None = None, manifest: Path = MANIFEST,
-            blocks: list | None = None) -> tuple[list, list]:
-    """(entries, notes): the whole list."""
-    from .check import BLOCKS, REPORTS
-    reports = reports or REPORTS
+def judged(build: Path, reports: Path, blocks: list, cells: list | None = None) -> list:
+    """The entries of the blocks' results (spec rows, Monte Carlo, layout, agreement); every
+    figure judged on the way is added to *cells*."""
+    _KEYS.clear()
+    entries = []
+    for b in blocks:
+        entries += spec_entries(b, build, reports, cells)
+    if "apf" in blocks:
+        entries += mc_entries(build, cells)
+        entries += layout_entries(build)
+    entries += agree_entries(build, reports, [n for n in ("apf", "osc") if n in blocks], cells)
+    return entries
+
+
+def blocks_of(blocks: list | None) -> list:
+    from .check import BLOCKS
     blocks = blocks or list(BLOCKS)
     for b in blocks:
         if b not in BLOCKS:
             raise NaptoError(f"unknown block '{b}' (known: {', '.join(BLOCKS)})")
-    _KEYS.clear()
-    entries = []
-    for b in blocks:
-        entries += spec_entries(b, build, reports)
-    if "apf" in blocks:
-        entries += mc_entries(build)
-        entries += layout_entries(build)
-    entries += agree_entries(build, reports, [n for n in ("apf", "osc") if n in blocks])
+    return blocks
+
+
+def collect(build: Path = BUILD, reports: Path | None = None, manifest: Path = MANIFEST,
+            blocks: list | None = None, cells: list | None = None) -> tuple[list, list]:
+    """(entries, notes): the whole list; every figure judged on the way is added to *cells*."""
+    from .check import BLOCKS, REPORTS
+    reports = reports or REPORTS
+    blocks = blocks_of(blocks)
+    entries = judged(build, reports, blocks, cells)
     items = unbuilt(manifest)
     entries += [e for e in items if e.block in blocks or e.block not in BLOCKS]
     notes = [f"this run's results: {rel(build)}; the full corner set's: {rel(reports)}"]
     return entries, notes
 
 
-def render(entries: list, notes: list) -> str:
+def render(entries: list, notes: list, lost: str = "") -> str:
+    """The list as text; *lost*: the section of the cells met at the last landing and missed now
+    (napto/met.py), printed first when there is one."""
     rows = [e for e in entries if not e.missing]
     items = [e for e in entries if e.missing]
     L = [f"UNMET: {len(entries)} row(s): {len(rows)} figure(s) not met, {len(items)} item(s) not built, not run or stale"]
+    if lost:
+        L += ["", lost]
     if rows:
         L += ["", "figures not met (block, view, row: limit [as specified]; where it fails; worst; recorded attempts)"]
         for e in rows:
@@ -568,16 +651,41 @@ def render(entries: list, notes: list) -> str:
     return "\n".join(L)
 
 
-def run_unmet(blocks: str | None = None, build: Path | None = None) -> int:
-    sel = [b.strip() for b in (blocks or "").split(",") if b.strip()] or None
+def run_unmet(blocks: str | None = None, build: Path | None = None, gate: bool = False,
+              add_met: bool = False, reports: Path | None = None, ledgers: Path | None = None) -> int:
+    """The list (exit 0 when it is empty, 1 when not); with *gate*, only the cells of the ledger
+    of what is met (napto/met.py) that are missed or not run now (exit 1 when there is one, 0
+    when none); with *add_met*, every cell met now added to the ledger (exit 0). 2: an error."""
+    from . import met
+    from .check import REPORTS
+    sel = blocks_of([b.strip() for b in (blocks or "").split(",") if b.strip()] or None)
     if build is not None and not build.is_dir():
         raise NaptoError(f"no results folder {build}")
-    entries, notes = collect(build or BUILD, blocks=sel)
-    text = render(entries, notes)
+    build, reports = build or BUILD, reports or REPORTS
+    ledgers_now = {b: met.load(b, ledgers) for b in sel}
+    cells = []
+    if gate or add_met:
+        judged(build, reports, sel, cells)
+    if add_met:
+        added = met.add(cells, sel, ledgers)
+        skipped = {c.key for c in cells if c.source == CI and c.stale}
+        for b, v, r, src, cond in added:
+            print(f"added to {rel(met.path_of(b, ledgers))}: {v} / {r} / {src}: {cond}")
+        print(f"ledger: {len(added)} cell(s) added, none removed"
+              + (f"; {len(skipped)} cell(s) of this run not added: made on another design (rerun them)"
+                 if skipped else ""))
+        return 0
+    if gate:
+        lost = met.lost(cells, ledgers_now)
+        print(met.render(lost, ledgers_now, ledgers))
+        return 1 if lost else 0
+    entries, notes = collect(build, reports, blocks=sel, cells=cells)
+    lost = met.lost(cells, ledgers_now)
+    text = render(entries, notes, met.render(lost, ledgers_now, ledgers) if lost else "")
     print(text)
-    out = (build or BUILD) / "unmet"
+    out = build / "unmet"
     out.mkdir(parents=True, exist_ok=True)
     from .files import write_whole
     write_whole(out / "unmet.txt", text + "\n")
     write_whole(out / "unmet.json", json.dumps([e.as_dict() for e in entries], indent=1))
-    return 1 if entries else 0
+    return 1 if entries or lost else 0
