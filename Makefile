@@ -6,6 +6,8 @@
 #                   extracted) and osc, and the agreement of both views at tt, ss, ff; writes the
 #                   committed reports docs/reports/*_full.json that napto unmet reads
 #   make unmet      the one list of figures not met and items not built (napto unmet)
+#   make ledger     add every row met now (this run's results in build/, the committed full
+#                   reports) to the ledger blocks/<block>/met.yaml that CI's gate holds; never removes
 #   make fit        napto fit at CORNER (default tt)
 #   make netlist    regenerate blocks/apf/apf.spice from the xschem schematic
 #   make gds        the apf layout (Magic script blocks/apf/layout/apf.tcl) -> build/layout/apf/apf.gds
@@ -52,9 +54,12 @@ check-full: setup
 	-$(NAPTO) agree --view sch
 	-$(NAPTO) agree --view pex
 
-.PHONY: unmet
+.PHONY: unmet ledger
 unmet: setup
 	$(NAPTO) unmet
+
+ledger: setup
+	$(NAPTO) unmet --add-met
 
 fit: setup
 	$(NAPTO) fit --corner $(CORNER) --vc 0.45:0.9:19

@@ -108,16 +108,18 @@ def lost(cells: list, ledgers: dict) -> list:
     return out
 
 
-def render(lost_cells: list, ledgers: dict, folder: Path | None = None) -> str:
+def render(lost_cells: list, ledgers: dict, folder: Path | None = None, cells: list = ()) -> str:
     """The section "met at the last landing, missed now": one line per row (block, view, row:
-    limit: each condition lost with its figure, or "not run"), or one line saying none is."""
+    limit: each condition lost with its figure, or "not run"), or one line saying none is.
+    *cells*: this run's judged cells, which give the limit of a row lost only as not run."""
+    limits = {(c.block, c.row): c.limit for c in cells}   # a row's limit is the same in every view
     n = len(held_keys(ledgers))
     where = ", ".join(_rel(path_of(b, folder)) for b in ledgers)
     if not lost_cells:
         return f"met at the last landing, missed now: none ({n} cell(s) of the ledger held: {where})"
     rows = {}
     for (b, v, r, s, cond), bad in lost_cells:
-        line = rows.setdefault((b, v, r), {"limit": "", "where": []})
+        line = rows.setdefault((b, v, r), {"limit": limits.get((b, r), ""), "where": []})
         if bad:
             line["limit"] = line["limit"] or bad[0].limit
             line["where"] += [f"{c.label} {c.fig}" for c in bad]

@@ -677,11 +677,11 @@ def run_unmet(blocks: str | None = None, build: Path | None = None, gate: bool =
         return 0
     if gate:
         lost = met.lost(cells, ledgers_now)
-        print(met.render(lost, ledgers_now, ledgers))
+        print(met.render(lost, ledgers_now, ledgers, cells))
         return 1 if lost else 0
     entries, notes = collect(build, reports, blocks=sel, cells=cells)
     lost = met.lost(cells, ledgers_now)
-    text = render(entries, notes, met.render(lost, ledgers_now, ledgers) if lost else "")
+    text = render(entries, notes, met.render(lost, ledgers_now, ledgers, cells) if lost else "")
     print(text)
     out = build / "unmet"
     out.mkdir(parents=True, exist_ok=True)

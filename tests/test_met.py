@@ -100,6 +100,18 @@ def test_one_full_condition_alone_among_many_fails(world, block, rid, ok, past):
     assert lost(world) == []
 
 
+def test_a_cell_judged_in_two_files_is_lost_when_one_misses_it(world):
+    """This run's check with short and with full benches: both judge the CI cells; one file
+    missing a cell the other meets loses it."""
+    build, _, _ = world
+    write_checks(build, short=False)
+    assert lost(world) == []
+    r = row("apf", "idd")
+    write_checks(build, {("apf", "sch", "ff"): {"idd": figure("apf", r, False, sides(r)[0][2])}}, short=False)
+    got = lost(world)
+    assert keys(got) == [("apf", "sch", "idd", "ci", "ff")] and [c.label for c in got[0][1]] == ["ff [full benches]"]
+
+
 def test_one_vc_of_a_per_vc_row_fails_the_cell(world):
     build, _, _ = world
     r = row("apf", "noise")

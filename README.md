@@ -64,7 +64,7 @@ removes all of `build/`.
     napto check --block osc --corners tt,ss,ff [--short]
     napto mc [--runs 30 --seed 1 --corner tt_mm] [--netlist N] [--params P]   (defaults: the spec's conditions.mc)
     napto faults --block apf
-    napto unmet [--block apf,osc] [--results build]
+    napto unmet [--block apf,osc] [--results build] [--gate | --add-met]
 
 - `check` runs the benches at each condition (in parallel, one ngspice process per deck) and
   prints the spec table: row, brief figure, project limit, the measured value per corner,
@@ -168,6 +168,18 @@ removes all of `build/`.
     benches, faults, commands, the next release) that is not built.
   It exits 0 when the list is empty, 1 when it is not, 2 on an error (a results file that exists
   but is not whole). `make unmet` runs it.
+  What was met at the last landing is held in a committed ledger per block,
+  `blocks/<block>/met.yaml`: view (as the list names them) -> row (spec row, agreement quantity,
+  Monte-Carlo row) -> source -> the conditions where it was met; `ci` is this run's results (CI's
+  short benches at the spec's CI corners, its Monte Carlo and agreement), `full` the committed full
+  reports, kept apart because their benches differ. A cell of the ledger that is missed now, in
+  any results file that judges it, or not run now (file, condition, row or VC absent) heads the
+  list as "met at the last landing, missed now", with its figure. `napto unmet --gate` prints that
+  section alone and exits 1 when it is not empty, 0 when it is, 2 on an error (a ledger not of its
+  form among them). `napto unmet --add-met` (`make ledger`) adds every cell met now (this run's only
+  from results made on today's design) and never removes one: a cell leaves the ledger only by an
+  edit of the file. A test holds that the ledger is not behind the committed full reports, so a
+  report regenerated on a worse design fails the gate instead of moving what is held.
 - `faults` builds the planted faults of `blocks/apf/faults.yaml` in run folders of their own
   (under `build/run/`) and shows each is caught by the check named for it, for the right reason:
   a spec row catches a fault by a flip (it passes on the good design and fails on the faulty one),
@@ -183,7 +195,7 @@ removes all of `build/`.
 
 Make targets: `make check`, `make check-short`, `make check-full` (apf schematic and extracted,
 osc, and the agreement of both views at tt, ss, ff; writes the committed `docs/reports/*_full.json`),
-`make unmet`, `make fit CORNER=ss`,
+`make unmet`, `make ledger` (adds what is met now to `blocks/<block>/met.yaml`), `make fit CORNER=ss`,
 `make size`, `make bench-engine`, `make agree`, `make agree-pex`, `make mc N=500`, `make faults`, `make datasheet`,
 `make netlist`, `make gds`, `make drc`, `make lvs`, `make pex` (extraction, then the spec table
 after extraction; a failing row is printed and does not stop `make all`), `make clean`.
@@ -196,8 +208,10 @@ and seed, the agreement of both views at tt), runs the gates (DRC clean on both 
 every planted fault caught: each writes its JSON result), builds the unmet list from all of
 these and the committed full reports, then runs `make test`. It ends with the summary, the
 unmet list whole with its row count, and the tests' closing line. A row the design does not meet
-is not a gate (it is in the unmet list); an error while producing the status or the list (exit 2,
-a traceback) fails CI.
+yet is not a gate (it is in the unmet list); a row met at the last landing and missed now fails
+CI: the gate `napto unmet --gate` holds every row, agreement quantity and Monte-Carlo row at
+every condition where the ledger (`blocks/<block>/met.yaml`) says it was met, and a cell not run
+now fails it too. An error while producing the status or the list (exit 2, a traceback) fails CI.
 The tests gate on what must hold: the model against the nodal solve,
 the trimmed models against the full library, bench sanity, agreement at tt, every planted
 fault caught, Monte-Carlo reproducibility and the gain level in every run, sizing determinism
