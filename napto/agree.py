@@ -112,8 +112,8 @@ def compare_corner(cond, spec, lim, design, short, model_scale=None, va_scale=No
         rows.append({"vc": p.vc, "fp_tr": f90, "fp_model": f90_m,
                      "fp_model_error": abs(f90_m / f90 - 1) * 100 if f90_m else float("inf"),
                      "fp_va": crossing(f, ph_v, -90.0),
-                     "va_gain_error": float(np.max(np.abs(g_v[sel] - g_t[sel]))),
-                     "va_phase_error": float(np.max(np.abs(ph_v[sel] - ph_t[sel]))),
+                     "va_gain_error": worst_error(np.abs(g_v[sel] - g_t[sel])),
+                     "va_phase_error": worst_error(np.abs(ph_v[sel] - ph_t[sel])),
                      "curves": (f, g_t, ph_t, 20 * np.log10(np.abs(t_m)), ph_m, g_v, ph_v)})
     rows += [{"vc": v, "fp_tr": None, "fp_model": None, "fp_model_error": float("inf"), "fp_va": None,
               "va_gain_error": float("inf"), "va_phase_error": float("inf"), "why": read[v][1]} for v in lost]
