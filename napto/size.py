@@ -86,6 +86,23 @@ def violations(rows, results: dict) -> tuple[float, float, dict]:
     return total, least, worst
 
 
+def objective(row, results: dict) -> float:
+    """A sizing objective (rows with a max limit: flatness, current, area): the row's worst value
+    over the conditions, the largest; 1e3 where a condition has no number."""
+    vals = [judge(row, res.get(row["measure"])) for res in results.values()]
+    return max(1e3 if v.error else v.value for v in vals)
+
+
+def best_of(history: list) -> dict:
+    """The trial of least score (the sum of violations: 0 when every searched row is met)."""
+    return min(history, key=lambda h: h["score"])
+
+
+def best_margin(rid: str, history: list) -> float:
+    """A row's best worst-corner margin over the trials: the largest of the trials' worst margins."""
+    return max(h["worst"].get(rid, (0, -math.inf))[1] for h in history)
+
+
 class Evaluator:
     def __init__(self, spec, space, conds, jobs, short_vcs):
         from .blocks import apf
@@ -241,8 +258,7 @@ def _run_optuna(ev, space, trials, seed, t0):
             score, worst = _score(ev, res)
             study.tell(t, score)
             history.append({"params": dict(t.params), "score": score, "worst": worst, "results": res})
-            if best is None or score < best["score"]:
-                best = history[-1]
+        best = best_of(history)
         _bar(len(history), trials, best["score"], t0)
     return history, best
 
@@ -283,10 +299,7 @@ def _run_pymoo(ev, space, trials, seed, t0):
             results = ev.batch(cands)
             F, G = [], []
             for c, res in zip(cands, results):
-                objs = []
-                for r in obj_rows:
-                    vals = [judge(r, res[lab].get(r["measure"])) for lab in res]
-                    objs.append(max(1e3 if v.error else v.value for v in vals))
+                objs = [objective(r, res) for r in obj_rows]
                 viol, _, worst = violations(con_rows, res)
                 F.append(objs)
                 G.append([viol])
@@ -295,13 +308,12 @@ def _run_pymoo(ev, space, trials, seed, t0):
                                 "objectives": dict(zip([r["id"] for r in obj_rows], objs)),
                                 "constraint": viol})
             out["F"], out["G"] = np.array(F), np.array(G)
-            _bar(len(history), trials, min(h["score"] for h in history), t0)
+            _bar(len(history), trials, best_of(history)["score"], t0)
 
     pop = int(space.get("population", 12))
     gens = max(1, trials // pop)
     minimize(P(), NSGA2(pop_size=pop), ("n_gen", gens), seed=seed, verbose=False)
-    best = min(history, key=lambda h: h["score"])
-    return history, best
+    return history, best_of(history)
 
 
 def _report(ev, space, history, best, moo, seconds, seed) -> int:
@@ -329,8 +341,7 @@ def _report(ev, space, history, best, moo, seconds, seed) -> int:
              if all(h["worst"].get(r["id"], (0, -1))[1] < 0 for h in history)]
     if never:
         print("rows no design in the search met at every corner: " + ", ".join(
-            f"{rid} (best worst-corner margin "
-            f"{max(h['worst'].get(rid, (0, -math.inf))[1] for h in history):+.3g})" for rid in never))
+            f"{rid} (best worst-corner margin {best_margin(rid, history):+.3g})" for rid in never))
     summary = {"trials": len(history), "seed": seed, "moo": moo, "seconds": seconds,
                "best": {"params": full, "score": best["score"], "worst": best["worst"]},
                "unmet": unmet, "never_met": never,
