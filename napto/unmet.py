@@ -314,6 +314,10 @@ def judge_report(block, view, what, spec, mod, path, data, want, per) -> list:
 
 
 def _worst(srow, bad) -> str:
+    """The worst of a row's failing figures *bad* [(condition, figure text)]: the number
+    furthest past the row's limit (least margin, as the spec's judge reckons it: below a min,
+    above a max, past either side of a two-sided limit), with its condition; then the
+    conditions that have no number."""
     nums = []
     for lab, fig in bad:
         try:
@@ -452,7 +456,7 @@ def agree_entries(build: Path, reports: Path, names=("apf", "osc")) -> list:
                 if bad:
                     out.append(Entry(block, where, q, f"<= {L['max']:g}",
                                      "model and Verilog-A within the limit of the transistor view",
-                                     L["unit"], bad, bad[0][1]))
+                                     L["unit"], bad, _worst({"limit": {"max": L["max"]}}, bad)))
             if name == "osc" and view != "sch":
                 out += osc_sections_entries(found, view)
     return out
@@ -497,15 +501,22 @@ def layout_entries(build: Path) -> list:
         out += stale("apf", "layout", what, path, data, "layout")
         if data.get("clean") is not True:
             if name == "drc":
+                decks = [d for d in ("magic", "klayout") if data.get(d + "_total")]
                 figs = [(deck, f"{data.get(deck + '_total')} error(s): " +
                          ", ".join(f"{k} ({v})" for k, v in sorted((data.get(deck) or {}).items())))
-                        for deck in ("magic", "klayout") if data.get(deck + "_total")]
+                        for deck in decks]
+                # the worst: the deck that finds the most errors (a count that is not a number first)
+                count = {deck: _num(str(data.get(deck + "_total"))) for deck in decks}
+                worst = max(figs, key=lambda f: math.inf if count[f[0]] is None else count[f[0]],
+                            default=None)
             else:
                 figs = [("netgen", ", ".join(k for k in ("mismatch", "property_errors", "pin_mismatch")
                                              if data.get(k)) + ("" if data.get("match") else " no unique match")
                          + (f" black boxes {data['black_boxes']}" if data.get("black_boxes") else ""))]
+                worst = figs[0]
             figs = figs or [("?", "not clean")]
-            out.append(Entry("apf", "layout", what, "clean", f"apf {what} clean", "", figs, figs[0][1]))
+            worst = worst or figs[0]
+            out.append(Entry("apf", "layout", what, "clean", f"apf {what} clean", "", figs, worst[1]))
     path = build / "faults" / "apf.json"
     data = read_json(path)
     if data is None:
