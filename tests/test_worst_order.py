@@ -156,10 +156,10 @@ def test_unmet_agreement_worst_is_the_largest_error(tmp_path, hi_at):
     lim = agree_limits()
     build, reports = tmp_path / "build", tmp_path / "reports"
     lo_at = "ff" if hi_at == "ss" else "ss"
-    worst, osc_worst = {}, {}
+    worst = {}
     for q, L in lim.items():
         worst[(q, hi_at)], worst[(q, lo_at)] = 3 * L["max"], 1.5 * L["max"]
-    osc_worst = {hi_at: worst[("osc_freq_error", hi_at)], lo_at: worst[("osc_freq_error", lo_at)]}
+    osc_worst = {lab: worst[("osc_freq_error", lab)] for lab in (hi_at, lo_at)}
     write_agree(build, corners=["tt"])
     write_agree(reports, short=False, committed=True, worst=worst, osc_worst=osc_worst)
     unmet._KEYS.clear()
