@@ -13,10 +13,10 @@ import yaml
 
 from .conditions import parse_list
 from .errors import NaptoError, SimulationError
-from .files import run_folder, write_whole
+from .files import results_folder, run_folder, write_whole
 from .measure import crossing
 from .ngspice import Run, compose, run_many
-from .pdk import BUILD, pdk_root
+from .pdk import pdk_root
 from .veriloga import compile_va, wrapper
 from . import osc_agree
 
@@ -209,8 +209,9 @@ def table(per, verdict, lim, view) -> str:
 
 
 def outputs(name: str, view: str) -> tuple:
-    """(JSON, text) of one agreement (apf or osc) in one view, under build/agree/."""
-    return BUILD / "agree" / f"{name}_{view}.json", BUILD / "agree" / f"{name}_{view}.txt"
+    """(JSON, text) of one agreement (apf or osc) in one view, in the results folder's agree/."""
+    out = results_folder() / "agree"
+    return out / f"{name}_{view}.json", out / f"{name}_{view}.txt"
 
 
 def _write_json(path: Path, data: dict):
@@ -218,7 +219,8 @@ def _write_json(path: Path, data: dict):
 
 
 def _write_results(name, view, data, short, committed):
-    """This run's agreement JSON (build/agree/), and the committed full one (docs/reports/)."""
+    """This run's agreement JSON (the results folder's agree/), and the committed full one
+    (docs/reports/)."""
     from .check import REPORTS
     from .keys import design_key
     from .unmet import agreement_name
@@ -230,7 +232,7 @@ def _write_results(name, view, data, short, committed):
 
 
 def write_outputs(per, vaps, verdict, ok, view, text, short=True, committed=False):
-    out = BUILD / "agree"
+    out = results_folder() / "agree"
     out.mkdir(parents=True, exist_ok=True)
     data = {"ok": ok, "va_parameters": vaps,
             "verdict": {q: {lab: {"worst": w, "ok": o} for lab, (w, o) in d.items()} for q, d in verdict.items()},
@@ -244,7 +246,7 @@ def write_outputs(per, vaps, verdict, ok, view, text, short=True, committed=Fals
 
 
 def write_osc_outputs(rows, verdict, ok, view, text, short=True, committed=False):
-    out = BUILD / "agree"
+    out = results_folder() / "agree"
     data = {"ok": ok, "verdict": {lab: {"worst": w, "ok": o} for lab, (w, o) in verdict.items()}, "rows": rows}
     js, txt = outputs("osc", view)
     _write_results("osc", view, data, short, committed)

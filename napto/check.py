@@ -7,8 +7,8 @@ from pathlib import Path
 
 from .conditions import parse_list
 from .errors import NaptoError
-from .files import write_whole as _write_whole
-from .pdk import BUILD, REPO, pdk_root
+from .files import rel, results_folder, write_whole as _write_whole
+from .pdk import REPO, pdk_root
 from .keys import design_key
 from .spec import PerVC, load, row_verdicts, table, vc_key
 
@@ -67,14 +67,14 @@ def run_check(block: str, corners: str | None, short: bool, full: bool, params_f
     print(f"{'PASS' if ok else 'FAIL'}: {block} ({view}) in {time.time() - t0:.1f} s")
     if params_file is not None or netlist is not None:   # an attempt: its own report, never the block's
         tag = "_".join(Path(x).stem for x in (netlist, params_file) if x is not None)
-        out = write_report(block, spec, results, labels, short, view, folder=BUILD / "check" / "attempts",
-                           name=tag)
-        print(f"wrote {out.relative_to(REPO)} (an attempt's report: not read by napto unmet)")
+        out = write_report(block, spec, results, labels, short, view,
+                           folder=results_folder() / "check" / "attempts", name=tag)
+        print(f"wrote {rel(out)} (an attempt's report: not read by napto unmet)")
         return 0 if ok else 1
     write_report(block, spec, results, labels, short, view)
     if full and not corners:
         out = write_report(block, spec, results, labels, short, view, folder=REPORTS, name="full")
-        print(f"wrote {out.relative_to(REPO)} (the full corner set's report, committed; read by napto unmet)")
+        print(f"wrote {rel(out)} (the full corner set's report, committed; read by napto unmet)")
     return 0 if ok else 1
 
 
@@ -87,9 +87,9 @@ def per_vc_report(block, results, short, view="sch") -> str:
     mod = block_module(block)
     stem = f"{block}{'_' + view if view != 'sch' else ''}{'_short' if short else ''}_per_vc"
     text = mod.per_vc_table(per_vc)
-    out = _write_whole(BUILD / "check" / f"{stem}.txt", text + "\n")
-    png = mod.per_vc_plot(per_vc, BUILD / "check" / f"{stem}.png")
-    return f"per VC (worst of these in the table below; also {out.relative_to(BUILD.parent)}, {png.name}):\n{text}"
+    out = _write_whole(results_folder() / "check" / f"{stem}.txt", text + "\n")
+    png = mod.per_vc_plot(per_vc, results_folder() / "check" / f"{stem}.png")
+    return f"per VC (worst of these in the table below; also {rel(out)}, {png.name}):\n{text}"
 
 
 def report_name(block, view="sch", short=False, name=None) -> str:
@@ -125,7 +125,7 @@ def write_report(block, spec, results, labels, short, view="sch", folder=None, n
                 per[lab]["per_vc"] = per_vc_json(got)
         rows.append({"id": row["id"], "brief": row["brief"], "limit": row["limit"],
                      "unit": row["unit"], "results": per})
-    out = (folder or BUILD / "check") / report_name(block, view, short, name)
+    out = (folder or results_folder() / "check") / report_name(block, view, short, name)
     return _write_whole(out, json.dumps({"block": block, "view": view, "short": short,
                                          "design": design_key(block), "conditions": labels,
                                          "rows": rows}, indent=1) + "\n")

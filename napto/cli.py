@@ -121,7 +121,7 @@ def build_parser():
     fa.set_defaults(func=cmd_faults)
     u = sub.add_parser("unmet", help="the one list of figures not met and items not built")
     u.add_argument("--block", default=None, help="e.g. apf or apf,osc (default: every block)")
-    u.add_argument("--results", default=None, help="the build folder the checks wrote into (default: build/)")
+    u.add_argument("--results", default=None, help="the results folder the checks wrote into (default: $NAPTO_RESULTS, else build/)")
     u.set_defaults(func=cmd_unmet)
     d = sub.add_parser("datasheet", help="characterise a block and write docs/datasheet/<block>.md")
     d.add_argument("--block", default="apf")

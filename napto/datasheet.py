@@ -163,7 +163,7 @@ def _layout_section(img) -> str:
     from . import layout
     gds_time = (w / "apf.gds").stat().st_mtime
     for name, run in (("drc.json", layout.drc), ("lvs.json", layout.lvs)):
-        f = w / name
+        f = layout.verdict_folder(w) / name
         if not f.is_file() or f.stat().st_mtime < gds_time:   # the status shown is this layout's
             run(w)
         r = json.loads(f.read_text())

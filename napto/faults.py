@@ -22,8 +22,8 @@ import yaml
 
 from .conditions import parse_list
 from .errors import NaptoError, NoFigure, SimulationError
-from .files import run_folder, write_whole
-from .pdk import BUILD, pdk_root
+from .files import results_folder, run_folder, write_whole
+from .pdk import pdk_root
 from .spec import judge, limit_text
 
 HOWS = ("flip", "margin", "no figure", "lvs", "drc")
@@ -457,6 +457,6 @@ def run_faults(block: str = "apf", report=None, results=None) -> int:
 
 
 def results_path(block: str = "apf"):
-    """Where `napto faults` writes its JSON."""
-    return BUILD / "faults" / f"{block}.json"
+    """Where `napto faults` writes its JSON: the results folder's faults/."""
+    return results_folder() / "faults" / f"{block}.json"
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from .conditions import parse
 from .errors import NaptoError
-from .pdk import BUILD, pdk_root
+from .pdk import pdk_root
 
 VC_MIN, VC_MAX = 0.0, 1.8
 
@@ -74,7 +74,8 @@ def run_fit(corner: str, vc: str) -> int:
     print("  ".join(f"{h:>10}" for h in head))
     for r in rows:
         print("  ".join(f"{r[key] * sc:>10.4g}" for _, _, sc, key in COLUMNS))
-    out = BUILD / "fit" / f"apf_{cond.label}.json"
+    from .files import results_folder
+    out = results_folder() / "fit" / f"apf_{cond.label}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     from .files import write_whole
     write_whole(out, json.dumps({"block": "apf", "corner": cond.label, "points": rows}, indent=1))

@@ -2,7 +2,9 @@
 LVS (Magic extraction + netgen), parasitic extraction for the benches.
 
 Every product goes under build/layout/<block>/ (or a fault's own folder): GDS,
-.mag, extraction, reports.  Each step writes a small JSON summary beside them.
+.mag, extraction, reports.  Each step writes a small JSON summary beside them.  The DRC and
+LVS verdicts of the block's own layout are results, not products: they go to the results
+folder (verdict_folder), where `napto unmet` reads them.
 """
 from __future__ import annotations
 
@@ -29,6 +31,19 @@ PORTS = ["VDD", "VSS", "IN", "VC", "OUT"]
 
 def workdir(name: str = "apf") -> Path:
     return BUILD / "layout" / name
+
+
+def verdict_folder(work: Path) -> Path:
+    """Where the DRC and LVS verdicts (drc.json, lvs.json) of the layout drawn in *work* go. The
+    block's own layout (build/layout/<block>, a product every run reads) has its verdicts in the
+    results folder (napto/files.py: build/ unless NAPTO_RESULTS names another), beside the other
+    results `napto unmet` reads; any other layout (a planted fault's, a test's) keeps them beside
+    itself, where no list reads them."""
+    from .files import results_folder
+    work = Path(work)
+    if work.resolve() == workdir(work.name).resolve():
+        return results_folder() / "layout" / work.name
+    return work
 
 
 def _tool(exe: str) -> str:
@@ -136,7 +151,7 @@ def drc(work: Path | None = None) -> dict:
     if p.returncode != 0 or not rep.is_file():
         raise NaptoError(f"KLayout DRC failed (see {work / 'drc_klayout.log'})")
     res = judge_drc(magic, klayout_counts(rep))
-    _write_verdict(work / "drc.json", res)
+    _write_verdict(verdict_folder(work) / "drc.json", res)
     return res
 
 
@@ -264,7 +279,7 @@ def judge_lvs(log: str, report: str, work: Path | None = None) -> dict:
                  and not ln.startswith("No property ")]      # netgen's setup notes, not findings
         res["detail"] = lines[:12]
     if work is not None:
-        _write_verdict(work / "lvs.json", res)
+        _write_verdict(verdict_folder(work) / "lvs.json", res)
     return res
 
 

@@ -28,7 +28,7 @@ import numpy as np
 from .conditions import parse
 from .engine import Pool
 from .errors import NaptoError, NoFigure, SimulationError
-from .pdk import BUILD, REPO, pdk_root
+from .pdk import REPO, pdk_root
 from .spec import PerVC, judge, vc_key
 
 # rows judged across the runs, by their measure (the others are judged in each run)
@@ -235,7 +235,8 @@ def all_inside(stats: dict) -> bool:
 
 
 def _write(out, attempt=None):
-    folder = BUILD / "mc" / ("attempts" if attempt else "")
+    from .files import results_folder
+    folder = results_folder() / "mc" / ("attempts" if attempt else "")
     folder.mkdir(parents=True, exist_ok=True)
     from .files import write_whole
     stem = f"apf_mc_{attempt}" if attempt else "apf_mc"

@@ -6,7 +6,8 @@ import time
 
 from .conditions import parse
 from .errors import NaptoError
-from .pdk import BUILD, pdk_root
+from .files import results_folder
+from .pdk import pdk_root
 
 
 def run_osc(vc: float, cycles: int, corner: str = "tt") -> int:
@@ -37,7 +38,7 @@ def run_osc(vc: float, cycles: int, corner: str = "tt") -> int:
             ("cycles counted", f"{m['cycles']}", "")]
     for a, b, c in rows:
         print(f"  {a:18s} {b:>22s}   {c}")
-    png = _plot(m, vc, cond.label, BUILD / "osc" / f"osc_{cond.label}_vc{vc:g}.png")
+    png = _plot(m, vc, cond.label, results_folder() / "osc" / f"osc_{cond.label}_vc{vc:g}.png")
     print(f"wrote {png} ({time.time() - t0:.1f} s)")
     return 0
 

@@ -20,7 +20,7 @@ import yaml
 from .conditions import parse_list
 from .engine import Pool
 from .errors import NaptoError, SimulationError
-from .pdk import BUILD, pdk_root
+from .pdk import pdk_root
 from .spec import judge, load
 
 SEARCHED_ROWS = ("supply", "fp_low", "fp_high", "gain_level", "gain_flatness", "phase_fp",
@@ -306,7 +306,8 @@ def _run_pymoo(ev, space, trials, seed, t0):
 
 def _report(ev, space, history, best, moo, seconds, seed) -> int:
     from .params import write
-    out = BUILD / "size"
+    from .files import results_folder
+    out = results_folder() / "size"
     params = derive(space, best["params"])
     full = {**ev.design().params, **params}
     pfile = write(out / "apf_params.spice", full,

@@ -1,7 +1,8 @@
 """`napto unmet`: the one list of what is not met yet.
 
 Judged against the specification, never against what a results file says of itself. Every spec
-row at every condition the spec names (`corners_ci` from this run's check under build/, and
+row at every condition the spec names (`corners_ci` from this run's check in the results folder,
+build/ unless NAPTO_RESULTS names another (napto/files.py), and
 `corners_full` from the full corner set's committed reports in docs/reports/), at every VC of the
 spec's grid, in every view; every agreement quantity at every corner its limit names (this run's
 and the committed full agreement); every Monte-Carlo row with the spec's runs, seed and corner;
@@ -21,6 +22,7 @@ from __future__ import annotations
 
 import json
 import math
+import os
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -30,8 +32,9 @@ import yaml
 
 from .conditions import parse
 from .errors import NaptoError, NoFigure
+from .files import RESULTS_VARIABLE, rel, results_folder
 from .keys import design_key
-from .pdk import BUILD, REPO
+from .pdk import REPO
 from .spec import PerVC, applies, judge, limit_text, vc_key
 
 MANIFEST = REPO / "brief.yaml"
@@ -70,13 +73,6 @@ def read_json(path: Path) -> dict | None:
     if not isinstance(data, dict):
         raise NaptoError(f"results file {rel(path)} is not a results object")
     return data
-
-
-def rel(path: Path) -> str:
-    try:
-        return str(Path(path).resolve().relative_to(REPO))
-    except ValueError:
-        return str(path)
 
 
 _KEYS: dict = {}   # today's design keys, computed once per list
@@ -525,10 +521,12 @@ def layout_entries(build: Path) -> list:
     return out
 
 
-def collect(build: Path = BUILD, reports: Path | None = None, manifest: Path = MANIFEST,
+def collect(build: Path | None = None, reports: Path | None = None, manifest: Path = MANIFEST,
             blocks: list | None = None) -> tuple[list, list]:
-    """(entries, notes): the whole list."""
+    """(entries, notes): the whole list, read from the results folder *build* (default: the
+    one napto writes to, results_folder())."""
     from .check import BLOCKS, REPORTS
+    build = build or results_folder()
     reports = reports or REPORTS
     blocks = blocks or list(BLOCKS)
     for b in blocks:
@@ -570,12 +568,16 @@ def render(entries: list, notes: list) -> str:
 
 def run_unmet(blocks: str | None = None, build: Path | None = None) -> int:
     sel = [b.strip() for b in (blocks or "").split(",") if b.strip()] or None
-    if build is not None and not build.is_dir():
-        raise NaptoError(f"no results folder {build}")
-    entries, notes = collect(build or BUILD, blocks=sel)
+    # a folder named (--results, or NAPTO_RESULTS) must exist; build/ may not yet (all "not run")
+    named = "--results" if build is not None else \
+        (RESULTS_VARIABLE if os.environ.get(RESULTS_VARIABLE, "").strip() else None)
+    build = build or results_folder()
+    if named and not build.is_dir():
+        raise NaptoError(f"no results folder {build} (named by {named})")
+    entries, notes = collect(build, blocks=sel)
     text = render(entries, notes)
     print(text)
-    out = (build or BUILD) / "unmet"
+    out = build / "unmet"
     out.mkdir(parents=True, exist_ok=True)
     from .files import write_whole
     write_whole(out / "unmet.txt", text + "\n")

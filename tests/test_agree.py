@@ -8,7 +8,8 @@ import pytest
 from conftest import needs_ngspice
 from napto.agree import run_agree
 from napto.errors import NaptoError
-from napto.pdk import BUILD, REPO
+from napto.files import results_folder
+from napto.pdk import REPO
 from napto.veriloga import compile_va
 
 
@@ -16,14 +17,14 @@ from napto.veriloga import compile_va
 def test_real_design_agrees_at_tt():
     """Section and oscillator: model and Verilog-A within their limits of the schematic."""
     assert run_agree("tt", "sch", short=True, quiet=True) == 0
-    assert (BUILD / "agree" / "apf_sch_tt.png").stat().st_size > 1000
-    osc = json.loads((BUILD / "agree" / "osc_sch.json").read_text())
+    assert (results_folder() / "agree" / "apf_sch_tt.png").stat().st_size > 1000
+    osc = json.loads((results_folder() / "agree" / "osc_sch.json").read_text())
     from napto.blocks.osc import load_spec
     assert osc["ok"] and len(osc["rows"]["tt"]) == len(load_spec()["conditions"]["vc_points_short"])
     for r in osc["rows"]["tt"]:
         assert r["model_error"] < 5 and r["va_error"] < 5
         assert 0.5e6 < r["f_tr"] < 30e6
-    assert (BUILD / "agree" / "osc_frequency_sch.png").stat().st_size > 1000
+    assert (results_folder() / "agree" / "osc_frequency_sch.png").stat().st_size > 1000
 
 
 @needs_ngspice
@@ -48,7 +49,7 @@ def test_a_vc_that_is_not_an_all_pass_fails_the_agreement(monkeypatch):
         return (None, "planted: not an all-pass") if fp and 15e6 < fp < 20e6 else (fp, why)
     monkeypatch.setattr(apf, "allpass_fp", planted)
     assert run_agree("tt", "sch", short=True, quiet=True, with_osc=False) == 1
-    data = json.loads((BUILD / "agree" / "apf_sch.json").read_text())
+    data = json.loads((results_folder() / "agree" / "apf_sch.json").read_text())
     lost = [r for r in data["rows"]["tt"] if r["fp_tr"] is None]
     assert [r["vc"] for r in lost] == [0.8] and "planted" in lost[0]["why"]
     assert all(not data["verdict"][q]["tt"]["ok"] for q in ("fp_model_error", "va_gain_error", "va_phase_error"))

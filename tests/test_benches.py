@@ -134,11 +134,11 @@ def test_failed_row_prints_failed_not_a_value():
 @needs_ngspice
 def test_fit_writes_table_json_and_png():
     from napto.fit import run_fit
-    from napto.pdk import BUILD
+    from napto.files import results_folder
     assert run_fit("tt", "0.5:0.9:5") == 0
-    data = json.loads((BUILD / "fit" / "apf_tt.json").read_text())
+    data = json.loads((results_folder() / "fit" / "apf_tt.json").read_text())
     assert [p["vc"] for p in data["points"]] == [0.5, 0.6, 0.7, 0.8, 0.9]
-    assert (BUILD / "fit" / "apf_tt.png").stat().st_size > 1000
+    assert (results_folder() / "fit" / "apf_tt.png").stat().st_size > 1000
 
 
 F = np.logspace(3, 9, 241)

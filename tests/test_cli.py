@@ -70,18 +70,19 @@ def test_a_space_naming_a_missing_netlist_is_one_line(tmp_path):
 
 def test_an_attempt_s_report_is_its_own(tmp_path, tools):
     """`check --netlist` on a copy of the block's own netlist gives the block's figures, and its
-    report goes to build/check/attempts/ under the netlist's name, never over the block's."""
+    report goes to the results folder's check/attempts/ under the netlist's name, never over the
+    block's."""
     import json
     from napto.check import report_name
-    from napto.pdk import BUILD
-    block_report = BUILD / "check" / report_name("apf", short=True)
+    from napto.files import results_folder
+    block_report = results_folder() / "check" / report_name("apf", short=True)
     before = block_report.read_bytes() if block_report.is_file() else None
     net = tmp_path / "attempt_same.spice"
     net.write_text((REPO / "blocks" / "apf" / "apf.spice").read_text())
     p = napto("check", "--corners", "tt", "--short", "--netlist", str(net))
     assert p.returncode in (0, 1), p.stderr
     assert "an attempt's report" in p.stdout
-    mine = json.loads((BUILD / "check" / "attempts" / "apf_attempt_same_short.json").read_text())
+    mine = json.loads((results_folder() / "check" / "attempts" / "apf_attempt_same_short.json").read_text())
     assert (block_report.read_bytes() if block_report.is_file() else None) == before
     q = napto("check", "--corners", "tt", "--short")
     assert q.returncode in (0, 1), q.stderr

@@ -213,7 +213,7 @@ def test_the_stated_spreads_cover_the_monte_carlo(monkeypatch):
     """Each stated spread is at least 3 sigma of `napto mc` with the spec's runs and seed (the
     layout faults state the schematic's: the only Monte Carlo there is)."""
     from napto import montecarlo
-    monkeypatch.setattr(montecarlo, "_write", lambda out, attempt=None: None)    # the report under build/ stays as it is
+    monkeypatch.setattr(montecarlo, "_write", lambda out, attempt=None: None)    # no Monte-Carlo report is written
     d = montecarlo.defaults()
     stats = montecarlo.run_mc(d["runs"], d["seed"], d["corner"], None, quiet=True)["rows"]
     checked = 0

@@ -63,9 +63,10 @@ def test_fp_match_agrees_with_the_threshold_estimate_and_attempts_are_apart(monk
     within 30 % at every in-band VC: a factor of 2, a dropped sqrt(2) or a slope read on the wrong
     side would not. An attempt's Monte Carlo (here the block's own files named as an attempt, by paths
 relative to the caller's folder) gives
-    the same numbers and is written under build/mc/attempts, not over the block's report."""
+    the same numbers and is written under the results folder's mc/attempts, not over the block's
+    report."""
     from napto.blocks import apf
-    from napto.pdk import BUILD
+    from napto.files import results_folder
     d = defaults()
     out = run_mc(d["runs"], d["seed"], d["corner"], None, quiet=True)
     s = out["rows"]["fp_match"]
@@ -76,10 +77,10 @@ relative to the caller's folder) gives
     # the low end of the band, nearer the VCR's threshold, matches worse than the top
     ks = sorted(vals, key=float)
     assert vals[ks[0]] > 2 * vals[ks[-1]]
-    block = json.loads((BUILD / "mc" / "apf_mc.json").read_text())
+    block = json.loads((results_folder() / "mc" / "apf_mc.json").read_text())
     monkeypatch.chdir(apf.BLOCK)          # paths relative to the caller's folder, as typed
     att = run_mc(d["runs"], d["seed"], d["corner"], None, quiet=True, netlist="apf.spice", params_file="apf_params.spice")
     assert att["rows"]["fp_match"]["per_vc"] == s["per_vc"]
     assert att["attempt"] == ["blocks/apf/apf.spice", "blocks/apf/apf_params.spice"]
-    assert (BUILD / "mc" / "attempts" / "apf_mc_apf_apf_params.json").is_file()
-    assert json.loads((BUILD / "mc" / "apf_mc.json").read_text()) == block
+    assert (results_folder() / "mc" / "attempts" / "apf_mc_apf_apf_params.json").is_file()
+    assert json.loads((results_folder() / "mc" / "apf_mc.json").read_text()) == block

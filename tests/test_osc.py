@@ -7,7 +7,8 @@ import pytest
 
 from conftest import needs_ngspice
 from napto.blocks import osc
-from napto.pdk import BUILD, REPO
+from napto.files import results_folder
+from napto.pdk import REPO
 
 
 def napto(*args):
@@ -28,7 +29,7 @@ def test_osc_runs_and_model_is_close():
     assert q < 3.0  # B and G are one cell driven at opposite inputs: their excess phases cancel
     thd = float(p.stdout.split("THD I / Q")[1].split("/")[0])
     assert thd < 10.0  # the spec's THD row: the I/Q amplitude control holds the limiter near linear
-    assert (BUILD / "osc" / "osc_tt_vc0.7.png").stat().st_size > 1000
+    assert (results_folder() / "osc" / "osc_tt_vc0.7.png").stat().st_size > 1000
 
 
 @pytest.mark.parametrize("args,words", [
