@@ -1,7 +1,26 @@
+"""What every test shares: its own results folder, and the guard that the design's results are
+left as they were.
+
+The tests plant wrong figures on purpose (a VC that is not an all-pass, a capacitance 10 % off, a
+short Monte Carlo) and run napto's commands and writers on them. Their results go to a folder of
+the session's own: NAPTO_RESULTS (napto/files.py) names it for the session, and the napto
+commands the tests start inherit it, so `napto unmet` never reads a test's verdict as the
+design's. What the tests read from build/ as input (the drawn layout, its extraction, the trimmed
+model include, the compiled Verilog-A) stays where it is: those are products, the same whoever
+makes them, and carry no verdict.
+
+The guard: the content of every results file under the project's build/ (napto.files.
+result_files) and of the committed reports (docs/reports/) is recorded before the session; a file
+changed, added or removed by the end fails the session (exit 1), naming the files."""
+import hashlib
 import os
 import shutil
 
 import pytest
+
+from napto.check import REPORTS
+from napto.files import RESULTS_VARIABLE, result_files
+from napto.pdk import BUILD
 
 
 @pytest.fixture
@@ -13,3 +32,53 @@ def tools():
 
 
 needs_ngspice = pytest.mark.usefixtures("tools")
+
+
+@pytest.fixture(autouse=True, scope="session")
+def results_of_the_tests(tmp_path_factory):
+    """The session's results folder (NAPTO_RESULTS), set for every test and the commands it starts."""
+    folder = tmp_path_factory.mktemp("results")
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv(RESULTS_VARIABLE, str(folder))
+        yield folder
+
+
+# ------------------------------------------------------------------ the guard
+
+def design_results() -> dict:
+    """{file: content hash} of the design's results: every results file under the project's
+    build/ and the committed reports `napto unmet` reads."""
+    files = result_files(BUILD) + sorted(p for p in REPORTS.glob("*.json") if p.is_file())
+    return {p: hashlib.sha256(p.read_bytes()).hexdigest() for p in files}
+
+
+_BEFORE = pytest.StashKey[dict]()
+
+
+def pytest_configure(config):
+    config.stash[_BEFORE] = design_results()
+
+
+def pytest_sessionfinish(session, exitstatus):
+    before = session.config.stash.get(_BEFORE, None)
+    if before is None:
+        return
+    after = design_results()
+    changed = sorted({p for p in before.keys() & after.keys() if before[p] != after[p]})
+    added, removed = sorted(after.keys() - before.keys()), sorted(before.keys() - after.keys())
+    if not (changed or added or removed):
+        return
+    lines = [f"the tests wrote into the design's results (a test's results belong in "
+             f"${RESULTS_VARIABLE}, the session's own folder; or another napto command wrote there "
+             f"while the tests ran):"]
+    for what, files in (("changed", changed), ("added", added), ("removed", removed)):
+        lines += [f"  {what}: {p.relative_to(BUILD.parent)}" for p in files]
+    reporter = session.config.pluginmanager.get_plugin("terminalreporter")
+    if reporter is not None:
+        reporter.write_line("")
+        for ln in lines:
+            reporter.write_line(ln, red=True, bold=True)
+    else:
+        print("\n".join(lines))
+    if session.exitstatus in (pytest.ExitCode.OK, pytest.ExitCode.NO_TESTS_COLLECTED):
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED   # an error status already set stays
