@@ -28,6 +28,15 @@ thread; no limit anywhere is in seconds (a run that exceeds a count is reported 
 on a local-mismatch corner (`tt_mm`, ...) is re-read with the spec's stated seed (`mm_seed`).
 The tools run with HOME under `build/home/`, so none reads or writes your dotfiles; `make clean`
 removes all of `build/`.
+Results (check reports, agreement, Monte Carlo, planted faults, the DRC and LVS verdicts, the
+unmet list, fit, oscillator and sizing reports) go to one results folder, `build/` unless the
+environment variable `NAPTO_RESULTS` names another, and `napto unmet` reads that folder. The
+tests write their results to a folder of their own (a temporary folder the test session names in
+`NAPTO_RESULTS`, which the commands they start inherit), so a figure a test plants is never read
+as the design's; they read the products under `build/` (the drawn layout, its extraction, the
+trimmed models, the compiled Verilog-A) where they are. A test session that changes, adds or
+removes a results file under `build/` (or a committed report in `docs/reports/`) fails, naming the
+files.
 
 ## Where things are
 
@@ -144,10 +153,10 @@ removes all of `build/`.
   same benches on it; the area row is then the layout's bounding box. Products in
   `build/layout/apf/`.
 - `unmet` prints the one list of what is not met yet, judged against the spec, never against
-  what a results file says of itself. It reads this run's JSON under `build/` (check, mc, agree,
-  DRC, LVS, faults) and the committed full corner set's reports (`docs/reports/`, written by
-  `make check-full`: `apf_full.json`, `apf_pex_full.json`, `osc_full.json`, `agree_*_full.json`),
-  and lists:
+  what a results file says of itself. It reads this run's JSON in the results folder (`build/`,
+  or `$NAPTO_RESULTS`; check, mc, agree, DRC, LVS, faults) and the committed full corner set's
+  reports (`docs/reports/`, written by `make check-full`: `apf_full.json`, `apf_pex_full.json`,
+  `osc_full.json`, `agree_*_full.json`), and lists:
   - every spec row that fails at any condition the spec names (`corners_ci` from this run,
     `corners_full` from the committed reports) or at any VC of the spec's grid, in every view, with
     its figure at each failing condition, its limit (the specification's figure) and the design attempts
@@ -194,10 +203,11 @@ after extraction; a failing row is printed and does not stop `make all`), `make 
 extracted layout at the spec's CI corners, the osc table, the Monte Carlo with the spec's runs
 and seed, the agreement of both views at tt), runs the gates (DRC clean on both decks, LVS clean,
 every planted fault caught: each writes its JSON result), builds the unmet list from all of
-these and the committed full reports, then runs `make test`. It ends with the summary, the
-unmet list whole with its row count, and the tests' closing line. A row the design does not meet
-is not a gate (it is in the unmet list); an error while producing the status or the list (exit 2,
-a traceback) fails CI.
+these and the committed full reports, then runs `make test` and takes the unmet list again: a
+list that differs from the one before the tests fails CI (the diff is printed). It ends with the
+summary, the unmet list whole with its row count, and the tests' closing line. A row the design
+does not meet is not a gate (it is in the unmet list); an error while producing the status or the
+list (exit 2, a traceback) fails CI.
 The tests gate on what must hold: the model against the nodal solve,
 the trimmed models against the full library, bench sanity, agreement at tt, every planted
 fault caught, Monte-Carlo reproducibility and the gain level in every run, sizing determinism
