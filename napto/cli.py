@@ -124,7 +124,7 @@ def build_parser():
     fa.set_defaults(func=cmd_faults)
     u = sub.add_parser("unmet", help="the one list of figures not met and items not built")
     u.add_argument("--block", default=None, help="e.g. apf or apf,osc (default: every block)")
-    u.add_argument("--results", default=None, help="the build folder the checks wrote into (default: build/)")
+    u.add_argument("--results", default=None, help="the results folder the checks wrote into (default: $NAPTO_RESULTS, else build/)")
     u.add_argument("--gate", action="store_true",
                    help="only what was met at the last landing (blocks/<block>/met.yaml) and is missed or "
                         "not run now: exit 1 when there is any, 0 when none")

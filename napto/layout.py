@@ -9,7 +9,9 @@ A step whose tool did not run fails: each step removes its old products (report,
 JSON, extracted netlist) before its tool runs, checks the tool's exit status, and reads only
 a report this run wrote, whole, with its final line (netgen's final result, Magic's end
 marker, KLayout's whole report database, the GDS stream's end record); anything less is a
-one-line error saying the step did not run, and no verdict is written.
+one-line error saying the step did not run, and no verdict is written. The DRC, LVS and LEF
+verdicts of the block's own layout are results, not products: they go to the results folder
+(verdict_folder), where `napto unmet` reads them.
 """
 from __future__ import annotations
 
@@ -38,6 +40,25 @@ PORTS = ["VDD", "VSS", "IN", "VC", "OUT"]
 
 def workdir(name: str = "apf") -> Path:
     return BUILD / "layout" / name
+
+
+def verdict_folder(work: Path) -> Path:
+    """Where the verdicts (drc.json, lvs.json, lef.json) of the layout drawn in *work* go. The
+    block's own layout (build/layout/<block>, a product every run reads) has its verdicts in the
+    results folder (napto/files.py: build/ unless NAPTO_RESULTS names another), beside the other
+    results `napto unmet` reads; any other layout (a planted fault's, a test's) keeps them beside
+    itself, where no list reads them."""
+    from .files import results_folder
+    work = Path(work)
+    if work.resolve() == workdir(work.name).resolve():
+        return results_folder() / "layout" / work.name
+    return work
+
+
+def _clear_verdict(work: Path, name: str):
+    """Remove the old verdict *name* of the layout in *work*, wherever it was written."""
+    (work / name).unlink(missing_ok=True)
+    (verdict_folder(work) / name).unlink(missing_ok=True)
 
 
 def did_not_run(step: str, why: str) -> NaptoError:
@@ -186,7 +207,8 @@ def drc(work: Path | None = None) -> dict:
     work = work or workdir()
     layout_info(work)
     rep = work / "drc_klayout.lyrdb"
-    _clear(work, "drc.json", "drc_magic.log", rep.name, "drc_klayout.log")
+    _clear_verdict(work, "drc.json")
+    _clear(work, "drc_magic.log", rep.name, "drc_klayout.log")
     out = _magic("DRC (Magic)", SRC / "drc.tcl", work, {}, "DRC_TOTAL", "drc_magic.log")
     magic = magic_counts(out)
     deck = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
@@ -197,7 +219,7 @@ def drc(work: Path | None = None) -> dict:
     if not rep.is_file():
         raise did_not_run("DRC (KLayout)", f"klayout wrote no report {rep} ({work / 'drc_klayout.log'})")
     res = judge_drc(magic, klayout_counts(rep, top="apf"))
-    _write_verdict(work / "drc.json", res)
+    _write_verdict(verdict_folder(work) / "drc.json", res)
     return res
 
 
@@ -346,7 +368,8 @@ def lvs(work: Path | None = None, netlist: Path = NETLIST, params: Path = PARAMS
     work = work or workdir()
     layout_info(work)
     rpt = work / "lvs.rpt"
-    _clear(work, "lvs.json", rpt.name, "netgen.log", "apf.ref.spice")
+    _clear_verdict(work, "lvs.json")
+    _clear(work, rpt.name, "netgen.log", "apf.ref.spice")
     ext = extract(work, "lvs")
     ref = reference_netlist(work / "apf.ref.spice", netlist, params)
     ref_ports = subckt_ports(ref.read_text(), "apf")
@@ -407,7 +430,7 @@ def judge_lvs(log: str, report: str, ports: tuple, work: Path | None = None) -> 
             first.append(f"black boxes of our own (cells netgen compared by their pins only): {', '.join(own_boxes)}")
         res["detail"] = list(dict.fromkeys(first + lines))[:12]
     if work is not None:
-        _write_verdict(work / "lvs.json", res)
+        _write_verdict(verdict_folder(work) / "lvs.json", res)
     return res
 
 
@@ -429,7 +452,8 @@ def lef(work: Path | None = None, ports: list = PORTS) -> dict:
     if not (work / "apf.gds").is_file():
         raise NaptoError(f"no GDS in {work}: run `make gds` first")
     out = work / "apf.lef"
-    _clear(work, out.name, "lef.json", "lef_check.json")
+    _clear_verdict(work, "lef.json")
+    _clear(work, out.name, "lef_check.json")
     _magic("LEF", SRC / "lef.tcl", work, {"APF_LEF": out.name}, "APF_LEF_OK", "lef.log")
     if not out.is_file() or out.stat().st_size == 0:
         raise did_not_run("LEF", f"magic lef.tcl wrote no LEF ({work / 'lef.log'})")
@@ -460,7 +484,7 @@ def check_lef(lef_path: Path, gds_path: Path, work: Path | None = None, ports: l
         raise NaptoError(f"KLayout's LEF check wrote no list of findings ({facts})")
     res = judge_lef(data, ports)
     if work is not None:
-        _write_verdict(work / "lef.json", res)
+        _write_verdict(verdict_folder(work) / "lef.json", res)
     return res
 
 
