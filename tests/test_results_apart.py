@@ -58,7 +58,8 @@ def test_every_writer_writes_to_the_results_folder(monkeypatch, tmp_path):
     assert layout.verdict_folder(layout.workdir()) == mine / "layout" / "apf"
     assert layout.verdict_folder(tmp_path / "fault") == tmp_path / "fault"
     log = (REPO / "tests" / "cases" / "lvs_clean.log").read_text()
-    assert layout.judge_lvs(log, "", layout.workdir())["clean"]
+    same = (list(layout.PORTS), list(layout.PORTS))
+    assert layout.judge_lvs("", log, same, layout.workdir())["clean"]
     assert (mine / "layout" / "apf" / "lvs.json").is_file()
 
 
