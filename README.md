@@ -199,7 +199,8 @@ unmet list whole with its row count, and the tests' closing line. A row the desi
 is not a gate (it is in the unmet list); an error while producing the status or the list (exit 2,
 a traceback) fails CI.
 The tests gate on what must hold: the model against the nodal solve,
-the trimmed models against the full library, bench sanity, agreement at tt, every planted
+the trimmed models against the full library, bench sanity, every figure of the oscillator's table
+against an independent simulation and reading (tt, ss, ff), agreement at tt, every planted
 fault caught, Monte-Carlo reproducibility and the gain level in every run, sizing determinism
 and worker failure handling, and one-line errors for bad input.
 
