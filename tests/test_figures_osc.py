@@ -12,20 +12,30 @@ ramp, tuning source, loads and transient settings) and reads its own waveforms b
                  fundamental and harmonics 2-9 (the product: the raw samples' peak-to-peak)
   quadrature     the fundamentals' phases from that least-squares fit on the raw time points
                  (the product: a DFT projection on a resampled record)
-  start-up       the last time the OUTI envelope (analytic signal, smoothed over a period) is
-                 below 90 % of its settled level, after the supply ramp (the product: the first
-                 cycle from which every cycle's half peak-to-peak holds 90 % of the final one)
+  start-up       the last time the OUTI envelope (mixed down by the settled frequency and
+                 averaged over a period) is below 90 % of its settled level, after the supply
+                 ramp (the product: the start of the first cycle from which every cycle's half
+                 peak-to-peak holds 90 % of the final one)
   current        the supply current integrated over whole cycles (the product: the mean of a
                  resampled record)
   THD            harmonics 2-9 of that least-squares fit (the product: an FFT of a resampled
                  record)
   tracking       the section's fp where the real part of its AC response changes sign, on its
-                 own sweep (the product: the -90 degree crossing of the phase)
+                 own sweep (the product: the -90 degree crossing of the phase), over the
+                 independent frequency; locked tracking from these by the row's definition
+  model          the product's prediction (the row's other operand) against the independent
+                 frequency
+  mismatch       the same seeded sample on the full library's _mm section, oscillating when its
+                 fundamental ends above the spec's least amplitude
 
-Tolerances are set from what two honest simulations of the same circuit differ by, and are each
-well inside a factor of 2 (and of 1/2) of the figure they hold, so a figure doubled or halved, a
-rising edge read for a falling one, Q's sign read as I's, or the lowest value of a row reported
-for its highest fails here.
+Tolerances are set from what the two simulations and readings of the same circuit differ by, and
+each lies well inside a factor of 2 (and of 1/2) of the figure it holds: a figure doubled or
+halved, Q's sign read as I's, or the lowest value over VC reported for the highest fails here.
+Where a figure is near zero (the quadrature error of the committed design, tracking at tt) its
+factor is held on a case where it is not: a capacitor planted at OUTQ (about 3 degrees), and the
+ss and ff corners. Start-up is held to a period either way (both readings work a cycle at a
+time), so its factor is told at VC 0.9, where a period is 63 ns; a crossing read on the other
+edge moves it by half a period and the other figures far less than their tolerances.
 """
 import copy
 import math
@@ -56,7 +66,7 @@ CYCLES = 12                # whole cycles counted by the independent reading (at
 SPC = 64                   # the independent transient's largest step: a period / SPC
 
 # tolerances, product against independent (each well inside x2 and x0.5 of its figure)
-TOL_F = 0.005              # frequency, relative: the two benches agree to 0.1 %
+TOL_F = 0.005              # frequency, relative: the two benches agree to 0.2 %
 TOL_AMP = 0.05             # amplitude, relative: the limiter's level settles with a slow ringing
 TOL_THD = 0.05             # THD, relative: the same ringing moves THD by a few % of itself
 TOL_IDD = 0.01             # supply current, relative
@@ -66,8 +76,8 @@ TOL_START = 0.05e-6        # s, plus a period: the product reads start-up at a c
                            # module's envelope is a one-period average
 START_BAND = 0.02          # the 90 % line read 2 % low and high: a cycle's half peak-to-peak (the
                            # product) against the fundamental's envelope (here) differ by that
-TOL_TRACK = 0.5            # percentage points (figures of 3 to 20 %)
-TOL_MODEL = 0.3            # percentage points: the model's error against a frequency off by 0.1 %
+TOL_TRACK = 0.3            # percentage points (figures of 1.2 to 20 %; the benches agree to 0.1)
+TOL_MODEL = 0.3            # percentage points: the same prediction against frequencies 0.2 % apart
 
 
 # ----------------------------------------------------------------------------------
@@ -134,7 +144,7 @@ def _trapz(t, y):
 
 def _boxcar(y):
     """The mean of each SPC consecutive samples (one period): len(y) - SPC + 1 values, the k-th
-    centred half a sample after y[k + SPC // 2]."""
+    centred half a sample before y[k + SPC // 2] (taken as at it: 1/128 of a period)."""
     c = np.cumsum(np.concatenate([[0], y]))
     return (c[SPC:] - c[:-SPC]) / SPC
 
@@ -377,6 +387,8 @@ def test_startup(sides):
         lo = max(band(lab, v)[0] for v in VCS)
         hi = max(band(lab, v)[1] for v in VCS)
         assert lo <= got <= hi, f"start-up @ {lab}: reported {got:.4g} us, independent worst {lo:.4g}..{hi:.4g} us"
+        # and it is the worst of the per-VC figures just held (the bands overlap between VCs)
+        assert got == max(p[2] for p in pairs if p[0] == lab), (lab, got, pairs)
     # the band is narrow enough somewhere at every corner to tell x2 and x0.5 from x1
     for lab in CORNERS:
         assert any(band(lab, v)[1] < 2 * band(lab, v)[0] - 1e-9 and band(lab, v)[1] < 1.5 * ind[lab][v]["t_start"] * 1e6
