@@ -256,7 +256,10 @@ value) against decks of the tests' own (`tests/test_figures_apf.py`: the kit's f
 own bench and own readings: `.tf` DC gain, `.pz` poles for the phase at fp, the -90 degree
 crossing on a 200-point-per-decade sweep, a transient with ngspice's Fourier, and the layout's
 bounding box read by KLayout; each tolerance stated there, all far inside a factor of 2 or a
-change of sign), agreement at tt, every planted
+change of sign), every figure of the oscillator's table against an independent simulation and
+reading at the tuning range's ends at tt, ss and ff (`tests/test_figures_osc.py`: a periodogram
+for the frequency, a least-squares fit of harmonics 1-9 for amplitude, THD and quadrature, the
+mixed-down envelope for start-up, the section's own AC deck for tracking), agreement at tt, every planted
 fault caught, Monte-Carlo reproducibility and the gain level in every run, sizing determinism
 and worker failure handling, and one-line errors for bad input.
 
