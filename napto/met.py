@@ -33,7 +33,7 @@ from pathlib import Path
 import yaml
 
 from .errors import NaptoError
-from .files import write_whole
+from .files import rel, write_whole
 from .pdk import REPO
 
 NAME = "met.yaml"
@@ -52,13 +52,6 @@ def path_of(block: str, folder: Path | None = None) -> Path:
     return (folder or REPO / "blocks") / block / NAME
 
 
-def _rel(path: Path) -> str:
-    try:
-        return str(Path(path).resolve().relative_to(REPO))
-    except ValueError:
-        return str(path)
-
-
 def load(block: str, folder: Path | None = None) -> dict:
     """{(view, row, source): [conditions]} of a block's ledger; an absent ledger holds nothing.
     A ledger that is not of this form is an error."""
@@ -68,9 +61,9 @@ def load(block: str, folder: Path | None = None) -> dict:
     try:
         data = yaml.safe_load(path.read_text())
     except yaml.YAMLError as e:
-        raise NaptoError(f"{_rel(path)}: not valid YAML ({str(e).splitlines()[0]})")
+        raise NaptoError(f"{rel(path)}: not valid YAML ({str(e).splitlines()[0]})")
     data = data or {}
-    bad = f"{_rel(path)}: a ledger is view -> row -> source (ci or full) -> a list of conditions"
+    bad = f"{rel(path)}: a ledger is view -> row -> source (ci or full) -> a list of conditions"
     if not isinstance(data, dict):
         raise NaptoError(bad)
     out = {}
@@ -84,7 +77,7 @@ def load(block: str, folder: Path | None = None) -> dict:
                 if not isinstance(conds, list) or not all(isinstance(c, str) and c for c in conds):
                     raise NaptoError(f"{bad} (view {view}, row {row}, {src})")
                 if len(set(conds)) != len(conds):
-                    raise NaptoError(f"{_rel(path)}: view {view}, row {row}, {src} names a condition twice")
+                    raise NaptoError(f"{rel(path)}: view {view}, row {row}, {src} names a condition twice")
                 out[(str(view), str(row), src)] = list(conds)
     return out
 
@@ -114,7 +107,7 @@ def render(lost_cells: list, ledgers: dict, folder: Path | None = None, cells: l
     *cells*: this run's judged cells, which give the limit of a row lost only as not run."""
     limits = {(c.block, c.row): c.limit for c in cells}   # a row's limit is the same in every view
     n = len(held_keys(ledgers))
-    where = ", ".join(_rel(path_of(b, folder)) for b in ledgers)
+    where = ", ".join(rel(path_of(b, folder)) for b in ledgers)
     if not lost_cells:
         return f"met at the last landing, missed now: none ({n} cell(s) of the ledger held: {where})"
     rows = {}
