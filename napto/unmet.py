@@ -556,12 +556,12 @@ def layout_entries(build: Path) -> list:
     from .blocks import apf
     out = []
     lay = build / "layout" / "apf"
-    for name, cmd, brief in LAYOUT_CHECKS:
+    for name, cmd, title in LAYOUT_CHECKS:
         path = lay / f"{name}.json"
         data = read_json(path)
         what = name.upper()
         if data is None:
-            out.append(Entry("apf", "layout", what, what=brief,
+            out.append(Entry("apf", "layout", what, what=title,
                              missing=f"not run: {rel(path)} does not exist (`{cmd}`)"))
             continue
         out += stale("apf", "layout", what, path, data, "layout")
@@ -586,7 +586,7 @@ def layout_entries(build: Path) -> list:
                 worst = figs[0]
             figs = figs or [("?", "not clean")]
             worst = worst or figs[0]
-            out.append(Entry("apf", "layout", what, "clean", brief, "", figs, worst[1]))
+            out.append(Entry("apf", "layout", what, "clean", title, "", figs, worst[1]))
     path = build / "faults" / "apf.json"
     data = read_json(path)
     if data is None:

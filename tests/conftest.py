@@ -3,15 +3,15 @@ left as they were.
 
 The tests plant wrong figures on purpose (a VC that is not an all-pass, a capacitance 10 % off, a
 short Monte Carlo) and run napto's commands and writers on them. Their results go to a folder of
-the session's own: NAPTO_RESULTS (napto/files.py) names it for the session, and the napto
+the test run's own: NAPTO_RESULTS (napto/files.py) names it for the test run, and the napto
 commands the tests start inherit it, so `napto unmet` never reads a test's verdict as the
 design's. What the tests read from build/ as input (the drawn layout, its extraction, the trimmed
 model include, the compiled Verilog-A) stays where it is: those are products, the same whoever
 makes them, and carry no verdict.
 
 The guard: the content of every results file under the project's build/ (napto.files.
-result_files) and of the committed reports (docs/reports/) is recorded before the session; a file
-changed, added or removed by the end fails the session (exit 1), naming the files."""
+result_files) and of the committed reports (docs/reports/) is recorded before the test run; a file
+changed, added or removed by the end fails the test run (exit 1), naming the files."""
 import hashlib
 import os
 import shutil
@@ -36,7 +36,7 @@ needs_ngspice = pytest.mark.usefixtures("tools")
 
 @pytest.fixture(scope="session")
 def drawn_layout(tmp_path_factory):
-    """The apf layout's drawn products (.mag, apf.gds, layout.json) in a folder of the session's
+    """The apf layout's drawn products (.mag, apf.gds, layout.json) in a folder of the test run's
     own: copied from build/layout/apf when that holds this design's layout (`napto layout gds`
     ran since the layout's sources last changed), else drawn once here."""
     import json
@@ -68,7 +68,7 @@ def layout_work(drawn_layout, tmp_path):
 
 @pytest.fixture(autouse=True, scope="session")
 def results_of_the_tests(tmp_path_factory):
-    """The session's results folder (NAPTO_RESULTS), set for every test and the commands it starts."""
+    """The test run's results folder (NAPTO_RESULTS), set for every test and the commands it starts."""
     folder = tmp_path_factory.mktemp("results")
     with pytest.MonkeyPatch.context() as mp:
         mp.setenv(RESULTS_VARIABLE, str(folder))
@@ -101,7 +101,7 @@ def pytest_sessionfinish(session, exitstatus):
     if not (changed or added or removed):
         return
     lines = [f"the tests wrote into the design's results (a test's results belong in "
-             f"${RESULTS_VARIABLE}, the session's own folder; or another napto command wrote there "
+             f"${RESULTS_VARIABLE}, the test run's own folder; or another napto command wrote there "
              f"while the tests ran):"]
     for what, files in (("changed", changed), ("added", added), ("removed", removed)):
         lines += [f"  {what}: {p.relative_to(BUILD.parent)}" for p in files]

@@ -2,10 +2,10 @@
 
 napto writes every result (check, agreement, Monte Carlo, planted faults, DRC and LVS verdicts,
 the unmet list, fit, oscillator and sizing reports) to one folder, NAPTO_RESULTS or else build/,
-and `napto unmet` reads the same folder; the test session points it at a folder of its own. The
-guard in conftest.py fails a session whose tests wrote into the design's results under build/,
+and `napto unmet` reads the same folder; the test run points it at a folder of its own. The
+guard in conftest.py fails a test run whose tests wrote into the design's results under build/,
 naming the files: here a planted test that writes there (a new file, a changed one, a layout
-verdict, a removed one) fails its session, and one that writes only to its own results folder
+verdict, a removed one) fails its test run, and one that writes only to its own results folder
 and to build/'s products passes."""
 import os
 import re
@@ -105,13 +105,13 @@ def test_planted(monkeypatch):
 """
 
 PLANTED = {
-    # the session's own results folder, and build/'s products (a run folder, the drawn layout)
+    # the test run's own results folder, and build/'s products (a run folder, the drawn layout)
     "own folder only": ("""    write_whole(results_folder() / "agree" / "apf_sch.json", "{}")
     write_whole(results_folder() / "layout" / "apf" / "drc.json", "{}")
     write_whole(BUILD / "run" / "planted" / "deck.spice", "* a deck")
     write_whole(BUILD / "layout" / "apf" / "apf.gds", "drawn")
 """, None),
-    # napto's own place for a result, the session's folder dropped: the default, build/
+    # napto's own place for a result, the test run's folder dropped: the default, build/
     "a new result under build/": ("""    monkeypatch.delenv("NAPTO_RESULTS")
     write_whole(results_folder() / "agree" / "apf_sch.json", "{}")
 """, "added: build/agree/apf_sch.json"),
@@ -126,8 +126,8 @@ PLANTED = {
 
 @pytest.mark.parametrize("case", list(PLANTED))
 def test_a_session_that_writes_the_design_s_results_fails(tmp_path, case):
-    """A session run on a copy of napto and this conftest, with one planted test that passes:
-    the session fails (exit 1) when the test wrote into the design's results under build/, naming
+    """A test run on a copy of napto and this conftest, with one planted test that passes:
+    the test run fails (exit 1) when the test wrote into the design's results under build/, naming
     the file, and passes when it wrote only to its own results folder and to build/'s products."""
     body, named = PLANTED[case]
     proj = tmp_path / "proj"

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # c-tests-keep-out: in this checkout, the unmet list taken before and after a test that plants a
 # failing agreement (tests/test_agree.py -k not_an_all_pass: VC 0.8 V made "not an all-pass") is
-# the same: the test writes its results to the test session's own folder, never into the results
+# the same: the test writes its results to the test run's own folder, never into the results
 # the list reads. $1: the case's folder (its README states the commands and the answer).
 set -uo pipefail
 source .ci/lib.sh
@@ -63,7 +63,7 @@ if ! diff -u "$out/unmet_before.txt" "$out/unmet_after.txt" > "$out/unmet_diff.t
   ok=1
 fi
 if [ $prc -ne 0 ]; then
-  cat "$out/pytest.txt"; echo "case: the test session failed (exit $prc)"; ok=1
+  cat "$out/pytest.txt"; echo "case: the test run failed (exit $prc)"; ok=1
 fi
 [ $ok -eq 0 ] && echo "case: the same list before and after the test ($(( $(date +%s) - t0 )) s)"
 exit $ok

@@ -32,10 +32,10 @@ removes all of `build/`.
 Results (check reports, agreement, Monte Carlo, planted faults, the DRC and LVS verdicts, the
 unmet list, fit, oscillator and sizing reports) go to one results folder, `build/` unless the
 environment variable `NAPTO_RESULTS` names another, and `napto unmet` reads that folder. The
-tests write their results to a folder of their own (a temporary folder the test session names in
+tests write their results to a folder of their own (a temporary folder the test run names in
 `NAPTO_RESULTS`, which the commands they start inherit), so a figure a test plants is never read
 as the design's; they read the products under `build/` (the drawn layout, its extraction, the
-trimmed models, the compiled Verilog-A) where they are. A test session that changes, adds or
+trimmed models, the compiled Verilog-A) where they are. A test run that changes, adds or
 removes a results file under `build/` (or a committed report in `docs/reports/`) fails, naming the
 files.
 
