@@ -15,7 +15,7 @@ A fault is caught on a spec row only by a **flip** (the row passes on the good d
 | ports_in_vc_swapped | netlist | IN and VC swapped on the schematic's `.subckt apf` line, the layout unchanged: every instance (benches, the oscillator, the Verilog-A view connect by position) would drive VC with the signal and IN with the control voltage. netgen matches pins by name and calls the netlists equivalent; the LVS step compares the order of the ports with the layout's | lvs | caught | LVS: pins | LVS: pins (pin order differs: layout VDD VSS IN VC OUT, schematic VDD VSS VC IN OUT) |
 | r2_unit_open | netlist | one R2 unit open (XR2_2's end moved from r2n1 to a node of its own): X no longer reaches OUT, the section is a low-pass from IN through R1, not an all-pass | fp_high | caught | no figure: the faulty circuit has no fp_high figure (the good design's is 24.28 MHz) | fp_high: no figure: VC 0.45: not an all-pass: the gain moves 20.8 dB from its DC value below 3 times the -90 degree frequency (147.8 MHz; window 6 dB) (and 9 more VC) (good 24.28 MHz, limit >= 20 MHz) |
 | r1_segment_shorted_layout | layout | one R1 unit shorted by a met1 strap across its two ends, in the layout (m 24/4 -> 23/4) | lvs, gain_flatness | caught | LVS: mismatch; margin: worse by 0.944 dB > worse_by 0.5 > spread 0.24 dB | LVS: mismatch (Circuit 1 contains 9 devices, Circuit 2 contains 7 devices. *** MISMATCH ***; Circuit 1 contains 8 nets, Circuit 2 contains 7 nets. *** MISMATCH ***); extracted: gain_flatness = 4.09 dB (good 3.146, limit <= 0.5 dB) |
-| vcr_gate_open_layout | layout | the via from the VC drop to the VCR's gate left out (gate floating) | lvs, fp_high | caught | LVS: mismatch; no figure: the faulty circuit has no fp_high figure (the good design's is 21.72 MHz) | LVS: mismatch (VC \|(no matching pin)); extracted: fp_high: no figure: VC 0.5: not an all-pass: the phase turns back up at 0.001122 MHz (-11 deg) before reaching -90 deg (and 8 more VC) (good 21.72 MHz, limit >= 20 MHz) |
+| vcr_gate_open_layout | layout | the via from the VC drop to the VCR's gate left out (gate floating) | lvs, fp_high | caught | LVS: mismatch; no figure: the faulty circuit has no fp_high figure (the good design's is 21.72 MHz) | LVS: mismatch (VC \|(no matching pin)); extracted: fp_high: no figure: VC 0.45: not an all-pass: the phase turns back up at 0.001122 MHz (-11 deg) before reaching -90 deg (and 9 more VC) (good 21.72 MHz, limit >= 20 MHz) |
 | mim_spacing_cut_layout | layout | a met3 routing stub of the resistor side brought 0.15 um from the MiM's bottom plate | drc:(?i)met3\|m3\.\|capm | caught | DRC rules: capm.11, capm.2b_a, m3.3cd, met3.2, met3.3d | DRC: Metal3 > 3um spacing to unrelated m3 < 0.4um (met3.3d) (1), Metal3 spacing < 0.3um (met3.2) (7), MiM cap spacing to unrelated metal3 < 1.34um (capm.11) (6), capm.11 (1), capm.2b_a (1), m3.3cd (1) |
 | m2_source_drop_open_layout | layout | M2's source trunk not dropped to the VSS track (sources reach VSS only through the substrate ties) | gain_flatness | caught | LVS clean, as stated; no figure: the faulty circuit has no gain_flatness figure (the good design's is 3.146 dB) | LVS clean, as stated: the substrate joins the nets, only the extracted netlist sees the fault; extracted: gain_flatness: no figure: VC 0.45: not an all-pass: the gain moves 7.91 dB from its DC value below 3 times the -90 degree frequency (0.2542 MHz; window 6 dB) (and 9 more VC) (good 3.146 dB, limit <= 0.5 dB) |
 | deep_nwell_left_out_layout | layout | M1 drawn without its deep n-well (its bulk falls to the substrate, VSS); X, M1's source and p-well, then joins VSS through the substrate ties, so the extraction has no net X to bench: LVS is the check, and it sees the merged nets as a mismatch | lvs | caught | LVS: mismatch | LVS: mismatch (Circuit 1 contains 6 nets, Circuit 2 contains 7 nets. *** MISMATCH ***; Number of nets: 6 **Mismatch** \|Number of nets: 7 **Mismatch**) |
