@@ -12,6 +12,7 @@ from conftest import needs_ngspice
 from napto.blocks import apf
 from napto.conditions import parse
 from napto.engine import Pool
+from napto.files import results_folder
 from napto.pdk import REPO
 
 
@@ -31,15 +32,15 @@ def test_same_seed_same_design_any_jobs():
     b = size("--trials", "10", "--seed", "7", "--jobs", "3")
     assert a.returncode == 0 and b.returncode == 0, a.stderr + b.stderr
     assert best_block(a.stdout) == best_block(b.stdout)
-    assert (REPO / "build" / "size" / "apf_params.spice").is_file()
-    assert (REPO / "build" / "size" / "history.png").stat().st_size > 1000
+    assert (results_folder() / "size" / "apf_params.spice").is_file()
+    assert (results_folder() / "size" / "history.png").stat().st_size > 1000
 
 
 @needs_ngspice
 def test_moo_runs_and_writes_pareto():
     p = size("--trials", "12", "--seed", "1", "--moo", "--jobs", "2")
     assert p.returncode == 0, p.stderr
-    assert (REPO / "build" / "size" / "pareto.png").is_file()
+    assert (results_folder() / "size" / "pareto.png").is_file()
 
 
 @needs_ngspice
@@ -127,7 +128,7 @@ def test_spec_with_missing_row(tmp_path):
     end = text.index("  - id: phase_fp")
     bad = tmp_path / "spec.yaml"
     bad.write_text(text[:start] + text[end:])
-    out = REPO / "build" / "size" / "apf_params.spice"
+    out = results_folder() / "size" / "apf_params.spice"
     before = out.stat().st_mtime if out.exists() else None
     p = size("--trials", "4", "--spec", str(bad))
     assert p.returncode == 2 and "lacks row(s) gain_flatness" in p.stderr
