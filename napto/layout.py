@@ -9,7 +9,11 @@ A step whose tool did not run fails: each step removes its old products (report,
 JSON, extracted netlist) before its tool runs, checks the tool's exit status, and reads only
 a report this run wrote, whole, with its final line (netgen's final result, Magic's end
 marker, KLayout's whole report database, the GDS stream's end record); anything less is a
-one-line error saying the step did not run, and no verdict is written. The DRC, LVS and LEF
+one-line error saying the step did not run, and no verdict is written. A check that checked
+nothing did not run either: a Magic step that could not read a cell it loads (Magic then makes
+an empty one and carries on), a Magic DRC of a cell other than the drawn layout (its bounding
+box), a KLayout DRC whose report lacks a rule of any of the deck's groups (FEOL, BEOL, off-grid:
+a report with no rule category checked nothing). The DRC, LVS and LEF
 verdicts of the block's own layout are results, not products: they go to the results folder
 (verdict_folder), where `napto unmet` reads them.
 """
@@ -104,14 +108,18 @@ def _run(step: str, exe: str, args: list, work: Path, log: str, env: dict | None
     return out
 
 
-def _magic(step: str, script: Path, work: Path, env: dict, marker: str, log: str) -> str:
+def _magic(step: str, script: Path, work: Path, env: dict, marker: str, log: str, draws: bool = False) -> str:
     """Magic in batch on *script*; the script ends by printing *marker* at the start of a line.
     Magic exits 0 even when its script stops on an error, so the marker is the evidence that
-    the script ran to its end."""
+    the script ran to its end. A script that works on the drawn layout (all but the one that
+    *draws* it, which starts from a new cell) must have read every cell it loaded."""
     rc = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     out = _run(step, "magic", ["-dnull", "-noconsole", "-rcfile", str(rc), str(script)], work, log, env)
     if not re.search(rf"^{re.escape(marker)}\b", out, re.M):
         raise did_not_run(step, f"magic stopped before the end of {script.name} ({work / log}): {_last_line(out)}")
+    unread = re.search(r"^Cell (\S+) couldn't be read", out, re.M)
+    if unread and not draws:   # Magic then makes a new, empty cell of that name and runs the script on it
+        raise did_not_run(step, f"magic could not read the cell {unread.group(1)} ({work / log})")
     return out
 
 
@@ -149,7 +157,7 @@ def gds(work: Path | None = None, fault_tcl: Path | None = None, params: Path = 
     _clear(work, "*.mag", "apf.gds", "layout.json", "gds.log", "apf.png")
     env = {"APF_PARAMS": str(params), "APF_NETLIST": str(netlist), "APF_OUT": "apf",
            "APF_FAULT": str(fault_tcl or ""), "APF_PORTS": " ".join(PORTS)}
-    out = _magic("GDS", SRC / "apf.tcl", work, env, "APF_LAYOUT_OK", "gds.log")
+    out = _magic("GDS", SRC / "apf.tcl", work, env, "APF_LAYOUT_OK", "gds.log", draws=True)
     bb = re.search(r"^APF_BBOX (\S+) (\S+) (\S+) (\S+)$", out, re.M)
     pw = re.search(r"^APF_PWELL (\S+) (\S+)$", out, re.M)
     if not bb or not pw:
@@ -205,22 +213,50 @@ def render(work: Path | None = None, png: Path | None = None, width: int = 900) 
 def drc(work: Path | None = None) -> dict:
     """Magic drc(full) and the KLayout deck (FEOL, BEOL, off-grid): counts per rule."""
     work = work or workdir()
-    layout_info(work)
+    info = layout_info(work)
     rep = work / "drc_klayout.lyrdb"
     _clear_verdict(work, "drc.json")
     _clear(work, "drc_magic.log", rep.name, "drc_klayout.log")
     out = _magic("DRC (Magic)", SRC / "drc.tcl", work, {}, "DRC_TOTAL", "drc_magic.log")
     magic = magic_counts(out)
-    deck = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    magic_cell(out, info["bbox_um"])
+    deck = klayout_deck()
     _run("DRC (KLayout)", "klayout",
          ["-b", "-r", str(deck), "-rd", f"input={work / 'apf.gds'}", "-rd", "top_cell=apf",
           "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
           "-rd", f"thr={cores()}"], work, "drc_klayout.log")   # threads: this run's core budget
     if not rep.is_file():
         raise did_not_run("DRC (KLayout)", f"klayout wrote no report {rep} ({work / 'drc_klayout.log'})")
-    res = judge_drc(magic, klayout_counts(rep, top="apf"))
+    res = judge_drc(magic, klayout_counts(rep, top="apf", deck=deck))
     _write_verdict(verdict_folder(work) / "drc.json", res)
     return res
+
+
+def klayout_deck() -> Path:
+    """The kit's KLayout DRC deck."""
+    return pdk_root() / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+
+
+BBOX_TOLERANCE_UM = 0.005    # one Magic internal unit of the sky130A tech (0.005 um)
+
+
+def magic_cell(out: str, bbox_um: list):
+    """The cell the Magic DRC script checked (its "DRC_CELL x1 y1 x2 y2" line, um) must be the
+    drawn layout: the bounding box the GDS step reported, to one internal unit. Else Magic
+    checked another cell (an empty one made where the layout could not be read) and the DRC
+    did not run."""
+    got = re.findall(r"^DRC_CELL (\S+) (\S+) (\S+) (\S+)\s*$", out, re.M)
+    if len(got) != 1:
+        raise did_not_run("DRC (Magic)", "its output names no cell it checked (no DRC_CELL line)")
+    try:
+        box = [float(v) for v in got[0]]
+    except ValueError:
+        raise did_not_run("DRC (Magic)", f"the bounding box it printed is not a number ({' '.join(got[0])})")
+    if any(abs(a - b) > BBOX_TOLERANCE_UM + 1e-9 for a, b in zip(box, bbox_um)):   # 1e-9: decimal rounding
+        size = f"{box[2] - box[0]:.3f} x {box[3] - box[1]:.3f} um"
+        want = f"{bbox_um[2] - bbox_um[0]:.3f} x {bbox_um[3] - bbox_um[1]:.3f} um"
+        raise did_not_run("DRC (Magic)", f"the cell it checked ({size} at {box[0]:g}, {box[1]:g}) is not "
+                          f"the drawn layout ({want} at {bbox_um[0]:g}, {bbox_um[1]:g})")
 
 
 def magic_counts(out: str) -> dict:
@@ -238,10 +274,63 @@ def magic_counts(out: str) -> dict:
     return magic
 
 
-def klayout_counts(lyrdb_path: Path, top: str | None = None) -> dict:
+# the deck's rule groups, as its switches name them, and as the README names them
+RULE_GROUPS = {"FEOL": "FEOL", "BEOL": "BEOL", "OFFGRID": "off-grid"}
+_OPENS = re.compile(r"^(if|unless|case|while|until|def|class|module|begin)\b|\bdo\s*(\|[^|]*\|)?$")
+
+
+def _ruby_code(line: str) -> str:
+    """A line of the deck without its comment (a '#' outside quotes) and outer blanks."""
+    out, quote = [], None
+    for ch in line:
+        if quote:
+            quote = None if ch == quote else quote
+        elif ch in "\"'":
+            quote = ch
+        elif ch == "#":
+            break
+        out.append(ch)
+    return "".join(out).strip()
+
+
+def deck_rule_groups(deck: Path) -> dict:
+    """{group: {rule categories}} that the KLayout deck writes whenever that group runs: the
+    `.output("name", ...)` calls directly inside its `if FEOL` / `if BEOL` / `if OFFGRID` blocks
+    (not those under a further condition, which need not run). A deck whose blocks do not
+    balance, or that has no rule in a group, cannot say what a whole run checks: the DRC did not run."""
+    try:
+        text = deck.read_text()
+    except OSError as e:
+        raise did_not_run("DRC (KLayout)", f"its deck {deck} cannot be read ({e.strerror})")
+    stack, groups = [], {g: set() for g in RULE_GROUPS.values()}
+    for ln in text.splitlines():
+        code = _ruby_code(ln)
+        if not code:
+            continue
+        if code == "end" or code.startswith("end "):
+            if not stack:
+                raise did_not_run("DRC (KLayout)", f"the blocks of its deck {deck.name} do not balance")
+            stack.pop()
+        elif _OPENS.search(code):
+            m = re.match(r"^if\s+(\w+)$", code)
+            stack.append(RULE_GROUPS.get(m.group(1)) if m else None)
+        elif re.match(r"^(else|elsif)\b", code) and stack:
+            stack[-1] = None            # the other branch of a condition does not run with the group
+        elif len(stack) == 1 and stack[0]:
+            groups[stack[0]] |= set(re.findall(r"\.output\(\s*[\"']([^\"']+)[\"']", code))
+    empty = [g for g, rules in groups.items() if not rules]
+    if stack or empty:
+        raise did_not_run("DRC (KLayout)", f"its deck {deck.name} does not say which rules its groups run "
+                          f"({'unbalanced blocks' if stack else 'no rule in ' + ', '.join(empty)})")
+    return groups
+
+
+def klayout_counts(lyrdb_path: Path, top: str | None = None, deck: Path | None = None) -> dict:
     """Errors per rule (category) in a KLayout report database (.lyrdb): one per item. The
-    report must be whole (parsed to its closing tag) with its item list, and name *top* as its
-    top cell where given; else the DRC did not run."""
+    report must be whole (parsed to its closing tag) with its item list, name *top* as its top
+    cell where given, and list every rule category the deck (*deck*, else the kit's) writes in
+    each of its groups (FEOL, BEOL, off-grid: the deck lists each rule it ran, with or without
+    an error); else the DRC did not run."""
     try:
         root = ET.parse(lyrdb_path).getroot()
     except (OSError, ET.ParseError) as e:
@@ -251,6 +340,14 @@ def klayout_counts(lyrdb_path: Path, top: str | None = None) -> dict:
     if top is not None and (root.findtext("top-cell") or "").strip() != top:
         raise did_not_run("DRC (KLayout)", f"its report {lyrdb_path} is not of the cell {top} "
                           f"(top cell {(root.findtext('top-cell') or '').strip() or 'none'})")
+    ran = {(c.findtext("name") or "").strip().strip("'") for c in root.iter("category")} - {""}
+    if not ran:
+        raise did_not_run("DRC (KLayout)", f"its report {lyrdb_path} holds no rule category: the deck checked no rule")
+    lost = {g: sorted(rules - ran) for g, rules in deck_rule_groups(deck or klayout_deck()).items() if rules - ran}
+    if lost:
+        raise did_not_run("DRC (KLayout)", f"the deck did not run all its rules (report {lyrdb_path.name}): "
+                          + "; ".join(f"{g}: {len(r)} rule(s) absent, e.g. {', '.join(r[:3])}"
+                                      for g, r in lost.items()))
     return dict(Counter((i.findtext("category") or "?").strip("'") for i in root.iter("item")))
 
 

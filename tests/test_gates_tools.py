@@ -11,6 +11,7 @@ KLayout, Magic is a stand-in that ran (it hands over a real extraction made once
 import json
 import os
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -65,10 +66,12 @@ def extracted(drawn_layout, tmp_path_factory):
 
 
 def magic_that_ran(tmp_path, monkeypatch, extracted):
-    """A Magic stand-in that ran: the extraction copied from a real one, a clean DRC listing."""
+    """A Magic stand-in that ran: the extraction copied from a real one, a clean DRC listing of
+    the drawn cell (its bounding box as the GDS step reported it)."""
+    box = " ".join(f"{v:.3f}" for v in json.loads((extracted.parent / "layout.json").read_text())["bbox_um"])
     stand_in(tmp_path, monkeypatch, "magic",
              f'eval s=\\${{$#}}\ncase "$(basename "$s")" in\n'
-             f'  drc.tcl) echo "DRC_TOTAL 0";;\n'
+             f'  drc.tcl) printf "DRC_CELL {box}\\nDRC_TOTAL 0\\n";;\n'
              f'  extract.tcl) cp "{extracted}" apf.lvs.spice; echo APF_EXTRACT_OK;;\n'
              f'  *) exit 3;;\nesac\nexit 0\n')
 
@@ -247,3 +250,194 @@ def test_a_picture_klayout_did_not_draw_fails(layout_work, tmp_path, monkeypatch
     stand_in(tmp_path, monkeypatch, "klayout", KLAYOUT[kind])
     did_not_run("GDS picture", layout.render, layout_work, tmp_path / "pic.png")
     assert [p.name for p in tmp_path.iterdir() if "pic" in p.name] == []
+
+
+# ---------------------------------------------------------------------- a check that checked nothing
+# A deck that ran no rule reports no error: zero from it is no pass. The KLayout report must list
+# every rule category its deck writes in each group it was asked for (FEOL, BEOL, off-grid; the
+# deck lists a rule it ran whether or not it found an error), and the cell Magic checked must be
+# the drawn layout (Magic makes an empty cell where it cannot read one, and checks that).
+
+def _without(tmp_path, names, source="drc_clean.lyrdb") -> Path:
+    """The real clean report of the kit's deck with the rule categories *names* taken out."""
+    import xml.etree.ElementTree as ET
+    tree = ET.parse(CASES / source)
+    cats = tree.getroot().find("categories")
+    for c in list(cats):
+        if (c.findtext("name") or "").strip("'") in names:
+            cats.remove(c)
+    p = tmp_path / f"r{len(list(tmp_path.glob('r*.lyrdb')))}.lyrdb"
+    tree.write(p, encoding="utf-8", xml_declaration=True)
+    return p
+
+
+def _ran(path) -> set:
+    import xml.etree.ElementTree as ET
+    return {(c.findtext("name") or "").strip("'") for c in ET.parse(path).getroot().find("categories")}
+
+
+def test_the_kit_deck_has_three_rule_groups_and_a_whole_report_lists_them_all():
+    groups = layout.deck_rule_groups(layout.klayout_deck())
+    assert set(groups) == {"FEOL", "BEOL", "off-grid"}
+    ran = _ran(CASES / "drc_clean.lyrdb")
+    for g, rules in groups.items():
+        assert len(rules) >= 20, g                 # a group of the kit's deck checks tens of rules
+        assert rules <= ran, (g, sorted(rules - ran)[:5])
+    assert any(r.endswith("_OFFGRID") for r in groups["off-grid"]) and "m1.1" in groups["BEOL"] \
+        and "poly.1a" in groups["FEOL"]
+
+
+def test_a_report_with_no_rule_category_did_not_run(tmp_path):
+    p = _without(tmp_path, _ran(CASES / "drc_clean.lyrdb"))
+    msg = did_not_run(r"DRC \(KLayout\)", layout.klayout_counts, p, "TOP")
+    assert "no rule category" in msg
+
+
+@pytest.mark.parametrize("group", ["FEOL", "BEOL", "off-grid"])
+def test_a_report_without_one_rule_group_did_not_run(tmp_path, group):
+    """Each group alone left out (the others whole) fails, naming that group."""
+    groups = layout.deck_rule_groups(layout.klayout_deck())
+    msg = did_not_run(r"DRC \(KLayout\)", layout.klayout_counts, _without(tmp_path, groups[group]), "TOP")
+    assert f"{group}: {len(groups[group])} rule(s) absent" in msg
+    assert all(f"{g}:" not in msg for g in groups if g != group)
+
+
+@pytest.mark.parametrize("group", ["FEOL", "BEOL", "off-grid"])
+def test_a_report_one_rule_short_did_not_run_and_a_whole_one_counts(tmp_path, group):
+    """The count of a group's rules: all of them (just inside) counts; one fewer (just past) fails,
+    for the first and the last rule of each group."""
+    rules = sorted(layout.deck_rule_groups(layout.klayout_deck())[group])
+    assert layout.klayout_counts(CASES / "drc_one_error.lyrdb", "TOP") == {"m1.1": 1}
+    for gone in (rules[0], rules[-1]):
+        msg = did_not_run(r"DRC \(KLayout\)", layout.klayout_counts,
+                          _without(tmp_path, {gone}, "drc_one_error.lyrdb"), "TOP")
+        assert f"{group}: 1 rule(s) absent, e.g. {gone}" in msg
+
+
+DECK = """\
+# a small deck of the kit's shape (a test input): groups switched by FEOL / BEOL / OFFGRID
+if $feol == "1"
+  FEOL = true # do not change
+end
+poly.width(0.15).output("poly.1a", "width")
+if FEOL
+  log("FEOL section")
+  diff.width(0.15).output("difftap.1", "width")
+  if SEAL
+    diff.width(0.5).output("seal.1", "seal only")
+  end
+  [1, 2].each do |i|
+    diff.output("loop.#{i}", "in a loop")
+  end
+end #FEOL
+if BEOL
+  if backend_flow = AL
+    m5.width(1).output("m5.1", "aluminium")
+  else
+    m5.width(2).output("m5.1cu", "copper")
+  end
+  m1.width(0.14).output('m1.1', "width # not a comment")
+end #BEOL
+if OFFGRID
+  m1.ongrid(0.005).output("m1_OFFGRID", "grid")
+end
+"""
+
+
+def test_the_rules_a_group_always_runs_are_read_from_the_deck(tmp_path):
+    """Directly inside a group's block: required; under a further condition, its other branch, or
+    outside every group: not; a '#' in a string is no comment."""
+    deck = tmp_path / "small.drc"
+    deck.write_text(DECK)
+    assert layout.deck_rule_groups(deck) == {"FEOL": {"difftap.1"}, "BEOL": {"m1.1"}, "off-grid": {"m1_OFFGRID"}}
+
+
+@pytest.mark.parametrize("edit,why", [
+    (("end #BEOL\n", ""), "unbalanced"),                                     # a block left open
+    (("end\npoly.width", "end\nend\npoly.width"), "do not balance"),         # one end too many
+    (('  m1.ongrid(0.005).output("m1_OFFGRID", "grid")\n', ""), "no rule in off-grid"),
+])
+def test_a_deck_whose_groups_cannot_be_read_did_not_run(tmp_path, edit, why):
+    deck = tmp_path / "small.drc"
+    assert DECK.count(edit[0]) == 1
+    deck.write_text(DECK.replace(*edit))
+    assert why in did_not_run(r"DRC \(KLayout\)", layout.deck_rule_groups, deck)
+
+
+BOX = [-10.315, -53.26, 69.375, 28.57]
+
+
+def test_the_cell_magic_checked_must_be_the_drawn_layout():
+    """Each coordinate alone: one internal unit (0.005 um) off either way is the same cell (just
+    inside); two units off either way is another cell (just past). An empty cell, no line, or a
+    line twice is a DRC that did not run."""
+    line = lambda b: "DRC_CELL " + " ".join(f"{v:.3f}" for v in b) + "\nDRC_TOTAL 0\n"
+    layout.magic_cell(line(BOX), BOX)
+    for i in range(4):
+        for d in (-0.005, 0.005):
+            layout.magic_cell(line([v + (d if j == i else 0) for j, v in enumerate(BOX)]), BOX)
+        for d in (-0.010, 0.010):
+            msg = did_not_run(r"DRC \(Magic\)", layout.magic_cell,
+                              line([v + (d if j == i else 0) for j, v in enumerate(BOX)]), BOX)
+            assert "is not the drawn layout (79.690 x 81.830 um" in msg
+    assert "0.005 x 0.005 um" in did_not_run(r"DRC \(Magic\)", layout.magic_cell, line([0, 0, 0.005, 0.005]), BOX)
+    did_not_run(r"DRC \(Magic\)", layout.magic_cell, "DRC_TOTAL 0\n", BOX)
+    did_not_run(r"DRC \(Magic\)", layout.magic_cell, line(BOX) + line(BOX), BOX)
+
+
+# the real KLayout, called without some of the deck's switches (a wrapper that drops each with its -rd)
+def _klayout_dropping(tmp_path, monkeypatch, switches):
+    real = shutil.which("klayout")
+    pattern = "|".join(f"{s}=1" for s in switches)
+    stand_in(tmp_path, monkeypatch, "klayout",
+             'n=$#; i=0; rd=""\nwhile [ $i -lt $n ]; do a=$1; shift; i=$((i+1))\n'
+             f'  case "$a" in\n    {pattern}) rd="";;\n'
+             '    -rd) [ -n "$rd" ] && set -- "$@" "$rd"; rd=-rd;;\n'
+             '    *) [ -n "$rd" ] && set -- "$@" "$rd"; rd=""; set -- "$@" "$a";;\n  esac\ndone\n'
+             f'exec "{real}" "$@"\n')
+
+
+@pytest.mark.parametrize("switches,words", [
+    (("feol", "beol", "offgrid"), "holds no rule category"),
+    (("beol",), "BEOL: "),
+    (("offgrid",), "off-grid: "),
+    (("feol",), "FEOL: "),
+])
+def test_drc_whose_klayout_deck_ran_no_rule_or_left_a_group_out_fails(layout_work, tmp_path, monkeypatch,
+                                                                     switches, words):
+    """The kit's deck on the drawn layout, run by the real KLayout without its group switches:
+    a report with no category, or without one group, is a DRC that did not run."""
+    _klayout_dropping(tmp_path, monkeypatch, switches)
+    stale = leave_stale(layout_work, "drc")
+    msg = did_not_run(r"DRC \(KLayout\)", layout.drc, layout_work)
+    assert words in msg and stale_left(layout_work, stale) == []
+
+
+def test_drc_of_a_layout_magic_could_not_read_fails(layout_work, tmp_path, monkeypatch, capsys):
+    """The drawn layout's apf.mag removed (the GDS kept): the real Magic makes an empty cell and
+    checks it; the step fails with one line, exit 2, and the unmet list says DRC was not run."""
+    from napto import cli, unmet
+    (layout_work / "apf.mag").unlink()
+    stale = leave_stale(layout_work, "drc")
+    assert "could not read the cell apf" in did_not_run(r"DRC \(Magic\)", layout.drc, layout_work)
+    assert stale_left(layout_work, stale) == []
+    monkeypatch.setattr(layout, "workdir", lambda name="apf": layout_work)
+    assert cli.main(["layout", "drc"]) == 2
+    err = capsys.readouterr().err.strip()
+    assert err.startswith("napto: error: DRC (Magic) did not run:") and "\n" not in err
+    entries = [e for e in unmet.layout_entries(tmp_path / "build") if e.row == "DRC"]
+    assert [e.missing.split(":")[0] for e in entries] == ["not run"]
+
+
+def test_drc_of_another_cell_fails_even_when_magic_says_nothing_of_it(layout_work, tmp_path, monkeypatch):
+    """A Magic that read some cell without a word (no "couldn't be read"), but not the drawn one."""
+    stand_in(tmp_path, monkeypatch, "magic", 'printf "DRC_CELL 0.000 0.000 0.005 0.005\\nDRC_TOTAL 0\\n"\n')
+    assert "is not the drawn layout" in did_not_run(r"DRC \(Magic\)", layout.drc, layout_work)
+
+
+def test_the_whole_drc_of_the_drawn_layout_is_clean(layout_work):
+    """Just inside: both real decks, all groups, the drawn cell: clean, and every rule listed."""
+    res = layout.drc(layout_work)
+    assert res["clean"] is True and res["magic_total"] == 0 and res["klayout_total"] == 0
+    ran = _ran(layout_work / "drc_klayout.lyrdb")
+    assert all(rules <= ran for rules in layout.deck_rule_groups(layout.klayout_deck()).values())

@@ -4,16 +4,16 @@ Draws two tiny GDS files with the KLayout Python module (sky130 met1 is layer 68
   one_error: a single met1 rectangle 0.10 x 2.00 um  -> one m1.1 (min. width 0.14 um) violation
   clean:     a single met1 rectangle 1.00 x 1.00 um  -> no violation
 runs the kit's KLayout deck on each (FEOL, BEOL and off-grid checks, as napto.layout.drc()
-does), and prunes each report: the categories with no item are dropped (the deck lists
-every rule it ran); the cells and the items (with their geometry) are kept as the deck wrote them.
+does) and keeps each report as the deck wrote it: every rule category it ran (with an item or
+without: a report that lacks a group's rules is a DRC that did not run), its cells and items.
 
     PDK_ROOT=/opt/pdk /opt/eda/bin/python tests/cases/drc_src/make_drc_cases.py
 """
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
-import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import klayout.db as db
@@ -33,21 +33,6 @@ def draw(gds: Path, box_um):
     layout.write(str(gds))
 
 
-def prune(lyrdb: Path, out: Path):
-    """Keep the categories that hold an item (and the items); drop the empty ones."""
-    tree = ET.parse(lyrdb)
-    root = tree.getroot()
-    used = {(i.findtext("category") or "").strip("'") for i in root.iter("item")}
-    cats = root.find("categories")
-    for c in list(cats):
-        if (c.findtext("name") or "").strip("'") not in used:
-            cats.remove(c)
-    ET.indent(tree, " ")
-    tree.write(out, encoding="utf-8", xml_declaration=True)
-    with open(out, "a") as f:
-        f.write("\n")
-
-
 def main():
     with tempfile.TemporaryDirectory() as tmp:
         for name, box in SHAPES.items():
@@ -57,7 +42,7 @@ def main():
             subprocess.run(["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", "top_cell=TOP",
                             "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"],
                            check=True, capture_output=True)
-            prune(rep, CASES / f"{name}.lyrdb")
+            shutil.copyfile(rep, CASES / f"{name}.lyrdb")
             print(name, (CASES / f"{name}.lyrdb").stat().st_size, "bytes")
 
 
