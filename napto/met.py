@@ -16,13 +16,15 @@ grid and cycles), so one is never read for the other.
 
 The gate: every cell of the ledger must be met now, in every results file that judges it (this
 run's check with short and with full benches, say), and judged by at least one: a cell missed now
-or not run now (a results file, a condition, a row or a VC absent) is lost. A file made on
-another design ("stale" in the unmet list) still answers for its cells: the committed full
-reports are regenerated at a landing, and a regenerated report that misses a cell of the ledger
-fails the gate then.
+or not run now (a results file, a condition, a row or a VC absent) is lost. A results file made on
+another design (its design key is not today's: "stale" in the unmet list) judges nothing: its
+figures are of a design that is not the one under test, so a cell that only such a file holds
+is lost too, as not judged. A change of the design (netlist, sizes, benches, the code that
+measures: napto/keys.py) therefore fails the gate until the committed full reports are made
+again on it (`make check-full`), and then every cell is judged on the new figures.
 
 The ledger only grows by `napto unmet --add-met` (`make ledger`), which adds every cell met now
-(this run's cells only from results made on today's design) and never removes one; a cell leaves
+(only from results made on today's design) and never removes one; a cell leaves
 it only by an edit of the file, which the diff shows. A test holds that the ledger is not behind
 the committed full reports.
 """
@@ -42,9 +44,10 @@ HEADER = """\
 # What {block} met at the last landing: view -> row -> source -> the conditions where it was met.
 # ci: this run's results (CI: short benches at the spec's CI corners, the Monte Carlo at the
 # spec's corner, the agreement at tt); full: the committed full corner set's reports
-# (docs/reports/*_full.json). A cell here that is missed now, or not run now, fails CI
-# (`napto unmet --gate`). Cells are added by `make ledger` (napto unmet --add-met), which never
-# removes one; a cell leaves only by an edit of this file.
+# (docs/reports/*_full.json). A cell here that is missed now, not run now, or held only by a
+# report made on another design, fails CI (`napto unmet --gate`). Cells are added by
+# `make ledger` (napto unmet --add-met), which never removes one; a cell leaves only by an edit
+# of this file.
 """
 
 
@@ -88,23 +91,28 @@ def held_keys(ledgers: dict) -> list:
 
 
 def lost(cells: list, ledgers: dict) -> list:
-    """[(key, [cells])] of every ledger cell missed now (the cells that miss it) or not run now
-    (no cell), in the ledgers' order."""
+    """[(key, [cells])] of every ledger cell missed now (the cells of today's design that miss
+    it), not judged now (only cells of results made on another design: those cells, each with
+    its file in .stale) or not run now (no cell), in the ledgers' order."""
     by = {}
     for c in cells:
         by.setdefault(c.key, []).append(c)
     out = []
     for key in held_keys(ledgers):
         got = by.get(key, [])
-        if not got or not all(c.ok for c in got):
-            out.append((key, [c for c in got if not c.ok]))
+        now = [c for c in got if not c.stale]
+        if not now:
+            out.append((key, got))
+        elif not all(c.ok for c in now):
+            out.append((key, [c for c in now if not c.ok]))
     return out
 
 
 def render(lost_cells: list, ledgers: dict, folder: Path | None = None, cells: list = ()) -> str:
     """The section "met at the last landing, missed now": one line per row (block, view, row:
-    limit: each condition lost with its figure, or "not run"), or one line saying none is.
-    *cells*: this run's judged cells, which give the limit of a row lost only as not run."""
+    limit: each condition lost with its figure, or "not run", then the conditions held only by
+    results of another design, with the file), or one line saying none is. *cells*: this run's
+    judged cells, which give the limit of a row lost only as not run."""
     limits = {(c.block, c.row): c.limit for c in cells}   # a row's limit is the same in every view
     n = len(held_keys(ledgers))
     where = ", ".join(rel(path_of(b, folder)) for b in ledgers)
@@ -112,17 +120,24 @@ def render(lost_cells: list, ledgers: dict, folder: Path | None = None, cells: l
         return f"met at the last landing, missed now: none ({n} cell(s) of the ledger held: {where})"
     rows = {}
     for (b, v, r, s, cond), bad in lost_cells:
-        line = rows.setdefault((b, v, r), {"limit": limits.get((b, r), ""), "where": []})
+        line = rows.setdefault((b, v, r), {"limit": limits.get((b, r), ""), "where": [], "other": {}})
         if bad:
             line["limit"] = line["limit"] or bad[0].limit
+        if bad and all(c.stale for c in bad):
+            for f in dict.fromkeys(c.stale for c in bad):
+                line["other"].setdefault(f, []).append(f"{cond}{'' if s == 'ci' else ' [full]'}")
+        elif bad:
             line["where"] += [f"{c.label} {c.fig}" for c in bad]
         else:
             line["where"].append(f"{cond}{'' if s == 'ci' else ' [full]'} not run")
     L = [f"met at the last landing, missed now: {len(lost_cells)} cell(s) of {len(rows)} row(s), "
          f"of {n} in the ledger ({where})",
-         "  (block, view, row: limit: each condition lost, with its figure now; [full]: the committed full reports)"]
+         "  (block, view, row: limit: each condition lost, with its figure now; [full]: the committed full reports;"
+         " not judged: held only by results made on another design)"]
     for (b, v, r), line in rows.items():
-        L.append(f"  {b:4s} {v:12s} {r:16s} {line['limit'] or '-'}: {', '.join(line['where'])}")
+        where = [", ".join(line["where"])] if line["where"] else []
+        where += [f"not judged, {f} made on another design: {', '.join(conds)}" for f, conds in line["other"].items()]
+        L.append(f"  {b:4s} {v:12s} {r:16s} {line['limit'] or '-'}: {'; '.join(where)}")
     return "\n".join(L)
 
 
@@ -137,7 +152,7 @@ def add(cells: list, blocks: list, folder: Path | None = None) -> list:
     one. Returns the keys added, and writes each ledger that grew."""
     met, missed, order = [], set(), {}
     for c in cells:
-        if c.source == "ci" and c.stale:
+        if c.stale:         # a figure of another design is no evidence of this one
             continue
         if c.ok:
             met.append(c.key)

@@ -75,8 +75,9 @@ CI, FULL = "ci", "full"
 class Cell:
     """One judged figure: *row* (a spec row, an agreement quantity, a Monte-Carlo row) of
     *block*'s *view* at the condition *cond* from *source* (CI or FULL); *label* is the condition
-    as the list prints it, *fig* the figure, *ok* whether it is met, *stale* whether the results
-    file was made on another design."""
+    as the list prints it, *fig* the figure, *ok* whether it is met, *stale* the results file
+    when it was made on another design ("" when on today's): such a cell judges nothing (the
+    gate counts it as not judged)."""
     block: str
     view: str
     row: str
@@ -86,7 +87,7 @@ class Cell:
     fig: str
     ok: bool
     limit: str = ""
-    stale: bool = False
+    stale: str = ""
 
     @property
     def key(self) -> tuple:
@@ -304,7 +305,8 @@ def spec_entries(block: str, build: Path, reports: Path, cells: list | None = No
             for path, data in found:
                 old = stale(block, view, what, path, data, block)
                 entries += old
-                entries += judge_report(block, view, what, spec, mod, path, data, want, per, cells, bool(old))
+                entries += judge_report(block, view, what, spec, mod, path, data, want, per, cells,
+                                        rel(path) if old else "")
         for srow in spec["rows"]:
             bad = per[srow["id"]]
             if bad:
@@ -319,7 +321,7 @@ def row_entry(block, view, srow, fails, worst, att, limit_note="") -> Entry:
                  fails, worst, attempts_text(att, srow["id"]))
 
 
-def judge_report(block, view, what, spec, mod, path, data, want, per, cells=None, is_stale=False) -> list:
+def judge_report(block, view, what, spec, mod, path, data, want, per, cells=None, is_stale="") -> list:
     """Judge one check report against the spec: its conditions, rows and VCs. Adds failures to
     *per* ({row id: [(condition, figure)]}) and every judged cell to *cells*; returns entries for
     what the report lacks."""
@@ -401,7 +403,7 @@ def mc_entries(build: Path, cells: list | None = None) -> list:
     out = stale("apf", "sch mc", "Monte Carlo", path, data, "mc")
     got = {k: data.get(k) for k in ("runs", "seed", "corner")}
     spec_run = got == {k: want[k] for k in ("runs", "seed", "corner")}
-    is_stale = bool(out)
+    is_stale = rel(path) if out else ""
     label = lambda n: f"{data.get('corner')} x{n} (seed {data.get('seed')})"  # noqa: E731
 
     def cell(srow, fig, ok, n):
@@ -484,7 +486,7 @@ def agree_entries(build: Path, reports: Path, names=("apf", "osc"), cells: list 
                     continue
                 old = stale(block, where, f"agreement ({what})", path, data, "agree")
                 out += old
-                found.append((path, what, data, bool(old)))
+                found.append((path, what, data, rel(path) if old else ""))
             quantities = ["osc_freq_error"] if name == "osc" else \
                 [q for q in lim["limits"] if q != "osc_freq_error"]
             for q in quantities:
@@ -688,11 +690,11 @@ def run_unmet(blocks: str | None = None, build: Path | None = None, gate: bool =
         judged(build, reports, sel, cells)
     if add_met:
         added = met.add(cells, sel, ledgers)
-        skipped = {c.key for c in cells if c.source == CI and c.stale}
+        skipped = {c.key for c in cells if c.stale}
         for b, v, r, src, cond in added:
             print(f"added to {rel(met.path_of(b, ledgers))}: {v} / {r} / {src}: {cond}")
         print(f"ledger: {len(added)} cell(s) added, none removed"
-              + (f"; {len(skipped)} cell(s) of this run not added: made on another design (rerun them)"
+              + (f"; {len(skipped)} cell(s) not added: their results were made on another design (rerun them)"
                  if skipped else ""))
         return 0
     if gate:

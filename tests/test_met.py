@@ -158,6 +158,79 @@ def test_a_cell_whose_result_is_absent_is_lost(world):
     assert "tt [full] not run" in text
 
 
+def another_design(path):
+    """The results file *path* as if made on another design (a design key not today's)."""
+    path.write_text(json.dumps({**json.loads(path.read_text()), "design": "0123456789ab"}))
+
+
+@pytest.mark.parametrize("name,block,views", [
+    ("apf_full.json", "apf", {"sch"}), ("apf_pex_full.json", "apf", {"pex"}), ("osc_full.json", "osc", {"sch"}),
+    ("agree_apf_sch_full.json", "apf", {"sch agree"}),
+    ("agree_osc_pex_full.json", "osc", {"pex agree", "pex sections"})])   # the sections' rows ride on it
+def test_a_full_report_of_another_design_judges_none_of_its_cells(world, name, block, views):
+    """One committed full report made on another design, every figure in it met and every other
+    report of today's design: each cell the ledger holds from that report alone is lost, as not
+    judged (naming the report), and nothing else is; the report of today's design passes."""
+    build, reports, ledgers = world
+    assert lost(world) == []
+    another_design(reports / name)
+    got = lost(world)
+    held = met.held_keys({b: met.load(b, ledgers) for b in BLOCKS})
+    want = [k for k in held if k[0] == block and k[1] in views and k[3] == "full"]
+    assert want and keys(got) == want
+    assert all(bad and all(c.stale.endswith(name) for c in bad) for _, bad in got)
+    text = met.render(got, {b: met.load(b, ledgers) for b in BLOCKS}, ledgers)
+    assert "not judged, " in text and f"{name} made on another design" in text
+    assert "not run" not in text
+    write_full(reports) if "agree" not in name else write_agree(reports, short=False, committed=True)
+    assert lost(world) == []
+
+
+def test_a_held_cell_of_another_design_is_lost_even_where_its_figure_is_met_or_missed(world):
+    """The shared case's shape: the schematic's thd held at fs [full]. With the report of another
+    design, met or missed there, the cell is not judged (never "met", never a figure of another
+    design); with today's design's report just past, it is lost with its figure."""
+    build, reports, ledgers = world
+    r = row("apf", "thd")
+    fs = next(x for x in labels("apf", "corners_full") if x == "fs")
+    past = sides(r)[0][2]
+    for value in (inside(r), past):
+        write_full(reports, {("apf", "sch", fs): {"thd": figure("apf", r, False, value)}})
+        another_design(reports / "apf_full.json")
+        (key, bad), = [x for x in lost(world) if x[0][2:] == ("thd", "full", fs)]
+        assert bad and all(c.stale for c in bad)
+        line, = [ln for ln in met.render(lost(world), {b: met.load(b, ledgers) for b in BLOCKS}, ledgers).splitlines()
+                 if re.match(r"\s+apf\s+sch\s+thd\s", ln)]
+        assert re.search(r"not judged, \S*apf_full\.json made on another design: .*\bfs \[full\]", line), line
+    write_full(reports, {("apf", "sch", fs): {"thd": figure("apf", r, False, past)}})
+    (key, bad), = lost(world)
+    assert key[2:] == ("thd", "full", fs) and not bad[0].stale and f"{past:.4g}" in bad[0].fig
+
+
+def test_a_ci_cell_is_judged_by_the_results_of_todays_design_alone(world):
+    """This run's check with short benches of today's design and with full benches of another:
+    the short one judges (met: held); the short one of another design too: lost as not judged."""
+    build, _, _ = world
+    write_checks(build, short=False)
+    another_design(build / "check" / "apf.json")
+    assert lost(world) == []
+    another_design(build / "check" / "apf_short.json")
+    got = lost(world)
+    assert got and {(k[0], k[1], k[3]) for k in keys(got)} == {("apf", "sch", "ci")}
+    assert all(bad and all(c.stale for c in bad) for _, bad in got)
+
+
+def test_cells_of_another_design_are_not_added_to_the_ledger(world):
+    build, reports, ledgers = world
+    led = met.load("apf", ledgers)
+    led[("sch", "thd", "full")].remove("fs")
+    met.write("apf", led, {}, ledgers)
+    another_design(reports / "apf_full.json")
+    assert ("apf", "sch", "thd", "full", "fs") not in met.add(judged(build, reports), BLOCKS, ledgers)
+    write_full(reports)
+    assert ("apf", "sch", "thd", "full", "fs") in met.add(judged(build, reports), BLOCKS, ledgers)
+
+
 def test_a_row_never_met_stays_in_the_list_and_does_not_trip_the_gate(world):
     """A row the ledger does not hold (never met) failing now: the gate passes; the unmet list
     has it."""
@@ -223,7 +296,10 @@ def test_the_ledger_is_not_behind_the_committed_reports(tmp_path):
     assert not behind, ("the ledger (blocks/<block>/met.yaml) lacks cells the committed reports meet: "
                         "run `make ledger`, which adds:\n" +
                         "\n".join(f"  {b}: {v} / {r} / {s}: {c}" for b, v, r, s, c in behind))
-    # and every full cell the ledger holds is met in them (else CI's gate fails today)
+    # and every full cell the ledger holds is met in them, made on today's design (else CI's gate
+    # fails today: a report of another design judges nothing; `make check-full` makes them again)
+    other = sorted({c.stale for c in full if c.stale})
+    assert not other, f"committed reports made on another design (run `make check-full`): {', '.join(other)}"
     by = {}
     for c in full:
         by.setdefault(c.key, []).append(c.ok)

@@ -173,7 +173,14 @@ files.
   reads only a whole report of this run (netgen's final result, Magic's last line and DRC total,
   KLayout's whole report database, the GDS stream's end record, the LEF Magic wrote); anything
   less is one line saying the step did not run, exit 2, and no verdict left (`napto unmet` then
-  lists it as not run). `napto check --view pex` runs the same benches on the extraction; the
+  lists it as not run). A check that checked nothing did not run either: a zero from it is no
+  pass. The KLayout report must list every rule category the kit's deck writes in each of its
+  three groups (the `.output` calls directly inside its `if FEOL`, `if BEOL` and `if OFFGRID`
+  blocks, read from the deck itself: 68, 48 and 75 rules; the deck lists a rule it ran whether
+  or not it found an error), so a run without a group's switch, or with switch names the deck
+  does not know, fails naming the group. Magic must have read every cell it loads (where it
+  cannot, it makes an empty cell and checks that), and the cell its DRC checked must have the
+  drawn layout's bounding box to one internal unit (0.005 um). `napto check --view pex` runs the same benches on the extraction; the
   area row is then the layout's bounding box. Products in `build/layout/apf/`.
 - `unmet` prints the one list of what is not met yet, judged against the spec, never against
   what a results file says of itself. It reads this run's JSON in the results folder (`build/`,
@@ -209,10 +216,15 @@ files.
   any results file that judges it, or not run now (file, condition, row or VC absent) heads the
   list as "met at the last landing, missed now", with its figure. `napto unmet --gate` prints that
   section alone and exits 1 when it is not empty, 0 when it is, 2 on an error (a ledger not of its
-  form among them). `napto unmet --add-met` (`make ledger`) adds every cell met now (this run's only
-  from results made on today's design) and never removes one: a cell leaves the ledger only by an
-  edit of the file. A test holds that the ledger is not behind the committed full reports, so a
-  report regenerated on a worse design fails the gate instead of moving what is held.
+  form among them). A results file made on another design (its design key is not today's) judges
+  nothing: a cell held only by such a file is lost as "not judged", naming the file, so a change
+  of the design that moves a figure only the full corner set holds fails the gate until
+  `make check-full` makes the full reports again on it, and then the gate judges the new figures.
+  `napto unmet --add-met` (`make ledger`) adds every cell met now (only from results made on
+  today's design) and never removes one: a cell leaves the ledger only by an edit of the file. A
+  test holds that the ledger is not behind the committed full reports and that these are made on
+  today's design, so a report regenerated on a worse design fails the gate instead of moving what
+  is held.
 - `faults` builds the planted faults of `blocks/apf/faults.yaml` in run folders of their own
   (under `build/run/`) and shows each is caught by the check named for it, for the right reason:
   a spec row catches a fault by a flip (it passes on the good design and fails on the faulty one),
@@ -247,7 +259,8 @@ printed). It ends with the summary, the unmet list whole with its row count, and
 closing line. A row the design does not meet yet is not a gate (it is in the unmet list); a row
 met at the last landing and missed now fails CI: the gate `napto unmet --gate` holds every row,
 agreement quantity and Monte-Carlo row at every condition where the ledger
-(`blocks/<block>/met.yaml`) says it was met, and a cell not run now fails it too. An error while
+(`blocks/<block>/met.yaml`) says it was met, and a cell not run now, or held only by a report
+made on another design, fails it too. An error while
 producing the status or the list (exit 2, a traceback) fails CI.
 The tests gate on what must hold: the model against the nodal solve,
 the trimmed models against the full library, bench sanity, every figure of the apf spec table
