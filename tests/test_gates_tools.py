@@ -441,3 +441,14 @@ def test_the_whole_drc_of_the_drawn_layout_is_clean(layout_work):
     assert res["clean"] is True and res["magic_total"] == 0 and res["klayout_total"] == 0
     ran = _ran(layout_work / "drc_klayout.lyrdb")
     assert all(rules <= ran for rules in layout.deck_rule_groups(layout.klayout_deck()).values())
+
+
+@pytest.mark.parametrize("step,words", [("lvs", r"extraction \(lvs\)"), ("pex", r"extraction \(pex\)"),
+                                        ("lef", "LEF")])
+def test_a_step_on_a_layout_magic_could_not_read_fails(layout_work, step, words):
+    """Extraction and the LEF view load the drawn layout too: with apf.mag removed, the real Magic
+    works on an empty cell; each step fails with one line and leaves no verdict."""
+    (layout_work / "apf.mag").unlink()
+    fn = {"lvs": layout.lvs, "pex": layout.pex, "lef": layout.lef}[step]
+    assert "could not read the cell apf" in did_not_run(words, fn, layout_work)
+    assert not any((layout_work / j).exists() for j in ("lvs.json", "pex.json", "lef.json"))
