@@ -33,3 +33,18 @@ must_fail() {
   if [ $rc -eq 0 ]; then echo "-> CASE $name: passed, but must fail"; return 1; fi
   echo "-> case $name: failed as it must (exit $rc)"; return 0
 }
+
+# check_then_gate DIR ROWS: in the copy DIR, the schematic's spec at the CI corners (short
+# benches; DIR/check.out, its lines of the rows ROWS (a regex) shown), then the gate
+# `napto unmet --gate --block apf` (DIR/gate.out). Returns the gate's exit status; 3 (and the
+# check's output) when the check did not run.
+check_then_gate() {
+  local d=$1 rows=$2 rc
+  echo "  napto check --block apf --short (schematic, CI corners) in the copy"
+  in_copy "$d" "$PY" -m napto check --block apf --short > "$d/check.out" 2>&1
+  rc=$?
+  grep -E "^($rows|PASS|FAIL)" "$d/check.out" | sed 's/^/    /'
+  [ $rc -le 1 ] || { cat "$d/check.out"; echo "CI: the check did not run (exit $rc)"; return 3; }
+  echo "  napto unmet --gate --block apf in the copy"
+  in_copy "$d" "$PY" -m napto unmet --gate --block apf > "$d/gate.out" 2>&1
+}

@@ -12,14 +12,9 @@ params=$case_dir/apf_params_990.spice
 d=$(copy_tree) || { echo "CI: no copy of the tree"; exit 1; }
 cp "$params" "$d/blocks/apf/apf_params.spice"
 echo "c-met-row-lost: $(basename "$params") in place of blocks/apf/apf_params.spice in $d"
-echo "  napto check --block apf --short (schematic, CI corners) in the copy"
-in_copy "$d" "$PY" -m napto check --block apf --short > "$d/check.out" 2>&1
-rc=$?
-grep -E '^(idd|PASS|FAIL)' "$d/check.out" | sed 's/^/    /'
-[ $rc -le 1 ] || { cat "$d/check.out"; echo "CI: the check did not run (exit $rc)"; exit 1; }
-echo "  napto unmet --gate --block apf in the copy: must fail, naming idd at ff"
-in_copy "$d" "$PY" -m napto unmet --gate --block apf > "$d/gate.out" 2>&1
+check_then_gate "$d" idd
 grc=$?
+[ $grc -eq 3 ] && exit 1
 sed 's/^/    /' "$d/gate.out"
 [ $grc -eq 1 ] || { echo "-> CASE c-met-row-lost: the gate exited $grc, not 1 (a lost row)"; exit 1; }
 grep -Eq '^ +apf +sch +idd .*[: ,]ff [0-9]' "$d/gate.out" ||

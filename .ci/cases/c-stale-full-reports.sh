@@ -13,14 +13,9 @@ diff=$case_dir/r-unit-shorter.diff
 d=$(copy_tree) || { echo "CI: no copy of the tree"; exit 1; }
 apply_diff "$d" "$diff" || exit 1
 echo "c-stale-full-reports: $(basename "$diff") applied to $d"
-echo "  napto check --block apf --short (schematic, CI corners) in the copy"
-in_copy "$d" "$PY" -m napto check --block apf --short > "$d/check.out" 2>&1
-rc=$?
-grep -E '^(thd|PASS|FAIL)' "$d/check.out" | sed 's/^/    /'
-[ $rc -le 1 ] || { cat "$d/check.out"; echo "CI: the check did not run (exit $rc)"; exit 1; }
-echo "  napto unmet --gate --block apf in the copy: must fail, naming thd at fs"
-in_copy "$d" "$PY" -m napto unmet --gate --block apf > "$d/gate.out" 2>&1
+check_then_gate "$d" thd
 grc=$?
+[ $grc -eq 3 ] && exit 1
 grep -E '^ +apf +sch +thd |^met at' "$d/gate.out" | cut -c1-400 | sed 's/^/    /'
 [ $grc -eq 1 ] || { sed 's/^/    /' "$d/gate.out"; echo "-> CASE c-stale-full-reports: the gate exited $grc, not 1"; exit 1; }
 grep -Eq '^ +apf +sch +thd .*[:;,] (not judged, [^:]*: ([^;]*, )?)?fs \[full\]' "$d/gate.out" ||
