@@ -33,3 +33,34 @@ must_fail() {
   if [ $rc -eq 0 ]; then echo "-> CASE $name: passed, but must fail"; return 1; fi
   echo "-> case $name: failed as it must (exit $rc)"; return 0
 }
+
+# module_caught DIR MODULE: pytest of the test module MODULE on the copy DIR. Exit 1 (a test
+# failed) is the catch and returns 1; 0 (all passed) or an error (collection, usage: 2..5) is not,
+# says so and returns 0 (for must_fail)
+module_caught() {
+  in_copy "$1" "$PY" -m pytest -q -x "$2"
+  local rc=$?
+  case $rc in
+    0) return 0 ;;
+    1) return 1 ;;
+    *) echo "pytest ended with exit $rc: an error, not a figure caught"; return 0 ;;
+  esac
+}
+
+# each_diff_caught CASE CASE_DIR MODULE: each of the case's deliberate test bugs (CASE_DIR/*.diff)
+# applied to a copy of its own, where the test module MODULE must fail a test; exits through the
+# caller's status: 0 only when every diff was caught
+each_diff_caught() {
+  local case=$1 case_dir=$2 module=$3 diff name d rc=0
+  local diffs=()
+  for diff in "$case_dir"/*.diff; do [ -e "$diff" ] && diffs+=("$diff"); done
+  [ ${#diffs[@]} -gt 0 ] || { echo "case $case: no deliberate bug (*.diff) in $case_dir"; return 1; }
+  for diff in "${diffs[@]}"; do
+    name=$(basename "$diff" .diff)
+    d=$(copy_tree) || { echo "case $case: the copy of the project could not be made"; return 1; }
+    echo "case $case: $name applied to $d; $module must fail there"
+    apply_diff "$d" "$diff" || { rc=1; continue; }
+    must_fail "$name" module_caught "$d" "$module" || rc=1
+  done
+  return $rc
+}

@@ -45,6 +45,7 @@ import numpy as np
 import pytest
 import yaml
 
+from independent import kit_library, outside, tolerance_text, vc_disagreements
 from napto.ngspice import FATAL, HARMLESS, LIMITS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,13 +70,6 @@ def vc_grid() -> list:
 
 # ----------------------------------------------------------------------------------------------
 # the independent deck: written, run and read here
-
-def kit_library() -> Path:
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    lib = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert lib.is_file(), f"the kit's model library is not at {lib}"
-    return lib
-
 
 def independent_deck(corner: str, vcs) -> str:
     vdd, fin = COND["vdd"], COND["thd_frequency"]
@@ -313,29 +307,18 @@ TOL = {
 
 
 def tol_text(key: str) -> str:
-    rel, absolute = TOL[key]
-    return "tolerance " + " + ".join(([f"{rel:.3%}"] if rel else []) + ([f"{absolute:g}"] if absolute else []))
+    return tolerance_text(TOL[key])
 
 
 def off(got: float, ref: float, key: str) -> bool:
     """Whether the section's figure *got* lies outside the tolerance of *key* around *ref*."""
-    rel, absolute = TOL[key]
-    return not (math.isfinite(got) and abs(got - ref) <= absolute + rel * abs(ref))
+    return outside(got, ref, TOL[key])
 
 
 def disagreements(key: str, got: dict, ref: dict) -> list:
     """The VCs where the section's figures *got* ({vc: number or None}) are off the independent
     ones *ref* ({vc: number or None, None where the row does not judge that VC}), as lines."""
-    bad = []
-    for vc in sorted(set(got) | set(ref)):
-        g, r = got.get(vc), ref.get(vc)
-        if g is None and r is None:
-            continue
-        if g is None or r is None:
-            bad.append(f"VC {vc:g}: section {g}, independent {r} (judged by one side only)")
-        elif off(g, r, key):
-            bad.append(f"VC {vc:g}: section {g:.5g}, independent {r:.5g} ({tol_text(key)})")
-    return bad
+    return vc_disagreements(got, ref, TOL[key], "section")
 
 
 def in_band(fp_mhz: float) -> bool:

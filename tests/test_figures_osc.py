@@ -44,13 +44,12 @@ import threading
 
 import numpy as np
 import pytest
-from scipy.optimize import minimize_scalar
 
 from conftest import needs_ngspice
+from independent import fp_by_real_part, kit_header, osc_bench, peak_frequency, trapz
 from napto.blocks import apf, osc
 from napto.conditions import parse_list
 from napto.ngspice import run_many
-from napto.pdk import full_library
 from napto.spec import row_verdicts
 
 CORNERS = ("tt", "ss", "ff")
@@ -84,24 +83,15 @@ TOL_MODEL = 0.3            # percentage points: the same prediction against freq
 # the independent benches
 
 def _header(corner, temp, netlists):
-    inc = "\n".join(f'.include "{p}"' for p in netlists)
-    return (f'* independent bench (test)\n.lib "{full_library()}" {corner}\n'
-            f'.include "{apf.PARAMS}"\n{inc}\n.temp {temp:g}\n')
+    return kit_header(corner, temp, [apf.PARAMS, *netlists])
 
 
 def osc_deck(cond, vc, fp, spec, netlist=osc.NETLIST, seed=None) -> str:
     """The oscillator from a supply ramp (the spec's), its outputs loaded as the spec says;
     raw time points of OUTI, OUTQ and the supply current. Sized from the section's fp."""
-    c = spec["conditions"]
-    ramp, tmax = c["supply_ramp"], 1 / (fp * SPC)
-    tstop = ramp + SETTLE + 1.5 * CYCLES / fp
     mc = f"setseed {seed}\nmc_source\n" if seed is not None else ""
     proc = cond.proc + ("_mm" if seed is not None else "")
-    return (_header(proc, cond.temp, [netlist]) +
-            f"Vsup vdd 0 pwl(0 0 {ramp:.6g} {cond.vdd:.6g})\nVtune vc 0 dc {vc:.6g}\n"
-            f"Xosc vdd 0 vc i q osc\nCi i 0 {c['load_cap']:.6g}\nCq q 0 {c['load_cap']:.6g}\n"
-            f".control\n{mc}tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}\n"
-            "set wr_singlescale\nset wr_vecnames\nwrdata wave v(i) v(q) i(vsup)\n.endc\n.end\n")
+    return osc_bench(_header(proc, cond.temp, [netlist]), cond, vc, fp, spec, SETTLE, CYCLES, SPC, pre=mc)
 
 
 def section_deck(cond, vcs) -> str:
@@ -116,16 +106,6 @@ def section_deck(cond, vcs) -> str:
             f".control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n")
 
 
-def fp_by_real_part(d) -> float:
-    """Where the response's real part goes from + to - with its imaginary part negative (the
-    -90 degree point), interpolated linearly in frequency."""
-    f, re_, im = d[:, 0], d[:, 1], d[:, 2]
-    k = np.nonzero((re_[:-1] > 0) & (re_[1:] <= 0) & (im[:-1] < 0))[0]
-    assert len(k), "the section's response never reaches -90 degrees"
-    i = k[0]
-    return float(f[i] + re_[i] / (re_[i] - re_[i + 1]) * (f[i + 1] - f[i]))
-
-
 def skewed_netlist(path):
     """osc.spice with SKEW_C from OUTQ to VSS inside the oscillator: Q lags by a few degrees."""
     text = osc.NETLIST.read_text()
@@ -137,10 +117,6 @@ def skewed_netlist(path):
 
 # ----------------------------------------------------------------------------------
 # the independent reading
-
-def _trapz(t, y):
-    return np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t))
-
 
 def _boxcar(y):
     """The mean of each SPC consecutive samples (one period): len(y) - SPC + 1 values, the k-th
@@ -154,14 +130,9 @@ def read_osc(run, ramp) -> dict:
     d = run.data("wave")
     t, vi, vq, idd = d[:, 0], d[:, 1], d[:, 2], -d[:, 3]
     late = t >= ramp + SETTLE
-    tl, yl = t[late], vi[late] - vi[late].mean()
-    span = tl[-1] - tl[0]
-    # frequency: the periodogram's peak, bracketed around the count of sign changes
-    f_c = np.count_nonzero(np.diff(np.sign(yl)) != 0) / 2 / span
-    power = lambda f: -abs(_trapz(tl, yl * np.exp(-2j * math.pi * f * tl)))  # noqa: E731
-    f0 = minimize_scalar(power, bounds=(f_c - 0.6 / span, f_c + 0.6 / span), method="bounded",
-                         options={"xatol": 1e-7 * f_c}).x
-    n = int(span * f0)
+    tl = t[late]
+    f0 = peak_frequency(tl, vi[late])      # the periodogram's peak
+    n = int((tl[-1] - tl[0]) * f0)
     tb = tl[-1]
     ta = tb - n / f0
     w = (t >= ta) & (t <= tb)
@@ -184,7 +155,7 @@ def read_osc(run, ramp) -> dict:
     amp_q = float(np.ptp(period) / 2)
     # a cos(wt) + b sin(wt) = |h| cos(wt - arg h): phase = -arg(h)
     dphi = (math.degrees(-np.angle(hq[0]) + np.angle(hi[0])) + 180) % 360 - 180
-    idd_mean = float(_trapz(tw, idd[w])) / (tb - ta)
+    idd_mean = float(trapz(tw, idd[w])) / (tb - ta)
     # start-up: the OUTI envelope from the end of the ramp on a grid of SPC points a period: its
     # one-period mean removed, mixed down by the settled frequency and averaged over a period
     # (which takes out every harmonic); settled level: its mean over the counted cycles
@@ -216,7 +187,7 @@ def oscillates(run, ramp, min_amp) -> bool:
     last = t >= t[-1] - (t[-1] - ramp) / 4
     tl, yl = t[last], vi[last] - vi[last].mean()
     fs = np.linspace(0.2e6, 40e6, 800)
-    amps = [2 * abs(_trapz(tl, yl * np.exp(-2j * math.pi * f * tl))) / (tl[-1] - tl[0]) for f in fs]
+    amps = [2 * abs(trapz(tl, yl * np.exp(-2j * math.pi * f * tl))) / (tl[-1] - tl[0]) for f in fs]
     return max(amps) >= min_amp
 
 

@@ -259,9 +259,16 @@ bounding box read by KLayout; each tolerance stated there, all far inside a fact
 change of sign), every figure of the oscillator's table against an independent simulation and
 reading at the tuning range's ends at tt, ss and ff (`tests/test_figures_osc.py`: a periodogram
 for the frequency, a least-squares fit of harmonics 1-9 for amplitude, THD and quadrature, the
-mixed-down envelope for start-up, the section's own AC deck for tracking), agreement at tt, every planted
-fault caught, Monte-Carlo reproducibility and the gain level in every run, sizing determinism
-and worker failure handling, and one-line errors for bad input.
+mixed-down envelope for start-up, the section's own AC deck for tracking), every figure of the
+agreement (`napto agree --short`: the model's fp error, the Verilog-A view's gain and phase errors
+at every VC and their worst at tt, ss and ff on the schematic and at tt on the extraction, the
+oscillator's model and Verilog-A frequency errors at VC 0.5 at tt, ss and ff) against decks of the
+tests' own (`tests/test_figures_agree.py`: the kit's full library, the Verilog-A views compiled
+there by OpenVAF with the fitted parameters the agreement used, a 200-point-per-decade sweep, the
+model's transfer solved for its -90 degree point, the oscillators' frequencies from a periodogram;
+each tolerance inside half of every figure it holds), agreement at tt, every planted fault
+caught, Monte-Carlo reproducibility and the gain level in every run, sizing determinism and worker
+failure handling, and one-line errors for bad input.
 
 ## State of the design
 
