@@ -108,12 +108,12 @@ def compare_corner(cond, spec, lim, design, short, model_scale=None, va_scale=No
         ph_m = np.degrees(np.unwrap(np.angle(t_m)))
         f90_m = crossing(f, ph_m, -90.0)
         _, g_v, ph_v = va[p.vc]
-        sel = (f >= lim["band_low"] * f90) & (f <= lim["band_high"] * f90)
+        edges = (lim["band_low"] * f90, lim["band_high"] * f90)
         rows.append({"vc": p.vc, "fp_tr": f90, "fp_model": f90_m,
                      "fp_model_error": abs(f90_m / f90 - 1) * 100 if f90_m else float("inf"),
                      "fp_va": crossing(f, ph_v, -90.0),
-                     "va_gain_error": worst_error(np.abs(g_v[sel] - g_t[sel])),
-                     "va_phase_error": worst_error(np.abs(ph_v[sel] - ph_t[sel])),
+                     "va_gain_error": band_error(f, g_v, g_t, *edges),
+                     "va_phase_error": band_error(f, ph_v, ph_t, *edges),
                      "curves": (f, g_t, ph_t, 20 * np.log10(np.abs(t_m)), ph_m, g_v, ph_v)})
     rows += [{"vc": v, "fp_tr": None, "fp_model": None, "fp_model_error": float("inf"), "fp_va": None,
               "va_gain_error": float("inf"), "va_phase_error": float("inf"), "why": read[v][1]} for v in lost]
@@ -139,6 +139,19 @@ def judge(lim, rows_by_corner):
             if ok is False:
                 ok_all = False
     return out, ok_all
+
+
+def band_error(f, a, b, lo: float, hi: float) -> float:
+    """The largest |a - b| over the closed band [lo, hi] of the sweep *f*: at every sweep point
+    inside it and at both ends, read between the sweep points (linear in log f), since the error
+    often grows towards an end and the sweep's points need not fall on it. An end outside the
+    sweep is a failure (inf)."""
+    f, a, b = (np.asarray(x, dtype=float) for x in (f, a, b))
+    if not (f[0] <= lo <= hi <= f[-1]):
+        return math.inf
+    inside = (f >= lo) & (f <= hi)
+    ends = [np.interp(np.log(x), np.log(f), a) - np.interp(np.log(x), np.log(f), b) for x in (lo, hi)]
+    return worst_error(list(np.abs(a[inside] - b[inside])) + [abs(e) for e in ends])
 
 
 def worst_error(values) -> float:
