@@ -381,11 +381,9 @@ TOL = {
     # the model's fp against the transistor's: measured within 0.015 percentage points (figures
     # 0.14 to 2.9 %)
     "fp_model_error": (0.02, 0.03),
-    # the product reads its 40-point-per-decade sweep up to the last point below 3 fp, this module
-    # every one of 200 and 3 fp itself: where the error climbs steeply toward 3 fp the product's
-    # figure is up to 14 % lower (extracted, tt, VC 0.8: 0.072 against 0.084 dB); elsewhere within
-    # 0.003 dB (figures 0.013 to 0.19 dB)
-    "va_gain_error": (0.20, 0.002),
+    # both read the band's ends themselves (the product between its 40 points per decade, this
+    # module between its 200): measured within 1 % + 0.0005 dB (figures 0.013 to 0.19 dB)
+    "va_gain_error": (0.03, 0.001),
     # measured within 0.015 deg (figures 0.12 to 2.7 deg)
     "va_phase_error": (0.05, 0.01),
     # the oscillator's frequency read here (periodogram, steps of a period / 128) and by the

@@ -118,7 +118,9 @@ files.
   (`blocks/apf/veriloga/apf.va`, compiled with OpenVAF, its parameters from the fit) against
   the transistor view: the schematic netlist (`sch`) or the extracted layout (`pex`, once
   `make pex` has made it). It compares the -90 degree frequency of the model with the
-  transistor's at every VC in the band, and the Verilog-A gain and phase from fp/10 to 3 fp.
+  transistor's at every VC in the band, and the Verilog-A gain and phase from fp/10 to 3 fp
+  (the largest difference at every sweep point in that band and at its two ends, read between
+  sweep points).
   Then the oscillator: the transistor oscillator (with the extracted sections under `pex`; the
   amplifier has no layout yet) against the model's prediction and against its Verilog-A view
   (two `apf_va` and two `osc_amp_va`, wired as `osc.sch`; the amplifier's parameters fitted
