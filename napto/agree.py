@@ -102,18 +102,19 @@ def compare_corner(cond, spec, lim, design, short, model_scale=None, va_scale=No
     va = curves(va_run, [p.vc for p in band])
     rows = []
     for p in band:
-        f, g_t, ph_t = tr[p.vc]
         f90 = f90_tr[p.vc]
+        edges = (lim["band_low"] * f90, lim["band_high"] * f90)
+        # the transistor's and the VA view's responses on one sweep, with the band's ends added
+        f, (g_t, ph_t, g_v, ph_v) = with_band_ends(tr[p.vc][0], [*tr[p.vc][1:], *va[p.vc][1:]], *edges)
         t_m = p.section.transfer(f)
         ph_m = np.degrees(np.unwrap(np.angle(t_m)))
         f90_m = crossing(f, ph_m, -90.0)
-        _, g_v, ph_v = va[p.vc]
-        edges = (lim["band_low"] * f90, lim["band_high"] * f90)
+        sel = (f >= edges[0]) & (f <= edges[1])
         rows.append({"vc": p.vc, "fp_tr": f90, "fp_model": f90_m,
                      "fp_model_error": abs(f90_m / f90 - 1) * 100 if f90_m else float("inf"),
                      "fp_va": crossing(f, ph_v, -90.0),
-                     "va_gain_error": band_error(f, g_v, g_t, *edges),
-                     "va_phase_error": band_error(f, ph_v, ph_t, *edges),
+                     "va_gain_error": worst_error(np.abs(g_v[sel] - g_t[sel])),
+                     "va_phase_error": worst_error(np.abs(ph_v[sel] - ph_t[sel])),
                      "curves": (f, g_t, ph_t, 20 * np.log10(np.abs(t_m)), ph_m, g_v, ph_v)})
     rows += [{"vc": v, "fp_tr": None, "fp_model": None, "fp_model_error": float("inf"), "fp_va": None,
               "va_gain_error": float("inf"), "va_phase_error": float("inf"), "why": read[v][1]} for v in lost]
@@ -141,17 +142,18 @@ def judge(lim, rows_by_corner):
     return out, ok_all
 
 
-def band_error(f, a, b, lo: float, hi: float) -> float:
-    """The largest |a - b| over the closed band [lo, hi] of the sweep *f*: at every sweep point
-    inside it and at both ends, read between the sweep points (linear in log f), since the error
-    often grows towards an end and the sweep's points need not fall on it. An end outside the
-    sweep is a failure (inf)."""
-    f, a, b = (np.asarray(x, dtype=float) for x in (f, a, b))
-    if not (f[0] <= lo <= hi <= f[-1]):
-        return math.inf
-    inside = (f >= lo) & (f <= hi)
-    ends = [np.interp(np.log(x), np.log(f), a) - np.interp(np.log(x), np.log(f), b) for x in (lo, hi)]
-    return worst_error(list(np.abs(a[inside] - b[inside])) + [abs(e) for e in ends])
+def with_band_ends(f, curves: list, lo: float, hi: float) -> tuple:
+    """(f, curves) with the band's ends *lo* and *hi* added to the sweep *f* where it spans them,
+    each curve read there between its sweep points (linear in log f). The largest error over
+    the band then counts both ends, where it often grows (towards 3 fp) and which the sweep's
+    own points seldom hit; an end outside the sweep adds nothing."""
+    f = np.asarray(f, dtype=float)
+    curves = [np.asarray(c, dtype=float) for c in curves]
+    add = [x for x in (lo, hi) if f[0] <= x <= f[-1] and not np.any(f == x)]
+    if not add:
+        return f, curves
+    fn = np.sort(np.concatenate([f, add]))
+    return fn, [np.interp(np.log(fn), np.log(f), c) for c in curves]
 
 
 def worst_error(values) -> float:

@@ -90,26 +90,32 @@ def test_bad_input(args, words):
 
 
 def test_a_band_error_is_read_over_the_closed_band_ends_included():
-    """The Verilog-A view's gain and phase errors: the largest |a - b| over [lo, hi], the ends
-    read between sweep points. An error that grows towards the band's top end is read there,
-    not at the last sweep point below it; either sense of the difference gives the same; an end
-    outside the sweep fails."""
+    """The Verilog-A view's gain and phase errors: the largest |a - b| over [lo, hi] of the sweep
+    with the band's ends added (read between sweep points). An error that grows towards the
+    band's top end is read there, not at the last sweep point below it; either sense of the
+    difference gives the same; an end outside the sweep adds nothing."""
     import math
     import numpy as np
-    from napto.agree import band_error
+    from napto.agree import with_band_ends, worst_error
     f = np.logspace(5, 8, 3 * 40 + 1)                      # 40 points per decade, as the benches
     lo, hi = 1.3e5, 3.37e7                                  # ends between sweep points
     err = 0.1 * np.log10(f / 1e5)                           # grows with log f: 0.2527 at hi
     want = 0.1 * math.log10(hi / 1e5)
-    for a, b in ((err, np.zeros_like(f)), (np.zeros_like(f), err)):
-        got = band_error(f, a, b, lo, hi)
+
+    def band(a, b, lo=lo, hi=hi):
+        fn, (an, bn) = with_band_ends(f, [a, b], lo, hi)
+        sel = (fn >= lo) & (fn <= hi)
+        return worst_error(np.abs(an[sel] - bn[sel])), fn
+
+    for a, b in ((err, 0 * f), (0 * f, err)):
+        got, fn = band(a, b)
         assert abs(got - want) < 1e-9                       # the end itself, not the point below
+        assert len(fn) == len(f) + 2 and lo in fn and hi in fn and np.all(np.diff(fn) > 0)
     inside = f[(f >= lo) & (f <= hi)]
-    assert band_error(f, err, 0 * f, lo, hi) > 0.1 * math.log10(inside[-1] / 1e5) + 1e-4
-    # just inside and just past the sweep's ends
-    assert math.isfinite(band_error(f, err, 0 * f, f[0], f[-1]))
-    assert band_error(f, err, 0 * f, f[0] * 0.999, hi) == math.inf
-    assert band_error(f, err, 0 * f, lo, f[-1] * 1.001) == math.inf
+    assert band(err, 0 * f)[0] > 0.1 * math.log10(inside[-1] / 1e5) + 1e-4
+    # ends on a sweep point or outside the sweep add nothing; the points themselves are kept
+    fn, (same,) = with_band_ends(f, [err], f[3], f[-1] * 1.001)
+    assert len(fn) == len(f) and np.array_equal(same, err)
     # the largest inside wins over smaller ends
     bump = np.where(np.isclose(f, inside[len(inside) // 2]), 5.0, 0.0)
-    assert band_error(f, bump, 0 * f, lo, hi) == 5.0
+    assert band(bump, 0 * f)[0] == 5.0
