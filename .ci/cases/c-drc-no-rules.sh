@@ -13,7 +13,7 @@ case_dir=$1
 diff=$case_dir/klayout-no-rule-groups.diff
 [ -f "$diff" ] || { echo "CI: $diff is absent"; exit 1; }
 
-# drc_fails COPY WORDS: the copy's DRC must exit 1..127 with the one line WORDS and no clean verdict
+# drc_fails COPY WORDS: the copy's DRC must exit non-zero, print the line WORDS and leave no clean verdict
 drc_fails() {
   local d=$1 words=$2 out r verdict
   out=$(in_copy "$d" "$PY" -m napto layout drc 2>&1); r=$?
